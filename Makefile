@@ -1,0 +1,30 @@
+# ORATA: build, main job and tests
+PYTHON ?= python3
+INTERVAL ?= 2.5n
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNERS := tt ss_cold ff_hot
+
+.PHONY: all convert unit signoff pending test clean
+
+all: $(CORNERS:%=build/corners/%.spice)
+
+build/corners/%.spice: char/corner.py signoff/orata.limits.toml
+	@mkdir -p $(@D)
+	$(PYTHON) char/corner.py $* > $@
+
+convert:
+	ORATA_INTERVAL=$(INTERVAL) signoff sim signoff/orata.toml convert --corner tt --samples 0
+
+unit:
+	PYTHONPATH=model $(PYTHON) -m pytest -q tests
+
+signoff:
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+pending:
+	@echo "== signoff/pending"; cat signoff/pending
+
+test: all unit signoff pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,187 @@
+* orata_ctrl
+
+* PHASE SLICE
+* Every VCO1 phase, and STOP for the replica, loads one and2_1 pin A and one
+* and3_1 pin A, so the eight phases carry identical loads. The count gate is a
+* dummy (COUNT_EN tied low) except on PH0 and PH4.
+.subckt orata_ctrl_phase VDD VSS RSTN HI PH ARM ARMEN COUNT_EN CK BUS
+xcount PH COUNT_EN VSS VSS VDD VDD CK sky130_fd_sc_hd__and2_1 $ _1: 1.3 fF clock pin, 0.70 fF on PH when closed
+xarm PH ARM ARMEN VSS VSS VDD VDD clock sky130_fd_sc_hd__and3_1 $ _1: PH on pin A (top of stack), 82 ps into the flop
+xflop clock HI RSTN VSS VSS VDD VDD q sky130_fd_sc_hd__dfrtp_1 $ _1: clock to Q 179 ps into one gate
+xdrive HI q VSS VSS VDD VDD BUS sky130_fd_sc_hd__einvp_1 $ _1: two 0.65 um NMOS in series beat the keeper 4 to 1
+.ends
+
+* RIPPLE COUNTERS
+* The outputs stay low until READ, so that the port wiring is charged once per
+* conversion rather than on every count (5 pJ of 20 pJ at tt).
+.subckt orata_ctrl_bank9 VDD VSS RSTN CK READ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 QN8
+x0 CK bitn0 RSTN VSS VSS VDD VDD bit0 bitn0 sky130_fd_sc_hd__dfrbp_1 $ _1: toggles above 2 GHz at ff_hot, see ctrl_toggle
+x1 bitn0 bitn1 RSTN VSS VSS VDD VDD bit1 bitn1 sky130_fd_sc_hd__dfrbp_1 $ _1: half rate of bit 0
+x2 bitn1 bitn2 RSTN VSS VSS VDD VDD bit2 bitn2 sky130_fd_sc_hd__dfrbp_1 $ _1
+x3 bitn2 bitn3 RSTN VSS VSS VDD VDD bit3 bitn3 sky130_fd_sc_hd__dfrbp_1 $ _1
+x4 bitn3 bitn4 RSTN VSS VSS VDD VDD bit4 bitn4 sky130_fd_sc_hd__dfrbp_1 $ _1
+x5 bitn4 bitn5 RSTN VSS VSS VDD VDD bit5 bitn5 sky130_fd_sc_hd__dfrbp_1 $ _1
+x6 bitn5 bitn6 RSTN VSS VSS VDD VDD bit6 bitn6 sky130_fd_sc_hd__dfrbp_1 $ _1
+x7 bitn6 bitn7 RSTN VSS VSS VDD VDD bit7 bitn7 sky130_fd_sc_hd__dfrbp_1 $ _1
+x8 bitn7 QN8 RSTN VSS VSS VDD VDD bit8 QN8 sky130_fd_sc_hd__dfrbp_1 $ _1
+xo0 bit0 READ VSS VSS VDD VDD Q0 sky130_fd_sc_hd__and2_1 $ _1: 10 fF wire plus one gate, static
+xo1 bit1 READ VSS VSS VDD VDD Q1 sky130_fd_sc_hd__and2_1 $ _1
+xo2 bit2 READ VSS VSS VDD VDD Q2 sky130_fd_sc_hd__and2_1 $ _1
+xo3 bit3 READ VSS VSS VDD VDD Q3 sky130_fd_sc_hd__and2_1 $ _1
+xo4 bit4 READ VSS VSS VDD VDD Q4 sky130_fd_sc_hd__and2_1 $ _1
+xo5 bit5 READ VSS VSS VDD VDD Q5 sky130_fd_sc_hd__and2_1 $ _1
+xo6 bit6 READ VSS VSS VDD VDD Q6 sky130_fd_sc_hd__and2_1 $ _1
+xo7 bit7 READ VSS VSS VDD VDD Q7 sky130_fd_sc_hd__and2_1 $ _1
+xo8 bit8 READ VSS VSS VDD VDD Q8 sky130_fd_sc_hd__and2_1 $ _1
+.ends
+
+.subckt orata_ctrl_bank3 VDD VSS RSTN CK READ Q0 Q1 Q2
+x0 CK bitn0 RSTN VSS VSS VDD VDD bit0 bitn0 sky130_fd_sc_hd__dfrbp_1 $ _1: VCO2 runs below 1 GHz
+x1 bitn0 bitn1 RSTN VSS VSS VDD VDD bit1 bitn1 sky130_fd_sc_hd__dfrbp_1 $ _1
+x2 bitn1 bitn2 RSTN VSS VSS VDD VDD bit2 bitn2 sky130_fd_sc_hd__dfrbp_1 $ _1
+xo0 bit0 READ VSS VSS VDD VDD Q0 sky130_fd_sc_hd__and2_1 $ _1: 10 fF wire plus one gate, static
+xo1 bit1 READ VSS VSS VDD VDD Q1 sky130_fd_sc_hd__and2_1 $ _1
+xo2 bit2 READ VSS VSS VDD VDD Q2 sky130_fd_sc_hd__and2_1 $ _1
+.ends
+
+.subckt orata_ctrl VDD VSS EN CLR START STOP PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7
++ Q0 Q1 Q2 Q3 STOP2 END PH20 PH24 RUN1 FRZ1 PDCLK1 SYNC STOPOUT0 RST PDCLK2
++ HIT OVF DONE C1A0 C1A1 C1A2 C1A3 C1A4 C1A5 C1A6 C1A7 C1A8
++ C1B0 C1B1 C1B2 C1B3 C1B4 C1B5 C1B6 C1B7 C1B8 C2A0 C2A1 C2A2 C2B0 C2B1 C2B2
+
+* TIES
+xtie VSS VSS VDD VDD hi lo sky130_fd_sc_hd__conb_1 $ only tie cell
+
+* RESET
+xrst CLR EN VSS VSS VDD VDD rsti sky130_fd_sc_hd__nand2b_2 $ _2: 20 fF, sets the shortest CLR
+xrstport rsti VSS VSS VDD VDD RST sky130_fd_sc_hd__buf_2 $ _2: 10 fF wire plus one gate in 104 ps
+xrstnl rsti VSS VSS VDD VDD rstnl sky130_fd_sc_hd__inv_2 $ _2: 14 control resets, 27 fF
+xrstnc rsti VSS VSS VDD VDD rstnc sky130_fd_sc_hd__inv_4 $ _4: 25 counter resets, 48 fF
+
+* START CAPTURE
+xstartn START rstnl VSS VSS VDD VDD startn sky130_fd_sc_hd__nand2_1 $ _1: 2 fF on the 2 kohm source
+xstartb startn VSS VSS VDD VDD startb sky130_fd_sc_hd__inv_1 $ _1: one clock pin
+xhit startb hitd rstnl VSS VSS VDD VDD hitq sky130_fd_sc_hd__dfrtp_1 $ _1: three gate loads
+
+* A START while STOP is still high counts as a START after STOP.
+xhitd nostart STOP VSS VSS VDD VDD hitd sky130_fd_sc_hd__nor2_1 $ _1: one D pin
+
+* STOP WITHOUT START
+* The flop samples WAIT on STOP edges only. STOPX comes from the count gate of
+* the replica slice, gated by EN rather than by the reset, so that a STOP still
+* high when CLR ends makes no edge.
+xwait hitq rsti VSS VSS VDD VDD wait sky130_fd_sc_hd__nor2_1 $ _1: one D pin
+xnostart stopx wait rstnl VSS VSS VDD VDD nostart nostartn sky130_fd_sc_hd__dfrbp_1 $ _1: four gate loads
+
+* ACTIVE CONVERSION
+* The reset enters here as well, so that STOPGN is high before the STOPPED latch
+* is released even when CLR is short.
+xactive ovfq nostart hitq rstnl VSS VSS VDD VDD active sky130_fd_sc_hd__and4bb_1 $ _1: three gate pins, nor4_1 took 150 ps
+
+* HIT AND RUN1
+* RUN1 is held back by about 240 ps so that the count gates are open before
+* VCO1 moves. A phase that rests high then gives one clean count.
+xhitok nostart hitq VSS VSS VDD VDD hitok sky130_fd_sc_hd__and2b_1 $ _1: two buffer inputs
+xhitport hitok VSS VSS VDD VDD HIT sky130_fd_sc_hd__buf_1 $ _1: static flag into 12 fF
+xrundelay hitok VSS VSS VDD VDD rund sky130_fd_sc_hd__clkdlybuf4s25_1 $ 160 ps
+xrunport rund VSS VSS VDD VDD RUN1 sky130_fd_sc_hd__buf_2 $ _2: 10 fF wire plus one gate in 104 ps
+
+* PD1 CLOCK
+xstopg STOP active VSS VSS VDD VDD stopgn sky130_fd_sc_hd__nand2_2 $ _2: 170 ps to PDCLK1 at tt, _1 gave 217 ps
+xpdclk1 stopgn VSS VSS VDD VDD PDCLK1 sky130_fd_sc_hd__clkinv_4 $ _4: 50 fF in 90 ps, 140 ps edge
+
+* STOPPED LATCH
+xstopped stopgn stoppedn VSS VSS VDD VDD stopped sky130_fd_sc_hd__nand2_1 $ _1: set in one gate delay
+xstoppedn stopped rstnl VSS VSS VDD VDD stoppedn sky130_fd_sc_hd__nand2_1 $ _1
+
+* COUNT ENABLE
+xcounten stopped active VSS VSS VDD VDD counten sky130_fd_sc_hd__and2b_1 $ _1: two gate pins
+
+* ARM ENABLE
+* ARMEN must rise after the PD1 comparators and the decoder have settled and
+* before the earliest selected edge, 5 Tphi after PDCLK1. The chain is centred
+* for ff_hot, where the cells are slowest against Tphi. STOPPED also enters the
+* last gate so that ARMEN drops at once on reset.
+xarmd stopped VSS VSS VDD VDD armd sky130_fd_sc_hd__clkdlybuf4s25_1 $ 160 ps
+xarmen armd stopped VSS VSS VDD VDD armen sky130_fd_sc_hd__and2_2 $ _2: eight and3 pins, within 0.3 ps after 90 ps
+
+* DECODE
+xq0n Q0 VSS VSS VDD VDD q0n sky130_fd_sc_hd__inv_1 $ _1: two gate pins
+xq1n Q1 VSS VSS VDD VDD q1n sky130_fd_sc_hd__inv_1 $ _1
+xq2n Q2 VSS VSS VDD VDD q2n sky130_fd_sc_hd__inv_1 $ _1
+xq3n Q3 VSS VSS VDD VDD q3n sky130_fd_sc_hd__inv_1 $ _1
+xarm0 q2n Q3 VSS VSS VDD VDD arm0 sky130_fd_sc_hd__nor2_1 $ _1: P=2, 1110
+xarm1 q3n q0n VSS VSS VDD VDD arm1 sky130_fd_sc_hd__nor2_1 $ _1: P=3, 1111
+xarm2 Q0 q1n VSS VSS VDD VDD arm2 sky130_fd_sc_hd__nor2_1 $ _1: P=4, 0111
+xarm3 Q1 q2n VSS VSS VDD VDD arm3 sky130_fd_sc_hd__nor2_1 $ _1: P=5, 0011
+xarm4 Q2 q3n VSS VSS VDD VDD arm4 sky130_fd_sc_hd__nor2_1 $ _1: P=6, 0001
+xarm5 Q3 Q0 VSS VSS VDD VDD arm5 sky130_fd_sc_hd__nor2_1 $ _1: P=7, 0000
+xarm6 q0n Q1 VSS VSS VDD VDD arm6 sky130_fd_sc_hd__nor2_1 $ _1: P=0, 1000
+xarm7 q1n Q2 VSS VSS VDD VDD arm7 sky130_fd_sc_hd__nor2_1 $ _1: P=1, 1100
+
+* PHASE SLICES
+xph0 VDD VSS rstnl hi PH0 arm0 armen counten cka syncbus orata_ctrl_phase
+xph1 VDD VSS rstnl hi PH1 arm1 armen lo nc1 syncbus orata_ctrl_phase
+xph2 VDD VSS rstnl hi PH2 arm2 armen lo nc2 syncbus orata_ctrl_phase
+xph3 VDD VSS rstnl hi PH3 arm3 armen lo nc3 syncbus orata_ctrl_phase
+xph4 VDD VSS rstnl hi PH4 arm4 armen counten ckb syncbus orata_ctrl_phase
+xph5 VDD VSS rstnl hi PH5 arm5 armen lo nc5 syncbus orata_ctrl_phase
+xph6 VDD VSS rstnl hi PH6 arm6 armen lo nc6 syncbus orata_ctrl_phase
+xph7 VDD VSS rstnl hi PH7 arm7 armen lo nc7 syncbus orata_ctrl_phase
+
+* SYNC
+* The eight flops pull down a shared bus instead of feeding an OR tree. Pin to
+* pin skew of nand2/nor2 trees reached 18 ps at tt, and a tri-state bus selected
+* by the decoder was disturbed for 200 ps whenever the selection changed. Each
+* pull-down is the same cell with the same load, and nothing on the bus moves
+* until a flop fires. A weak keeper holds the bus and a reset driver precharges
+* it.
+xsync syncbus VSS VSS VDD VDD SYNC sky130_fd_sc_hd__clkinv_2 $ _2: 10 fF wire plus three gates
+xsynckeep SYNC rsti VSS VSS VDD VDD syncbus sky130_fd_sc_hd__einvn_0 $ _0: two 0.64 um hvt PMOS in series
+xsyncpre lo rstnl VSS VSS VDD VDD syncbus sky130_fd_sc_hd__einvn_2 $ _2: precharge in 0.3 ns at ss_cold, _0 took over 1 ns
+
+* STOPOUT0 REPLICA
+xstopslice VDD VSS rstnl hi STOP active hi EN stopx stopbus orata_ctrl_phase
+xstopbus1 hi lo VSS VSS VDD VDD stopbus sky130_fd_sc_hd__einvp_1 $ _1: bus load as for SYNC
+xstopbus2 hi lo VSS VSS VDD VDD stopbus sky130_fd_sc_hd__einvp_1 $ _1
+xstopbus3 hi lo VSS VSS VDD VDD stopbus sky130_fd_sc_hd__einvp_1 $ _1
+xstopbus4 hi lo VSS VSS VDD VDD stopbus sky130_fd_sc_hd__einvp_1 $ _1
+xstopbus5 hi lo VSS VSS VDD VDD stopbus sky130_fd_sc_hd__einvp_1 $ _1
+xstopbus6 hi lo VSS VSS VDD VDD stopbus sky130_fd_sc_hd__einvp_1 $ _1
+xstopbus7 hi lo VSS VSS VDD VDD stopbus sky130_fd_sc_hd__einvp_1 $ _1
+xstopout stopbus VSS VSS VDD VDD STOPOUT0 sky130_fd_sc_hd__clkinv_2 $ _2: as SYNC
+xstopkeep STOPOUT0 rsti VSS VSS VDD VDD stopbus sky130_fd_sc_hd__einvn_0 $ _0: as SYNC
+xstoppre lo rstnl VSS VSS VDD VDD stopbus sky130_fd_sc_hd__einvn_2 $ _2: as SYNC
+
+* FREEZE
+xsyncd SYNC VSS VSS VDD VDD syncd sky130_fd_sc_hd__dlygate4sd1_1 $ 108 ps after SYNC
+xstopoutd STOPOUT0 VSS VSS VDD VDD stopoutd sky130_fd_sc_hd__dlygate4sd1_1 $ load twin of xsyncd
+xfrz syncd ovfq VSS VSS VDD VDD FRZ1 sky130_fd_sc_hd__or2_2 $ _2: 10 fF wire plus one gate
+
+* COARSE BANKS
+xbanka VDD VSS rstnc cka read C1A0 C1A1 C1A2 C1A3 C1A4 C1A5 C1A6 C1A7 C1A8 carrya orata_ctrl_bank9
+xbankb VDD VSS rstnc ckb read C1B0 C1B1 C1B2 C1B3 C1B4 C1B5 C1B6 C1B7 C1B8 carryb orata_ctrl_bank9
+
+* OVERFLOW
+xovf carrya hi rstnc VSS VSS VDD VDD ovfq ovfqn sky130_fd_sc_hd__dfrbp_1 $ _1: four gate loads
+xovfport ovfq VSS VSS VDD VDD OVF sky130_fd_sc_hd__buf_1 $ _1: static flag into 12 fF
+
+* DONE
+xtrig END nostart ovfq VSS VSS VDD VDD trig sky130_fd_sc_hd__or3_1 $ _1: one delay cell
+xdoned0 trig VSS VSS VDD VDD doned0 sky130_fd_sc_hd__clkdlybuf4s50_1 $ 368 ps
+xdoned1 doned0 VSS VSS VDD VDD doned1 sky130_fd_sc_hd__clkdlybuf4s50_1 $ 368 ps
+xdoned2 doned1 VSS VSS VDD VDD doned2 sky130_fd_sc_hd__clkdlybuf4s50_1 $ 368 ps
+xdone doned2 hi rstnl VSS VSS VDD VDD doneq sky130_fd_sc_hd__dfrtp_1 $ _1: one buffer
+xread doneq VSS VSS VDD VDD read sky130_fd_sc_hd__buf_2 $ _2: 24 output gates, 26 fF
+
+* DONE trails the counter outputs so that they are valid when it rises.
+xdoneport read VSS VSS VDD VDD DONE sky130_fd_sc_hd__dlygate4sd1_1 $ about 70 ps after the counts
+
+* STAGE 2
+xstop2n STOP2 VSS VSS VDD VDD stop2n sky130_fd_sc_hd__clkinv_1 $ _1: three gate pins
+xpdclk2 stop2n VSS VSS VDD VDD PDCLK2 sky130_fd_sc_hd__clkinv_4 $ _4: 50 fF in 90 ps
+xcount2a PH20 stop2n VSS VSS VDD VDD ck2a sky130_fd_sc_hd__and2_1 $ _1: same gate on PH20 and PH24
+xcount2b PH24 stop2n VSS VSS VDD VDD ck2b sky130_fd_sc_hd__and2_1 $ _1
+xbank2a VDD VSS rstnc ck2a read C2A0 C2A1 C2A2 orata_ctrl_bank3
+xbank2b VDD VSS rstnc ck2b read C2B0 C2B1 C2B2 orata_ctrl_bank3
+.ends

@@ -1,0 +1,254 @@
+* orata_tda_core: crossover time-difference amplifier, slow and fast chains with their mirror
+.subckt orata_tda_core VDD VSS NB RANGE INS INF START2 STOP2 END CLR NBS NBV
+
+* MIRROR
+xref pb NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ one NB unit, 10 uA into the PMOS diode
+xpdio pb pb VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58  $ 8 units, 1.25 uA a unit
+xpslow nbs pb VDD VDD sky130_fd_pr__pfet_01v8 w=12.5 l=1 as=3.63 ad=3.63 ps=25.58 pd=25.58  $ Is/3 = 15.6 uA, slow chain and VCO2 at ts = 140 ps
+xnslow nbs nbs VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xpfast nbf pb VDD VDD sky130_fd_pr__pfet_01v8 w=14.8 l=1 as=4.29 ad=4.29 ps=30.18 pd=30.18  $ If/Is = 1.19, set from simulated ts and tf for G = 8
+xpwide nbf pb pw VDD sky130_fd_pr__pfet_01v8 w=32 l=1 as=9.28 ad=9.28 ps=64.58 pd=64.58  $ If = 3.7 Is in wide mode, G = 2 from simulated tf
+xswide pw rangeb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ switch, 20 mV at 40 uA
+xnfast nbf nbf VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xpvco nbv pb VDD VDD sky130_fd_pr__pfet_01v8 w=22 l=1 as=6.38 ad=6.38 ps=44.58 pd=44.58  $ Iv/3 = 27.5 uA, Tphi = ts/1.5 = 97 ps
+xnvco nbv nbv VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xirange RANGE VSS VSS VDD VDD rangeb sky130_fd_sc_hd__inv_1
+
+* HOLD DRIVER
+* CLR holds every cell of the replica and both chains at its idle state, so the
+* amplifier is ready for the next conversion a CLR pulse after the last one. The
+* thirty HOLD inputs are about 300 fF.
+xhold CLR VSS VSS VDD VDD hold sky130_fd_sc_hd__buf_8
+
+* STOPOUT REPLICA
+* Four cells at the VCO1 current against one on the SYNC side, and six more inverters,
+* put SYNC - STOPOUT0 = (5, 6] Tphi on stages 3 to 9 of the chains, where the stairs are
+* even, and leave stages 10 to 12 for the window's shift over corners and mismatch. Both chain inputs come from a cell, a probe and inverters, so both chains start
+* from edges of one shape and rails without skew.
+xira INS VSS VSS VDD VDD r0n sky130_fd_sc_hd__inv_2
+xirb r0n VSS VSS VDD VDD r0p sky130_fd_sc_hd__inv_2
+xr1 VDD VSS NBV r0p r0n r1p r1n hold orata_dcell
+xr2 VDD VSS NBV r1p r1n r2p r2n hold orata_dcell
+xr3 VDD VSS NBV r2p r2n r3p r3n hold orata_dcell
+xr4 VDD VSS NBV r3p r3n r4p r4n hold orata_dcell
+xrp1 VDD VSS r1p qr1p orata_probe
+xrn1 VDD VSS r1n qr1n orata_probe
+xrp2 VDD VSS r2p qr2p orata_probe
+xrn2 VDD VSS r2n qr2n orata_probe
+xrp3 VDD VSS r3p qr3p orata_probe
+xrn3 VDD VSS r3n qr3n orata_probe
+xrp4 VDD VSS r4p qr4p orata_probe
+xrn4 VDD VSS r4n qr4n orata_probe
+xisp1 qr4p VSS VSS VDD VDD sp1 sky130_fd_sc_hd__inv_2
+xisn1 qr4n VSS VSS VDD VDD sn1 sky130_fd_sc_hd__inv_2
+xisp2 sp1 VSS VSS VDD VDD sp2 sky130_fd_sc_hd__inv_2
+xisn2 sn1 VSS VSS VDD VDD sn2 sky130_fd_sc_hd__inv_2
+xisp3 sp2 VSS VSS VDD VDD sp3 sky130_fd_sc_hd__inv_2
+xisn3 sn2 VSS VSS VDD VDD sn3 sky130_fd_sc_hd__inv_2
+xisp4 sp3 VSS VSS VDD VDD sp4 sky130_fd_sc_hd__inv_2
+xisn4 sn3 VSS VSS VDD VDD sn4 sky130_fd_sc_hd__inv_2
+xisp5 sp4 VSS VSS VDD VDD sp5 sky130_fd_sc_hd__inv_2
+xisn5 sn4 VSS VSS VDD VDD sn5 sky130_fd_sc_hd__inv_2
+xisp6 sp5 VSS VSS VDD VDD sp6 sky130_fd_sc_hd__inv_2
+xisn6 sn5 VSS VSS VDD VDD sn6 sky130_fd_sc_hd__inv_2
+xisp7 sp6 VSS VSS VDD VDD sip sky130_fd_sc_hd__inv_2
+xisn7 sn6 VSS VSS VDD VDD sin sky130_fd_sc_hd__inv_2
+
+* SYNC CONDITIONING
+xifa INF VSS VSS VDD VDD y0n sky130_fd_sc_hd__inv_2
+xifb y0n VSS VSS VDD VDD y0p sky130_fd_sc_hd__inv_2
+xy1 VDD VSS NBV y0p y0n y1p y1n hold orata_dcell
+xyp1 VDD VSS y1p qy1p orata_probe
+xyn1 VDD VSS y1n qy1n orata_probe
+xifp qy1p VSS VSS VDD VDD fip sky130_fd_sc_hd__inv_2
+xifn qy1n VSS VSS VDD VDD fin sky130_fd_sc_hd__inv_2
+
+* SLOW CHAIN
+* The input cell gives stage 1 an edge of the shape that every later stage sees.
+xsin VDD VSS nbs sip sin s0p s0n hold orata_dcell
+xpsin VDD VSS s0p qsin orata_probe  $ load of the input cell as in the chain
+xs1 VDD VSS nbs s0p s0n s1p s1n hold orata_dcell
+xs2 VDD VSS nbs s1p s1n s2p s2n hold orata_dcell
+xs3 VDD VSS nbs s2p s2n s3p s3n hold orata_dcell
+xs4 VDD VSS nbs s3p s3n s4p s4n hold orata_dcell
+xs5 VDD VSS nbs s4p s4n s5p s5n hold orata_dcell
+xs6 VDD VSS nbs s5p s5n s6p s6n hold orata_dcell
+xs7 VDD VSS nbs s6p s6n s7p s7n hold orata_dcell
+xs8 VDD VSS nbs s7p s7n s8p s8n hold orata_dcell
+xs9 VDD VSS nbs s8p s8n s9p s9n hold orata_dcell
+xs10 VDD VSS nbs s9p s9n s10p s10n hold orata_dcell
+xs11 VDD VSS nbs s10p s10n s11p s11n hold orata_dcell
+xs12 VDD VSS nbs s11p s11n s12p s12n hold orata_dcell
+xsdummy VDD VSS nbs s12p s12n s13p s13n hold orata_dcell  $ end load, so stage 12 sees what the others see
+
+* FAST CHAIN
+xfin VDD VSS nbf fip fin f0p f0n hold orata_dcell
+xpfin VDD VSS f0p qfin orata_probe
+xf1 VDD VSS nbf f0p f0n f1p f1n hold orata_dcell
+xf2 VDD VSS nbf f1p f1n f2p f2n hold orata_dcell
+xf3 VDD VSS nbf f2p f2n f3p f3n hold orata_dcell
+xf4 VDD VSS nbf f3p f3n f4p f4n hold orata_dcell
+xf5 VDD VSS nbf f4p f4n f5p f5n hold orata_dcell
+xf6 VDD VSS nbf f5p f5n f6p f6n hold orata_dcell
+xf7 VDD VSS nbf f6p f6n f7p f7n hold orata_dcell
+xf8 VDD VSS nbf f7p f7n f8p f8n hold orata_dcell
+xf9 VDD VSS nbf f8p f8n f9p f9n hold orata_dcell
+xf10 VDD VSS nbf f9p f9n f10p f10n hold orata_dcell
+xf11 VDD VSS nbf f10p f10n f11p f11n hold orata_dcell
+xf12 VDD VSS nbf f11p f11n f12p f12n hold orata_dcell
+xfdummy VDD VSS nbf f12p f12n f13p f13n hold orata_dcell  $ end load, so stage 12 sees what the others see
+
+* PROBES
+* Every chain node drives one probe, as in both VCOs, so all cells see one load.
+xps1 VDD VSS s1p ps1 orata_probe
+xqs1 VDD VSS s1n qs1 orata_probe
+xpf1 VDD VSS f1n pf1 orata_probe
+xqf1 VDD VSS f1p qf1 orata_probe
+xps2 VDD VSS s2p ps2 orata_probe
+xqs2 VDD VSS s2n qs2 orata_probe
+xpf2 VDD VSS f2n pf2 orata_probe
+xqf2 VDD VSS f2p qf2 orata_probe
+xps3 VDD VSS s3p ps3 orata_probe
+xqs3 VDD VSS s3n qs3 orata_probe
+xpf3 VDD VSS f3n pf3 orata_probe
+xqf3 VDD VSS f3p qf3 orata_probe
+xps4 VDD VSS s4p ps4 orata_probe
+xqs4 VDD VSS s4n qs4 orata_probe
+xpf4 VDD VSS f4n pf4 orata_probe
+xqf4 VDD VSS f4p qf4 orata_probe
+xps5 VDD VSS s5p ps5 orata_probe
+xqs5 VDD VSS s5n qs5 orata_probe
+xpf5 VDD VSS f5n pf5 orata_probe
+xqf5 VDD VSS f5p qf5 orata_probe
+xps6 VDD VSS s6p ps6 orata_probe
+xqs6 VDD VSS s6n qs6 orata_probe
+xpf6 VDD VSS f6n pf6 orata_probe
+xqf6 VDD VSS f6p qf6 orata_probe
+xps7 VDD VSS s7p ps7 orata_probe
+xqs7 VDD VSS s7n qs7 orata_probe
+xpf7 VDD VSS f7n pf7 orata_probe
+xqf7 VDD VSS f7p qf7 orata_probe
+xps8 VDD VSS s8p ps8 orata_probe
+xqs8 VDD VSS s8n qs8 orata_probe
+xpf8 VDD VSS f8n pf8 orata_probe
+xqf8 VDD VSS f8p qf8 orata_probe
+xps9 VDD VSS s9p ps9 orata_probe
+xqs9 VDD VSS s9n qs9 orata_probe
+xpf9 VDD VSS f9n pf9 orata_probe
+xqf9 VDD VSS f9p qf9 orata_probe
+xps10 VDD VSS s10p ps10 orata_probe
+xqs10 VDD VSS s10n qs10 orata_probe
+xpf10 VDD VSS f10n pf10 orata_probe
+xqf10 VDD VSS f10p qf10 orata_probe
+xps11 VDD VSS s11p ps11 orata_probe
+xqs11 VDD VSS s11n qs11 orata_probe
+xpf11 VDD VSS f11n pf11 orata_probe
+xqf11 VDD VSS f11p qf11 orata_probe
+xps12 VDD VSS s12p ps12 orata_probe
+xqs12 VDD VSS s12n qs12 orata_probe
+xpf12 VDD VSS f12n pf12 orata_probe
+xqf12 VDD VSS f12p qf12 orata_probe
+xq0 VDD VSS s0n qs0 orata_probe
+xf0 VDD VSS f0n pf0 orata_probe  $ load twin of xq0
+xps13 VDD VSS s13p ps13 orata_probe
+xqs13 VDD VSS s13n qs13 orata_probe
+xpf13 VDD VSS f13n pf13 orata_probe
+xqf13 VDD VSS f13p qf13 orata_probe
+
+* CROSSOVER DETECTORS
+* Each stage has a mutual-exclusion element between the fast and the slow arrival, so a
+* near tie resolves instead of leaving a runt pulse. The filter passes a grant only once
+* the two NAND outputs have separated by a threshold.
+xma1 pf1 mb1 VSS VSS VDD VDD ma1 sky130_fd_sc_hd__nand2_1
+xmb1 qs1 ma1 VSS VSS VDD VDD mb1 sky130_fd_sc_hd__nand2_1
+xgp1 g1 ma1 mb1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xgn1 g1 ma1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xma2 pf2 mb2 VSS VSS VDD VDD ma2 sky130_fd_sc_hd__nand2_1
+xmb2 qs2 ma2 VSS VSS VDD VDD mb2 sky130_fd_sc_hd__nand2_1
+xgp2 g2 ma2 mb2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xgn2 g2 ma2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xma3 pf3 mb3 VSS VSS VDD VDD ma3 sky130_fd_sc_hd__nand2_1
+xmb3 qs3 ma3 VSS VSS VDD VDD mb3 sky130_fd_sc_hd__nand2_1
+xgp3 g3 ma3 mb3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xgn3 g3 ma3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xma4 pf4 mb4 VSS VSS VDD VDD ma4 sky130_fd_sc_hd__nand2_1
+xmb4 qs4 ma4 VSS VSS VDD VDD mb4 sky130_fd_sc_hd__nand2_1
+xgp4 g4 ma4 mb4 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xgn4 g4 ma4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xma5 pf5 mb5 VSS VSS VDD VDD ma5 sky130_fd_sc_hd__nand2_1
+xmb5 qs5 ma5 VSS VSS VDD VDD mb5 sky130_fd_sc_hd__nand2_1
+xgp5 g5 ma5 mb5 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xgn5 g5 ma5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xma6 pf6 mb6 VSS VSS VDD VDD ma6 sky130_fd_sc_hd__nand2_1
+xmb6 qs6 ma6 VSS VSS VDD VDD mb6 sky130_fd_sc_hd__nand2_1
+xgp6 g6 ma6 mb6 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xgn6 g6 ma6 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xma7 pf7 mb7 VSS VSS VDD VDD ma7 sky130_fd_sc_hd__nand2_1
+xmb7 qs7 ma7 VSS VSS VDD VDD mb7 sky130_fd_sc_hd__nand2_1
+xgp7 g7 ma7 mb7 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xgn7 g7 ma7 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xma8 pf8 mb8 VSS VSS VDD VDD ma8 sky130_fd_sc_hd__nand2_1
+xmb8 qs8 ma8 VSS VSS VDD VDD mb8 sky130_fd_sc_hd__nand2_1
+xgp8 g8 ma8 mb8 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xgn8 g8 ma8 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xma9 pf9 mb9 VSS VSS VDD VDD ma9 sky130_fd_sc_hd__nand2_1
+xmb9 qs9 ma9 VSS VSS VDD VDD mb9 sky130_fd_sc_hd__nand2_1
+xgp9 g9 ma9 mb9 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xgn9 g9 ma9 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xma10 pf10 mb10 VSS VSS VDD VDD ma10 sky130_fd_sc_hd__nand2_1
+xmb10 qs10 ma10 VSS VSS VDD VDD mb10 sky130_fd_sc_hd__nand2_1
+xgp10 g10 ma10 mb10 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xgn10 g10 ma10 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xma11 pf11 mb11 VSS VSS VDD VDD ma11 sky130_fd_sc_hd__nand2_1
+xmb11 qs11 ma11 VSS VSS VDD VDD mb11 sky130_fd_sc_hd__nand2_1
+xgp11 g11 ma11 mb11 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xgn11 g11 ma11 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xma12 pf12 mb12 VSS VSS VDD VDD ma12 sky130_fd_sc_hd__nand2_1
+xmb12 qs12 ma12 VSS VSS VDD VDD mb12 sky130_fd_sc_hd__nand2_1
+xgp12 g12 ma12 mb12 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xgn12 g12 ma12 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+
+* FIRST CROSSOVER
+* The grant of stage k passes the slow edge of stage k + 1, which comes ts after the
+* slow edge of stage k. STOP2 - START2 is then k ts plus a constant, whatever the lead
+* at the crossover, so each stair is flat and one VCO2 step long, and a grant has ts to
+* resolve. START2 is taken from the first replica cell, about 3.2 ts before the slow
+* chain input, because VCO2 needs about 500 ps from RUN to its first steady edge and
+* the first stair must clear that.
+xe0 VDD qr1n VSS VSS VDD VDD e0 sky130_fd_sc_hd__and2_1  $ stage-0 replica, early
+xe1 g1 qs2 VSS VSS VDD VDD e1 sky130_fd_sc_hd__and2_1
+xe2 g2 qs3 VSS VSS VDD VDD e2 sky130_fd_sc_hd__and2_1
+xe3 g3 qs4 VSS VSS VDD VDD e3 sky130_fd_sc_hd__and2_1
+xe4 g4 qs5 VSS VSS VDD VDD e4 sky130_fd_sc_hd__and2_1
+xe5 g5 qs6 VSS VSS VDD VDD e5 sky130_fd_sc_hd__and2_1
+xe6 g6 qs7 VSS VSS VDD VDD e6 sky130_fd_sc_hd__and2_1
+xe7 g7 qs8 VSS VSS VDD VDD e7 sky130_fd_sc_hd__and2_1
+xe8 g8 qs9 VSS VSS VDD VDD e8 sky130_fd_sc_hd__and2_1
+xe9 g9 qs10 VSS VSS VDD VDD e9 sky130_fd_sc_hd__and2_1
+xe10 g10 qs11 VSS VSS VDD VDD e10 sky130_fd_sc_hd__and2_1
+xe11 g11 qs12 VSS VSS VDD VDD e11 sky130_fd_sc_hd__and2_1
+xe12 g12 qs13 VSS VSS VDD VDD e12 sky130_fd_sc_hd__and2_1
+xh1 e1 e2 e3 e4 VSS VSS VDD VDD h1 sky130_fd_sc_hd__nor4_1
+xh2 e5 e6 e7 e8 VSS VSS VDD VDD h2 sky130_fd_sc_hd__nor4_1
+xh3 e9 e10 e11 e12 VSS VSS VDD VDD h3 sky130_fd_sc_hd__nor4_1
+xbd qs13 VSS VSS VDD VDD bd sky130_fd_sc_hd__dlygate4sd1_1  $ backstop after the last stair
+xbk bd VDD VSS VSS VDD VDD bk sky130_fd_sc_hd__nand2_1
+xstop h1 h2 h3 bk VSS VSS VDD VDD setstop sky130_fd_sc_hd__and4_1
+xh0 e0 VSS VSS VSS VSS VSS VDD VDD h0 sky130_fd_sc_hd__nor4_1
+xstart h0 VDD VDD VDD VSS VSS VDD VDD setstart sky130_fd_sc_hd__and4_1
+
+* OUTPUT LATCHES
+xclr CLR VSS VSS VDD VDD clrb sky130_fd_sc_hd__inv_1
+xlstopa setstop stopb VSS VSS VDD VDD stopq sky130_fd_sc_hd__nand2_1
+xlstopb stopq clrb VSS VSS VDD VDD stopb sky130_fd_sc_hd__nand2_1
+xostop stopq VSS VSS VDD VDD STOP2 sky130_fd_sc_hd__buf_2
+xlstarta setstart startb VSS VSS VDD VDD startq sky130_fd_sc_hd__nand2_1
+xlstartb startq clrb VSS VSS VDD VDD startb sky130_fd_sc_hd__nand2_1
+* START2 is held back by two inverters so that each flat stair of STOP2 - START2 lands
+* half a VCO2 step from the VCO2 edges, which PD2 and the fine banks then never meet.
+xdstart1 startq VSS VSS VDD VDD startd1 sky130_fd_sc_hd__inv_1
+xdstart2 startd1 VSS VSS VDD VDD startd2 sky130_fd_sc_hd__inv_1
+xostart startd2 VSS VSS VDD VDD START2 sky130_fd_sc_hd__buf_2
+xend ps12 VSS VSS VDD VDD END sky130_fd_sc_hd__inv_2
+
+.ends orata_tda_core

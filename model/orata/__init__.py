@@ -1,0 +1,1 @@
+"""ORATA: code assembly, bench measurements and the behavioural model of the channel."""

@@ -1,0 +1,461 @@
+"""Command benches of the channel: the amplifier and fine stage swept over the residue."""
+
+import argparse
+import sys
+
+from . import measure, sim
+from .code import CodeError, Raw, Trim, assemble, phase, steps, FINE_OFS
+
+# AMPLIFIER AND FINE STAGE
+# The deck holds what the channel holds around the amplifier: bias, VCO1 with its phase
+# detectors and control loads, the amplifier, VCO2 with its detectors and bank loads.
+# STOPOUT0 and SYNC come from standard-cell drivers as in the control block.
+FIXTURE = """
+vdd vdd 0 {vdd}
+ven en0 0 {vdd}
+xen en0 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
+vrange range0 0 {range_volts}
+xrange range0 0 0 vdd vdd range sky130_fd_sc_hd__buf_2
+xbias vdd 0 en nb orata_bias
+xtda vdd 0 nb range ins inf start2 stop2 end clr nbs nbv orata_tda_core
+xvco2 vdd 0 nbs start2 0 ph20 ph21 ph22 ph23 ph24 ph25 ph26 ph27 orata_vco
+xck2 stop2 0 0 vdd vdd pdclk2 sky130_fd_sc_hd__buf_4
+{detectors}
+xins ins0 0 0 vdd vdd ins sky130_fd_sc_hd__buf_2
+xinf inf0 0 0 vdd vdd inf sky130_fd_sc_hd__buf_2
+xclr clr0 0 0 vdd vdd clr sky130_fd_sc_hd__buf_2
+vins ins0 0 pwl({ins})
+vinf inf0 0 pwl({inf})
+vclr clr0 0 pwl({clr})
+{coarse}"""
+
+# VCO1 with its detectors and control loads, for the phase step alone
+COARSE = """
+xvco1 vdd 0 nbv run1 0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 orata_vco
+xck1 0 0 0 vdd vdd pdclk1 sky130_fd_sc_hd__buf_4
+xrun run0 0 0 vdd vdd run1 sky130_fd_sc_hd__buf_2
+vrun run0 0 pwl({run})
+"""
+
+
+def detectors(coarse):
+    lines = []
+    for j in range(4):
+        lines.append(f"xpd2{j} vdd 0 pdclk2 ph2{j} ph2{j + 4} p2{j} pb2{j} orata_pd")
+        if coarse:
+            lines.append(f"xpd1{j} vdd 0 pdclk1 ph{j} ph{j + 4} q1{j} qb1{j} orata_pd")
+    for j in range(8):
+        lines.append(f"xl2{j} ph2{j} 0 0 0 vdd vdd l2{j} sky130_fd_sc_hd__and2_1")
+        lines.append(f"cw2{j} ph2{j} 0 3f")
+        if coarse:
+            lines.append(f"xla{j} ph{j} 0 0 0 vdd vdd la{j} sky130_fd_sc_hd__and2_1")
+            lines.append(f"xlb{j} ph{j} 0 0 0 0 vdd vdd lb{j} sky130_fd_sc_hd__and3_1")
+            lines.append(f"cw1{j} ph{j} 0 4f")
+    return "\n".join(lines)
+
+
+def pwl(edges, volts, edge=60e-12):
+    """A pwl source from (time, level) steps, starting low."""
+    points = [(0.0, 0.0)]
+    for time, level in edges:
+        points += [(time, points[-1][1]), (time + edge, level * volts)]
+    return " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
+
+
+def deck(mode, events, run_at, stop):
+    """events: (start of INS, delay of INF, time high), each followed by a CLR pulse; run_at starts VCO1."""
+    volts = sim.vdd()
+    ins, inf, clr = [], [], [(0.1e-9, 1), (0.5e-9, 0)]
+    for start, delay, high in events:
+        ins += [(start, 1), (start + high, 0)]
+        inf += [(start + delay, 1), (start + high, 0)]
+        clr += [(start + high, 1), (start + high + 1.2e-9, 0)]
+    coarse = COARSE.format(run=pwl([(run_at, 1)], volts)) if run_at else ""
+    return FIXTURE.format(vdd="{vdd}", range_volts="{vdd}" if mode == "wide" else 0, detectors=detectors(bool(run_at)),
+                          ins=pwl(ins, volts), inf=pwl(inf, volts), clr=pwl(clr, volts), coarse=coarse), stop
+
+
+def stage_times(waves, start, volts):
+    half = volts / 2
+    slow = [sim.first(waves[f"xtda.s{k}p"], half, True, start) for k in (0, 12)]
+    fast = [sim.first(waves[f"xtda.f{k}p"], half, True, start) for k in (0, 12)]
+    return slow, fast
+
+
+def tda(mode):
+    volts, half = sim.vdd(), sim.vdd() / 2
+
+    # Phase step, stage delays and the amplifier's range, from one edge pair
+    probe = [(8e-9, 0.6e-9, 5e-9)]
+    body, stop = deck(mode, probe, 1e-9, 14e-9)
+    nodes = ["ph1", "ins", "inf", "xtda.s0p", "xtda.s12p", "xtda.f0p", "xtda.f12p", "start2", "stop2", "pdclk2"]
+    nodes += [f"ph2{j}" for j in range(8)]
+    waves = sim.run("tda_setup", body, nodes, stop)
+    edges = sim.crossings(waves["ph1"], half, True, 1e-9, 8e-9)
+    if len(edges) < 5:
+        raise sim.SimError(f"VCO1 gave {len(edges)} edges of phase 1 in 7 ns")
+    tphi = (edges[-1] - edges[-3]) / 16
+    (s0, s12), (f0, f12) = stage_times(waves, 7.5e-9, volts)
+    t_ins = sim.first(waves["ins"], half, True, 7.5e-9)
+    t_inf = sim.first(waves["inf"], half, True, 7.5e-9)
+    ts, tf = (s12 - s0) / 12, (f12 - f0) / 12
+    if ts <= tf:
+        raise sim.SimError(f"the fast chain is not faster: ts {ts * 1e12:.1f} ps, tf {tf * 1e12:.1f} ps")
+
+    # The residue is SYNC - STOPOUT0 at the amplifier's pins less the 4.5 phase steps that
+    # the STOPOUT replica stands for, so the channel puts it in [0.5, 1.5) Tphi.
+    def residue(ins, inf):
+        return inf - ins - 4.5 * tphi
+
+    # A residue crosses over by stage 12 while the fast edge gains on the slow one enough.
+    reach = (s12 - t_ins) - (f12 - t_inf) - 4.5 * tphi
+
+    print(f"tphi_ps = {tphi * 1e12:.3f}")
+    print(f"ts_ps = {ts * 1e12:.3f}")
+    print(f"tf_ps = {tf * 1e12:.3f}")
+    print(f"range_steps = {reach / tphi:.4f}")
+
+    # PD2 samples VCO2 best half a phase step after its last edge.
+    sample = sim.first(waves["pdclk2"], half, True, 7.5e-9)
+    # The first edge of phase 0 is the release of the held stage, not a steady edge.
+    passed = [edge for j in range(8) for edge in sim.crossings(waves[f"ph2{j}"], half, True, 7.5e-9, sample)[j == 0:]]
+    if passed:
+        print(f"vco2_sample_steps = {(sample - max(passed)) / ts:.3f}")
+
+    # Residue sweep: over four points a code across the window. The wide LSB is about
+    # 0.75 Tphi, so its window spans three phase steps of the amplifier's range.
+    low, high_end = WINDOWS[mode]
+    step = (ts - tf) / 4.5
+    residues = [(low - 0.05) * tphi + i * step for i in range(int((high_end - low + 0.1) * tphi / step) + 1)]
+    high = 6.5 * tphi + 13 * ts + 0.3e-9
+    period = high + 1.5e-9
+    events = [(1e-9 + i * period, r + 4.5 * tphi, high) for i, r in enumerate(residues)]
+    body, stop = deck(mode, events, 0, events[-1][0] + period)
+    nodes = ["ins", "inf", "start2", "stop2", "pdclk2", "ph20", "ph21", "ph24", "p20", "p21", "p22", "p23"]
+    waves = sim.run("tda_sweep", body, nodes, stop)
+    found, codes = [], []
+    for start, _, _ in events:
+        t_ins = sim.first(waves["ins"], half, True, start)
+        t_inf = sim.first(waves["inf"], half, True, start)
+        launch = sim.first(waves["start2"], half, True, start)
+        sample = sim.first(waves["pdclk2"], half, True, start)
+        # The fine banks count up to their gate, which closes about when PD2 samples.
+        bank_a = len(sim.crossings(waves["ph20"], half, True, launch - 0.2e-9, sample))
+        bank_b = len(sim.crossings(waves["ph24"], half, True, launch - 0.2e-9, sample))
+        bits = [int(sim.value(waves[f"p2{j}"], start + high) > half) for j in range(4)]
+        reading = phase(bits)
+        found.append(residue(t_ins, t_inf))
+        codes.append(steps(bank_a, bank_b, reading, FINE_OFS))
+        print(f"point residue_ps={found[-1] * 1e12:.3f} out_ps={(sample - launch) * 1e12:.3f} "
+              f"a={bank_a} b={bank_b} reading={reading} code={codes[-1]}")
+
+    lsb, widest, missing = measure.lsb(found, codes, low * tphi, high_end * tphi)
+    print(f"gain = {ts / lsb:.4f}")
+    print(f"lsb_ps = {lsb * 1e12:.4f}")
+    print(f"widest_ps = {widest * 1e12:.3f}")
+    print(f"missing_codes = {missing}")
+
+
+
+
+
+
+# CHANNEL
+# START comes from the SPAD front-end model, a 100 ps edge through 2 kohm. STOP, CLR, EN
+# and RANGE come from standard-cell drivers, and every output drives one gate. The channel
+# has a supply of its own, so its energy leaves out the bench's drivers and loads.
+OUTPUTS = ([f"c1a{i}" for i in range(9)] + [f"c1b{i}" for i in range(9)] + [f"p1{i}" for i in range(4)]
+           + [f"c2a{i}" for i in range(3)] + [f"c2b{i}" for i in range(3)] + [f"p2{i}" for i in range(4)]
+           + ["done", "hit", "ovf"])
+CHANNEL = """
+vdd vdd 0 {vdd}
+vchannel vchannel 0 {vdd}
+vspad spad 0 pwl({start})
+rspad spad start 2k
+ven en0 0 pwl({en})
+xen en0 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
+vstop stop0 0 pwl({stop})
+xstop stop0 0 0 vdd vdd stop sky130_fd_sc_hd__buf_2
+vclr clr0 0 pwl({clr})
+xclr clr0 0 0 vdd vdd clr sky130_fd_sc_hd__buf_2
+vrange range0 0 {range_volts}
+xrange range0 0 0 vdd vdd range sky130_fd_sc_hd__buf_2
+xdut vchannel 0 en start stop range clr {outputs} orata_channel
+{loads}
+"""
+
+
+def channel(conversions, en=None, mode="fine"):
+    """Deck body for conversions (start, interval, read time); CLR follows each read. en: EN steps, else high."""
+    volts = sim.vdd()
+    start, stop, clr = [], [], [(0.1e-9, 1), (1.3e-9, 0)]
+    for begin, interval, read in conversions:
+        start += [(begin, 1), (read, 0)]
+        stop += [(begin + interval, 1), (read, 0)]
+        clr += [(read, 1), (read + 1.2e-9, 0)]
+    loads = "\n".join(f"xl{name} {name} 0 0 vdd vdd nc{name} sky130_fd_sc_hd__inv_1" for name in OUTPUTS)
+    return CHANNEL.format(vdd="{vdd}", start=pwl(start, volts, 100e-12), stop=pwl(stop, volts), clr=pwl(clr, volts),
+                          en=pwl(en, volts) if en else f"0 {volts}", range_volts="{vdd}" if mode == "wide" else 0,
+                          outputs=" ".join(OUTPUTS), loads=loads)
+
+
+def raw_at(waves, time, half):
+    bit = {name: int(sim.value(waves[name], time) > half) for name in OUTPUTS}
+    number = lambda prefix, width: sum(bit[f"{prefix}{i}"] << i for i in range(width))
+    return Raw(c1a=number("c1a", 9), c1b=number("c1b", 9), p1=tuple(bit[f"p1{i}"] for i in range(4)),
+               c2a=number("c2a", 3), c2b=number("c2b", 3), p2=tuple(bit[f"p2{i}"] for i in range(4)),
+               done=bit["done"], hit=bit["hit"], ovf=bit["ovf"])
+
+
+def convert(conversions, name, mode="fine", en=None, extra=(), stop=None, step="20p"):
+    """Run the channel and return (measured interval, raw outputs, DONE time) of each conversion."""
+    half = sim.vdd() / 2
+    nodes = OUTPUTS + ["start", "stop"] + list(extra)
+    waves = sim.run(name, channel(conversions, en, mode), nodes, stop or conversions[-1][2] + 0.6e-9, step)
+    found = []
+    for begin, interval, read in conversions:
+        t_start = sim.first(waves["start"], half, True, begin - 0.05e-9)
+        t_stop = sim.first(waves["stop"], half, True, begin + interval - 0.05e-9)
+        done = sim.crossings(waves["done"], half, True, begin, read)
+        raw = raw_at(waves, read - 0.05e-9, half)
+        found.append((t_stop - t_start, raw, done[0] if done else None))
+    return found, waves
+
+
+def schedule(intervals, settle, conversion):
+    """(start, interval, read) for back-to-back conversions."""
+    found, begin = [], settle
+    for interval in intervals:
+        read = begin + interval + conversion
+        found.append((begin, interval, read))
+        begin = read + 1.6e-9
+    return found
+
+
+def timing(mode):
+    """Phase edges of VCO1 after START, the STOP-to-sample delay and the conversion time, from one conversion."""
+    half = sim.vdd() / 2
+    extra = [f"xdut.ph{j}" for j in range(8)] + ["xdut.pdclk1"]
+    found, waves = convert([(2e-9, 6e-9, 14e-9)], "timing", mode, extra=extra)
+    interval, raw, done = found[0]
+    if done is None or not raw.hit:
+        raise sim.SimError("the timing conversion gave no DONE or no HIT")
+    t_start = sim.first(waves["start"], half, True, 1.9e-9)
+    t_stop = sim.first(waves["stop"], half, True, 7.9e-9)
+    sample = sim.first(waves["xdut.pdclk1"], half, True, t_stop) - t_stop
+    edges = {j: sim.crossings(waves[f"xdut.ph{j}"], half, True, t_start, t_stop) for j in range(8)}
+    if min(len(times) for times in edges.values()) < 4:
+        raise sim.SimError("VCO1 gave fewer than four periods in 6 ns")
+    period = (edges[2][-1] - edges[2][-3]) / 2
+    return t_start, edges, sample, period / 8, done - t_stop
+
+
+def linearity(mode):
+    t_start, edges, sample, tphi, conversion = timing(mode)
+    # A comparator flips when PDCLK1, plus its aperture, passes the rising edge of its phase.
+    first, aperture = 1.6e-9, PD_APERTURE
+    wraps = sorted(min(t - sample - aperture - t_start for t in times if t - sample - aperture - t_start >= first)
+                   for times in edges.values())
+    lsb_guess = 1.53 * tphi / (8 if mode == "fine" else 2)
+    print(f"tphi_ps = {tphi * 1e12:.3f}")
+    print(f"sample_ps = {sample * 1e12:.3f}")
+
+    # Eight intervals over two wraps, and a pair 2.5 LSB apart across each of the eight wraps
+    spread = [wraps[0] + 0.5 * tphi + i * 2 * tphi / 7 for i in range(8)]
+    pairs = [w + sign * 1.25 * lsb_guess for w in wraps for sign in (-1, 1)]
+    runs = schedule(spread + pairs, 2e-9, conversion + 1.2e-9)
+    found, _ = convert(runs, "conversions", mode)
+    for (begin, _, read), (interval, raw, done) in zip(runs, found):
+        if done is None:
+            raise sim.SimError(f"the conversion at {begin * 1e9:.2f} ns gave no DONE by {read * 1e9:.2f} ns")
+        print(f"conversion interval_ps={interval * 1e12:.3f} c1a={raw.c1a} c1b={raw.c1b} p1={phase(raw.p1)} "
+              f"c2a={raw.c2a} c2b={raw.c2b} p2={phase(raw.p2)} hit={raw.hit} ovf={raw.ovf} done_ps={(done - begin) * 1e12:.1f}")
+
+    trim = search(found[:8], found[8:])
+    codes = [assemble(raw, trim)[0] for _, raw, _ in found]
+    intervals = [interval for interval, _, _ in found]
+    error, slope = measure.fit_error(intervals[:8], codes[:8])
+    pairs_found = [(intervals[8 + 2 * j], codes[8 + 2 * j], intervals[9 + 2 * j], codes[9 + 2 * j]) for j in range(8)]
+    step = measure.min_step(pairs_found)
+    flagged = sum(assemble(raw, trim)[1] for _, raw, _ in found)
+    print(f"trim n_min={trim.n_min} n_max={trim.n_max} n_th={trim.n_th} pd_ofs={trim.pd_ofs}")
+    print(f"lsb_fit_ps = {1 / slope * 1e12:.3f}")
+    print(f"flagged = {flagged}")
+    print(f"err_lsb = {error:.4f}")
+    print(f"min_step_lsb = {step:.4f}")
+
+
+def search(spread, pairs):
+    """Trim constants from the conversions: bank offset, fine counts at the residue ends, wrap threshold."""
+    best = None
+    for offset in range(8):
+        coarse = [steps(raw.c1a, raw.c1b, phase(raw.p1), offset) for _, raw, _ in spread + pairs]
+        times = [interval for interval, _, _ in spread + pairs]
+        # The right bank offset leaves the coarse count monotonic in the interval.
+        order = sorted(range(len(times)), key=times.__getitem__)
+        falls = sum(coarse[b] < coarse[a] for a, b in zip(order, order[1:]))
+        jumps = max(abs(coarse[b] - coarse[a]) for a, b in zip(order, order[1:]))
+        score = (falls, jumps)
+        if best is None or score < best[0]:
+            best = (score, offset)
+    offset = best[1]
+    fine = lambda raw: steps(raw.c2a, raw.c2b, phase(raw.p2), FINE_OFS)
+    coarse = lambda raw: steps(raw.c1a, raw.c1b, phase(raw.p1), offset)
+
+    # Fine code slope between wraps, from intervals with the same coarse count
+    slopes = []
+    for (t0, r0, _), (t1, r1, _) in zip(spread, spread[1:]):
+        if coarse(r0) == coarse(r1) and fine(r0) != fine(r1):
+            slopes.append((t1 - t0) / (fine(r0) - fine(r1)))
+    if not slopes:
+        raise measure.MeasureError("no two intervals within one phase step gave different fine counts")
+    lsb = sum(slopes) / len(slopes)
+
+    # Span of fine codes across each wrap
+    spans = []
+    for (t0, r0, _), (t1, r1, _) in zip(pairs[::2], pairs[1::2]):
+        if coarse(r1) - coarse(r0) != 1:
+            raise measure.MeasureError(f"the pair at {t0 * 1e12:.1f} ps does not straddle one wrap "
+                                       f"(coarse {coarse(r0)} and {coarse(r1)})")
+        spans.append(fine(r1) - fine(r0) + (t1 - t0) / lsb)
+    gain = max(round(span) for span in spans)
+    top = max(fine(raw) for _, raw, _ in spread + pairs)
+    print(f"spans = {' '.join(f'{span:.2f}' for span in spans)}")
+    return Trim(n_min=top - gain, n_max=top, n_th=top + 2, pd_ofs=offset)
+
+
+def convert_one(mode):
+    """The main job: one conversion of ORATA_INTERVAL, with its raw outputs and code."""
+    import os
+    text = os.environ.get("ORATA_INTERVAL", "2.5n")
+    interval = float(text.rstrip("ns").rstrip("n")) * (1e-9 if text.endswith("n") or text.endswith("ns") else 1)
+    if not 0.5e-9 <= interval <= 250e-9:
+        raise ValueError(f"ORATA_INTERVAL {text!r} is outside 0.5 to 250 ns")
+    found, _ = convert([(2e-9, interval, 2e-9 + interval + 6e-9)], "convert", mode)
+    measured, raw, done = found[0]
+    print(f"interval_ps = {measured * 1e12:.3f}")
+    for name in ("c1a", "c1b", "c2a", "c2b", "hit", "ovf", "done"):
+        print(f"{name} = {getattr(raw, name)}")
+    print(f"p1 = {phase(raw.p1)}")
+    print(f"p2 = {phase(raw.p2)}")
+    code, err = assemble(raw, NOMINAL)
+    print(f"code = {code}")
+    print(f"err = {int(err)}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m orata.bench", description=__doc__)
+    parser.add_argument("bench", choices=list(BENCHES))
+    parser.add_argument("--mode", choices=["fine", "wide"], default="fine")
+    args = parser.parse_args(argv)
+    try:
+        BENCHES[args.bench](args.mode)
+    except (sim.SimError, measure.MeasureError, ValueError) as error:
+        sys.exit(f"bench {args.bench}: {error}")
+
+
+# WAKE-UP, ENERGY AND EN-LOW CURRENT
+def wake(mode):
+    """EN from sleep, a 20 ns conversion as soon as the bias allows, and the same interval settled."""
+    half = sim.vdd() / 2
+    en_at, first_start, interval = 1e-9, 46e-9, 20e-9
+    conversion = 7e-9
+    runs = [(first_start, interval, first_start + interval + conversion)]
+    runs.append((runs[0][2] + 20e-9, interval, runs[0][2] + 20e-9 + interval + conversion))
+    found, waves = convert(runs, "wake", mode, en=[(en_at, 1)], extra=["en", "xdut.nb", "xdut.ph1"])
+    (first, raw_first, done_first), (settled, raw_settled, _) = found
+    if done_first is None:
+        raise sim.SimError("the first conversion after EN gave no DONE")
+    t_en = sim.first(waves["en"], half, True, 0.5e-9)
+    codes = [assemble(raw, NOMINAL)[0] for raw in (raw_first, raw_settled)]
+    # Both intervals are measured at the pins, so the settled code is moved to the first interval.
+    lsb = NOMINAL_LSB[mode]
+    difference = codes[0] - codes[1] - (first - settled) / lsb
+    times, volts = waves["xdut.nb"]
+    final = sim.value(waves["xdut.nb"], first_start - 1e-9)
+    outside = [time for time, level in zip(times, volts) if time < first_start and abs(level - final) > NB_PERCENT]
+    edges = sim.crossings(waves["xdut.ph1"], half, True, first_start, first_start + 6e-9)
+    print(f"code_first = {codes[0]}")
+    print(f"code_settled = {codes[1]}")
+    print(f"code_difference_lsb = {difference:.3f}")
+    print(f"valid = {int(abs(difference) <= 2)}")
+    if abs(difference) <= 2:
+        print(f"valid_ns = {(done_first - t_en) * 1e9:.3f}")
+    print(f"first_period_err_pct = {measure.period_error(edges[:5]):.3f}")
+    print(f"bias_settle_ns = {((outside[-1] if outside else t_en) - t_en) * 1e9:.3f}")
+
+
+
+def energy(mode):
+    """Supply energy of one shot: EN up, a 50 ns conversion, and EN down three 10 ns clocks after DONE."""
+    half = sim.vdd() / 2
+    en_at, start, interval = 1e-9, 46e-9, 50e-9
+    read = start + interval + 7e-9
+    off = read + 30e-9
+    found, waves = convert([(start, interval, read)], "energy", mode, en=[(en_at, 1), (off, 0)],
+                           extra=["en", "i(vchannel)"], stop=off + 2e-9)
+    _, raw, done = found[0]
+    if done is None or not raw.hit:
+        raise sim.SimError("the 50 ns conversion gave no DONE or no HIT")
+    t_on = sim.first(waves["en"], half, True, 0.5e-9)
+    t_off = sim.first(waves["en"], half, False, t_on)
+    t_start = sim.first(waves["start"], half, True, start - 0.1e-9)
+    volts = sim.vdd()
+    shot = -volts * sim.integral(waves["i(vchannel)"], t_on, t_off + 1e-9)
+    conversion = -volts * sim.integral(waves["i(vchannel)"], t_start, done)
+    idle = -volts * sim.integral(waves["i(vchannel)"], t_on + 40e-9, t_start - 0.2e-9) / (t_start - 0.2e-9 - t_on - 40e-9)
+    print(f"e_conv_pj = {shot * 1e12:.3f}")
+    print(f"e_start_done_pj = {conversion * 1e12:.3f}")
+    print(f"p_waiting_uw = {idle * 1e6:.3f}")
+
+
+def leak(mode):
+    """Supply current with EN low for 1 us, averaged from a transient."""
+    found_nodes = ["i(vchannel)", "en"]
+    body = channel([(2e-6, 1e-9, 2e-6)], [(3e-6, 1)], mode)
+    waves = sim.run("leak", body, found_nodes, 1e-6, "1n")
+    current = -sim.integral(waves["i(vchannel)"], 0.1e-6, 1e-6) / 0.9e-6
+    if sim.value(waves["en"], 0.5e-6) > 0.1:
+        raise sim.SimError("EN was not low")
+    print(f"i_en_low_ua = {current * 1e6:.5f}")
+
+
+def arming(mode):
+    """STOP stepped through +-10 ps of a phase edge in 1 ps steps: SYNC - STOPOUT0 and late SYNCs."""
+    half = sim.vdd() / 2
+    t_start, edges, sample, tphi, _ = timing(mode)
+    wrap = min(t - sample - t_start for t in edges[3] if t - sample - t_start >= 1.6e-9)
+    intervals = [wrap + step * 1e-12 for step in range(-10, 11)]
+    runs = schedule(intervals, 2e-9, 1.4e-9)
+    found, waves = convert(runs, "arming", mode, extra=["xdut.sync", "xdut.stopout0"])
+    points = []
+    for (begin, _, read), (interval, raw, _) in zip(runs, found):
+        stop = begin + interval
+        sync = sim.first(waves["xdut.sync"], half, True, stop, read)
+        stopout = sim.first(waves["xdut.stopout0"], half, True, stop, read)
+        points.append((interval, sync - stopout, phase(raw.p1)))
+        print(f"arming offset_ps={(interval - wrap) * 1e12:.1f} sync_stopout_ps={(sync - stopout) * 1e12:.2f} "
+              f"steps={(sync - stopout) / tphi:.3f} p1={phase(raw.p1)}")
+    late = sum(value > 6.6 * tphi for _, value, _ in points)
+    early = sum(value < 4.4 * tphi for _, value, _ in points)
+    # Away from the wrap SYNC - STOPOUT0 falls one for one with the interval.
+    errors = []
+    for reading in {p for _, _, p in points}:
+        side = [(t, v) for t, v, p in points if p == reading]
+        if len(side) >= 3:
+            errors.append(max(v + t for t, v in side) - min(v + t for t, v in side))
+    print(f"tphi_ps = {tphi * 1e12:.3f}")
+    print(f"late_syncs = {late}")
+    print(f"early_syncs = {early}")
+    print(f"slope_error_ps = {max(errors) * 1e12:.3f}")
+
+
+PD_APERTURE = 44e-12  # PD1 samples 44 ps after its clock at mid-rail (char/pd_aperture.sp)
+WINDOWS = {"fine": (0.5, 1.5), "wide": (0.1, 3.1)}
+NOMINAL = Trim(n_min=0, n_max=6, n_th=8, pd_ofs=0)
+NOMINAL_LSB = {"fine": 19e-12, "wide": 71e-12}
+NB_PERCENT = 0.7e-3  # 1 % of the unit current at gm/ID 15
+BENCHES = {"tda": tda, "linearity": linearity, "convert": convert_one, "wake": wake, "energy": energy, "leak": leak, "arming": arming}
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,119 @@
+"""Figures of the benches, computed from what ngspice printed."""
+
+import math
+import re
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class MeasureError(ValueError):
+    """The data can't give the figure: too few points, a gap, or a garbled line."""
+
+
+def records(text, tag):
+    """Every line 'tag name=value name=value ...' of a log, as dicts of floats, in order."""
+    found = []
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0] != tag:
+            continue
+        record = {}
+        for word in words[1:]:
+            name, _, value = word.partition("=")
+            if not name or not re.fullmatch(NUMBER, value):
+                raise MeasureError(f"unreadable field {word!r} in line: {line.strip()}")
+            record[name] = float(value)
+        found.append(record)
+    return found
+
+
+# STAIRCASE
+
+def transitions(residues, codes):
+    """(edge, code below, code above) for every code change along the residue, edges at midpoints."""
+    if len(residues) != len(codes) or len(residues) < 2:
+        raise MeasureError("a staircase needs two or more points, each with a residue and a code")
+    if any(not math.isfinite(value) for value in residues):
+        raise MeasureError("a residue is not a finite number")
+    pairs = sorted(zip(residues, codes))
+    if any(b[0] == a[0] for a, b in zip(pairs, pairs[1:])):
+        raise MeasureError("two points have the same residue")
+    return [((a[0] + b[0]) / 2, a[1], b[1]) for a, b in zip(pairs, pairs[1:]) if a[1] != b[1]]
+
+
+def stairs(residues, codes, low, high):
+    """Widths of the codes wholly inside [low, high), with the number of codes skipped.
+
+    The code may rise or fall with the residue, but must do so monotonically.
+    """
+    edges = [edge for edge in transitions(residues, codes) if low <= edge[0] < high]
+    if len(edges) < 2:
+        raise MeasureError(f"fewer than two code edges between {low:g} and {high:g}")
+    rising = edges[0][2] > edges[0][1]
+    for _, below, above in edges:
+        if (above > below) != rising:
+            raise MeasureError("the code is not monotonic in the residue")
+    widths = [b[0] - a[0] for a, b in zip(edges, edges[1:])]
+    missing = sum(abs(above - below) - 1 for _, below, above in edges)
+    spacing = (high - low) / sum(low <= r < high for r in residues)
+    return widths, missing, spacing
+
+
+def lsb(residues, codes, low, high, per_code=3):
+    """Mean code width over [low, high), the widest code and the codes skipped, from a dense sweep."""
+    widths, missing, spacing = stairs(residues, codes, low, high)
+    mean = (sum(widths) + 0.0) / len(widths)
+    if spacing * per_code > mean * 1.0001:
+        raise MeasureError(f"{spacing:.3g} between points is under {per_code} points a code of {mean:.3g}")
+    return mean, max(widths), missing
+
+
+def covered(residues, codes, ceiling):
+    """Largest residue before the code stops changing, which it does at the backstop."""
+    pairs = sorted(zip(residues, codes))
+    last = None
+    for (r0, c0), (r1, c1) in zip(pairs, pairs[1:]):
+        if c0 != c1 and (ceiling is None or c1 <= ceiling or c0 <= ceiling):
+            last = (r0 + r1) / 2
+    if last is None:
+        raise MeasureError("the code never changes")
+    return last
+
+
+# LINE FIT
+
+def fit_error(intervals, codes):
+    """Largest distance of a code from the least-squares line through codes against intervals."""
+    n = len(intervals)
+    if n != len(codes) or n < 3:
+        raise MeasureError("a line fit needs three or more conversions")
+    mx, my = sum(intervals) / n, sum(codes) / n
+    sxx = sum((x - mx) ** 2 for x in intervals)
+    if sxx == 0:
+        raise MeasureError("all intervals are equal")
+    slope = sum((x - mx) * (y - my) for x, y in zip(intervals, codes)) / sxx
+    return max(abs(y - (my + slope * (x - mx))) for x, y in zip(intervals, codes)), slope
+
+
+def min_step(pairs):
+    """Smallest code step over pairs (interval, code, interval, code) taken in rising interval."""
+    if not pairs:
+        raise MeasureError("no pair of conversions")
+    found = []
+    for t0, d0, t1, d1 in pairs:
+        if t0 == t1:
+            raise MeasureError("a pair has two equal intervals")
+        found.append(d1 - d0 if t1 > t0 else d0 - d1)
+    return min(found)
+
+
+# VCO
+
+def period_error(edges):
+    """First period against the steady one, in percent, from successive rising edges of one phase."""
+    if len(edges) < 4:
+        raise MeasureError("four or more edges are needed")
+    if any(b <= a for a, b in zip(edges, edges[1:])):
+        raise MeasureError("edges are not in rising time order")
+    steady = (edges[-1] - edges[-3]) / 2
+    return 100 * ((edges[1] - edges[0]) - steady) / steady

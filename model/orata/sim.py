@@ -1,0 +1,116 @@
+"""ngspice runs of the project's command benches, and the waveforms they leave."""
+
+import os
+import subprocess
+from bisect import bisect_left
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+HD = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+LEVELS = ["orata_vco", "orata_tda_core", "orata_channel"]
+
+
+class SimError(RuntimeError):
+    """ngspice failed, or left no usable waveform."""
+
+
+def environment():
+    """The files signoff hands a command bench: its model header, its cells and its folder."""
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SimError(f"{', '.join(missing)} not set: run this bench through 'signoff sim' or 'signoff run'")
+    return Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"])
+
+
+def includes():
+    """Model header and cells first, since ngspice keeps the first definition of a subcircuit."""
+    header, netlist, _ = environment()
+    lines = [f'.include "{header}"', f'.include "{netlist}"']
+    lines += [f'.include "{ROOT / "cir" / (level + ".sp")}"' for level in LEVELS]
+    lines += [f'.include "{ROOT / "cir" / "orata_dcell.sp"}"', f'.include "{HD}"']
+    return "\n".join(lines)
+
+
+def vdd():
+    value = os.environ.get("SIGNOFF_VDD")
+    if not value:
+        raise SimError("SIGNOFF_VDD not set")
+    return float(value)
+
+
+def run(name, body, nodes, stop, step="20p"):
+    """Run a transient of the deck body and return {node: (times, values)} of the saved nodes."""
+    folder = environment()[2]
+    step = os.environ.get("ORATA_TSTEP", step)
+    data = folder / f"{name}.data"
+    data.unlink(missing_ok=True)
+    saved = " ".join(node if node.startswith("i(") else f"v({node})" for node in nodes)
+    deck = folder / f"{name}.sp"
+    # KLU solves these netlists of a few thousand devices three to four times faster than
+    # the default solver. It breaks .noise, which no command bench runs.
+    deck.write_text(f"* {name}\n{includes()}\n.option klu\n{body}\n.control\nset wr_singlescale\nset wr_vecnames\n"
+                    f"save {saved}\ntran {step} {stop}\nwrdata {data} {saved}\n.endc\n.end\n")
+    log = folder / f"{name}.log"
+    with open(log, "w") as stream:
+        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    bad = [line for line in text.splitlines() if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()]
+    if done.returncode or bad or not data.exists():
+        raise SimError(f"ngspice failed on {deck.name} (exit {done.returncode}): {bad[:2]}; see {log}")
+    return read(data, nodes)
+
+
+def read(path, nodes):
+    lines = Path(path).read_text().split("\n")
+    header = lines[0].split()
+    columns = [header.index(node if node.startswith("i(") else f"v({node})") for node in nodes]
+    times, values = [], [[] for _ in nodes]
+    for line in lines[1:]:
+        words = line.split()
+        if not words:
+            continue
+        times.append(float(words[0]))
+        for column, found in zip(columns, values):
+            found.append(float(words[column]))
+    if len(times) < 10:
+        raise SimError(f"{path} holds {len(times)} time points")
+    return {node: (times, found) for node, found in zip(nodes, values)}
+
+
+def crossings(wave, level, rising=True, start=0.0, stop=float("inf")):
+    """Times where the wave crosses level in one direction, by linear interpolation."""
+    times, values = wave
+    found = []
+    for i in range(max(1, bisect_left(times, start)), len(times)):
+        if times[i] > stop:
+            break
+        a, b = values[i - 1], values[i]
+        if (a < level <= b) if rising else (a > level >= b):
+            found.append(times[i - 1] + (level - a) * (times[i] - times[i - 1]) / (b - a))
+    return found
+
+
+def first(wave, level, rising=True, start=0.0, stop=float("inf")):
+    found = crossings(wave, level, rising, start, stop)
+    if not found:
+        raise SimError(f"no {'rising' if rising else 'falling'} crossing of {level:g} V between {start:.4g} and {stop:.4g} s")
+    return found[0]
+
+
+def value(wave, time):
+    times, values = wave
+    i = min(max(1, bisect_left(times, time)), len(times) - 1)
+    t0, t1 = times[i - 1], times[i]
+    return values[i - 1] + (values[i] - values[i - 1]) * (time - t0) / (t1 - t0 or 1)
+
+
+def integral(wave, start, stop):
+    """Trapezoidal integral of the wave over [start, stop]."""
+    times, values = wave
+    total = 0.0
+    for i in range(1, len(times)):
+        a, b = max(times[i - 1], start), min(times[i], stop)
+        if b > a:
+            total += (b - a) * (value(wave, a) + value(wave, b)) / 2
+    return total

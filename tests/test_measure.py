@@ -1,0 +1,93 @@
+import pytest
+
+from orata.measure import MeasureError, covered, fit_error, lsb, min_step, period_error, records
+
+
+def staircase(width, start, stop, points_per_code, offset=0.3, falling=False):
+    step = width / points_per_code
+    residues = [start + i * step for i in range(int((stop - start) / step))]
+    codes = [int((r - offset * width) // width) for r in residues]
+    if falling:
+        codes = [100 - c for c in codes]
+    return residues, codes
+
+
+@pytest.mark.parametrize("falling", [False, True])
+def test_known_width_in_both_orders(falling):
+    residues, codes = staircase(17.5, 0, 200, 4.1, falling=falling)
+    mean, widest, missing = lsb(residues, codes, 40, 160)
+    assert mean == pytest.approx(17.5, rel=0.03)
+    assert 17.5 <= widest <= 17.5 * (1 + 1 / 4.1) + 1e-9
+    assert missing == 0
+    backwards = lsb(residues[::-1], codes[::-1], 40, 160)
+    assert backwards == (mean, widest, missing)
+
+
+def test_factor_of_two_is_seen():
+    residues, codes = staircase(35, 0, 300, 4)
+    assert lsb(residues, codes, 40, 240)[0] == pytest.approx(35, rel=0.03)
+
+
+def test_wide_and_missing_codes():
+    residues, codes = staircase(10, 0, 100, 5)
+    codes = [c + 1 if c >= 6 else c for c in codes]          # code 6 never given
+    codes = [5 if c == 4 else c for c in codes]              # code 4 merged into 5
+    mean, widest, missing = lsb(residues, codes, 0, 100)
+    assert missing == 2
+    assert widest == pytest.approx(20, rel=0.1)
+
+
+def test_sparse_sweep_fails():
+    residues, codes = staircase(17.5, 0, 200, 2)
+    with pytest.raises(MeasureError):
+        lsb(residues, codes, 40, 160)
+
+
+def test_non_monotonic_fails():
+    residues, codes = staircase(10, 0, 100, 4)
+    codes[20], codes[21] = codes[21] + 2, codes[20]
+    with pytest.raises(MeasureError):
+        lsb(residues, codes, 0, 100)
+
+
+def test_garbled_input_fails():
+    with pytest.raises(MeasureError):
+        records("point r=1.0e-12 code=3\npoint r=abc code=4\n", "point")
+    with pytest.raises(MeasureError):
+        lsb([1.0, 2.0], [1], 0, 3)
+    with pytest.raises(MeasureError):
+        lsb([], [], 0, 3)
+
+
+def test_records_read_in_order():
+    assert records("x\npoint r=1e-12 code=3\npoint r=2e-12 code=4\n", "point") == [
+        {"r": 1e-12, "code": 3.0}, {"r": 2e-12, "code": 4.0}]
+
+
+def test_covered_range_ends_at_backstop():
+    residues, codes = staircase(10, 0, 200, 4, offset=0)
+    codes = [min(c, 12) for c in codes]
+    assert covered(residues, codes, None) == pytest.approx(120, abs=3)
+
+
+def test_fit_error_and_gain():
+    intervals = [0, 1, 2, 3, 4, 5, 6, 7]
+    codes = [2 * t for t in intervals]
+    codes[3] += 3
+    error, slope = fit_error(intervals, codes)
+    assert 2.4 < error < 3.0
+    assert slope == pytest.approx(2, abs=0.3)
+
+
+def test_min_step_picks_the_worst_in_either_order():
+    assert min_step([(0, 0, 1, 3), (5, 10, 6, 11)]) == 1
+    assert min_step([(5, 10, 6, 11), (0, 0, 1, 3)]) == 1
+    assert min_step([(1, 3, 0, 0)]) == 3
+    assert min_step([(0, 5, 1, 4)]) == -1
+
+
+def test_period_error_sign():
+    edges = [0.0, 1.1, 2.1, 3.1, 4.1]
+    assert period_error(edges) == pytest.approx(10, rel=1e-6)
+    with pytest.raises(MeasureError):
+        period_error([0.0, 2.0, 1.0, 3.0])

@@ -1,0 +1,32 @@
+# Design failures
+
+Each entry is a failure met while designing, its cause and the fix. Figures are from the named characterisation decks at tt unless a corner is given.
+
+## Delay cell and amplifier
+
+- **Probe load doubled the cell delay.** With a sky130_fd_sc_hd__inv_1 on every chain node as detector input, the slow cell took 307 ps at 30 uA (char/tda_sweep.sp). The cell's own load is about 5 fF and the inv_1 gate adds as much again. Fix: a minimum inverter (`orata_probe`, 0.42/0.15 both devices) is the one load of every cell output, in the chains and in both VCOs.
+- **Rails of the pseudo-differential cell drifted apart.** With long keepers (l = 0.5 and 1 um) the two halves of each cell ran as two interleaved inverter chains. The skew of the input drivers survived for eight stages, stage delays alternated between 219 and 94 ps, and the stair edges of the amplifier were not monotonic (char/tda_arrivals.sp). Fix: minimum-length keepers (w = 0.42, l = 0.15). The rails now lock within two stages, and the current-independent delay fell from about 75 to 30 ps, which also made a wide-mode gain of 2 reachable.
+- **Last stage fast.** Stage 12 of each chain drove only its probe and was 116 ps against 150 ps for the others. Fix: a dummy cell loads each chain end, as the layout needs anyway.
+- **Amplifier reset took 2.3 ns.** The chains were cleared by the falling input edge running through the replica and twelve cells, so a residue sweep needed 8 ns a point and the first bench took 25 minutes a corner. Fix: CLR drives HOLD of every replica and chain cell, which parks each cell at its idle state within 0.2 ns.
+- **HOLD too slow to reset the amplifier.** The chain cells' HOLD inputs, about 300 fF, were driven by the CLR driver of the bench, which reached 0.14 V in a 0.5 ns pulse, so START2 and STOP2 stayed set. Fix: a sky130_fd_sc_hd__buf_8 inside the amplifier drives HOLD, and CLR must stay high for 1 ns.
+- **Crossover missed by a NAND detector.** The pulse between the fast and the slow arrival was filtered out by the NAND, NAND4 and NOR4 path below a lead of about 30 ps, and near that lead its delay grew, so STOP2 - START2 rose by up to 100 ps inside a stair instead of staying flat (char/tda_sweep.sp and the tda_fine bench). Fix: a mutual-exclusion element with a threshold filter at every stage.
+- **Stairs not flat with a mutual-exclusion detector either.** Its resolution time grows as the lead at the crossover falls, so STOP2 still moved by 50 to 60 ps inside a stair and fine codes changed in the middle of stairs. Fix: the grant of stage k passes the slow edge of stage k + 1, so STOP2 - START2 = k ts exactly and a grant has ts to resolve.
+- **Replica window on the irregular first stages.** The first two stages after a sharp input edge are 115 and 192 ps against 153 ps, so a window placed from the plan's 4.5 steps fell on a 60 ps stair. Fix: both chain inputs come from a delay cell, a probe and inverters, and the replica (four cells and four inverters against one cell on the SYNC side) puts the window on stages 3 to 11.
+- **Sampling at a VCO2 edge.** With STOP2 - START2 a multiple of ts, the stairs lay 15 ps before VCO2 edges and one stair crossed an edge. Fix: START2 is held back by two inverters, about half a VCO2 step.
+
+## Bias
+
+- **Start-up node stuck at mid-rail.** The keeper (l = 4, about 2 uA) outpulled the sense device (w = 2), so IOUT drifted at 95 uA. Fix: keeper l = 16 (0.7 uA) and sense w = 4 (3.0 uA).
+- **Start-up delayed by about 10 ns.** The keeper gate was on the inverted enable, and its long channel coupled the start-up node to -0.15 V at the EN edge. Fix: keeper gate at VSS with a short switch in series.
+- **False operating point at ss_cold.** Pulling the PMOS gates to the core NMOS gate settled both at 0.59 V with IOUT at 5.9 uA. Fix: the start-up pull goes to VSS through a device gated by EN.
+- **Supply sensitivity of 23 to 26 %/V.** DIBL of the leg devices is multiplied by 1/(I R). Fix: a wide lvt cascode on the legs and 0.7 um output PMOS, giving 9.2 %/V. A narrow cascode starved the legs to 40 mV and IOUT fell by 40 %.
+- **Mismatch sigma of 10.7 %** from the two core PMOS. Fix: 10 uA a branch and l = 0.7 um, giving 4.7 % in 100 samples.
+- **About 1 uA for microseconds after EN fell.** The floating leg drains coupled to -0.17 V and opened the cascode. The first EN-low check measured only before the block had ever run. Fix: a clamp on the leg drains, and the check now also measures after a shutdown.
+
+## Phase detector
+
+- **Decisions at 1 mV repeated the previous one.** A NAND latch straight on the comparator's internal outputs loaded them by its stored state, which gave over 0.5 mV of hysteresis. Fix: an isolating inverter on each internal output.
+- **A NAND set-reset latch was too slow.** Both outputs were valid only 268 ps after CLK at tt and 400 ps at ss_cold. Fix: Q and QB are driven by the set and reset inverters, with a weak cross-coupled pair that holds them through precharge (197 and 312 ps).
+- **800 nA of leakage at ff_hot.** Minimum-length PMOS leaks about 83 nA/um there. Fix: high-threshold PMOS on every device that blocks the full supply while CLK is low (2.3 nA). The high-threshold keeper at 0.42 x 0.5 um still leaked 47 nA at ss_cold in the kit's models, so it is 0.35 um long.
+- **Dropping the precharge of the input-pair drains** was faster, but 1 mV decisions at ss_cold then followed the previous one. Fix: that precharge is kept.
+- **A wide tail looked faster only because it slowed the clock.** With 20 um tails the CLK edge took 450 ps, which timing from CLK at 50 % hid. Fix: a 5 um low-threshold tail.
