@@ -4,7 +4,7 @@ INTERVAL ?= 2.5n
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all convert unit signoff pending test clean
+.PHONY: all convert unit signoff pending test review clean
 
 all: $(CORNERS:%=build/corners/%.spice)
 
@@ -25,6 +25,11 @@ pending:
 	@echo "== signoff/pending"; cat signoff/pending
 
 test: all unit signoff pending
+
+# Runs of the design review that are too long for CI; their results are recorded in doc/runs.
+review:
+	@mkdir -p doc/runs
+	signoff sim signoff/orata.toml arming --corner tt --samples 0 --out build/review | tee doc/runs/arming_tt.txt
 
 clean:
 	rm -rf build

@@ -4,10 +4,9 @@
 import argparse
 import re
 import subprocess
-import sys
 from pathlib import Path
 
-ROOT = Path("/work/main")
+ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "orata_ctrl"
 CELLS = "/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
@@ -15,7 +14,7 @@ CELLS = "/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 # (against a phase edge), PDCLK1 to ARMEN and the bench phase buffer delay
 CORNERS = {
     "tt": dict(tphi=95e-12, vdd=1.8, qdelay=200e-12, dpd=194e-12, arm=274e-12, dbuf=107.6e-12),
-    "ss_cold": dict(tphi=140e-12, vdd=1.7, qdelay=295e-12, dpd=316e-12, arm=364e-12,
+    "ss_cold": dict(tphi=140e-12, vdd=1.7, qdelay=295e-12, dpd=306e-12, arm=364e-12,
                     dbuf=161.3e-12),
     "ff_hot": dict(tphi=65e-12, vdd=1.9, qdelay=137e-12, dpd=153e-12, arm=236e-12, dbuf=85.6e-12),
 }
@@ -94,9 +93,9 @@ class Phases:
 def header(corner, title):
     c = CORNERS[corner]
     return f"""{title}
-.include {ROOT}/build/corners/{corner}.spice
+.include build/corners/{corner}.spice
 .include {CELLS}
-.include {ROOT}/cir/orata_ctrl.sp
+.include cir/orata_ctrl.sp
 .options klu
 
 * SUPPLIES
@@ -241,8 +240,7 @@ def conversion(sched, m, k, t0, corner, p=None, frac=0.5, reported=None, periods
     after = t0 - 0.2e-9
     for node, name in [("stop", "tstop"), ("pdclk1", "tpd"), ("xdut.armen", "tarm"),
                        ("stopout0", "tso"), ("sync", "tsync"), ("frz1", "tfrz"),
-                       ("end", "tend"), ("done", "tdone"), ("hit", "thit"), ("run1", "trun"),
-                       ("xdut.counten", "tcnt")]:
+                       ("end", "tend"), ("done", "tdone"), ("hit", "thit"), ("run1", "trun")]:
         m.when(f"{name}_{k}", node, after)
     m.when(f"tcntoff_{k}", "xdut.counten", after, "fall")
     for port in ["hit", "ovf", "done", "sync", "pdclk1", "run1"]:
@@ -304,7 +302,7 @@ def pin_rise(ph, j, n, dbuf):
 
 
 def expected_counts(ph, j, opened, closed, dbuf, tphi):
-    """Rising edges of phase j seen by its count gate, plus one if it rests high."""
+    """Rising edges of phase j between the gate opening and closing, and whether one is close."""
     edges = [ph.rises[j][n] + EDGE / 2 + dbuf for n in range(len(ph.rises[j]))]
     count = sum(1 for t in edges if opened < t < closed)
     near = any(abs(t - closed) < 0.6 * tphi for t in edges)
@@ -330,7 +328,7 @@ def deck_sync(corner, cases=None):
             cases += [dict(p=p, frac=0.5), dict(p=p, frac=0.95), dict(p=p, frac=0.05),
                       dict(p=p, frac=0.05, reported=p - 1)]
         # late PD1 decision over a stale code whose phase is high when ARMEN rises
-        for share in [0.4, 0.55, 0.7, 0.85, 1.0]:
+        for share in [0.4, 0.6, 0.8, 0.9, 1.0, 1.1, 1.2]:
             cases.append(dict(p=3, frac=0.5, stale=7, qlate=c["dpd"] + share * c["arm"]))
     t = 3e-9
     for k, case in enumerate(cases):
@@ -504,14 +502,6 @@ def deck_check(corner):
     return sched, m, t
 
 
-def gate_state(wave, when, shift):
-    level = wave.level0
-    for t, v in sorted(wave.changes):
-        if t + EDGE / 2 + shift <= when:
-            level = v
-    return level
-
-
 def print_check(corner, sched, values):
     c = CORNERS[corner]
     vdd, tphi = c["vdd"], c["tphi"]
@@ -530,13 +520,12 @@ def print_check(corner, sched, values):
         for flag in ["hit", "done", "pdclk1", "sync", "run1", "ovf"]:
             report(f"{corner}_{name}_max_{flag}_v", values.get(f"max{flag}_{k}"))
         if plan["start"] and plan["stop"]:
-            opened, closed = get("tcnt"), get("tcntoff")
+            # the count gates stand open from reset, so every rising edge of the burst counts
+            opened, closed = plan["t0"], get("tcntoff")
             ca = bits(values, "c1a", k, 9, vdd)
             cb = bits(values, "c1b", k, 9, vdd)
             ea, near_a = expected_counts(ph, 0, opened, closed, dbuf, tphi)
             eb, near_b = expected_counts(ph, 4, opened, closed, dbuf, tphi)
-            eb += gate_state(ph.waves[4], opened, dbuf)
-            ea += gate_state(ph.waves[0], opened, dbuf)
             report(f"{corner}_{name}_c1a", ca)
             report(f"{corner}_{name}_c1a_expected", ea)
             report(f"{corner}_{name}_c1a_near_edge", int(near_a))
@@ -550,8 +539,7 @@ def print_check(corner, sched, values):
             report(f"{corner}_{name}_c2b_expected", fine[1] % 8)
             tstop, tend, tdone = get("tstop"), get("tend"), get("tdone")
             report(f"{corner}_{name}_start_to_hit_ps", (get("thit") - plan["t0"]) * 1e12)
-            report(f"{corner}_{name}_hit_to_counten_ps", (opened - get("thit")) * 1e12)
-            report(f"{corner}_{name}_counten_to_run1_ps", (get("trun") - opened) * 1e12)
+            report(f"{corner}_{name}_start_to_run1_ps", (get("trun") - plan["t0"]) * 1e12)
             report(f"{corner}_{name}_stop_to_counten_off_ps", (closed - tstop) * 1e12)
             report(f"{corner}_{name}_stop_to_counten_off_tphi", (closed - tstop) / tphi)
             report(f"{corner}_{name}_sync_to_frz1_ps", (get("tfrz") - get("tsync")) * 1e12)
@@ -585,11 +573,10 @@ def deck_ovf(corner):
     ph.burst(burst, wrap + 6e-9, wrap + 12e-9)
     tstop = wrap + 8e-9
     w["stop"].set(tstop, 1).set(tstop + 1e-9, 0)
-    for node, name in [("ovf", "tovf"), ("frz1", "tfrz"), ("done", "tdone"), ("xdut.counten", "tcnt"),
-                       ("c1a8", "tc1a8")]:
+    for node, name in [("ovf", "tovf"), ("frz1", "tfrz"), ("done", "tdone")]:
         m.when(name, node, t0)
     m.when("tcntoff", "xdut.counten", t0, "fall")
-    m.when("tc1a8fall", "c1a8", t0, "fall")
+    m.when("tc1a8fall", "xdut.xbanka.bit8", t0, "fall")
     m.maximum("maxpdclk1", "pdclk1", tstop - 0.5e-9, tstop + 3e-9)
     m.maximum("maxsync", "sync", tstop - 0.5e-9, tstop + 3e-9)
     m.maximum("maxovf_before", "ovf", t0, wrap - 1e-9)
@@ -617,10 +604,9 @@ def print_ovf(corner, sched, values):
     report(f"{corner}_stop_after_ovf_max_sync_v", values.get("maxsync"))
     ca = sum((values[f"c1a{b}_end"] > vdd / 2) << b for b in range(9))
     cb = sum((values[f"c1b{b}_end"] > vdd / 2) << b for b in range(9))
-    opened, closed = values["tcnt"], values["tcntoff"]
+    opened, closed = 0, values["tcntoff"]
     ea, _ = expected_counts(ph, 0, opened, closed, dbuf, tphi)
     eb, _ = expected_counts(ph, 4, opened, closed, dbuf, tphi)
-    eb += gate_state(ph.waves[4], opened, dbuf)
     report(f"{corner}_ovf_c1a_final", ca)
     report(f"{corner}_ovf_c1a_expected", ea % 512)
     report(f"{corner}_ovf_c1b_final", cb)

@@ -1,7 +1,7 @@
 * orata_ctrl first counter stage toggle limit
-.include /work/main/build/corners/tt.spice
+.include build/corners/tt.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include /work/main/cir/orata_ctrl.sp
+.include cir/orata_ctrl.sp
 .options klu
 
 vdd vdd 0 {vdd}

@@ -79,12 +79,9 @@ xnostart stopx wait rstnl VSS VSS VDD VDD nostart nostartn sky130_fd_sc_hd__dfrb
 xactive ovfq nostart hitq rstnl VSS VSS VDD VDD active sky130_fd_sc_hd__and4bb_1 $ _1: three gate pins, nor4_1 took 150 ps
 
 * HIT AND RUN1
-* RUN1 is held back by about 240 ps so that the count gates are open before
-* VCO1 moves. A phase that rests high then gives one clean count.
 xhitok nostart hitq VSS VSS VDD VDD hitok sky130_fd_sc_hd__and2b_1 $ _1: two buffer inputs
 xhitport hitok VSS VSS VDD VDD HIT sky130_fd_sc_hd__buf_1 $ _1: static flag into 12 fF
-xrundelay hitok VSS VSS VDD VDD rund sky130_fd_sc_hd__clkdlybuf4s25_1 $ 160 ps
-xrunport rund VSS VSS VDD VDD RUN1 sky130_fd_sc_hd__buf_2 $ _2: 10 fF wire plus one gate in 104 ps
+xrunport hitok VSS VSS VDD VDD RUN1 sky130_fd_sc_hd__buf_2 $ _2: 10 fF wire plus one gate in 104 ps
 
 * PD1 CLOCK
 xstopg STOP active VSS VSS VDD VDD stopgn sky130_fd_sc_hd__nand2_2 $ _2: 170 ps to PDCLK1 at tt, _1 gave 217 ps
@@ -95,7 +92,9 @@ xstopped stopgn stoppedn VSS VSS VDD VDD stopped sky130_fd_sc_hd__nand2_1 $ _1: 
 xstoppedn stopped rstnl VSS VSS VDD VDD stoppedn sky130_fd_sc_hd__nand2_1 $ _1
 
 * COUNT ENABLE
-xcounten stopped active VSS VSS VDD VDD counten sky130_fd_sc_hd__and2b_1 $ _1: two gate pins
+* The gates stand open from reset until STOP, so a phase that rests high (PH4) makes
+* no edge when counting starts, and bank B counts only the rising edges of PH4.
+xcounten stopped ovfq VSS VSS VDD VDD counten sky130_fd_sc_hd__nor2_1 $ _1: two gate pins
 
 * ARM ENABLE
 * ARMEN must rise after the PD1 comparators and the decoder have settled and

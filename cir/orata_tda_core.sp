@@ -4,28 +4,43 @@
 * MIRROR
 xref pb NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ one NB unit, 10 uA into the PMOS diode
 xpdio pb pb VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58  $ 8 units, 1.25 uA a unit
-xpslow nbs pb VDD VDD sky130_fd_pr__pfet_01v8 w=12.5 l=1 as=3.63 ad=3.63 ps=25.58 pd=25.58  $ Is/3 = 15.6 uA, slow chain and VCO2 at ts = 140 ps
+xpslow nbs pb VDD VDD sky130_fd_pr__pfet_01v8 w=12.5 l=1 as=3.63 ad=3.63 ps=25.58 pd=25.58  $ Is/3 = 15.6 uA, VCO2 at the slow-chain current
 xnslow nbs nbs VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* VCO2 runs on its own copy of the slow leg, because on the chain's line its eight tails
+* pulled the gate down by enough to slow the later stages by 4 ps and move the LSB by 20 %.
+xpchain nbc pb VDD VDD sky130_fd_pr__pfet_01v8 w=12.5 l=1 as=3.63 ad=3.63 ps=25.58 pd=25.58  $ Is/3, slow chain
+xnchain nbc nbc VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xpfast nbf pb VDD VDD sky130_fd_pr__pfet_01v8 w=14.8 l=1 as=4.29 ad=4.29 ps=30.18 pd=30.18  $ If/Is = 1.19, set from simulated ts and tf for G = 8
 xpwide nbf pb pw VDD sky130_fd_pr__pfet_01v8 w=32 l=1 as=9.28 ad=9.28 ps=64.58 pd=64.58  $ If = 3.7 Is in wide mode, G = 2 from simulated tf
 xswide pw rangeb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ switch, 20 mV at 40 uA
 xnfast nbf nbf VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xpvco nbv pb VDD VDD sky130_fd_pr__pfet_01v8 w=22 l=1 as=6.38 ad=6.38 ps=44.58 pd=44.58  $ Iv/3 = 27.5 uA, Tphi = ts/1.5 = 97 ps
 xnvco nbv nbv VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* The SYNC-side cell has a line of its own at half the current density of a unit, so the
+* replica cells switching on NBV just before it can't move its delay with the residue.
+xpsync nby pb VDD VDD sky130_fd_pr__pfet_01v8 w=11 l=1 as=3.19 ad=3.19 ps=24.58 pd=24.58  $ half the VCO leg
+xnsync nby nby VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58  $ half a unit
 xirange RANGE VSS VSS VDD VDD rangeb sky130_fd_sc_hd__inv_1
 
 * HOLD DRIVER
 * CLR holds every cell of the replica and both chains at its idle state, so the
 * amplifier is ready for the next conversion a CLR pulse after the last one. The
-* thirty HOLD inputs are about 300 fF.
-xhold CLR VSS VSS VDD VDD hold sky130_fd_sc_hd__buf_8
+* thirty HOLD inputs are about 300 fF, and CLR must stay high for 1.5 ns.
+xhold CLR VSS VSS VDD VDD hold sky130_fd_sc_hd__buf_16  $ 300 fF in 0.3 ns at ss_cold
 
 * STOPOUT REPLICA
 * Four cells at the VCO1 current against one on the SYNC side, and six more inverters,
 * put SYNC - STOPOUT0 = (5, 6] Tphi on stages 3 to 9 of the chains, where the stairs are
 * even, and leave stages 10 to 12 for the window's shift over corners and mismatch. Both chain inputs come from a cell, a probe and inverters, so both chains start
 * from edges of one shape and rails without skew.
-xira INS VSS VSS VDD VDD r0n sky130_fd_sc_hd__inv_2
+* STOPOUT0 leaves the control block at STOP, while PD1 samples at PDCLK1, so the path
+* from STOP to PDCLK1 (nand2_2, clkinv_4 and four comparator clocks) is copied first.
+xclka INS VDD VSS VSS VDD VDD sclkn sky130_fd_sc_hd__nand2_2
+xclkb sclkn VSS VSS VDD VDD sclk sky130_fd_sc_hd__clkinv_4
+xclkl1 sclk VSS VSS VDD VDD sclkl1 sky130_fd_sc_hd__clkinv_8  $ load twin of four comparator clocks
+xclkl2 sclk VSS VSS VDD VDD sclkl2 sky130_fd_sc_hd__clkinv_8
+xclkl3 sclk VSS VSS VDD VDD sclkl3 sky130_fd_sc_hd__clkinv_8
+xira sclk VSS VSS VDD VDD r0n sky130_fd_sc_hd__inv_2
 xirb r0n VSS VSS VDD VDD r0p sky130_fd_sc_hd__inv_2
 xr1 VDD VSS NBV r0p r0n r1p r1n hold orata_dcell
 xr2 VDD VSS NBV r1p r1n r2p r2n hold orata_dcell
@@ -57,7 +72,7 @@ xisn7 sn6 VSS VSS VDD VDD sin sky130_fd_sc_hd__inv_2
 * SYNC CONDITIONING
 xifa INF VSS VSS VDD VDD y0n sky130_fd_sc_hd__inv_2
 xifb y0n VSS VSS VDD VDD y0p sky130_fd_sc_hd__inv_2
-xy1 VDD VSS NBV y0p y0n y1p y1n hold orata_dcell
+xy1 VDD VSS nby y0p y0n y1p y1n hold orata_dcell
 xyp1 VDD VSS y1p qy1p orata_probe
 xyn1 VDD VSS y1n qy1n orata_probe
 xifp qy1p VSS VSS VDD VDD fip sky130_fd_sc_hd__inv_2
@@ -65,21 +80,21 @@ xifn qy1n VSS VSS VDD VDD fin sky130_fd_sc_hd__inv_2
 
 * SLOW CHAIN
 * The input cell gives stage 1 an edge of the shape that every later stage sees.
-xsin VDD VSS nbs sip sin s0p s0n hold orata_dcell
+xsin VDD VSS nbc sip sin s0p s0n hold orata_dcell
 xpsin VDD VSS s0p qsin orata_probe  $ load of the input cell as in the chain
-xs1 VDD VSS nbs s0p s0n s1p s1n hold orata_dcell
-xs2 VDD VSS nbs s1p s1n s2p s2n hold orata_dcell
-xs3 VDD VSS nbs s2p s2n s3p s3n hold orata_dcell
-xs4 VDD VSS nbs s3p s3n s4p s4n hold orata_dcell
-xs5 VDD VSS nbs s4p s4n s5p s5n hold orata_dcell
-xs6 VDD VSS nbs s5p s5n s6p s6n hold orata_dcell
-xs7 VDD VSS nbs s6p s6n s7p s7n hold orata_dcell
-xs8 VDD VSS nbs s7p s7n s8p s8n hold orata_dcell
-xs9 VDD VSS nbs s8p s8n s9p s9n hold orata_dcell
-xs10 VDD VSS nbs s9p s9n s10p s10n hold orata_dcell
-xs11 VDD VSS nbs s10p s10n s11p s11n hold orata_dcell
-xs12 VDD VSS nbs s11p s11n s12p s12n hold orata_dcell
-xsdummy VDD VSS nbs s12p s12n s13p s13n hold orata_dcell  $ end load, so stage 12 sees what the others see
+xs1 VDD VSS nbc s0p s0n s1p s1n hold orata_dcell
+xs2 VDD VSS nbc s1p s1n s2p s2n hold orata_dcell
+xs3 VDD VSS nbc s2p s2n s3p s3n hold orata_dcell
+xs4 VDD VSS nbc s3p s3n s4p s4n hold orata_dcell
+xs5 VDD VSS nbc s4p s4n s5p s5n hold orata_dcell
+xs6 VDD VSS nbc s5p s5n s6p s6n hold orata_dcell
+xs7 VDD VSS nbc s6p s6n s7p s7n hold orata_dcell
+xs8 VDD VSS nbc s7p s7n s8p s8n hold orata_dcell
+xs9 VDD VSS nbc s8p s8n s9p s9n hold orata_dcell
+xs10 VDD VSS nbc s9p s9n s10p s10n hold orata_dcell
+xs11 VDD VSS nbc s10p s10n s11p s11n hold orata_dcell
+xs12 VDD VSS nbc s11p s11n s12p s12n hold orata_dcell
+xsdummy VDD VSS nbc s12p s12n s13p s13n hold orata_dcell  $ end load, so stage 12 sees what the others see
 
 * FAST CHAIN
 xfin VDD VSS nbf fip fin f0p f0n hold orata_dcell
@@ -239,16 +254,16 @@ xstart h0 VDD VDD VDD VSS VSS VDD VDD setstart sky130_fd_sc_hd__and4_1
 
 * OUTPUT LATCHES
 xclr CLR VSS VSS VDD VDD clrb sky130_fd_sc_hd__inv_1
-xlstopa setstop stopb VSS VSS VDD VDD stopq sky130_fd_sc_hd__nand2_1
+* CLR masks the set inputs, so a detector still active when CLR comes can't hold the
+* latches set once CLR has gone.
+xmstop setstop CLR VSS VSS VDD VDD setstopm sky130_fd_sc_hd__or2_1
+xmstart setstart CLR VSS VSS VDD VDD setstartm sky130_fd_sc_hd__or2_1
+xlstopa setstopm stopb VSS VSS VDD VDD stopq sky130_fd_sc_hd__nand2_1
 xlstopb stopq clrb VSS VSS VDD VDD stopb sky130_fd_sc_hd__nand2_1
 xostop stopq VSS VSS VDD VDD STOP2 sky130_fd_sc_hd__buf_2
-xlstarta setstart startb VSS VSS VDD VDD startq sky130_fd_sc_hd__nand2_1
+xlstarta setstartm startb VSS VSS VDD VDD startq sky130_fd_sc_hd__nand2_1
 xlstartb startq clrb VSS VSS VDD VDD startb sky130_fd_sc_hd__nand2_1
-* START2 is held back by two inverters so that each flat stair of STOP2 - START2 lands
-* half a VCO2 step from the VCO2 edges, which PD2 and the fine banks then never meet.
-xdstart1 startq VSS VSS VDD VDD startd1 sky130_fd_sc_hd__inv_1
-xdstart2 startd1 VSS VSS VDD VDD startd2 sky130_fd_sc_hd__inv_1
-xostart startd2 VSS VSS VDD VDD START2 sky130_fd_sc_hd__buf_2
+xostart startq VSS VSS VDD VDD START2 sky130_fd_sc_hd__buf_2
 xend ps12 VSS VSS VDD VDD END sky130_fd_sc_hd__inv_2
 
 .ends orata_tda_core

@@ -69,7 +69,7 @@ def deck(mode, events, run_at, stop):
     for start, delay, high in events:
         ins += [(start, 1), (start + high, 0)]
         inf += [(start + delay, 1), (start + high, 0)]
-        clr += [(start + high, 1), (start + high + 1.2e-9, 0)]
+        clr += [(start + high, 1), (start + high + 1.5e-9, 0)]
     coarse = COARSE.format(run=pwl([(run_at, 1)], volts)) if run_at else ""
     return FIXTURE.format(vdd="{vdd}", range_volts="{vdd}" if mode == "wide" else 0, detectors=detectors(bool(run_at)),
                           ins=pwl(ins, volts), inf=pwl(inf, volts), clr=pwl(clr, volts), coarse=coarse), stop
@@ -88,7 +88,7 @@ def tda(mode):
     # Phase step, stage delays and the amplifier's range, from one edge pair
     probe = [(8e-9, 0.6e-9, 5e-9)]
     body, stop = deck(mode, probe, 1e-9, 14e-9)
-    nodes = ["ph1", "ins", "inf", "xtda.s0p", "xtda.s12p", "xtda.f0p", "xtda.f12p", "start2", "stop2", "pdclk2"]
+    nodes = ["ph1", "ins", "inf", "xtda.s0p", "xtda.s12p", "xtda.f0p", "xtda.f12p", "start2", "stop2", "pdclk2", "xtda.sclk"]
     nodes += [f"ph2{j}" for j in range(8)]
     waves = sim.run("tda_setup", body, nodes, stop)
     edges = sim.crossings(waves["ph1"], half, True, 1e-9, 8e-9)
@@ -103,12 +103,16 @@ def tda(mode):
         raise sim.SimError(f"the fast chain is not faster: ts {ts * 1e12:.1f} ps, tf {tf * 1e12:.1f} ps")
 
     # The residue is SYNC - STOPOUT0 at the amplifier's pins less the 4.5 phase steps that
-    # the STOPOUT replica stands for, so the channel puts it in [0.5, 1.5) Tphi.
+    # the STOPOUT replica stands for, the aperture of PD1 (about 0.45 Tphi at every
+    # corner) and the copy of the STOP-to-PDCLK1 path, so the channel puts it in
+    # [0.5, 1.5) Tphi.
+    clock = sim.first(waves["xtda.sclk"], half, True, 7.5e-9) - sim.first(waves["ins"], half, True, 7.5e-9)
+
     def residue(ins, inf):
-        return inf - ins - 4.5 * tphi
+        return inf - ins - REPLICA_STEPS * tphi - clock
 
     # A residue crosses over by stage 12 while the fast edge gains on the slow one enough.
-    reach = (s12 - t_ins) - (f12 - t_inf) - 4.5 * tphi
+    reach = (s12 - t_ins) - (f12 - t_inf) - REPLICA_STEPS * tphi - clock
 
     print(f"tphi_ps = {tphi * 1e12:.3f}")
     print(f"ts_ps = {ts * 1e12:.3f}")
@@ -122,14 +126,14 @@ def tda(mode):
     if passed:
         print(f"vco2_sample_steps = {(sample - max(passed)) / ts:.3f}")
 
-    # Residue sweep: over four points a code across the window. The wide LSB is about
+    # Residue sweep: over 3.6 points a code across the window. The wide LSB is about
     # 0.75 Tphi, so its window spans three phase steps of the amplifier's range.
     low, high_end = WINDOWS[mode]
-    step = (ts - tf) / 4.5
+    step = (ts - tf) / 3.6
     residues = [(low - 0.05) * tphi + i * step for i in range(int((high_end - low + 0.1) * tphi / step) + 1)]
-    high = 6.5 * tphi + 13 * ts + 0.3e-9
-    period = high + 1.5e-9
-    events = [(1e-9 + i * period, r + 4.5 * tphi, high) for i, r in enumerate(residues)]
+    high = 7 * tphi + 15 * ts + clock + 0.3e-9
+    period = high + 1.9e-9
+    events = [(1e-9 + i * period, r + REPLICA_STEPS * tphi + clock, high) for i, r in enumerate(residues)]
     body, stop = deck(mode, events, 0, events[-1][0] + period)
     nodes = ["ins", "inf", "start2", "stop2", "pdclk2", "ph20", "ph21", "ph24", "p20", "p21", "p22", "p23"]
     waves = sim.run("tda_sweep", body, nodes, stop)
@@ -192,7 +196,7 @@ def channel(conversions, en=None, mode="fine"):
     for begin, interval, read in conversions:
         start += [(begin, 1), (read, 0)]
         stop += [(begin + interval, 1), (read, 0)]
-        clr += [(read, 1), (read + 1.2e-9, 0)]
+        clr += [(read, 1), (read + 1.5e-9, 0)]
     loads = "\n".join(f"xl{name} {name} 0 0 vdd vdd nc{name} sky130_fd_sc_hd__inv_1" for name in OUTPUTS)
     return CHANNEL.format(vdd="{vdd}", start=pwl(start, volts, 100e-12), stop=pwl(stop, volts), clr=pwl(clr, volts),
                           en=pwl(en, volts) if en else f"0 {volts}", range_volts="{vdd}" if mode == "wide" else 0,
@@ -228,7 +232,7 @@ def schedule(intervals, settle, conversion):
     for interval in intervals:
         read = begin + interval + conversion
         found.append((begin, interval, read))
-        begin = read + 1.6e-9
+        begin = read + 1.9e-9
     return found
 
 
@@ -263,7 +267,7 @@ def linearity(mode):
     # Eight intervals over two wraps, and a pair 2.5 LSB apart across each of the eight wraps
     spread = [wraps[0] + 0.5 * tphi + i * 2 * tphi / 7 for i in range(8)]
     pairs = [w + sign * 1.25 * lsb_guess for w in wraps for sign in (-1, 1)]
-    runs = schedule(spread + pairs, 2e-9, conversion + 1.2e-9)
+    runs = schedule(spread + pairs, 2e-9, conversion + 0.4e-9)
     found, _ = convert(runs, "conversions", mode)
     for (begin, _, read), (interval, raw, done) in zip(runs, found):
         if done is None:
@@ -358,7 +362,7 @@ def main(argv=None):
 def wake(mode):
     """EN from sleep, a 20 ns conversion as soon as the bias allows, and the same interval settled."""
     half = sim.vdd() / 2
-    en_at, first_start, interval = 1e-9, 46e-9, 20e-9
+    en_at, first_start, interval = 1e-9, 56e-9, 20e-9
     conversion = 7e-9
     runs = [(first_start, interval, first_start + interval + conversion)]
     runs.append((runs[0][2] + 20e-9, interval, runs[0][2] + 20e-9 + interval + conversion))
@@ -389,7 +393,7 @@ def wake(mode):
 def energy(mode):
     """Supply energy of one shot: EN up, a 50 ns conversion, and EN down three 10 ns clocks after DONE."""
     half = sim.vdd() / 2
-    en_at, start, interval = 1e-9, 46e-9, 50e-9
+    en_at, start, interval = 1e-9, 56e-9, 50e-9
     read = start + interval + 7e-9
     off = read + 30e-9
     found, waves = convert([(start, interval, read)], "energy", mode, en=[(en_at, 1), (off, 0)],
@@ -450,9 +454,10 @@ def arming(mode):
     print(f"slope_error_ps = {max(errors) * 1e12:.3f}")
 
 
+REPLICA_STEPS = 4.95
 PD_APERTURE = 44e-12  # PD1 samples 44 ps after its clock at mid-rail (char/pd_aperture.sp)
 WINDOWS = {"fine": (0.5, 1.5), "wide": (0.1, 3.1)}
-NOMINAL = Trim(n_min=0, n_max=6, n_th=8, pd_ofs=0)
+NOMINAL = Trim(n_min=10, n_max=17, n_th=19, pd_ofs=1)  # the linearity bench's trim at tt
 NOMINAL_LSB = {"fine": 19e-12, "wide": 71e-12}
 NB_PERCENT = 0.7e-3  # 1 % of the unit current at gm/ID 15
 BENCHES = {"tda": tda, "linearity": linearity, "convert": convert_one, "wake": wake, "energy": energy, "leak": leak, "arming": arming}
