@@ -26,10 +26,9 @@ pending:
 
 test: all unit signoff pending
 
-# Runs of the design review that are too long for CI; their results are recorded in doc/runs.
+# Runs of the design review that are too long for CI
 review:
-	@mkdir -p doc/runs
-	signoff sim signoff/orata.toml arming --corner tt --samples 0 --out build/review | tee doc/runs/arming_tt.txt
+	signoff sim signoff/orata.toml arming --corner tt --samples 0 --out build/review
 
 clean:
 	rm -rf build

@@ -14,7 +14,24 @@ raw C1A C1B P1 C2A C2B P2 DONE HIT OVF ─► code assembly: CODE = K·E1 + (N_M
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the transistor schematics (no layout is drawn yet), simulated in ngspice at the corners of the specification: tt (1.8 V, 25 C), ss_cold (ss, 1.7 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 105 C, low). Each names the bench that made it, run through `signoff run signoff/orata.toml` on a clean clone of this revision or, where marked, through `signoff sim` at one corner on the revision before the last changes to the amplifier's replica and the control's count gates. Rows still open stand in `signoff/pending` with their reason.
+
+| Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
+|---|---|---|---|---|---|---|
+| Fine LSB | 10 to 30 ps | 18.5 | 22.3 | 19.4 | tda_fine | met (schematic) |
+| Fine LSB, 10 mismatch samples at tt | 10 to 30 ps | 20.5 and 68.5 in the first two finished samples, and one sample with the fast chain slower than the slow one | | | tda_fine | open |
+| Residue range, fine mode | at least 1.5 steps | 2.10 | 2.05 | 2.40 | tda_fine | met (schematic) |
+| Fine LSB at ss_cold 1.9 V and ff_hot 1.7 V | 10 to 30 ps | | 33.2 | 19.5 | tda_fine (`signoff sim`) | open at ss_cold |
+| Wide LSB | 40 to 120 ps | 75.7 | | | tda_wide (`signoff sim`, tt) | met at tt |
+| Code error after trim | at most 2 LSB | 3.52 | not measured | not measured | linearity | open |
+| Smallest step across the eight wraps | at least 0.5 LSB | 7 | not measured | not measured | linearity | met at tt |
+| First VCO period against steady | at most 5 % | 0.37 | | | wake (`signoff sim`, tt) | met at tt |
+| Bias settled to 1 % from EN | at most 100 ns | 24.1 | | | wake (`signoff sim`, tt) | met at tt |
+| Energy of one 50 ns shot, EN up to EN down | at most 100 pJ | 114.5 | | | energy (`signoff sim`, tt) | open |
+| Current with EN low | at most 0.5 uA (tt, ss_cold), 5 uA (ff_hot) | 0.372 | | | leak (`signoff sim`, tt) | met at tt |
+| Single-shot jitter, estimate from .noise | at most 0.7 LSB (stretch) | 0.44 | 0.32 | 0.52 | jitter (`signoff sim`) | met (stretch) |
+
+One channel conversion of a 2.5 ns interval takes about 94 s of one core in ngspice (`make convert`), of which about half is loading the models and the operating point, against the plan's 60 s.
 
 ## Commands
 

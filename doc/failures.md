@@ -13,6 +13,21 @@ Each entry is a failure met while designing, its cause and the fix. Figures are 
 - **Stairs not flat with a mutual-exclusion detector either.** Its resolution time grows as the lead at the crossover falls, so STOP2 still moved by 50 to 60 ps inside a stair and fine codes changed in the middle of stairs. Fix: the grant of stage k passes the slow edge of stage k + 1, so STOP2 - START2 = k ts exactly and a grant has ts to resolve.
 - **Replica window on the irregular first stages.** The first two stages after a sharp input edge are 115 and 192 ps against 153 ps, so a window placed from the plan's 4.5 steps fell on a 60 ps stair. Fix: both chain inputs come from a delay cell, a probe and inverters, and the replica (four cells and four inverters against one cell on the SYNC side) puts the window on stages 3 to 11.
 - **Sampling at a VCO2 edge.** With STOP2 - START2 a multiple of ts, the stairs lay 15 ps before VCO2 edges and one stair crossed an edge. Fix: START2 is held back by two inverters, about half a VCO2 step.
+- **VCO2 slowed the slow chain.** VCO2's eight tails shared the slow chain's gate line and pulled it down while they ran, which slowed the later stages by 4 ps and moved the fine LSB by 20 % (char/tda_arrivals.sp with and without VCO2). Fix: VCO2 runs on its own copy of the slow leg.
+- **Residue moved the SYNC-side delay.** The SYNC-side cell shared NBV with the four replica cells, which switch just before it, so its delay depended on the residue and one stair at ff_hot was 41 ps wide against 15.5 ps of stage gain (tda_fine bench). Fix: that cell has a line of its own.
+- **STOP2 stuck set at ss_cold.** The slow chain was still running when CLR came, HOLD rose in 1 ns through a buf_8, and the set-dominant latch kept STOP2 through the next conversion. Fix: a buf_16 drives HOLD, CLR masks both set inputs, and CLR must stay high for 1.5 ns.
+- **Wide-mode stairs read before VCO2 moved.** VCO2 gives its first steady edge about 500 ps after RUN, so the first wide stairs all read one code. Fix: START2 comes from the first replica cell, 3.2 ts ahead of the slow chain input.
+- **VCO2 sampled at its own edges.** With START2 held back by two inverters the stairs fell 1.0 step after a VCO2 edge at tt, so codes moved by one between neighbouring residues in the channel and the code error was 2.02 LSB (linearity bench). Fix tried: the two inverters were taken out, which put the stairs 0.35 step after an edge in the amplifier bench. In the channel the code error then rose to 3.52 LSB, with fine codes changing about every 10.5 ps, twice the stair rate, so the channel's VCO2 timing still differs from the bench's. Open.
+- **Mismatch of the chain lines.** Each of the gate lines of the slow and fast chains is set by one unit diode (w = 1, l = 0.5). In the ten mismatch samples at tt one sample ran its slow chain 17 % slow and gave a fine LSB of 68.5 ps, and another made the fast chain slower than the slow one. The ratio of the two chain currents rests on two small devices, so the diodes must be of many units or of a long channel at the same current density. Open.
+
+## Control and channel
+
+- **Bank B counted the resting phase.** The count gates opened at HIT while VCO1 was held with PH4 high, so bank B took one count that no PH4 edge made and read 8 steps high against bank A (linearity bench). Fix: the gates stand open from reset until STOP, so a phase that rests high makes no edge when counting starts.
+- **Residues past the amplifier's range.** STOPOUT0 leaves the control block at STOP, but PD1 samples at PDCLK1, 142 ps later, and its comparators a further 44 ps later, so SYNC - STOPOUT0 came out 7.2 Tphi instead of 5 to 6 and every conversion ran to the backstop. Fix: the STOPOUT replica starts with a copy of the STOP-to-PDCLK1 path and its load, and the replica stands for 4.95 steps, the aperture included.
+
+## Simulation
+
+- **A 40 ps time step gave non-monotonic stairs.** The residues of the sweep came out unevenly spaced and codes skipped. Fix: 20 ps, with KLU, which runs the channel 3.6 times faster than the default solver at 10 ps.
 
 ## Bias
 
