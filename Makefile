@@ -24,7 +24,9 @@ signoff:
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
 
-test: all unit signoff pending
+# The pending list is printed whatever the verdict, and a failed sign-off still fails the target.
+test: all unit
+	@status=0; $(MAKE) --no-print-directory signoff || status=1; $(MAKE) --no-print-directory pending; exit $$status
 
 # Runs of the design review that are too long for CI
 review:
