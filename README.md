@@ -28,7 +28,7 @@ All figures are from the transistor schematics (no layout is drawn yet), simulat
 | First VCO period against steady | at most 5 % | 0.37 | | | wake (`signoff sim`, tt) | met at tt |
 | Bias settled to 1 % from EN | at most 100 ns | 24.1 | | | wake (`signoff sim`, tt) | met at tt |
 | Energy of one 50 ns shot, EN up to EN down | at most 100 pJ | 114.5 | | | energy (`signoff sim`, tt) | open |
-| Current with EN low | at most 0.5 uA (tt, ss_cold), 5 uA (ff_hot) | 0.372 | | | leak (`signoff sim`, tt) | met at tt |
+| Current with EN low | at most 0.5 uA (tt, ss_cold), 5 uA (ff_hot) | 0.372 | | 1.49 | leak (`signoff sim` at tt, `signoff run` at ff_hot) | met at tt and ff_hot |
 | Single-shot jitter, estimate from .noise | at most 0.7 LSB (stretch) | 0.44 | 0.32 | 0.52 | jitter (`signoff sim`) | met (stretch) |
 
 One channel conversion of a 2.5 ns interval takes about 94 s of one core in ngspice (`make convert`), of which about half is loading the models and the operating point, against the plan's 60 s.
