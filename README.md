@@ -22,13 +22,13 @@ All figures are from the transistor schematics (no layout is drawn yet), simulat
 | Fine LSB, 10 mismatch samples at tt | 10 to 30 ps | 20.5 and 68.5 in the first two finished samples, and one sample with the fast chain slower than the slow one | | | tda_fine | open |
 | Residue range, fine mode | at least 1.5 steps | 2.10 | 2.05 | 2.40 | tda_fine | met (schematic) |
 | Fine LSB at ss_cold 1.9 V and ff_hot 1.7 V | 10 to 30 ps | | 33.2 | 19.5 | tda_fine (`signoff sim`) | open at ss_cold |
-| Wide LSB | 40 to 120 ps | 75.7 | | | tda_wide (`signoff sim`, tt) | met at tt |
+| Wide LSB | 40 to 120 ps | 75.7 on the earlier revision; the bench's sweep stops at every corner on this one | | | tda_wide | open |
 | Code error after trim | at most 2 LSB | 3.52 | not measured | not measured | linearity | open |
 | Smallest step across the eight wraps | at least 0.5 LSB | 7 | not measured | not measured | linearity | met at tt |
 | First VCO period against steady | at most 5 % | 0.37 | | | wake (`signoff sim`, tt) | met at tt |
 | Bias settled to 1 % from EN | at most 100 ns | 24.1 | | | wake (`signoff sim`, tt) | met at tt |
 | Energy of one 50 ns shot, EN up to EN down | at most 100 pJ | 114.5 | | | energy (`signoff sim`, tt) | open |
-| Current with EN low | at most 0.5 uA (tt, ss_cold), 5 uA (ff_hot) | 0.372 | | 1.49 | leak (`signoff sim` at tt, `signoff run` at ff_hot) | met at tt and ff_hot |
+| Current with EN low | at most 0.5 uA (tt, ss_cold), 5 uA (ff_hot) | 0.370 | 0.0019 | 1.49 | leak | met |
 | Single-shot jitter, estimate from .noise | at most 0.7 LSB (stretch) | 0.44 | 0.32 | 0.52 | jitter (`signoff sim`) | met (stretch) |
 
 One channel conversion of a 2.5 ns interval takes about 94 s of one core in ngspice (`make convert`), of which about half is loading the models and the operating point, against the plan's 60 s.
