@@ -25,11 +25,12 @@ All figures are from the transistor schematics (no layout is drawn yet), simulat
 | Wide LSB | 40 to 120 ps | 75.7 on the earlier revision; the bench's sweep stops at every corner on this one | | | tda_wide | open |
 | Code error after trim | at most 2 LSB | 3.52 | not measured | not measured | linearity | open |
 | Smallest step across the eight wraps | at least 0.5 LSB | 7 | not measured | not measured | linearity | met at tt |
-| First VCO period against steady | at most 5 % | 0.37 | | | wake (`signoff sim`, tt) | met at tt |
-| Bias settled to 1 % from EN | at most 100 ns | 24.1 | | | wake (`signoff sim`, tt) | met at tt |
-| Energy of one 50 ns shot, EN up to EN down | at most 100 pJ | 114.5 | | | energy (`signoff sim`, tt) | open |
+| First VCO period against steady | at most 5 % | 0.39 | not measured | -0.27 | wake | open at ss_cold |
+| Bias settled to 1 % from EN | at most 100 ns | 24.1 | not measured | 22.5 | wake | open at ss_cold |
+| First conversion after EN within 2 LSB of a settled one | valid by 100 ns | 2.0 LSB off | not measured | 2.0 LSB off | wake | open |
+| Energy of one 50 ns shot, EN up to EN down | at most 100 pJ | 117.2 | | | energy | open |
 | Current with EN low | at most 0.5 uA (tt, ss_cold), 5 uA (ff_hot) | 0.370 | 0.0019 | 1.49 | leak | met |
-| Single-shot jitter, estimate from .noise | at most 0.7 LSB (stretch) | 0.44 | 0.32 | 0.52 | jitter (`signoff sim`) | met (stretch) |
+| Single-shot jitter, estimate from .noise | at most 0.7 LSB (stretch) | 0.44 | 0.32 | 0.52 | jitter | met (stretch) |
 
 One channel conversion of a 2.5 ns interval takes about 94 s of one core in ngspice (`make convert`), of which about half is loading the models and the operating point, against the plan's 60 s.
 
