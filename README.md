@@ -14,7 +14,7 @@ raw C1A C1B P1 C2A C2B P2 DONE HIT OVF ─► code assembly: CODE = K·E1 + (N_M
 
 ## Results
 
-All figures are from the transistor schematics (no layout is drawn yet), simulated in ngspice at the corners of the specification: tt (1.8 V, 25 C), ss_cold (ss, 1.7 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 105 C, low). Each names the bench that made it, run through `signoff run signoff/orata.toml` on a clean clone of this revision or, where marked, through `signoff sim` at one corner on the revision before the last changes to the amplifier's replica and the control's count gates. Rows still open stand in `signoff/pending` with their reason.
+All figures are from the transistor schematics (no layout is drawn yet), simulated in ngspice at the corners of the specification: tt (1.8 V, 25 C), ss_cold (ss, 1.7 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 105 C, low). Each names the bench that made it, run through `signoff run signoff/orata.toml` on a clean clone of commit afe1807, whose circuits and benches are this revision's, or, where marked, through `signoff sim` on the revision before it. Rows still open stand in `signoff/pending` with their reason.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
