@@ -84,8 +84,8 @@ xhitport hitok VSS VSS VDD VDD HIT sky130_fd_sc_hd__buf_1 $ _1: static flag into
 xrunport hitok VSS VSS VDD VDD RUN1 sky130_fd_sc_hd__buf_2 $ _2: 10 fF wire plus one gate in 104 ps
 
 * PD1 CLOCK
-xstopg STOP active VSS VSS VDD VDD stopgn sky130_fd_sc_hd__nand2_2 $ _2: 170 ps to PDCLK1 at tt, _1 gave 217 ps
-xpdclk1 stopgn VSS VSS VDD VDD PDCLK1 sky130_fd_sc_hd__clkinv_4 $ _4: 50 fF in 90 ps, 140 ps edge
+xstopg STOP active VSS VSS VDD VDD stopgn sky130_fd_sc_hd__nand2_2 $ _2: 176 ps to PDCLK1 at tt, _1 gave 222 ps (ctrl_paths)
+xpdclk1 stopgn VSS VSS VDD VDD PDCLK1 sky130_fd_sc_hd__clkinv_4 $ _4: 50 fF with a 151 ps edge
 
 * STOPPED LATCH
 xstopped stopgn stoppedn VSS VSS VDD VDD stopped sky130_fd_sc_hd__nand2_1 $ _1: set in one gate delay
@@ -101,7 +101,7 @@ xcounten stopped ovfq VSS VSS VDD VDD counten sky130_fd_sc_hd__nor2_1 $ _1: two 
 * before the earliest selected edge, 5 Tphi after PDCLK1. The chain is centred
 * for ff_hot, where the cells are slowest against Tphi. STOPPED also enters the
 * last gate so that ARMEN drops at once on reset.
-xarmd stopped VSS VSS VDD VDD armd sky130_fd_sc_hd__clkdlybuf4s25_1 $ 160 ps
+xarmd stopped VSS VSS VDD VDD armd sky130_fd_sc_hd__clkdlybuf4s25_1 $ 160 ps, ARMEN 280 ps after PDCLK1 at tt (ctrl_paths)
 xarmen armd stopped VSS VSS VDD VDD armen sky130_fd_sc_hd__and2_2 $ _2: eight and3 pins, within 0.3 ps after 90 ps
 
 * DECODE

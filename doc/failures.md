@@ -22,6 +22,13 @@ Each entry is a failure met while designing, its cause and the fix. Figures are 
 
 ## Control and channel
 
+- **OR tree skew.** A nand2/nor2 tree for SYNC gave up to 18 ps of pin-to-pin skew at tt. Fix: a bus that each of the eight flip-flops pulls down through the same cell (einvp_1), with a weak keeper and a reset precharge. A first tri-state bus selected by the decoder was disturbed for about 200 ps whenever the selection changed, which moved SYNC by about 1 ps; the pull-down bus moves only when a flop fires.
+- **ARMEN too late at ff_hot.** Standard cells scale by 1.4 at ss_cold and 0.86 at ff_hot, against 1.47 and 0.68 for Tphi, so two delay cells put ARMEN 5.7 Tphi after PDCLK1 at ff_hot, past the earliest selected edge. Fix: one clkdlybuf4s25 and an and2_2, giving 3.0, 2.7 and 3.7 Tphi at tt, ss_cold and ff_hot (char/ctrl_bench.py sync). Open: with cells extracted by Magic the path is about 50 % slower and ARMEN comes 5.5 Tphi after PDCLK1 at ff_hot, so the chain must be centred again on extracted cells before layout.
+- **Slow PDCLK1.** With nand2_1 the clock took 222 ps after STOP; nand2_2 gives 176 ps.
+- **STOP held high across CLR.** Its release made a false STOP edge and the next conversion was marked as having no START. Fix: the no-START flop samples EN-gated STOP edges, and a START while STOP is high is ignored.
+- **STOPPED set again after a short CLR at ss_cold.** Fix: the reset also forces the active signal low (and4bb), driven by a nand2b_2. With an einvn_0 precharge SYNC stayed high after a 1 ns CLR at ss_cold; the precharge is an einvn_2.
+- **Counter energy.** Live counter outputs cost 20.4 pJ in a 50 ns conversion at tt, 5 pJ of it charging the port wiring. Fix: the outputs are gated by DONE, which rises after them; 15.5 pJ is left, over the plan's 12 pJ, because the dfrbp_1 ripple bits alone take about 12.4 pJ.
+- **Net names clashing by case.** Internal nets q0 to q8 were the ports Q0 to Q8 to ngspice, which ignores case, and the contention drew 83 pJ. Fix: renamed.
 - **Bank B counted the resting phase.** The count gates opened at HIT while VCO1 was held with PH4 high, so bank B took one count that no PH4 edge made and read 8 steps high against bank A (linearity bench). Fix: the gates stand open from reset until STOP, so a phase that rests high makes no edge when counting starts.
 - **Residues past the amplifier's range.** STOPOUT0 leaves the control block at STOP, but PD1 samples at PDCLK1, 142 ps later, and its comparators a further 44 ps later, so SYNC - STOPOUT0 came out 7.2 Tphi instead of 5 to 6 and every conversion ran to the backstop. Fix: the STOPOUT replica starts with a copy of the STOP-to-PDCLK1 path and its load, and the replica stands for 4.95 steps, the aperture included.
 
