@@ -69,7 +69,7 @@ def deck(mode, events, run_at, stop):
     for start, delay, high in events:
         ins += [(start, 1), (start + high, 0)]
         inf += [(start + delay, 1), (start + high, 0)]
-        clr += [(start + high, 1), (start + high + 1.5e-9, 0)]
+        clr += [(start + high, 1), (start + high + CLR_WIDTH, 0)]
     coarse = COARSE.format(run=pwl([(run_at, 1)], volts)) if run_at else ""
     return FIXTURE.format(vdd="{vdd}", range_volts="{vdd}" if mode == "wide" else 0, detectors=detectors(bool(run_at)),
                           ins=pwl(ins, volts), inf=pwl(inf, volts), clr=pwl(clr, volts), coarse=coarse), stop
@@ -107,12 +107,13 @@ def tda(mode):
     # corner) and the copy of the STOP-to-PDCLK1 path, so the channel puts it in
     # [0.5, 1.5) Tphi.
     clock = sim.first(waves["xtda.sclk"], half, True, 7.5e-9) - sim.first(waves["ins"], half, True, 7.5e-9)
+    replica = REPLICA_STEPS * tphi + clock
 
     def residue(ins, inf):
-        return inf - ins - REPLICA_STEPS * tphi - clock
+        return inf - ins - replica
 
     # A residue crosses over by stage 12 while the fast edge gains on the slow one enough.
-    reach = (s12 - t_ins) - (f12 - t_inf) - REPLICA_STEPS * tphi - clock
+    reach = (s12 - t_ins) - (f12 - t_inf) - replica
 
     print(f"tphi_ps = {tphi * 1e12:.3f}")
     print(f"ts_ps = {ts * 1e12:.3f}")
@@ -133,7 +134,7 @@ def tda(mode):
     residues = [(low - 0.05) * tphi + i * step for i in range(int((high_end - low + 0.1) * tphi / step) + 1)]
     high = 7 * tphi + 15 * ts + clock + 0.3e-9
     period = high + 1.9e-9
-    events = [(1e-9 + i * period, r + REPLICA_STEPS * tphi + clock, high) for i, r in enumerate(residues)]
+    events = [(1e-9 + i * period, r + replica, high) for i, r in enumerate(residues)]
     body, stop = deck(mode, events, 0, events[-1][0] + period)
     nodes = ["ins", "inf", "start2", "stop2", "pdclk2", "ph20", "ph21", "ph24", "p20", "p21", "p22", "p23"]
     waves = sim.run("tda_sweep", body, nodes, stop)
@@ -196,7 +197,7 @@ def channel(conversions, en=None, mode="fine"):
     for begin, interval, read in conversions:
         start += [(begin, 1), (read, 0)]
         stop += [(begin + interval, 1), (read, 0)]
-        clr += [(read, 1), (read + 1.5e-9, 0)]
+        clr += [(read, 1), (read + CLR_WIDTH, 0)]
     loads = "\n".join(f"xl{name} {name} 0 0 vdd vdd nc{name} sky130_fd_sc_hd__inv_1" for name in OUTPUTS)
     return CHANNEL.format(vdd="{vdd}", start=pwl(start, volts, 100e-12), stop=pwl(stop, volts), clr=pwl(clr, volts),
                           en=pwl(en, volts) if en else f"0 {volts}", range_volts="{vdd}" if mode == "wide" else 0,
@@ -455,6 +456,7 @@ def arming(mode):
 
 
 REPLICA_STEPS = 4.95
+CLR_WIDTH = 1.5e-9  # the amplifier's HOLD needs 1.5 ns at ss_cold
 PD_APERTURE = 44e-12  # PD1 samples 44 ps after its clock at mid-rail (char/pd_aperture.sp)
 WINDOWS = {"fine": (0.5, 1.5), "wide": (0.1, 3.1)}
 NOMINAL = Trim(n_min=10, n_max=17, n_th=19, pd_ofs=1)  # the linearity bench's trim at tt
