@@ -4,22 +4,122 @@
 * MIRROR
 xref pb NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ one NB unit, 10 uA into the PMOS diode
 xpdio pb pb VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58  $ 8 units, 1.25 uA a unit
-xpslow nbs pb VDD VDD sky130_fd_pr__pfet_01v8 w=12.5 l=1 as=3.63 ad=3.63 ps=25.58 pd=25.58  $ Is/3 = 15.6 uA, VCO2 at the slow-chain current
-xnslow nbs nbs VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xpslow nbs pb VDD VDD sky130_fd_pr__pfet_01v8 w=13.3 l=1 as=3.86 ad=3.86 ps=27.18 pd=27.18  $ Is/3 = 15.6 uA, VCO2 at the slow-chain current
+xnslow00 nbs nbs nslow01 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ five strings of four units: the area of 20 units, offset tracks the tails over corners
+xnslow01 nslow01 nbs nslow02 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnslow02 nslow02 nbs nslow03 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnslow03 nslow03 nbs VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnslow10 nbs nbs nslow11 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnslow11 nslow11 nbs nslow12 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnslow12 nslow12 nbs nslow13 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnslow13 nslow13 nbs VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnslow20 nbs nbs nslow21 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnslow21 nslow21 nbs nslow22 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnslow22 nslow22 nbs nslow23 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnslow23 nslow23 nbs VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnslow30 nbs nbs nslow31 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnslow31 nslow31 nbs nslow32 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnslow32 nslow32 nbs nslow33 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnslow33 nslow33 nbs VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnslow40 nbs nbs nslow41 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnslow41 nslow41 nbs nslow42 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnslow42 nslow42 nbs nslow43 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnslow43 nslow43 nbs VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 * VCO2 runs on its own copy of the slow leg, because on the chain's line its eight tails
 * pulled the gate down by enough to slow the later stages by 4 ps and move the LSB by 20 %.
-xpchain nbc pb VDD VDD sky130_fd_pr__pfet_01v8 w=12.5 l=1 as=3.63 ad=3.63 ps=25.58 pd=25.58  $ Is/3, slow chain
-xnchain nbc nbc VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xpfast nbf pb VDD VDD sky130_fd_pr__pfet_01v8 w=14.8 l=1 as=4.29 ad=4.29 ps=30.18 pd=30.18  $ If/Is = 1.19, set from simulated ts and tf for G = 8
-xpwide nbf pb pw VDD sky130_fd_pr__pfet_01v8 w=32 l=1 as=9.28 ad=9.28 ps=64.58 pd=64.58  $ If = 3.7 Is in wide mode, G = 2 from simulated tf
+xpchain nbc pb VDD VDD sky130_fd_pr__pfet_01v8 w=13.3 l=1 as=3.86 ad=3.86 ps=27.18 pd=27.18  $ Is/3, slow chain
+xnchain00 nbc nbc nchain01 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ five strings of four units: the area of 20 units, offset tracks the tails over corners
+xnchain01 nchain01 nbc nchain02 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnchain02 nchain02 nbc nchain03 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnchain03 nchain03 nbc VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnchain10 nbc nbc nchain11 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnchain11 nchain11 nbc nchain12 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnchain12 nchain12 nbc nchain13 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnchain13 nchain13 nbc VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnchain20 nbc nbc nchain21 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnchain21 nchain21 nbc nchain22 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnchain22 nchain22 nbc nchain23 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnchain23 nchain23 nbc VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnchain30 nbc nbc nchain31 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnchain31 nchain31 nbc nchain32 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnchain32 nchain32 nbc nchain33 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnchain33 nchain33 nbc VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnchain40 nbc nbc nchain41 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnchain41 nchain41 nbc nchain42 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnchain42 nchain42 nbc nchain43 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnchain43 nchain43 nbc VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xpfast nbf pb VDD VDD sky130_fd_pr__pfet_01v8 w=15.75 l=1 as=4.57 ad=4.57 ps=32.08 pd=32.08  $ If/Is = 1.19, set from simulated ts and tf for G = 8
+xpwide nbf pb pw VDD sky130_fd_pr__pfet_01v8 w=34.05 l=1 as=9.87 ad=9.87 ps=68.68 pd=68.68  $ If = 3.7 Is in wide mode, G = 2 from simulated tf
 xswide pw rangeb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ switch, 20 mV at 40 uA
-xnfast nbf nbf VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xpvco nbv pb VDD VDD sky130_fd_pr__pfet_01v8 w=22 l=1 as=6.38 ad=6.38 ps=44.58 pd=44.58  $ Iv/3 = 27.5 uA, Tphi = ts/1.5 = 97 ps
-xnvco nbv nbv VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnfast00 nbf nbf nfast01 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ five strings of four units: the area of 20 units, offset tracks the tails over corners
+xnfast01 nfast01 nbf nfast02 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnfast02 nfast02 nbf nfast03 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnfast03 nfast03 nbf VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnfast10 nbf nbf nfast11 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnfast11 nfast11 nbf nfast12 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnfast12 nfast12 nbf nfast13 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnfast13 nfast13 nbf VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnfast20 nbf nbf nfast21 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnfast21 nfast21 nbf nfast22 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnfast22 nfast22 nbf nfast23 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnfast23 nfast23 nbf VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnfast30 nbf nbf nfast31 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnfast31 nfast31 nbf nfast32 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnfast32 nfast32 nbf nfast33 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnfast33 nfast33 nbf VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnfast40 nbf nbf nfast41 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnfast41 nfast41 nbf nfast42 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnfast42 nfast42 nbf nfast43 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnfast43 nfast43 nbf VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xpvco nbv pb VDD VDD sky130_fd_pr__pfet_01v8 w=23.41 l=1 as=6.79 ad=6.79 ps=47.4 pd=47.4  $ Iv/3 = 27.5 uA, Tphi = ts/1.5 = 97 ps
+xnvco00 nbv nbv nvco01 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ five strings of four units: the area of 20 units, offset tracks the tails over corners
+xnvco01 nvco01 nbv nvco02 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnvco02 nvco02 nbv nvco03 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnvco03 nvco03 nbv VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnvco10 nbv nbv nvco11 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnvco11 nvco11 nbv nvco12 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnvco12 nvco12 nbv nvco13 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnvco13 nvco13 nbv VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnvco20 nbv nbv nvco21 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnvco21 nvco21 nbv nvco22 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnvco22 nvco22 nbv nvco23 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnvco23 nvco23 nbv VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnvco30 nbv nbv nvco31 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnvco31 nvco31 nbv nvco32 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnvco32 nvco32 nbv nvco33 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnvco33 nvco33 nbv VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnvco40 nbv nbv nvco41 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnvco41 nvco41 nbv nvco42 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnvco42 nvco42 nbv nvco43 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnvco43 nvco43 nbv VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 * The SYNC-side cell has a line of its own at half the current density of a unit, so the
 * replica cells switching on NBV just before it can't move its delay with the residue.
-xpsync nby pb VDD VDD sky130_fd_pr__pfet_01v8 w=11 l=1 as=3.19 ad=3.19 ps=24.58 pd=24.58  $ half the VCO leg
-xnsync nby nby VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58  $ half a unit
+* In wide mode five sixths of its leg are switched off, so the cell delays the fast chain's
+* input by a few wide stairs. At gain 2 the residues of 0.5 to 1.5 steps would otherwise
+* cross over within the first two stages, where the stairs are uneven.
+xpsync nby pb VDD VDD sky130_fd_pr__pfet_01v8 w=2.3 l=1 as=0.67 ad=0.67 ps=5.18 pd=5.18  $ a sixth of the leg
+xpsyncf nby pb psf VDD sky130_fd_pr__pfet_01v8 w=11.0 l=1 as=3.19 ad=3.19 ps=22.58 pd=22.58  $ the rest, in fine mode only
+xssync psf RANGE VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ switch, 10 mV at 9 uA
+xnsync00 nby nby nsync01 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58  $ half-width units: half the current density
+xnsync01 nsync01 nby nsync02 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xnsync02 nsync02 nby nsync03 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xnsync03 nsync03 nby VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xnsync10 nby nby nsync11 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xnsync11 nsync11 nby nsync12 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xnsync12 nsync12 nby nsync13 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xnsync13 nsync13 nby VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xnsync20 nby nby nsync21 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xnsync21 nsync21 nby nsync22 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xnsync22 nsync22 nby nsync23 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xnsync23 nsync23 nby VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xnsync30 nby nby nsync31 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xnsync31 nsync31 nby nsync32 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xnsync32 nsync32 nby nsync33 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xnsync33 nsync33 nby VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xnsync40 nby nby nsync41 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xnsync41 nsync41 nby nsync42 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xnsync42 nsync42 nby nsync43 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xnsync43 nsync43 nby VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58
 xirange RANGE VSS VSS VDD VDD rangeb sky130_fd_sc_hd__inv_1
 
 * HOLD DRIVER
@@ -94,7 +194,9 @@ xs9 VDD VSS nbc s8p s8n s9p s9n hold orata_dcell
 xs10 VDD VSS nbc s9p s9n s10p s10n hold orata_dcell
 xs11 VDD VSS nbc s10p s10n s11p s11n hold orata_dcell
 xs12 VDD VSS nbc s11p s11n s12p s12n hold orata_dcell
-xsdummy VDD VSS nbc s12p s12n s13p s13n hold orata_dcell  $ end load, so stage 12 sees what the others see
+xsdummy VDD VSS nbc s12p s12n s13p s13n hold orata_dcell  $ stages 13 and 14 time the grants of stages 11 and 12
+xs14 VDD VSS nbc s13p s13n s14p s14n hold orata_dcell
+xsend VDD VSS nbc s14p s14n s15p s15n hold orata_dcell  $ end load, so stage 14 sees what the others see
 
 * FAST CHAIN
 xfin VDD VSS nbf fip fin f0p f0n hold orata_dcell
@@ -169,6 +271,8 @@ xps13 VDD VSS s13p ps13 orata_probe
 xqs13 VDD VSS s13n qs13 orata_probe
 xpf13 VDD VSS f13n pf13 orata_probe
 xqf13 VDD VSS f13p qf13 orata_probe
+xps14 VDD VSS s14p ps14 orata_probe
+xqs14 VDD VSS s14n qs14 orata_probe
 
 * CROSSOVER DETECTORS
 * Each stage has a mutual-exclusion element between the fast and the slow arrival, so a
@@ -224,29 +328,30 @@ xgp12 g12 ma12 mb12 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps
 xgn12 g12 ma12 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * FIRST CROSSOVER
-* The grant of stage k passes the slow edge of stage k + 1, which comes ts after the
-* slow edge of stage k. STOP2 - START2 is then k ts plus a constant, whatever the lead
-* at the crossover, so each stair is flat and one VCO2 step long, and a grant has ts to
-* resolve. START2 is taken from the first replica cell, about 3.2 ts before the slow
-* chain input, because VCO2 needs about 500 ps from RUN to its first steady edge and
-* the first stair must clear that.
+* The grant of stage k passes the slow edge of stage k + 2, which comes 2 ts after the
+* slow edge of stage k. STOP2 - START2 is then (k + 1) ts plus a constant, whatever the
+* lead at the crossover, so each stair is flat and one VCO2 step long. A grant near a tie
+* has 2 ts to resolve: with one stage its late grants still moved STOP2 by up to 90 ps at
+* the end of each stair. START2 is taken from the first replica cell, about 3.2 ts before
+* the slow chain input, because VCO2 needs about 500 ps from RUN to its first steady edge
+* and the first stair must clear that.
 xe0 VDD qr1n VSS VSS VDD VDD e0 sky130_fd_sc_hd__and2_1  $ stage-0 replica, early
-xe1 g1 qs2 VSS VSS VDD VDD e1 sky130_fd_sc_hd__and2_1
-xe2 g2 qs3 VSS VSS VDD VDD e2 sky130_fd_sc_hd__and2_1
-xe3 g3 qs4 VSS VSS VDD VDD e3 sky130_fd_sc_hd__and2_1
-xe4 g4 qs5 VSS VSS VDD VDD e4 sky130_fd_sc_hd__and2_1
-xe5 g5 qs6 VSS VSS VDD VDD e5 sky130_fd_sc_hd__and2_1
-xe6 g6 qs7 VSS VSS VDD VDD e6 sky130_fd_sc_hd__and2_1
-xe7 g7 qs8 VSS VSS VDD VDD e7 sky130_fd_sc_hd__and2_1
-xe8 g8 qs9 VSS VSS VDD VDD e8 sky130_fd_sc_hd__and2_1
-xe9 g9 qs10 VSS VSS VDD VDD e9 sky130_fd_sc_hd__and2_1
-xe10 g10 qs11 VSS VSS VDD VDD e10 sky130_fd_sc_hd__and2_1
-xe11 g11 qs12 VSS VSS VDD VDD e11 sky130_fd_sc_hd__and2_1
-xe12 g12 qs13 VSS VSS VDD VDD e12 sky130_fd_sc_hd__and2_1
+xe1 g1 qs3 VSS VSS VDD VDD e1 sky130_fd_sc_hd__and2_1
+xe2 g2 qs4 VSS VSS VDD VDD e2 sky130_fd_sc_hd__and2_1
+xe3 g3 qs5 VSS VSS VDD VDD e3 sky130_fd_sc_hd__and2_1
+xe4 g4 qs6 VSS VSS VDD VDD e4 sky130_fd_sc_hd__and2_1
+xe5 g5 qs7 VSS VSS VDD VDD e5 sky130_fd_sc_hd__and2_1
+xe6 g6 qs8 VSS VSS VDD VDD e6 sky130_fd_sc_hd__and2_1
+xe7 g7 qs9 VSS VSS VDD VDD e7 sky130_fd_sc_hd__and2_1
+xe8 g8 qs10 VSS VSS VDD VDD e8 sky130_fd_sc_hd__and2_1
+xe9 g9 qs11 VSS VSS VDD VDD e9 sky130_fd_sc_hd__and2_1
+xe10 g10 qs12 VSS VSS VDD VDD e10 sky130_fd_sc_hd__and2_1
+xe11 g11 qs13 VSS VSS VDD VDD e11 sky130_fd_sc_hd__and2_1
+xe12 g12 qs14 VSS VSS VDD VDD e12 sky130_fd_sc_hd__and2_1
 xh1 e1 e2 e3 e4 VSS VSS VDD VDD h1 sky130_fd_sc_hd__nor4_1
 xh2 e5 e6 e7 e8 VSS VSS VDD VDD h2 sky130_fd_sc_hd__nor4_1
 xh3 e9 e10 e11 e12 VSS VSS VDD VDD h3 sky130_fd_sc_hd__nor4_1
-xbd qs13 VSS VSS VDD VDD bd sky130_fd_sc_hd__dlygate4sd1_1  $ backstop after the last stair
+xbd qs14 VSS VSS VDD VDD bd sky130_fd_sc_hd__dlygate4sd1_1  $ backstop after the last stair
 xbk bd VDD VSS VSS VDD VDD bk sky130_fd_sc_hd__nand2_1
 xstop h1 h2 h3 bk VSS VSS VDD VDD setstop sky130_fd_sc_hd__and4_1
 xh0 e0 VSS VSS VSS VSS VSS VDD VDD h0 sky130_fd_sc_hd__nor4_1
@@ -263,7 +368,11 @@ xlstopb stopq clrb VSS VSS VDD VDD stopb sky130_fd_sc_hd__nand2_1
 xostop stopq VSS VSS VDD VDD STOP2 sky130_fd_sc_hd__buf_2
 xlstarta setstartm startb VSS VSS VDD VDD startq sky130_fd_sc_hd__nand2_1
 xlstartb startq clrb VSS VSS VDD VDD startb sky130_fd_sc_hd__nand2_1
-xostart startq VSS VSS VDD VDD START2 sky130_fd_sc_hd__buf_2
-xend ps12 VSS VSS VDD VDD END sky130_fd_sc_hd__inv_2
+* START2 is held back by two inverters, about 0.45 VCO2 step, so that PD2 decides half a
+* step away from the crossings of VCO2's phase pairs on every flat stair.
+xdstart1 startq VSS VSS VDD VDD startd1 sky130_fd_sc_hd__inv_1
+xdstart2 startd1 VSS VSS VDD VDD startd2 sky130_fd_sc_hd__inv_1
+xostart startd2 VSS VSS VDD VDD START2 sky130_fd_sc_hd__buf_2
+xend ps14 VSS VSS VDD VDD END sky130_fd_sc_hd__inv_2
 
 .ends orata_tda_core

@@ -1,5 +1,6 @@
 import pytest
 
+from orata import measure
 from orata.measure import MeasureError, covered, fit_error, lsb, min_step, period_error, records
 
 
@@ -91,3 +92,32 @@ def test_period_error_sign():
     assert period_error(edges) == pytest.approx(10, rel=1e-6)
     with pytest.raises(MeasureError):
         period_error([0.0, 2.0, 1.0, 3.0])
+
+
+def test_flip_point_known_answer():
+    decisions = [(k * 3e-12, k * 3e-12 < 40e-12) for k in range(30)]
+    assert measure.flip_point(decisions) == pytest.approx(40.5e-12)
+
+
+def test_flip_point_noisy_flips_are_averaged():
+    decisions = [(k * 2e-12, k < 10 or k == 11) for k in range(20)]
+    assert measure.flip_point(decisions) == pytest.approx(21e-12)
+
+
+def test_flip_point_swapped_polarity_fails():
+    decisions = [(k * 3e-12, k * 3e-12 >= 40e-12) for k in range(30)]
+    with pytest.raises(measure.MeasureError):
+        measure.flip_point(decisions)
+
+
+def test_flip_point_two_far_flips_fail():
+    decisions = [(k * 3e-12, k < 5 or 10 <= k < 15) for k in range(30)]
+    with pytest.raises(measure.MeasureError):
+        measure.flip_point(decisions)
+
+
+def test_flip_point_garbled_input_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.flip_point([(1e-12, True)])
+    with pytest.raises(measure.MeasureError):
+        measure.flip_point([(2e-12, True), (1e-12, False)])

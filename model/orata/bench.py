@@ -89,7 +89,6 @@ def tda(mode):
     probe = [(8e-9, 0.6e-9, 5e-9)]
     body, stop = deck(mode, probe, 1e-9, 14e-9)
     nodes = ["ph1", "ins", "inf", "xtda.s0p", "xtda.s12p", "xtda.f0p", "xtda.f12p", "start2", "stop2", "pdclk2", "xtda.sclk"]
-    nodes += [f"ph2{j}" for j in range(8)]
     waves = sim.run("tda_setup", body, nodes, stop)
     edges = sim.crossings(waves["ph1"], half, True, 1e-9, 8e-9)
     if len(edges) < 5:
@@ -120,25 +119,27 @@ def tda(mode):
     print(f"tf_ps = {tf * 1e12:.3f}")
     print(f"range_steps = {reach / tphi:.4f}")
 
-    # PD2 samples VCO2 best half a phase step after its last edge.
-    sample = sim.first(waves["pdclk2"], half, True, 7.5e-9)
-    # The first edge of phase 0 is the release of the held stage, not a steady edge.
-    passed = [edge for j in range(8) for edge in sim.crossings(waves[f"ph2{j}"], half, True, 7.5e-9, sample)[j == 0:]]
-    if passed:
-        print(f"vco2_sample_steps = {(sample - max(passed)) / ts:.3f}")
 
-    # Residue sweep: over 3.6 points a code across the window. The wide LSB is about
-    # 0.75 Tphi, so its window spans three phase steps of the amplifier's range.
+    # Residue sweep: 4.5 points a code across the window. The wide LSB is about
+    # 0.8 Tphi, so its window spans three phase steps from 0.4, 0.1 step below the
+    # channel's residues of 0.5 to 1.5 steps. A code is about ts - tf
+    # wide; the window holds at least three codes, so that an amplifier whose gain has
+    # fallen still gives its LSB rather than too few edges.
     low, high_end = WINDOWS[mode]
-    step = (ts - tf) / 3.6
+    centre, least = (low + high_end) / 2, 3 * (ts - tf) / tphi
+    if high_end - low < least:
+        low, high_end = centre - least / 2, centre + least / 2
+        print(f"note: window widened to {low:.3f} to {high_end:.3f} phase steps for codes of {(ts - tf) * 1e12:.1f} ps")
+    step = (ts - tf) / 4.5
     residues = [(low - 0.05) * tphi + i * step for i in range(int((high_end - low + 0.1) * tphi / step) + 1)]
     high = 7 * tphi + 15 * ts + clock + 0.3e-9
     period = high + 1.9e-9
     events = [(1e-9 + i * period, r + replica, high) for i, r in enumerate(residues)]
     body, stop = deck(mode, events, 0, events[-1][0] + period)
-    nodes = ["ins", "inf", "start2", "stop2", "pdclk2", "ph20", "ph21", "ph24", "p20", "p21", "p22", "p23"]
+    nodes = ["ins", "inf", "start2", "stop2", "pdclk2", "p20", "p21", "p22", "p23"] + [f"ph2{j}" for j in range(8)]
     waves = sim.run("tda_sweep", body, nodes, stop)
-    found, codes = [], []
+    aperture = pd_aperture("nbs")
+    found, codes, fractions = [], [], []
     for start, _, _ in events:
         t_ins = sim.first(waves["ins"], half, True, start)
         t_inf = sim.first(waves["inf"], half, True, start)
@@ -151,14 +152,22 @@ def tda(mode):
         reading = phase(bits)
         found.append(residue(t_ins, t_inf))
         codes.append(steps(bank_a, bank_b, reading, FINE_OFS))
+        # Where PD2 decides, in VCO2 steps after the last rising phase edge that it can see
+        passed = [edge for j in range(8) for edge in sim.crossings(waves[f"ph2{j}"], half, True, launch, sample + aperture)]
+        fractions.append((sample + aperture - max(passed)) / ts if passed else float("nan"))
         print(f"point residue_ps={found[-1] * 1e12:.3f} out_ps={(sample - launch) * 1e12:.3f} "
-              f"a={bank_a} b={bank_b} reading={reading} code={codes[-1]}")
+              f"a={bank_a} b={bank_b} reading={reading} code={codes[-1]} sample_steps={fractions[-1]:.3f}")
 
     lsb, widest, missing = measure.lsb(found, codes, low * tphi, high_end * tphi)
     print(f"gain = {ts / lsb:.4f}")
     print(f"lsb_ps = {lsb * 1e12:.4f}")
     print(f"widest_ps = {widest * 1e12:.3f}")
     print(f"missing_codes = {missing}")
+    inside = [f for r, f in zip(found, fractions) if low * tphi <= r < high_end * tphi]
+    if any(f != f for f in inside):
+        raise sim.SimError("VCO2 gave no phase edge before PD2 decided")
+    print(f"vco2_sample_min = {min(inside):.3f}")
+    print(f"vco2_sample_max = {max(inside):.3f}")
 
 
 
@@ -228,12 +237,12 @@ def convert(conversions, name, mode="fine", en=None, extra=(), stop=None, step="
 
 
 def schedule(intervals, settle, conversion):
-    """(start, interval, read) for back-to-back conversions."""
+    """(start, interval, read) for back-to-back conversions, each read followed by CLR."""
     found, begin = [], settle
     for interval in intervals:
         read = begin + interval + conversion
         found.append((begin, interval, read))
-        begin = read + 1.9e-9
+        begin = read + CLR_WIDTH + CLR_RECOVERY
     return found
 
 
@@ -241,24 +250,98 @@ def timing(mode):
     """Phase edges of VCO1 after START, the STOP-to-sample delay and the conversion time, from one conversion."""
     half = sim.vdd() / 2
     extra = [f"xdut.ph{j}" for j in range(8)] + ["xdut.pdclk1"]
-    found, waves = convert([(2e-9, 6e-9, 14e-9)], "timing", mode, extra=extra)
-    interval, raw, done = found[0]
+    # A first conversion leaves the channel as every later one finds it, unlike the
+    # operating point, so the second is timed.
+    runs = schedule([3e-9, 6e-9], 2e-9, READ_AFTER_STOP)
+    found, waves = convert(runs, "timing", mode, extra=extra)
+    interval, raw, done = found[1]
     if done is None or not raw.hit:
         raise sim.SimError("the timing conversion gave no DONE or no HIT")
-    t_start = sim.first(waves["start"], half, True, 1.9e-9)
-    t_stop = sim.first(waves["stop"], half, True, 7.9e-9)
+    begin = runs[1][0]
+    t_start = sim.first(waves["start"], half, True, begin - 0.1e-9)
+    t_stop = sim.first(waves["stop"], half, True, begin + 5.9e-9)
     sample = sim.first(waves["xdut.pdclk1"], half, True, t_stop) - t_stop
     edges = {j: sim.crossings(waves[f"xdut.ph{j}"], half, True, t_start, t_stop) for j in range(8)}
     if min(len(times) for times in edges.values()) < 4:
         raise sim.SimError("VCO1 gave fewer than four periods in 6 ns")
     period = (edges[2][-1] - edges[2][-3]) / 2
-    return t_start, edges, sample, period / 8, done - t_stop
+    # The STOP driver and the START source impedance make the interval at the pins longer
+    # than the one the sources are given; later runs subtract this skew.
+    skew = interval - 6e-9
+    return t_start, edges, sample, period / 8, done - t_stop, skew
+
+
+# The instant after its clock at which a phase detector's decision flips, taken from a
+# VCO's own edges. A free-running VCO with its channel loads is sampled by four detectors
+# on a clkinv_4 clock whose 1.5 ns period slides the clock across the phase edges. The
+# flip lies where the mid-rail rising edge of a phase passes the clock plus the aperture.
+# The VCO's gate line comes from its own leg of the amplifier's mirror, copied from the
+# amplifier's netlist, since the whole amplifier would make the run ten times longer.
+VERNIER = """
+vdd vdd 0 {vdd}
+ven en0 0 {vdd}
+xen en0 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
+xbias vdd 0 en nb orata_bias
+{mirror}
+vrun run0 0 pwl(0 0 1n 0 1.06n {vdd})
+xrun run0 0 0 vdd vdd run sky130_fd_sc_hd__buf_2
+xvco vdd 0 {line} run 0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 orata_vco
+vclock clock0 0 pulse(0 {vdd} 2.9n 50p 50p 0.7n 1.5n)
+xclock clock0 0 0 vdd vdd clk sky130_fd_sc_hd__clkinv_4
+cw clk 0 8f
+{detectors}
+"""
+CYCLES = 90
+
+
+def mirror_leg(line):
+    """The devices of the amplifier's mirror that set one gate line, as top-level instances."""
+    prefixes = {"nbv": ("xref ", "xpdio ", "xpvco ", "xnvco"), "nbs": ("xref ", "xpdio ", "xpslow ", "xnslow")}[line]
+    text = (sim.ROOT / "cir" / "orata_tda_core.sp").read_text()
+    found = [" ".join("0" if word == "VSS" else word for word in row.split("$")[0].split())
+             for row in text.splitlines() if row.startswith(prefixes)]
+    if len(found) < 4:
+        raise sim.SimError(f"the amplifier's netlist has no mirror leg for {line}")
+    return "\n".join(found)
+
+
+def pd_aperture(line="nbv"):
+    """Aperture of the detectors of VCO1 (line nbv) or VCO2 (line nbs) after their clock."""
+    half = sim.vdd() / 2
+    lines = []
+    for j in range(4):
+        lines.append(f"xpd{j} vdd 0 clk ph{j} ph{j + 4} q{j} qb{j} orata_pd")
+    for j in range(8):
+        lines.append(f"xla{j} ph{j} 0 0 0 vdd vdd la{j} sky130_fd_sc_hd__and2_1")
+        if line == "nbv":
+            lines.append(f"xlb{j} ph{j} 0 0 0 0 vdd vdd lb{j} sky130_fd_sc_hd__and3_1")
+        lines.append(f"cw{j} ph{j} 0 {4 if line == 'nbv' else 3}f")
+    body = VERNIER.format(vdd="{vdd}", line=line, detectors="\n".join(lines), mirror=mirror_leg(line))
+    nodes = ["clk"] + [f"ph{j}" for j in range(8)] + [f"q{j}" for j in range(4)]
+    waves = sim.run(f"aperture_{line}", body, nodes, 3.5e-9 + CYCLES * 1.5e-9, "5p")
+    clocks = sim.crossings(waves["clk"], half, True, 3.0e-9)
+    rising = {j: sim.crossings(waves[f"ph{j}"], half, True, 2.0e-9) for j in range(4)}
+    if len(clocks) < CYCLES - 2 or min(len(edges) for edges in rising.values()) < 20:
+        raise sim.SimError(f"the {line} VCO or its detector clock did not run")
+    tphi = (rising[0][-1] - rising[0][-11]) / 80
+    decisions = []
+    for clock in clocks[:-1]:
+        for j in range(4):
+            # only edges well inside the half period that phase j is high
+            near = min(rising[j], key=lambda edge: abs(edge - clock))
+            if abs(near - clock) < 1.5 * tphi:
+                decisions.append((near - clock, sim.value(waves[f"q{j}"], clock + 0.5e-9) > half))
+    decisions.sort()
+    # An edge before the sampling instant leaves the phase high and sets Q. The four
+    # detectors are pooled, so their offsets under mismatch spread the flips.
+    return measure.flip_point(decisions, spread=20e-12)
 
 
 def linearity(mode):
-    t_start, edges, sample, tphi, conversion = timing(mode)
+    t_start, edges, sample, tphi, conversion, skew = timing(mode)
     # A comparator flips when PDCLK1, plus its aperture, passes the rising edge of its phase.
-    first, aperture = 1.6e-9, PD_APERTURE
+    first, aperture = 1.6e-9, pd_aperture("nbv")
+    print(f"aperture_ps = {aperture * 1e12:.3f}")
     wraps = sorted(min(t - sample - aperture - t_start for t in times if t - sample - aperture - t_start >= first)
                    for times in edges.values())
     lsb_guess = 1.53 * tphi / (8 if mode == "fine" else 2)
@@ -268,8 +351,9 @@ def linearity(mode):
     # Eight intervals over two wraps, and a pair 2.5 LSB apart across each of the eight wraps
     spread = [wraps[0] + 0.5 * tphi + i * 2 * tphi / 7 for i in range(8)]
     pairs = [w + sign * 1.25 * lsb_guess for w in wraps for sign in (-1, 1)]
-    runs = schedule(spread + pairs, 2e-9, conversion + 0.4e-9)
+    runs = schedule([spread[0] - skew] + [interval - skew for interval in spread + pairs], 2e-9, conversion + 0.4e-9)
     found, _ = convert(runs, "conversions", mode)
+    runs, found = runs[1:], found[1:]
     for (begin, _, read), (interval, raw, done) in zip(runs, found):
         if done is None:
             raise sim.SimError(f"the conversion at {begin * 1e9:.2f} ns gave no DONE by {read * 1e9:.2f} ns")
@@ -364,7 +448,7 @@ def wake(mode):
     """EN from sleep, a 20 ns conversion as soon as the bias allows, and the same interval settled."""
     half = sim.vdd() / 2
     en_at, first_start, interval = 1e-9, 56e-9, 20e-9
-    conversion = 7e-9
+    conversion = READ_AFTER_STOP
     runs = [(first_start, interval, first_start + interval + conversion)]
     runs.append((runs[0][2] + 20e-9, interval, runs[0][2] + 20e-9 + interval + conversion))
     found, waves = convert(runs, "wake", mode, en=[(en_at, 1)], extra=["en", "xdut.nb", "xdut.ph1"])
@@ -426,30 +510,34 @@ def leak(mode):
 
 
 def arming(mode):
-    """STOP stepped through +-10 ps of a phase edge in 1 ps steps: SYNC - STOPOUT0 and late SYNCs."""
+    """STOP stepped through +-10 ps of a detector's flip in 1 ps steps: SYNC - PDCLK1 and late SYNCs."""
     half = sim.vdd() / 2
-    t_start, edges, sample, tphi, _ = timing(mode)
-    wrap = min(t - sample - t_start for t in edges[3] if t - sample - t_start >= 1.6e-9)
-    intervals = [wrap + step * 1e-12 for step in range(-10, 11)]
-    runs = schedule(intervals, 2e-9, 1.4e-9)
-    found, waves = convert(runs, "arming", mode, extra=["xdut.sync", "xdut.stopout0"])
+    t_start, edges, sample, tphi, _, skew = timing(mode)
+    aperture = pd_aperture("nbv")
+    wrap = min(t - sample - aperture - t_start for t in edges[3] if t - sample - aperture - t_start >= 1.6e-9)
+    intervals = [wrap + step * 1e-12 - skew for step in range(-10, 11)]
+    runs = schedule(intervals[:1] + intervals, 2e-9, 1.4e-9)
+    found, waves = convert(runs, "arming", mode, extra=["xdut.sync", "xdut.pdclk1"])
+    runs, found = runs[1:], found[1:]
     points = []
     for (begin, _, read), (interval, raw, _) in zip(runs, found):
-        stop = begin + interval
+        stop = begin + interval - 0.2e-9
         sync = sim.first(waves["xdut.sync"], half, True, stop, read)
-        stopout = sim.first(waves["xdut.stopout0"], half, True, stop, read)
-        points.append((interval, sync - stopout, phase(raw.p1)))
-        print(f"arming offset_ps={(interval - wrap) * 1e12:.1f} sync_stopout_ps={(sync - stopout) * 1e12:.2f} "
-              f"steps={(sync - stopout) / tphi:.3f} p1={phase(raw.p1)}")
+        clock = sim.first(waves["xdut.pdclk1"], half, True, stop, read)
+        points.append((interval, sync - clock, phase(raw.p1)))
+        print(f"arming offset_ps={(interval - wrap) * 1e12:.1f} sync_pdclk1_ps={(sync - clock) * 1e12:.2f} "
+              f"steps={(sync - clock) / tphi:.3f} p1={phase(raw.p1)}")
+    # SYNC is the edge armed six steps after the reading, so SYNC - PDCLK1 lies in (5, 6] steps.
     late = sum(value > 6.6 * tphi for _, value, _ in points)
     early = sum(value < 4.4 * tphi for _, value, _ in points)
-    # Away from the wrap SYNC - STOPOUT0 falls one for one with the interval.
+    # Away from the wrap SYNC - PDCLK1 falls one for one with the interval.
     errors = []
     for reading in {p for _, _, p in points}:
         side = [(t, v) for t, v, p in points if p == reading]
         if len(side) >= 3:
             errors.append(max(v + t for t, v in side) - min(v + t for t, v in side))
     print(f"tphi_ps = {tphi * 1e12:.3f}")
+    print(f"aperture_ps = {aperture * 1e12:.3f}")
     print(f"late_syncs = {late}")
     print(f"early_syncs = {early}")
     print(f"slope_error_ps = {max(errors) * 1e12:.3f}")
@@ -457,8 +545,9 @@ def arming(mode):
 
 REPLICA_STEPS = 4.95
 CLR_WIDTH = 1.5e-9  # the amplifier's HOLD needs 1.5 ns at ss_cold
-PD_APERTURE = 44e-12  # PD1 samples 44 ps after its clock at mid-rail (char/pd_aperture.sp)
-WINDOWS = {"fine": (0.5, 1.5), "wide": (0.1, 3.1)}
+CLR_RECOVERY = 1.0e-9  # the control's reset ends 0.5 ns after CLR falls at tt, and START must follow it
+READ_AFTER_STOP = 12e-9  # DONE comes 4.6 ns after STOP at tt and later at ss_cold
+WINDOWS = {"fine": (0.5, 1.5), "wide": (0.4, 3.4)}
 NOMINAL = Trim(n_min=10, n_max=17, n_th=19, pd_ofs=1)  # the linearity bench's trim at tt
 NOMINAL_LSB = {"fine": 19e-12, "wide": 71e-12}
 NB_PERCENT = 0.7e-3  # 1 % of the unit current at gm/ID 15

@@ -107,6 +107,24 @@ def min_step(pairs):
     return min(found)
 
 
+# PHASE DETECTOR
+
+def flip_point(decisions, spread=9e-12):
+    """Offset at which a detector's decision goes from high (early input) to low (late input).
+
+    decisions: (offset, decided high) in rising offset. Flips near the point from a slow
+    decision are averaged if they lie within spread of each other.
+    """
+    if len(decisions) < 2 or any(b[0] <= a[0] for a, b in zip(decisions, decisions[1:])):
+        raise MeasureError("decisions are needed at two or more rising offsets")
+    if not decisions[0][1] or decisions[-1][1]:
+        raise MeasureError("the decision does not go from high at the earliest offset to low at the latest")
+    flips = [(a[0] + b[0]) / 2 for a, b in zip(decisions, decisions[1:]) if a[1] != b[1]]
+    if flips[-1] - flips[0] > spread:
+        raise MeasureError(f"the decision flips {len(flips)} times over {(flips[-1] - flips[0]) * 1e12:.1f} ps")
+    return (flips[0] + flips[-1]) / 2
+
+
 # VCO
 
 def period_error(edges):

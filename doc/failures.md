@@ -17,8 +17,9 @@ Each entry is a failure met while designing, its cause and the fix. Figures are 
 - **Residue moved the SYNC-side delay.** The SYNC-side cell shared NBV with the four replica cells, which switch just before it, so its delay depended on the residue and one stair at ff_hot was 41 ps wide against 15.5 ps of stage gain (tda_fine bench). Fix: that cell has a line of its own.
 - **STOP2 stuck set at ss_cold.** The slow chain was still running when CLR came, HOLD rose in 1 ns through a buf_8, and the set-dominant latch kept STOP2 through the next conversion. Fix: a buf_16 drives HOLD, CLR masks both set inputs, and CLR must stay high for 1.5 ns.
 - **Wide-mode stairs read before VCO2 moved.** VCO2 gives its first steady edge about 500 ps after RUN, so the first wide stairs all read one code. Fix: START2 comes from the first replica cell, 3.2 ts ahead of the slow chain input.
-- **VCO2 sampled at its own edges.** With START2 held back by two inverters the stairs fell 1.0 step after a VCO2 edge at tt, so codes moved by one between neighbouring residues in the channel and the code error was 2.02 LSB (linearity bench). Fix tried: the two inverters were taken out, which put the stairs 0.35 step after an edge in the amplifier bench. In the channel the code error then rose to 3.52 LSB, with fine codes changing about every 10.5 ps, twice the stair rate, so the channel's VCO2 timing still differs from the bench's. Open.
-- **Mismatch of the chain lines.** Each of the gate lines of the slow and fast chains is set by one unit diode (w = 1, l = 0.5). In the ten mismatch samples at tt one sample ran its slow chain 17 % slow and gave a fine LSB of 68.5 ps, and another made the fast chain slower than the slow one. The ratio of the two chain currents rests on two small devices, so the diodes must be of many units or of a long channel at the same current density. Open.
+- **VCO2 sampled at its own edges.** With START2 held back by two inverters the code error of the channel was 2.02 LSB, and without them 3.52 LSB, with fine codes changing inside stairs (linearity bench). The tda_fine bench now prints where PD2 decides within each stair, which showed two causes. First, the stairs were not flat: a grant near a tie resolved after the slow edge of the next stage and moved STOP2 by up to 90 ps at the end of each stair. Second, the sample had been placed from the mid-rail rising edges of VCO2 as if PD2 decided at its clock, but it decides 44 ps before its clock's mid-rail point relative to those edges, so samples that looked 0.35 step clear sat within 0.1 step of an edge. Fix: the grant of stage k passes the slow edge of stage k + 2, which gives a grant 2 ts to resolve, and START2 is held back by two inverters again. PD2 now decides 0.47 to 0.68 step after an edge at tt. Open: at ss_cold VCO2's step is about 5 % longer than the stairs, so the decision drifts by 0.1 step a stair and reaches an edge at 1.9 V.
+- **Mismatch of the chain lines.** Each of the gate lines of the slow and fast chains was set by one unit diode (w = 1, l = 0.5). In the ten mismatch samples at tt one sample ran its slow chain 17 % slow and gave a fine LSB of 68.5 ps, and another made the fast chain slower than the slow one. Fix: every line diode is five strings of four units in series, the area of 20 units with the threshold of the tails' own length, so its offset tracks the tails over corners. The legs were widened by 6.4 % to keep each line within 2 mV of its former voltage at three corners. In 20 seeded operating points with mismatch at tt the standard deviation of the voltage between the fast and slow lines fell from 11.0 to 3.9 mV, against a mean of 22 mV.
+- **Wide mode crossed over in the first stages.** At gain 2 a residue of 0.5 to 1.5 steps crosses over within the first two stages, where the stairs are uneven, so at ff_hot every residue below 1.1 steps read one code and at ss_cold the code was not monotonic (tda_wide bench). Fix: in wide mode five sixths of the SYNC-side cell's leg are switched off, which delays the fast chain's input. Cutting two thirds moved the stairs by only one wide stair at ss_cold, which left the lowest residues of the sweep on the first stage.
 
 ## Control and channel
 
@@ -30,7 +31,12 @@ Each entry is a failure met while designing, its cause and the fix. Figures are 
 - **Counter energy.** Live counter outputs cost 20.4 pJ in a 50 ns conversion at tt, 5 pJ of it charging the port wiring. Fix: the outputs are gated by DONE, which rises after them; 15.5 pJ is left, over the plan's 12 pJ, because the dfrbp_1 ripple bits alone take about 12.4 pJ.
 - **Net names clashing by case.** Internal nets q0 to q8 were the ports Q0 to Q8 to ngspice, which ignores case, and the contention drew 83 pJ. Fix: renamed.
 - **Bank B counted the resting phase.** The count gates opened at HIT while VCO1 was held with PH4 high, so bank B took one count that no PH4 edge made and read 8 steps high against bank A (linearity bench). Fix: the gates stand open from reset until STOP, so a phase that rests high makes no edge when counting starts.
-- **Residues past the amplifier's range.** STOPOUT0 leaves the control block at STOP, but PD1 samples at PDCLK1, 142 ps later, and its comparators a further 44 ps later, so SYNC - STOPOUT0 came out 7.2 Tphi instead of 5 to 6 and every conversion ran to the backstop. Fix: the STOPOUT replica starts with a copy of the STOP-to-PDCLK1 path and its load, and the replica stands for 4.95 steps, the aperture included.
+- **Residues past the amplifier's range.** STOPOUT0 leaves the control block at STOP, but PD1 samples at PDCLK1, 142 ps later, so SYNC - STOPOUT0 came out 7.2 Tphi instead of 5 to 6 and every conversion ran to the backstop. Fix: the STOPOUT replica starts with a copy of the STOP-to-PDCLK1 path and its load, and the replica stands for 4.95 steps.
+
+## Benches
+
+- **Wrap pairs placed beside the wraps.** The linearity bench placed its pairs from a fixed 44 ps comparator aperture and the programmed intervals, and at ff_hot a pair missed its wrap. Two errors had cancelled at tt. The interval at the pins is 67 ps longer than the programmed one, because STOP passes a buffer and START the 2 kohm source, and PD1 decides 1 ps before its clock's mid-rail point relative to the mid-rail rising edge of its phase, not 44 ps after it. Fix: the bench subtracts the measured skew, and the aperture is measured at each corner with the VCO's own edges and loads, a free-running VCO sampled by a clock that slides across its edges (-1.1, 6.6 and 38.3 ps at tt, ss_cold and ff_hot for VCO1).
+- **First conversion of a run unlike the rest.** RUN1 came 465 ps after START in the first conversion from the operating point and 535 ps after it in the next, and VCO1's edges moved by 45 ps. The control's reset is released about 0.5 ns after CLR falls, and START followed CLR by 0.4 ns, so the START capture waited for the reset. Fix: START follows CLR by 1 ns in every bench, and the timing, linearity and arming runs start with a conversion that is not measured. With START 3.6 ns after CLR, VCO1's edges still came 31 ps earlier than in the first conversion, which points to VCO1's gate line recovering from the conversion before. Open.
 
 ## Simulation
 
