@@ -121,3 +121,22 @@ def test_flip_point_garbled_input_fails():
         measure.flip_point([(1e-12, True)])
     with pytest.raises(measure.MeasureError):
         measure.flip_point([(2e-12, True), (1e-12, False)])
+
+
+def test_width_floor_with_one_edge_and_none():
+    residues = [i * 5e-12 for i in range(40)]
+    one = [0 if r < 120e-12 else 1 for r in residues]
+    assert measure.width_floor(residues, one, 50e-12, 150e-12) == pytest.approx(50e-12)
+    assert measure.width_floor(residues, [7] * 40, 50e-12, 150e-12) == pytest.approx(100e-12)
+
+
+def test_width_floor_leaves_a_full_staircase_to_lsb():
+    residues, codes = staircase(20e-12, 0.0, 300e-12, 5)
+    assert measure.width_floor(residues, codes, 50e-12, 250e-12) is None
+
+
+def test_width_floor_garbled_input_fails():
+    with pytest.raises(MeasureError):
+        measure.width_floor([1e-12, 2e-12], [0], 0.0, 3e-12)
+    with pytest.raises(MeasureError):
+        measure.width_floor([1e-12, 2e-12], [0, 1], 5e-12, 9e-12)

@@ -158,11 +158,17 @@ def tda(mode):
         print(f"point residue_ps={found[-1] * 1e12:.3f} out_ps={(sample - launch) * 1e12:.3f} "
               f"a={bank_a} b={bank_b} reading={reading} code={codes[-1]} sample_steps={fractions[-1]:.3f}")
 
-    lsb, widest, missing = measure.lsb(found, codes, low * tphi, high_end * tphi)
-    print(f"gain = {ts / lsb:.4f}")
-    print(f"lsb_ps = {lsb * 1e12:.4f}")
-    print(f"widest_ps = {widest * 1e12:.3f}")
-    print(f"missing_codes = {missing}")
+    floor = measure.width_floor(found, codes, low * tphi, high_end * tphi)
+    if floor is not None:
+        # Too few codes in the window for a mean, so the codes are at least this wide.
+        print("note: fewer than two code edges in the window; lsb_ps is a lower bound")
+        print(f"lsb_ps = {floor * 1e12:.4f}")
+    else:
+        lsb, widest, missing = measure.lsb(found, codes, low * tphi, high_end * tphi)
+        print(f"gain = {ts / lsb:.4f}")
+        print(f"lsb_ps = {lsb * 1e12:.4f}")
+        print(f"widest_ps = {widest * 1e12:.3f}")
+        print(f"missing_codes = {missing}")
     inside = [f for r, f in zip(found, fractions) if low * tphi <= r < high_end * tphi]
     if any(f != f for f in inside):
         raise sim.SimError("VCO2 gave no phase edge before PD2 decided")

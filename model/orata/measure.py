@@ -59,6 +59,20 @@ def stairs(residues, codes, low, high):
     return widths, missing, spacing
 
 
+def width_floor(residues, codes, low, high):
+    """With fewer than two code edges in [low, high), the least mean width of the codes there, else None.
+
+    The one or two codes that meet the window cover it, so their mean width is at least
+    the window's width over their number.
+    """
+    if not low < high or not any(low <= r < high for r in residues):
+        raise MeasureError("the window holds no point of the sweep")
+    edges = [edge for edge in transitions(residues, codes) if low <= edge[0] < high]
+    if len(edges) >= 2:
+        return None
+    return (high - low) / (len(edges) + 1)
+
+
 def lsb(residues, codes, low, high, per_code=3):
     """Mean code width over [low, high), the widest code and the codes skipped, from a dense sweep."""
     widths, missing, spacing = stairs(residues, codes, low, high)
