@@ -22,7 +22,7 @@ README.
      - serious
      - STOP2 is the crossover instant, the first stage where the fast edge leads. START2 is the
        leading edge through a stage-0 replica of the detector path.
-     - tda_fine: stair width ts/G and range 12(ts - tf). Met on the schematic: STOP2 - START2 is flat within each stair, one VCO2 step per stair, and the fine LSB is 18.5, 22.3 and 19.4 ps at tt, ss_cold and ff_hot.
+     - tda_fine: stair width ts/G and range 12(ts - tf). Met on the schematic: the fine LSB is 19.1, 22.7 and 27.0 ps at tt, ss_cold and ff_hot. STOP2 - START2 is flat within each stair at tt since the grant of stage k passes the slow edge of stage k + 2. At ss_cold a near tie still moves STOP2 by up to 70 ps at the end of a stair.
    * - R1
      - Arming the edge four steps after the reading leaves too little time for the latch, and
        SYNC comes a period late near a detector boundary.
@@ -30,25 +30,25 @@ README.
      - The edge six steps after the reading is armed; the STOPOUT replica stands for 4.5 steps.
        ARMEN, a delayed copy of the gated STOP, lets the arm act only while the chosen phase is
        low.
-     - STOP stepped through +-10 ps of a phase edge in 1 ps steps (r1 run). Open: the arming bench (`make review`) ran at tt but did not finish within its 40 minutes on a loaded machine, so no figure is recorded yet.
+     - STOP stepped through +-10 ps of a detector's flip in 1 ps steps (arming bench, `make review`). Run at tt: SYNC - PDCLK1 fell one for one with the interval within 28.5 ps over the 21 steps, but every step read the same phase, because VCO1's edges came 45 ps later than in the timing conversion (see the first-conversion entry of the failure notes). Open: the run is to be repeated with the unmeasured first conversion.
    * - R2
      - With VCO2 slower than the slow chain, fine codes are 0.18 to 1 stair wide and the
        widest reaches 34 to 42 ps.
      - serious
      - VCO2 is the same cell, with the same probe load, on the slow chain's gate voltage, so its
        phase step is ts and each stair is one code.
-     - tda_fine prints widest and missing codes from a sweep of over 3 points a code. Met at the three corners: no missing code in the window, widest code 21 to 33 ps.
+     - tda_fine prints widest and missing codes from a sweep of 4.5 points a code, and where PD2 decides within each stair. No missing code at the three corners. PD2 decides 0.47 to 0.68 VCO2 step after an edge at tt, but at ss_cold VCO2's step is about 5 % longer than the stairs, and at 1.9 V there PD2 decides within 0.1 step of an edge on several stairs. In the channel at tt the fine code steps every 27.0 ps of interval (linearity fit) against 19.1 ps stairs in the amplifier bench. Open at ss_cold and in the channel.
    * - R3
      - The range 12 ts/G falls short of the shifted residue window.
      - serious
      - The mirror ratio is set from simulated ts and tf (G = 8); Tphi = ts/1.5.
-     - tda_fine range_steps at every corner and in 10 mismatch samples. The range is 2.10, 2.05 and 2.40 steps at the three corners. Open in mismatch: one of the ten samples drew its slow-chain line 17 % slow, because each chain line is set by a single unit diode, and its LSB was 68.5 ps.
+     - tda_fine range_steps at every corner and in 10 mismatch samples. The range is 2.09, 2.01 and 2.28 steps at the three corners. Each chain line is now set by a 20-unit composite diode, after one of ten samples with single-unit diodes gave a 68.5 ps LSB. In ten mismatch samples at tt the LSB was 11.4 to 30.2 ps and the range 1.19 to 2.99 steps, with two samples giving no LSB, so the rows stay open.
    * - R4
      - A first conversion 30 ns after a slow bias start-up is 6.7 LSB off.
      - serious
      - A bias settling to 0.1 % in under 40 ns (tau under 5 ns); valid means within 2 LSB of a
        settled conversion of the same 20 ns interval.
-     - wake at every corner. At tt the bias settled to 1 % in 24.1 ns and the first VCO period was 0.37 % long, but with START 45 ns after EN the first code was 2 LSB from the settled one, so START now comes 55 ns after EN; the other corners are open.
+     - wake at every corner. The bias settles to 1 % in 24.1, 27.4 and 22.5 ns and the first VCO period is 0.10, 0.80 and -0.42 % long at tt, ss_cold and ff_hot. The first conversion, with START 55 ns after EN, is valid 80.4 and 79.3 ns after EN at tt and ff_hot. Open at ss_cold, where its code is 5 LSB from the settled one.
    * - R5
      - A strong-inversion constant-gm reference spreads the delays 3.1 times over the corners.
      - serious
@@ -59,12 +59,12 @@ README.
      - Bank B read as 8 CB + P is 64 LSB high for P = 7.
      - serious
      - E = 8(CA - 1) + P for bank A readings, 8(CB - [P >= 4]) + P otherwise.
-     - tests/test_code.py; the linearity bench straddles all eight wraps. The formula and the bank choice pass tests/test_code.py. In the channel the count gates first counted PH4 at rest; they now stand open from reset (see doc/failures.md).
+     - tests/test_code.py; the linearity bench straddles all eight wraps. The formula and the bank choice pass tests/test_code.py. In the channel the pairs straddle all eight wraps at tt and ss_cold, where the smallest step is 2 and 3 codes. At ff_hot a pair missed its wrap, so that corner is open.
    * - R7
      - One gain trimmed from two wraps leaves a falling step elsewhere.
      - serious
      - The trim search visits all eight wraps and takes the largest span.
-     - linearity min_step_lsb over eight pairs. The linearity bench prints the span of each of the eight wraps (6.2 and 7.2 codes at tt) and takes the largest as the gain.
+     - linearity min_step_lsb over eight pairs. The linearity bench prints the span of each of the eight wraps (2.9 to 3.9 codes at tt, 4.7 to 5.7 at ss_cold) and takes the largest as the gain. The code error after that trim is 0.58 and 1.50 codes at tt and ss_cold.
    * - R8
      - A fine LSB fitted from five residues is off by up to 25 % (fine) and 67 % (wide).
      - serious
@@ -86,7 +86,7 @@ README.
        1.7 V, and no bench runs that combination.
      - serious
      - Rows of the project's own configuration run the fine and wide LSB at ss_cold with 1.9 V and at ff_hot with 1.7 V.
-     - Confirmed and open: 33.2 ps at ss_cold and 1.9 V (fine_lsb_cold_1v9); 19.5 ps at ff_hot and 1.7 V.
+     - Confirmed and open: at ss_cold and 1.9 V the fine LSB was 33.2 ps before the stairs were flattened and 24.7 ps after the line diodes were changed, and with the present grant timing the bench stops there because fine codes change inside a stair (fine_lsb_cold_1v9). At ff_hot and 1.7 V it is 19.6 ps.
    * - W2
      - A photon during wake-up gives a wrong code marked valid.
      - serious

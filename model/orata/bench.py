@@ -126,9 +126,10 @@ def tda(mode):
     # wide; the window holds at least three codes, so that an amplifier whose gain has
     # fallen still gives its LSB rather than too few edges.
     low, high_end = WINDOWS[mode]
-    centre, least = (low + high_end) / 2, 3 * (ts - tf) / tphi
+    least = 3 * (ts - tf) / tphi
     if high_end - low < least:
-        low, high_end = centre - least / 2, centre + least / 2
+        # upwards, into the amplifier's range, since below its window the first stages are uneven
+        high_end = low + least
         print(f"note: window widened to {low:.3f} to {high_end:.3f} phase steps for codes of {(ts - tf) * 1e12:.1f} ps")
     step = (ts - tf) / 4.5
     residues = [(low - 0.05) * tphi + i * step for i in range(int((high_end - low + 0.1) * tphi / step) + 1)]

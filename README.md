@@ -3,36 +3,40 @@
 ORATA is one channel of a SPAD lidar line receiver on SKY130: a two-stage time-to-digital converter in reverse-start mode. The first photon edge on START starts a gated ring oscillator (VCO1), and the laser sync on STOP ends the coarse count. The residue between STOP and a chosen VCO1 edge is amplified by a crossover time-difference amplifier and counted by a second ring oscillator (VCO2) built from the same delay cell. EN wakes the channel for one shot and cuts every bias path after it.
 
 ```
-EN ──► orata_bias (I ∝ T/R) ──► NB ──► TDA mirror ──► NBV (VCO1, STOPOUT replica), NBS (slow chain, VCO2), NBF (fast chain)
+EN ──► orata_bias (I ∝ T/R) ──► NB ──► TDA mirror ──► NBV (VCO1, STOPOUT replica), NBS (VCO2), slow, fast and SYNC-side lines
 START ─(2 kΩ)─► orata_ctrl ─► RUN1 ─► orata_vco (VCO1) ─► PH0..PH7 ─► banks A/B (9 b), PD1 (4 x orata_pd) ─► P1
 STOP ──► orata_ctrl ─► PDCLK1 ─► PD1;  arm phase P1 + 6 ─► SYNC;  same gate and flop ─► STOPOUT0
-STOPOUT0 ─► replica (4.5 Tφ) ─► slow chain (12 x orata_dcell at Is) ─┐ first stage where fast leads ─► STOP2
-SYNC ─────────────────────────► fast chain (12 x orata_dcell at If) ─┘ stage-0 replica ─► START2
+STOPOUT0 ─► replica (4.95 Tφ) ─► slow chain (12 x orata_dcell at Is) ─┐ first stage where fast leads ─► STOP2
+SYNC ─► SYNC-side cell ────────► fast chain (12 x orata_dcell at If) ─┘ stage-0 replica ─► START2
 START2 ─► orata_vco (VCO2, step ts) ─► banks A/B (3 b), PD2 (4 x orata_pd, clocked by STOP2) ─► P2
 raw C1A C1B P1 C2A C2B P2 DONE HIT OVF ─► code assembly: CODE = K·E1 + (N_MAX − F2)
 ```
 
 ## Results
 
-All figures are from the transistor schematics (no layout is drawn yet), simulated in ngspice at the corners of the specification: tt (1.8 V, 25 C), ss_cold (ss, 1.7 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 105 C, low). Each names the bench that made it, run through `signoff run signoff/orata.toml` on a clean clone of commit afe1807, whose circuits and benches are this revision's, or, where marked, through `signoff sim` on the revision before it. Rows still open stand in `signoff/pending` with their reason.
+All figures are from the transistor schematics (no layout is drawn yet), simulated in ngspice at the corners of the specification: tt (1.8 V, 25 C), ss_cold (ss, 1.7 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 105 C, low). Each comes from the named bench in one `signoff run signoff/orata.toml` on a clean clone of commit 0812ed4, whose circuits are this revision's. Rows still open stand in `signoff/pending` with their reason.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
-| Fine LSB | 10 to 30 ps | 18.5 | 22.3 | 19.4 | tda_fine | met (schematic) |
-| Fine LSB, 10 mismatch samples at tt | 10 to 30 ps | 20.5 and 68.5 in the first two finished samples, and one sample with the fast chain slower than the slow one | | | tda_fine | open |
-| Residue range, fine mode | at least 1.5 steps | 2.10 | 2.05 | 2.40 | tda_fine | met (schematic) |
-| Fine LSB at ss_cold 1.9 V and ff_hot 1.7 V | 10 to 30 ps | | 33.2 | 19.5 | tda_fine (`signoff sim`) | open at ss_cold |
-| Wide LSB | 40 to 120 ps | 75.7 on the earlier revision; the bench's sweep stops at every corner on this one | | | tda_wide | open |
-| Code error after trim | at most 2 LSB | 3.52 | not measured | not measured | linearity | open |
-| Smallest step across the eight wraps | at least 0.5 LSB | 7 | not measured | not measured | linearity | met at tt |
-| First VCO period against steady | at most 5 % | 0.39 | not measured | -0.27 | wake | open at ss_cold |
-| Bias settled to 1 % from EN | at most 100 ns | 24.1 | not measured | 22.5 | wake | open at ss_cold |
-| First conversion after EN within 2 LSB of a settled one | valid by 100 ns | 2.0 LSB off | not measured | 2.0 LSB off | wake | open |
-| Energy of one 50 ns shot, EN up to EN down | at most 100 pJ | 117.2 | | | energy | open |
-| Current with EN low | at most 0.5 uA (tt, ss_cold), 5 uA (ff_hot) | 0.370 | 0.0019 | 1.49 | leak | met |
-| Single-shot jitter, estimate from .noise | at most 0.7 LSB (stretch) | 0.44 | 0.32 | 0.52 | jitter | met (stretch) |
+| Fine LSB | 10 to 30 ps | 19.1 | 22.7 | 27.0 | tda_fine | met (schematic) |
+| Fine LSB, 10 mismatch samples at tt | 10 to 30 ps | 11.4 to 30.2 in eight samples, no value in two | | | tda_fine | open |
+| Residue range, fine mode | at least 1.5 steps | 2.09 | 2.01 | 2.28 | tda_fine | met (schematic) |
+| Residue range, 10 mismatch samples at tt | at least 1.5 steps | 1.19 to 2.99 | | | tda_fine | open |
+| Fine LSB at ss_cold 1.9 V and ff_hot 1.7 V | 10 to 30 ps | | no value: codes not monotonic | 19.6 | tda_fine | open at ss_cold |
+| Wide LSB | 40 to 120 ps | 84.4 | 78.9 | 60.6 | tda_wide | met (schematic) |
+| Residue range, wide mode | at least 1.5 steps | 7.67 | 7.38 | 7.81 | tda_wide | met (schematic) |
+| Code error after trim | at most 2 LSB | 0.58 | 1.50 | no value | linearity | met at tt and ss_cold |
+| Smallest step across the eight wraps | at least 0.5 LSB | 2 | 3 | no value | linearity | met at tt and ss_cold |
+| First VCO period against steady | at most 5 % | 0.10 | 0.80 | -0.42 | wake | met (schematic) |
+| Bias settled to 1 % from EN | at most 100 ns | 24.1 | 27.4 | 22.5 | wake | met (schematic) |
+| First valid conversion after EN | at most 100 ns | 80.4 | not valid: 5 LSB off | 79.3 | wake | open at ss_cold |
+| Energy of one 50 ns shot, EN up to EN down | at most 100 pJ | 117.5 | | | energy | open |
+| Current with EN low | at most 0.5 uA (tt, ss_cold), 5 uA (ff_hot) | 0.075 | 0.0045 | 1.55 | leak | met (schematic) |
+| Single-shot jitter, estimate from .noise | at most 0.7 LSB (stretch) | 0.46 | 0.32 | 0.56 | jitter | met (stretch) |
 
-One channel conversion of a 2.5 ns interval takes about 94 s of one core in ngspice (`make convert`), of which about half is loading the models and the operating point, against the plan's 60 s.
+At ff_hot the linearity bench stops: its pairs are placed from the aperture of PD1, measured at 33.0 ps there against -1.1 ps at tt, and a pair did not straddle its wrap. In the channel at tt the fine code steps every 27.0 ps of interval (the linearity bench's fit), against 19.1 ps stairs in the amplifier bench, so the code error is in codes of that size. START must follow the end of CLR by 1 ns, because the control's reset is released about 0.5 ns after CLR falls.
+
+One channel conversion of a 2.5 ns interval took about 94 s of one core in ngspice (`make convert` on commit afe1807), of which about half was loading the models and the operating point, against the plan's 60 s.
 
 ## Commands
 
