@@ -140,3 +140,26 @@ def test_width_floor_garbled_input_fails():
         measure.width_floor([1e-12, 2e-12], [0], 0.0, 3e-12)
     with pytest.raises(MeasureError):
         measure.width_floor([1e-12, 2e-12], [0, 1], 5e-12, 9e-12)
+
+
+@pytest.mark.parametrize("falling", [False, True])
+def test_blip_at_a_stair_end_is_left_out_and_counted(falling):
+    residues, codes = staircase(10, 0, 100, 5, falling=falling)
+    step = -1 if falling else 1
+    codes[24] += step
+    assert lsb(residues, codes, 0, 100)[0] == pytest.approx(10, rel=0.03)
+    assert measure.blips(residues, codes, 0, 100) == 1
+
+
+def test_step_back_before_the_first_edge_is_left_out():
+    residues, codes = staircase(10, 0, 100, 5)
+    codes[0] += 1
+    assert lsb(residues, codes, 0, 100)[0] == pytest.approx(10, rel=0.03)
+    assert measure.blips(residues, codes, 0, 100) == 1
+
+
+def test_step_back_by_two_codes_fails():
+    residues, codes = staircase(10, 0, 100, 5)
+    codes[24] += 2
+    with pytest.raises(MeasureError):
+        lsb(residues, codes, 0, 100)

@@ -170,6 +170,7 @@ def tda(mode):
         print(f"lsb_ps = {lsb * 1e12:.4f}")
         print(f"widest_ps = {widest * 1e12:.3f}")
         print(f"missing_codes = {missing}")
+        print(f"blips = {measure.blips(found, codes, low * tphi, high_end * tphi)}")
     inside = [f for r, f in zip(found, fractions) if low * tphi <= r < high_end * tphi]
     if any(f != f for f in inside):
         raise sim.SimError("VCO2 gave no phase edge before PD2 decided")

@@ -41,18 +41,47 @@ def transitions(residues, codes):
     return [((a[0] + b[0]) / 2, a[1], b[1]) for a, b in zip(pairs, pairs[1:]) if a[1] != b[1]]
 
 
-def stairs(residues, codes, low, high):
-    """Widths of the codes wholly inside [low, high), with the number of codes skipped.
+def ordered_edges(residues, codes, low, high):
+    """Code edges inside [low, high) in the code's own direction, and the one-code blips left out.
 
-    The code may rise or fall with the residue, but must do so monotonically.
+    A near tie at the end of a stair can make one point read the next code, a blip of one
+    code that the next edge undoes. Such a blip, or a one-code step back before the first
+    edge, is left out and counted; any other step against the direction is an error.
     """
     edges = [edge for edge in transitions(residues, codes) if low <= edge[0] < high]
     if len(edges) < 2:
         raise MeasureError(f"fewer than two code edges between {low:g} and {high:g}")
-    rising = edges[0][2] > edges[0][1]
-    for _, below, above in edges:
-        if (above > below) != rising:
+    inside = [c for r, c in sorted(zip(residues, codes)) if low <= r < high]
+    net = inside[-1] - inside[0]
+    rising = net > 0 if net else sum(above > below for _, below, above in edges) * 2 > len(edges)
+    kept, blips = [], 0
+    for edge in edges:
+        _, below, above = edge
+        if (above > below) == rising:
+            kept.append(edge)
+        elif abs(above - below) == 1 and (not kept or (kept[-1][1], kept[-1][2]) == (above, below)):
+            if kept:
+                kept.pop()
+            blips += 1
+        else:
             raise MeasureError("the code is not monotonic in the residue")
+    if len(kept) < 2:
+        raise MeasureError(f"fewer than two ordered code edges between {low:g} and {high:g}")
+    return kept, blips
+
+
+def blips(residues, codes, low, high):
+    """Number of one-code blips against the direction of the code inside [low, high)."""
+    return ordered_edges(residues, codes, low, high)[1]
+
+
+def stairs(residues, codes, low, high):
+    """Widths of the codes wholly inside [low, high), with the number of codes skipped.
+
+    The code may rise or fall with the residue, but must do so monotonically, one-code
+    blips apart.
+    """
+    edges, _ = ordered_edges(residues, codes, low, high)
     widths = [b[0] - a[0] for a, b in zip(edges, edges[1:])]
     missing = sum(abs(above - below) - 1 for _, below, above in edges)
     spacing = (high - low) / sum(low <= r < high for r in residues)
