@@ -42,7 +42,7 @@ README.
      - The range 12 ts/G falls short of the shifted residue window.
      - serious
      - The mirror ratio is set from simulated ts and tf (G = 8); Tphi = ts/1.5.
-     - tda_fine range_steps at every corner and in 10 mismatch samples. The range is 2.09, 2.01 and 2.28 steps at the three corners. Each chain line is now set by a 20-unit composite diode, after one of ten samples with single-unit diodes gave a 68.5 ps LSB. In ten mismatch samples at tt the LSB was 11.4 to 30.2 ps and the range 1.19 to 2.99 steps, with two samples giving no LSB, so the rows stay open.
+     - tda_fine range_steps at every corner and in 10 mismatch samples. The range is 2.09, 2.01 and 2.28 steps at the three corners. Each chain line is now set by a 20-unit composite diode, after one of ten samples with single-unit diodes gave a 68.5 ps LSB. In ten mismatch samples at tt the LSB was 11.4 to 30.2 ps and the range 1.19 to 2.99 steps, with one sample giving no LSB, so the rows stay open.
    * - R4
      - A first conversion 30 ns after a slow bias start-up is 6.7 LSB off.
      - serious
@@ -86,7 +86,7 @@ README.
        1.7 V, and no bench runs that combination.
      - serious
      - Rows of the project's own configuration run the fine and wide LSB at ss_cold with 1.9 V and at ff_hot with 1.7 V.
-     - Confirmed and open: at ss_cold and 1.9 V the fine LSB was 33.2 ps before the stairs were flattened and 24.7 ps after the line diodes were changed, and with the present grant timing the bench stops there because fine codes change inside a stair (fine_lsb_cold_1v9). At ff_hot and 1.7 V it is 19.6 ps.
+     - Confirmed and open: at ss_cold and 1.9 V the fine LSB was 33.2 ps before the stairs were flattened and 24.7 ps after the line diodes were changed, and with the present grant timing it is 33.8 ps, with one blip at a stair end left out (fine_lsb_cold_1v9). At ff_hot and 1.7 V it is 19.6 ps.
    * - W2
      - A photon during wake-up gives a wrong code marked valid.
      - serious

@@ -19,10 +19,10 @@ All figures are from the transistor schematics (no layout is drawn yet), simulat
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
 | Fine LSB | 10 to 30 ps | 19.1 | 22.7 | 27.0 | tda_fine | met (schematic) |
-| Fine LSB, 10 mismatch samples at tt | 10 to 30 ps | 11.4 to 30.2 in eight samples, no value in two | | | tda_fine | open |
+| Fine LSB, 10 mismatch samples at tt | 10 to 30 ps | 11.4 to 30.2 in nine samples (see below), no value in one | | | tda_fine | open |
 | Residue range, fine mode | at least 1.5 steps | 2.09 | 2.01 | 2.28 | tda_fine | met (schematic) |
 | Residue range, 10 mismatch samples at tt | at least 1.5 steps | 1.19 to 2.99 | | | tda_fine | open |
-| Fine LSB at ss_cold 1.9 V and ff_hot 1.7 V | 10 to 30 ps | | no value: codes not monotonic | 19.6 | tda_fine | open at ss_cold |
+| Fine LSB at ss_cold 1.9 V and ff_hot 1.7 V | 10 to 30 ps | | 33.8 (see below) | 19.6 | tda_fine | open at ss_cold |
 | Wide LSB | 40 to 120 ps | 84.4 | 78.9 | 60.6 | tda_wide | met (schematic) |
 | Residue range, wide mode | at least 1.5 steps | 7.67 | 7.38 | 7.81 | tda_wide | met (schematic) |
 | Code error after trim | at most 2 LSB | 0.58 | 1.50 | no value | linearity | met at tt and ss_cold |
@@ -34,7 +34,7 @@ All figures are from the transistor schematics (no layout is drawn yet), simulat
 | Current with EN low | at most 0.5 uA (tt, ss_cold), 5 uA (ff_hot) | 0.075 | 0.0045 | 1.55 | leak | met (schematic) |
 | Single-shot jitter, estimate from .noise | at most 0.7 LSB (stretch) | 0.46 | 0.32 | 0.56 | jitter | met (stretch) |
 
-At ff_hot the linearity bench stops: its pairs are placed from the aperture of PD1, measured at 33.0 ps there against -1.1 ps at tt, and a pair did not straddle its wrap. In the channel at tt the fine code steps every 27.0 ps of interval (the linearity bench's fit), against 19.1 ps stairs in the amplifier bench, so the code error is in codes of that size. START must follow the end of CLR by 1 ns, because the control's reset is released about 0.5 ns after CLR falls.
+At ff_hot the linearity bench stops: its pairs are placed from the aperture of PD1, measured at 33.0 ps there against -1.1 ps at tt, and a pair did not straddle its wrap. In the channel at tt the fine code steps every 27.0 ps of interval (the linearity bench's fit), against 19.1 ps stairs in the amplifier bench, so the code error is in codes of that size. In that run the tda_fine bench stopped at ss_cold with 1.9 V and in one mismatch sample, each on a single point at the end of a stair that read the next code. The bench now leaves such a one-code blip out of the LSB and prints how many it left out, and the figures of those two runs (33.8 and 16.8 ps) are measured that way from their points. START must follow the end of CLR by 1 ns, because the control's reset is released about 0.5 ns after CLR falls.
 
 One channel conversion of a 2.5 ns interval took about 94 s of one core in ngspice (`make convert` on commit afe1807), of which about half was loading the models and the operating point, against the plan's 60 s.
 
