@@ -38,7 +38,7 @@ Each entry is a failure met while designing, its cause and the fix. Figures are 
 - **Wrap pairs placed beside the wraps.** The linearity bench placed its pairs from a fixed 44 ps comparator aperture and the programmed intervals, and at ff_hot a pair missed its wrap. Two errors had cancelled at tt. The interval at the pins is 67 ps longer than the programmed one, because STOP passes a buffer and START the 2 kohm source, and PD1 decides 1 ps before its clock's mid-rail point relative to the mid-rail rising edge of its phase, not 44 ps after it. Fix: the bench subtracts the measured skew, and the aperture is measured at each corner with the VCO's own edges and loads, a free-running VCO sampled by a clock that slides across its edges (-1.1, 6.6 and 38.3 ps at tt, ss_cold and ff_hot for VCO1).
 - **First conversion of a run unlike the rest.** RUN1 came 465 ps after START in the first conversion from the operating point and 535 ps after it in the next, and VCO1's edges moved by 45 ps. The control's reset is released about 0.5 ns after CLR falls, and START followed CLR by 0.4 ns, so the START capture waited for the reset. Fix: START follows CLR by 1 ns in every bench, and the timing, linearity and arming runs start with a conversion that is not measured. With START 3.6 ns after CLR, VCO1's edges still came 31 ps earlier than in the first conversion, which points to VCO1's gate line recovering from the conversion before. Open.
 
-- **The planted wide-switch fault gave no LSB.** With the fast chain at the wide-mode current in fine mode, fewer than two code edges fell in the fine window, and the bench stopped instead of printing a failing LSB. Fix: a window shorter than three codes is widened, and a window with fewer than two edges gives a lower bound of the code width (109.7 ps at tt). Widening about the window's centre took in a residue below the first stage at ss_cold, whose code was out of order, so the window is widened upwards only. At ss_cold a near tie at the end of a stair then made one point read the next code, and the bench stopped on that blip, as it did for the channel's own amplifier at 1.9 V. The bench now leaves a one-code blip out of the LSB and prints how many it left out; any larger step against the code's direction still stops it.
+- **The planted wide-switch fault gave no LSB.** With the fast chain at the wide-mode current in fine mode, fewer than two code edges fell in the fine window, and the bench stopped instead of printing a failing LSB. Fix: a window shorter than three codes is widened, and a window with fewer than two edges gives a lower bound of the code width. Widening about the window's centre took in a residue below the first stage at ss_cold, whose code was out of order, so the window is widened upwards only. At ss_cold a near tie at the end of a stair then made one point read the next code, and the bench stopped on that blip, as it did for the channel's own amplifier at 1.9 V. The bench now leaves a one-code blip out of the LSB and prints how many it left out; any larger step against the code's direction still stops it.
 
 ## Simulation
 
