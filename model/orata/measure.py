@@ -41,6 +41,11 @@ def transitions(residues, codes):
     return [((a[0] + b[0]) / 2, a[1], b[1]) for a, b in zip(pairs, pairs[1:]) if a[1] != b[1]]
 
 
+def window_edges(residues, codes, low, high):
+    """The code edges that lie inside [low, high)."""
+    return [edge for edge in transitions(residues, codes) if low <= edge[0] < high]
+
+
 def ordered_edges(residues, codes, low, high):
     """Code edges inside [low, high) in the code's own direction, and the one-code blips left out.
 
@@ -48,7 +53,7 @@ def ordered_edges(residues, codes, low, high):
     code that the next edge undoes. Such a blip, or a one-code step back before the first
     edge, is left out and counted; any other step against the direction is an error.
     """
-    edges = [edge for edge in transitions(residues, codes) if low <= edge[0] < high]
+    edges = window_edges(residues, codes, low, high)
     if len(edges) < 2:
         raise MeasureError(f"fewer than two code edges between {low:g} and {high:g}")
     inside = [c for r, c in sorted(zip(residues, codes)) if low <= r < high]
@@ -96,7 +101,7 @@ def width_floor(residues, codes, low, high):
     """
     if not low < high or not any(low <= r < high for r in residues):
         raise MeasureError("the window holds no point of the sweep")
-    edges = [edge for edge in transitions(residues, codes) if low <= edge[0] < high]
+    edges = window_edges(residues, codes, low, high)
     if len(edges) >= 2:
         return None
     return (high - low) / (len(edges) + 1)
