@@ -7,7 +7,6 @@ ORATA single-shot jitter, an estimate from .noise of one delay cell
 .include ../cir/orata_dcell.sp
 .include ../cir/orata_bias.sp
 .include ../cir/orata_tda_core.sp
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
@@ -134,6 +133,7 @@ xprobe_v7p vdd 0 v7p load_v7p orata_probe
 xprobe_v7n vdd 0 v7n load_v7n orata_probe
 
 .control
+set num_threads=1
 * SWITCHING POINTS
 op
 foreach name slow fast vco
@@ -152,7 +152,7 @@ end
 
 * CHAIN DELAYS AND SLEW
 option noinit
-tran 1p 4n
+tran 5p 4n
 let slope_s4n = deriv(v(s4n))
 let slope_f4n = deriv(v(f4n))
 let slope_v4n = deriv(v(v4n))
