@@ -49,7 +49,7 @@ def run(name, body, nodes, stop, step="20p"):
     deck = folder / f"{name}.sp"
     # KLU solves these netlists of a few thousand devices three to four times faster than
     # the default solver. It breaks .noise, which no command bench runs.
-    deck.write_text(f"* {name}\n{includes()}\n.option klu\n{body}\n.control\nset wr_singlescale\nset wr_vecnames\n"
+    deck.write_text(f"* {name}\n{includes()}\n.option klu\n{body}\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
                     f"save {saved}\ntran {step} {stop}\nwrdata {data} {saved}\n.endc\n.end\n")
     log = folder / f"{name}.log"
     with open(log, "w") as stream:
