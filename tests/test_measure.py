@@ -163,3 +163,36 @@ def test_step_back_by_two_codes_fails():
     codes[24] += 2
     with pytest.raises(MeasureError):
         lsb(residues, codes, 0, 100)
+
+
+def test_phase_step_of_merged_phases():
+    step = 90e-12
+    edges = [1e-9 + k * step + (3e-12 if k % 2 else 0) for k in range(12)]
+    assert measure.phase_step(edges[::-1]) == pytest.approx(step, rel=0.01)
+    assert measure.phase_step([e * 2 for e in edges]) == pytest.approx(2 * step, rel=0.01)
+
+
+def test_phase_step_with_a_missing_edge_fails():
+    edges = [k * 90e-12 for k in range(10)]
+    del edges[5]
+    with pytest.raises(MeasureError):
+        measure.phase_step(edges)
+    with pytest.raises(MeasureError):
+        measure.phase_step(edges[:2])
+
+
+def test_bracket_shift_moves_wraps_onto_brackets():
+    predicted = [100.0, 190.0, 280.0]
+    readings = [(60.0, 0), (90.0, 0), (120.0, 1), (150.0, 1), (180.0, 1), (210.0, 2)]
+    assert measure.bracket_shift(predicted, readings) == 0.0
+    late = [wrap + 40 for wrap in predicted]
+    assert measure.bracket_shift(late, readings) == pytest.approx(-35.0)
+    early = [wrap - 30 for wrap in predicted]
+    assert measure.bracket_shift(early, readings) == pytest.approx(35.0)
+
+
+def test_bracket_shift_needs_a_change():
+    with pytest.raises(MeasureError):
+        measure.bracket_shift([100.0], [(60.0, 3), (90.0, 3)])
+    with pytest.raises(MeasureError):
+        measure.bracket_shift([100.0], [(90.0, 3), (60.0, 4)])

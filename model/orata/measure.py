@@ -157,6 +157,29 @@ def min_step(pairs):
 
 # PHASE DETECTOR
 
+def bracket_shift(predicted, readings):
+    """Mean shift that moves predicted wraps into the brackets of a sweep's readings.
+
+    readings: (interval, reading) in rising interval. Where the reading changes between two
+    intervals, a wrap lies between them; the predicted wrap nearest to that bracket is moved
+    onto its middle unless it already lies inside.
+    """
+    if len(readings) < 2 or any(b[0] <= a[0] for a, b in zip(readings, readings[1:])):
+        raise MeasureError("readings are needed at two or more rising intervals")
+    if not predicted:
+        raise MeasureError("no predicted wrap")
+    shifts = []
+    for (t0, r0), (t1, r1) in zip(readings, readings[1:]):
+        if r0 == r1:
+            continue
+        middle = (t0 + t1) / 2
+        nearest = min(predicted, key=lambda wrap: abs(wrap - middle))
+        shifts.append(0.0 if t0 <= nearest <= t1 else middle - nearest)
+    if not shifts:
+        raise MeasureError("the reading never changes, so no wrap is bracketed")
+    return sum(shifts) / len(shifts)
+
+
 def flip_point(decisions, spread=9e-12):
     """Offset at which a detector's decision goes from high (early input) to low (late input).
 
@@ -174,6 +197,22 @@ def flip_point(decisions, spread=9e-12):
 
 
 # VCO
+
+def phase_step(edges, phases=8):
+    """Mean phase step of a ring from the rising edges of its phases, in any order.
+
+    Successive edges of the merged phases are one step apart; a step over 1.5 times the
+    median means a phase edge is missing, and the edges can't give the step.
+    """
+    merged = sorted(edges)
+    if len(merged) < 3:
+        raise MeasureError("three or more phase edges are needed")
+    steps = [b - a for a, b in zip(merged, merged[1:])]
+    middle = sorted(steps)[len(steps) // 2]
+    if middle <= 0 or max(steps) > 1.5 * middle:
+        raise MeasureError(f"the phase edges are not evenly spaced: steps from {min(steps):.3g} to {max(steps):.3g}")
+    return (merged[-1] - merged[0]) / len(steps)
+
 
 def period_error(edges):
     """First period against the steady one, in percent, from successive rising edges of one phase."""
