@@ -30,7 +30,9 @@ test: all unit
 
 # Runs of the design review that are too long for CI
 review:
-	signoff sim signoff/orata.toml arming --corner tt --samples 0 --out build/review
+	@for corner in $(CORNERS); do \
+	    signoff sim signoff/orata.toml arming --corner $$corner --samples 0 --out build/review/$$corner || exit 1; \
+	done
 
 clean:
 	rm -rf build

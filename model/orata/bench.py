@@ -4,7 +4,7 @@ import argparse
 import sys
 
 from . import measure, sim
-from .code import CodeError, Raw, Trim, assemble, phase, steps, FINE_OFS
+from .code import Raw, Trim, assemble, phase, steps, FINE_OFS
 
 # AMPLIFIER AND FINE STAGE
 # The deck holds what the channel holds around the amplifier: bias, VCO1 with its phase
@@ -120,7 +120,7 @@ def tda(mode):
     print(f"range_steps = {reach / tphi:.4f}")
 
 
-    # Residue sweep: 4.5 points a code across the window. The wide LSB is about
+    # Residue sweep: 3.7 points a code across the window (4.5 in wide mode). The wide LSB is about
     # 0.8 Tphi, so its window spans three phase steps from 0.4, 0.1 step below the
     # channel's residues of 0.5 to 1.5 steps. A code is about ts - tf
     # wide; the window holds at least three codes, so that an amplifier whose gain has
@@ -131,7 +131,7 @@ def tda(mode):
         # upwards, into the amplifier's range, since below its window the first stages are uneven
         high_end = low + least
         print(f"note: window widened to {low:.3f} to {high_end:.3f} phase steps for codes of {(ts - tf) * 1e12:.1f} ps")
-    step = (ts - tf) / 4.5
+    step = (ts - tf) / POINTS_PER_CODE[mode]
     residues = [(low - 0.05) * tphi + i * step for i in range(int((high_end - low + 0.1) * tphi / step) + 1)]
     high = 7 * tphi + 15 * ts + clock + 0.3e-9
     period = high + 1.9e-9
@@ -139,8 +139,7 @@ def tda(mode):
     body, stop = deck(mode, events, 0, events[-1][0] + period)
     nodes = ["ins", "inf", "start2", "stop2", "pdclk2", "p20", "p21", "p22", "p23"] + [f"ph2{j}" for j in range(8)]
     waves = sim.run("tda_sweep", body, nodes, stop)
-    aperture = pd_aperture("nbs")
-    found, codes, fractions = [], [], []
+    found, codes, vco2_steps = [], [], []
     for start, _, _ in events:
         t_ins = sim.first(waves["ins"], half, True, start)
         t_inf = sim.first(waves["inf"], half, True, start)
@@ -153,11 +152,12 @@ def tda(mode):
         reading = phase(bits)
         found.append(residue(t_ins, t_inf))
         codes.append(steps(bank_a, bank_b, reading, FINE_OFS))
-        # Where PD2 decides, in VCO2 steps after the last rising phase edge that it can see
-        passed = [edge for j in range(8) for edge in sim.crossings(waves[f"ph2{j}"], half, True, launch, sample + aperture)]
-        fractions.append((sample + aperture - max(passed)) / ts if passed else float("nan"))
+        # VCO2's step from its steady edges, VCO2_SETTLE after its start
+        edges = [edge for j in range(8) for edge in sim.crossings(waves[f"ph2{j}"], half, True, launch + VCO2_SETTLE, sample)]
+        if len(edges) >= 4:
+            vco2_steps.append(measure.phase_step(edges))
         print(f"point residue_ps={found[-1] * 1e12:.3f} out_ps={(sample - launch) * 1e12:.3f} "
-              f"a={bank_a} b={bank_b} reading={reading} code={codes[-1]} sample_steps={fractions[-1]:.3f}")
+              f"a={bank_a} b={bank_b} reading={reading} code={codes[-1]} vco2_edges={len(edges)}")
 
     floor = measure.width_floor(found, codes, low * tphi, high_end * tphi)
     if floor is not None:
@@ -166,20 +166,21 @@ def tda(mode):
         print(f"lsb_ps = {floor * 1e12:.4f}")
     else:
         lsb, widest, missing = measure.lsb(found, codes, low * tphi, high_end * tphi)
+        widths = measure.stairs(found, codes, low * tphi, high_end * tphi)[0]
+        print("stairs_ps " + " ".join(f"{width * 1e12:.1f}" for width in widths))
         print(f"gain = {ts / lsb:.4f}")
+        print(f"codes_per_step = {tphi / lsb:.4f}")
         print(f"lsb_ps = {lsb * 1e12:.4f}")
         print(f"widest_ps = {widest * 1e12:.3f}")
         print(f"missing_codes = {missing}")
         print(f"blips = {measure.blips(found, codes, low * tphi, high_end * tphi)}")
-    inside = [f for r, f in zip(found, fractions) if low * tphi <= r < high_end * tphi]
-    if any(f != f for f in inside):
-        raise sim.SimError("VCO2 gave no phase edge before PD2 decided")
-    print(f"vco2_sample_min = {min(inside):.3f}")
-    print(f"vco2_sample_max = {max(inside):.3f}")
-
-
-
-
+    if not vco2_steps:
+        raise sim.SimError("VCO2 gave too few steady edges for its phase step")
+    # VCO2's step against the slow stage delay, the stair height
+    alphas = [tau / ts for tau in vco2_steps]
+    print(f"alpha = {sum(alphas) / len(alphas):.4f}")
+    print(f"alpha_min = {min(alphas):.4f}")
+    print(f"alpha_max = {max(alphas):.4f}")
 
 
 # CHANNEL
@@ -260,22 +261,22 @@ def timing(mode):
     extra = [f"xdut.ph{j}" for j in range(8)] + ["xdut.pdclk1"]
     # A first conversion leaves the channel as every later one finds it, unlike the
     # operating point, so the second is timed.
-    runs = schedule([3e-9, 6e-9], 2e-9, READ_AFTER_STOP)
+    runs = schedule([2e-9, TIMING_INTERVAL], 2e-9, READ_AFTER_STOP)
     found, waves = convert(runs, "timing", mode, extra=extra)
     interval, raw, done = found[1]
     if done is None or not raw.hit:
         raise sim.SimError("the timing conversion gave no DONE or no HIT")
     begin = runs[1][0]
     t_start = sim.first(waves["start"], half, True, begin - 0.1e-9)
-    t_stop = sim.first(waves["stop"], half, True, begin + 5.9e-9)
+    t_stop = sim.first(waves["stop"], half, True, begin + TIMING_INTERVAL - 0.1e-9)
     sample = sim.first(waves["xdut.pdclk1"], half, True, t_stop) - t_stop
     edges = {j: sim.crossings(waves[f"xdut.ph{j}"], half, True, t_start, t_stop) for j in range(8)}
     if min(len(times) for times in edges.values()) < 4:
-        raise sim.SimError("VCO1 gave fewer than four periods in 6 ns")
+        raise sim.SimError(f"VCO1 gave fewer than four periods in {TIMING_INTERVAL * 1e9:g} ns")
     period = (edges[2][-1] - edges[2][-3]) / 2
     # The STOP driver and the START source impedance make the interval at the pins longer
     # than the one the sources are given; later runs subtract this skew.
-    skew = interval - 6e-9
+    skew = interval - TIMING_INTERVAL
     return t_start, edges, sample, period / 8, done - t_stop, skew
 
 
@@ -299,7 +300,7 @@ xclock clock0 0 0 vdd vdd clk sky130_fd_sc_hd__clkinv_4
 cw clk 0 8f
 {detectors}
 """
-CYCLES = 90
+CYCLES = 50
 
 
 def mirror_leg(line):
@@ -314,7 +315,7 @@ def mirror_leg(line):
 
 
 def pd_aperture(line="nbv"):
-    """Aperture of the detectors of VCO1 (line nbv) or VCO2 (line nbs) after their clock."""
+    """Aperture of the detectors of VCO1 (line nbv) or VCO2 (line nbs) after their clock, and the VCO's phase step."""
     half = sim.vdd() / 2
     lines = []
     for j in range(4):
@@ -342,31 +343,53 @@ def pd_aperture(line="nbv"):
     decisions.sort()
     # An edge before the sampling instant leaves the phase high and sets Q. The four
     # detectors are pooled, so their offsets under mismatch spread the flips.
-    return measure.flip_point(decisions, spread=20e-12)
+    return measure.flip_point(decisions, spread=20e-12), tphi
 
 
 def linearity(mode):
-    t_start, edges, sample, tphi, conversion, skew = timing(mode)
     # A comparator flips when PDCLK1, plus its aperture, passes the rising edge of its phase.
-    first, aperture = 1.6e-9, pd_aperture("nbv")
+    aperture, tphi = pd_aperture("nbv")
     print(f"aperture_ps = {aperture * 1e12:.3f}")
-    wraps = sorted(min(t - sample - aperture - t_start for t in times if t - sample - aperture - t_start >= first)
-                   for times in edges.values())
-    lsb_guess = 1.53 * tphi / (8 if mode == "fine" else 2)
     print(f"tphi_ps = {tphi * 1e12:.3f}")
-    print(f"sample_ps = {sample * 1e12:.3f}")
+    lsb_guess = 1.53 * tphi / (8 if mode == "fine" else 2)
+    # Every conversion is read a fixed number of phase steps after STOP, so that VCO1's gate
+    # line recovers alike before each START: its edges move by tens of ps with the time
+    # since the last conversion.
+    read = READ_STEPS * tphi
 
-    # Eight intervals over two wraps, and a pair 2.5 LSB apart across each of the eight wraps
-    spread = [wraps[0] + 0.5 * tphi + i * 2 * tphi / 7 for i in range(8)]
-    pairs = [w + sign * 1.25 * lsb_guess for w in wraps for sign in (-1, 1)]
-    runs = schedule([spread[0] - skew] + [interval - skew for interval in spread + pairs], 2e-9, conversion + 0.4e-9)
-    found, _ = convert(runs, "conversions", mode)
-    runs, found = runs[1:], found[1:]
-    for (begin, _, read), (interval, raw, done) in zip(runs, found):
-        if done is None:
-            raise sim.SimError(f"the conversion at {begin * 1e9:.2f} ns gave no DONE by {read * 1e9:.2f} ns")
-        print(f"conversion interval_ps={interval * 1e12:.3f} c1a={raw.c1a} c1b={raw.c1b} p1={phase(raw.p1)} "
-              f"c2a={raw.c2a} c2b={raw.c2b} p2={phase(raw.p2)} hit={raw.hit} ovf={raw.ovf} done_ps={(done - begin) * 1e12:.1f}")
+    # Eight intervals over two wraps. The first wrap lies within a phase step of 1.6 ns, so
+    # eight intervals from 1.6 ns plus one step to two steps later span two wraps. A long
+    # conversion follows them, whose VCO1 edges, all before its STOP, place the wraps:
+    # edges after a sample come about 30 ps late, because PD1 kicks back onto the phases.
+    spread = [FIRST_WRAP + tphi + i * 2 * tphi / 7 for i in range(8)]
+    extra = [f"xdut.ph{j}" for j in range(8)] + ["xdut.pdclk1"]
+    found, waves, runs = conversions(spread + [WRAP_INTERVAL], 0.0, read, "spread", mode, extra)
+    found = found[:8]
+    skew = sum(interval - programmed for (interval, _, _), programmed in zip(found, spread)) / len(found)
+
+    # Wraps from VCO1's edges in the long conversion, then moved onto the two wraps that
+    # the eight readings bracket
+    half = sim.vdd() / 2
+    begin, interval, _ = runs[-1]
+    t_start = sim.first(waves["start"], half, True, begin - 0.1e-9)
+    t_stop = sim.first(waves["stop"], half, True, begin + interval - 0.1e-9)
+    sample = sim.first(waves["xdut.pdclk1"], half, True, t_stop) - t_stop
+    wraps = []
+    for j in range(8):
+        edges = [t - sample - aperture - t_start for t in sim.crossings(waves[f"xdut.ph{j}"], half, True, t_start, t_stop)]
+        later = [edge for edge in edges if edge >= FIRST_WRAP]
+        if not later:
+            raise sim.SimError(f"VCO1 phase {j} gave no edge after {FIRST_WRAP * 1e9:g} ns in the long conversion")
+        wraps.append(later[0])
+    wraps.sort()
+    shift = measure.bracket_shift(wraps, [(interval, phase(raw.p1)) for interval, raw, _ in found])
+    print(f"sample_ps = {sample * 1e12:.3f}")
+    print(f"skew_ps = {skew * 1e12:.3f}")
+    print(f"wrap_shift_ps = {shift * 1e12:.3f}")
+
+    # A pair 2.5 LSB apart across each of the eight wraps
+    pairs = [w + shift + sign * 1.25 * lsb_guess for w in wraps for sign in (-1, 1)]
+    found += conversions(pairs, skew, read, "pairs", mode)[0]
 
     trim = search(found[:8], found[8:])
     codes = [assemble(raw, trim)[0] for _, raw, _ in found]
@@ -380,6 +403,22 @@ def linearity(mode):
     print(f"flagged = {flagged}")
     print(f"err_lsb = {error:.4f}")
     print(f"min_step_lsb = {step:.4f}")
+
+
+def conversions(intervals, skew, read, name, mode, extra=()):
+    """Channel conversions of the given intervals at the pins, after one that is not measured.
+
+    Each is read the time read after STOP, and must have given DONE by then. Returns the
+    measured conversions, the waves and the schedule of those conversions.
+    """
+    runs = schedule([intervals[0] - skew] + [interval - skew for interval in intervals], 2e-9, read)
+    found, waves = convert(runs, name, mode, extra=extra)
+    for (begin, _, end), (interval, raw, done) in zip(runs[1:], found[1:]):
+        if done is None:
+            raise sim.SimError(f"the conversion at {begin * 1e9:.2f} ns gave no DONE by {end * 1e9:.2f} ns")
+        print(f"conversion interval_ps={interval * 1e12:.3f} c1a={raw.c1a} c1b={raw.c1b} p1={phase(raw.p1)} "
+              f"c2a={raw.c2a} c2b={raw.c2b} p2={phase(raw.p2)} hit={raw.hit} ovf={raw.ovf} done_ps={(done - begin) * 1e12:.1f}")
+    return found[1:], waves, runs[1:]
 
 
 def search(spread, pairs):
@@ -418,6 +457,7 @@ def search(spread, pairs):
     gain = max(round(span) for span in spans)
     top = max(fine(raw) for _, raw, _ in spread + pairs)
     print(f"spans = {' '.join(f'{span:.2f}' for span in spans)}")
+    print(f"span_mean = {sum(spans) / len(spans):.4f}")
     return Trim(n_min=top - gain, n_max=top, n_th=top + 2, pd_ofs=offset)
 
 
@@ -428,8 +468,10 @@ def convert_one(mode):
     interval = float(text.rstrip("ns").rstrip("n")) * (1e-9 if text.endswith("n") or text.endswith("ns") else 1)
     if not 0.5e-9 <= interval <= 250e-9:
         raise ValueError(f"ORATA_INTERVAL {text!r} is outside 0.5 to 250 ns")
-    found, _ = convert([(2e-9, interval, 2e-9 + interval + 6e-9)], "convert", mode)
+    found, _ = convert([(2e-9, interval, 2e-9 + interval + READ_AFTER_STOP)], "convert", mode)
     measured, raw, done = found[0]
+    if done is None:
+        raise sim.SimError(f"no DONE within {READ_AFTER_STOP * 1e9:g} ns of STOP")
     print(f"interval_ps = {measured * 1e12:.3f}")
     for name in ("c1a", "c1b", "c2a", "c2b", "hit", "ovf", "done"):
         print(f"{name} = {getattr(raw, name)}")
@@ -519,43 +561,77 @@ def leak(mode):
 
 def arming(mode):
     """STOP stepped through +-10 ps of a detector's flip in 1 ps steps: SYNC - PDCLK1 and late SYNCs."""
-    half = sim.vdd() / 2
     t_start, edges, sample, tphi, _, skew = timing(mode)
-    aperture = pd_aperture("nbv")
-    wrap = min(t - sample - aperture - t_start for t in edges[3] if t - sample - aperture - t_start >= 1.6e-9)
-    intervals = [wrap + step * 1e-12 - skew for step in range(-10, 11)]
-    runs = schedule(intervals[:1] + intervals, 2e-9, 1.4e-9)
-    found, waves = convert(runs, "arming", mode, extra=["xdut.sync", "xdut.pdclk1"])
-    runs, found = runs[1:], found[1:]
-    points = []
-    for (begin, _, read), (interval, raw, _) in zip(runs, found):
-        stop = begin + interval - 0.2e-9
-        sync = sim.first(waves["xdut.sync"], half, True, stop, read)
-        clock = sim.first(waves["xdut.pdclk1"], half, True, stop, read)
-        points.append((interval, sync - clock, phase(raw.p1)))
-        print(f"arming offset_ps={(interval - wrap) * 1e12:.1f} sync_pdclk1_ps={(sync - clock) * 1e12:.2f} "
-              f"steps={(sync - clock) / tphi:.3f} p1={phase(raw.p1)}")
-    # SYNC is the edge armed six steps after the reading, so SYNC - PDCLK1 lies in (5, 6] steps.
-    late = sum(value > 6.6 * tphi for _, value, _ in points)
-    early = sum(value < 4.4 * tphi for _, value, _ in points)
-    # Away from the wrap SYNC - PDCLK1 falls one for one with the interval.
+    aperture = pd_aperture("nbv")[0]
+    predicted = min(t - sample - aperture - t_start for t in edges[3] if t - sample - aperture - t_start >= 1.6e-9)
+
+    # A coarse pass finds the flip in the conversions' own history, which can move VCO1's
+    # edges by tens of ps against the timing run.
+    coarse = [predicted + step * 8e-12 for step in range(-5, 6)]
+    points = arming_points(coarse, skew, "arming_coarse", aperture)
+    flips = [(a[0] + b[0]) / 2 for a, b in zip(points, points[1:]) if a[2] != b[2]]
+    if not flips:
+        raise sim.SimError(f"no reading changed within 40 ps of the predicted flip at {predicted * 1e12:.1f} ps")
+    wrap = flips[0]
+    points = arming_points([wrap + step * 1e-12 for step in range(-10, 11)], skew, "arming", aperture)
+    for interval, value, reading in points:
+        print(f"arming offset_ps={(interval - wrap) * 1e12:.1f} edge_after_sample_ps={value * 1e12:.2f} "
+              f"steps={value / tphi:.3f} p1={reading}")
+    if len({reading for _, _, reading in points}) < 2:
+        raise sim.SimError("the reading did not change inside the fine sweep")
+
+    # SYNC is the edge armed six steps after the reading, so it comes (5, 6] steps after the
+    # sample; a period late is 8 steps more, and the previous conversion's arm is earlier.
+    late = sum(value > 6.5 * tphi for _, value, _ in points)
+    early = sum(value < 4.5 * tphi for _, value, _ in points)
+    # Away from the wrap the armed edge falls one for one with the interval.
     errors = []
     for reading in {p for _, _, p in points}:
-        side = [(t, v) for t, v, p in points if p == reading]
+        side = [(t, v) for t, v, p in points if p == reading and v < 6.5 * tphi]
         if len(side) >= 3:
             errors.append(max(v + t for t, v in side) - min(v + t for t, v in side))
     print(f"tphi_ps = {tphi * 1e12:.3f}")
     print(f"aperture_ps = {aperture * 1e12:.3f}")
+    print(f"predicted_offset_ps = {(predicted - wrap) * 1e12:.3f}")
     print(f"late_syncs = {late}")
     print(f"early_syncs = {early}")
-    print(f"slope_error_ps = {max(errors) * 1e12:.3f}")
+    if errors:
+        print(f"slope_error_ps = {max(errors) * 1e12:.3f}")
+
+
+def arming_points(intervals, skew, name, aperture):
+    """(interval at the pins, SYNC edge after the sample, reading) for conversions of the given intervals.
+
+    SYNC and STOPOUT0 leave through the same gate, flip-flop and bus, so SYNC - STOPOUT0 is
+    the armed phase edge after STOP, and the sample comes at PDCLK1 plus the aperture. Each
+    conversion is read SYNC_WAIT after STOP; a SYNC that has not come by then counts as late.
+    """
+    half = sim.vdd() / 2
+    runs = schedule([intervals[0] - skew] + [interval - skew for interval in intervals], 2e-9, SYNC_WAIT)
+    found, waves = convert(runs, name, "fine", extra=["xdut.sync", "xdut.stopout0", "xdut.pdclk1"])
+    points = []
+    for (begin, programmed, read), (interval, raw, _) in zip(runs[1:], found[1:]):
+        t_stop = sim.first(waves["stop"], half, True, begin + programmed - 0.1e-9)
+        sample = sim.first(waves["xdut.pdclk1"], half, True, t_stop, read) + aperture
+        stopout = sim.first(waves["xdut.stopout0"], half, True, t_stop, read)
+        syncs = sim.crossings(waves["xdut.sync"], half, True, t_stop, read)
+        edge = syncs[0] - stopout + t_stop - sample if syncs else float("inf")
+        points.append((interval, edge, phase(raw.p1)))
+    return sorted(points)
 
 
 REPLICA_STEPS = 4.95
 CLR_WIDTH = 1.5e-9  # the amplifier's HOLD needs 1.5 ns at ss_cold
 CLR_RECOVERY = 1.0e-9  # the control's reset ends 0.5 ns after CLR falls at tt, and START must follow it
-READ_AFTER_STOP = 12e-9  # DONE comes 4.6 ns after STOP at tt and later at ss_cold
+SYNC_WAIT = 3e-9  # a SYNC a period late still comes within this at ss_cold
+FIRST_WRAP = 1.6e-9  # VCO1 runs steadily from here on
+READ_STEPS = 64  # DONE comes 53 phase steps after STOP at tt and ss_cold and 56 at ff_hot
+READ_AFTER_STOP = 10e-9  # DONE comes 5.4 ns after STOP at tt and 7.4 ns at ss_cold
+TIMING_INTERVAL = 6e-9  # four VCO1 periods at ss_cold
+WRAP_INTERVAL = 5e-9  # every wrap before STOP at ss_cold
 WINDOWS = {"fine": (0.5, 1.5), "wide": (0.4, 3.4)}
+POINTS_PER_CODE = {"fine": 3.7, "wide": 4.5}  # wide codes come out 14 % under ts - tf at ss_cold
+VCO2_SETTLE = 0.7e-9  # VCO2 gives its first steady edge about 0.5 ns after RUN
 NOMINAL = Trim(n_min=10, n_max=17, n_th=19, pd_ofs=1)  # the linearity bench's trim at tt
 NOMINAL_LSB = {"fine": 19e-12, "wide": 71e-12}
 NB_PERCENT = 0.7e-3  # 1 % of the unit current at gm/ID 15
