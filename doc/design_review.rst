@@ -98,3 +98,106 @@ README.
      - The energy bench integrates the channel's own supply from EN rising to EN falling 30 ns
        after DONE, and prints the START-to-DONE part beside it.
      - energy e_conv_pj. The measurement is fixed. The row is open: 114.5 pJ at tt from EN rising to EN falling, 78.8 pJ from START to DONE.
+
+Review of the first circuit
+---------------------------
+
+The first circuit was read as a design review, with its netlists, benches and one clean-clone
+sign-off run, and the plan's second revision carries the fixes. A reading of that revision
+added P1 to P7. The status column gives the run that covers each case and what it shows now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - C1
+     - The residue window falls on the first, uneven stages, and in the channel a wrap spans
+       2.9 to 3.9 fine codes against 5.3 in the amplifier bench.
+     - serious
+     - The amplifier bench reproduces the channel around the amplifier and places its window
+       from the measured aperture; a project row holds G within 8 +- 5 %.
+     - tda_fine prints each stair width in the window, the gain ts/lsb_ps and the codes a phase
+       step; linearity prints span_mean. Open: the bench still sweeps the amplifier without
+       VCO1 running, and the gain is 8.5, 9.0 and 4.5 at tt, ss_cold and ff_hot.
+   * - C2
+     - VCO2's step drifts against the stairs, so PD2 decides at VCO2 edges.
+     - serious
+     - alpha = tau2/ts within +-2 % at every corner and +-3 % in every mismatch sample.
+     - tda_fine prints alpha from VCO2's own edges in the sweep: 1.008, 1.020 and 0.997 at tt,
+       ss_cold and ff_hot, and 1.030 at ss_cold with 1.9 V. Open at ss_cold, and not yet a row.
+   * - C3
+     - A slow PD1 decision near a boundary can arm the previous conversion's phase.
+     - serious
+     - The arm enable waits for every comparator; CLR clears the arm decode.
+     - arming at every corner (make review). Open: the completion gate is not built.
+   * - C4
+     - The slow chain holds 15 edge-carrying cells and the fast chain 13, against 12.
+     - serious
+     - At most 12 edge-carrying cells a chain, input and grant-timing cells included.
+     - Open: the chains are unchanged.
+   * - C5
+     - Ten mismatch samples spread the LSB from 11.4 to 30.2 ps and the range from 1.19 to 2.99
+       steps.
+     - serious
+     - Line devices and tails sized from a mismatch budget of 10 %, separate instances, a
+       common-centroid mirror array.
+     - fine_lsb_mismatch and fine_range_mismatch. Open.
+   * - C6
+     - 117.5 pJ a shot against 100 pJ.
+     - moderate
+     - READY marks the earliest START, bias and mirror cut at DONE, lines at half current.
+     - energy. Open: 117.5 pJ at tt.
+   * - C7
+     - The trim comes from the judged conversions, and tt's trim and LSB judge other corners.
+     - moderate
+     - A separate calibration from block runs at each corner.
+     - linearity and wake. Open: linearity still takes its trim from the judged conversions,
+       and the wake bench uses tt's trim. The main job now waits 10 ns after STOP for DONE.
+   * - C8
+     - CI takes 70 minutes on 8 cores against an aim of 30.
+     - moderate
+     - CPU budgets for a conversion and a bench run; block runs for calibration.
+     - .ci/run's printed wall time. See the README.
+   * - P1
+     - A completion gate costs about 185 ps, so with m = 6 the armed edge can pass at ss_cold.
+     - serious
+     - m grows beyond 6 with the STOPOUT replica.
+     - arming at every corner. Open with C3.
+   * - P2
+     - The energy items did not match the measured split.
+     - serious
+     - A budget in three parts priced at measured powers.
+     - energy. Open: the bench prints the total and START to DONE only.
+   * - P3
+     - The wide window holds only 1.3 wide codes.
+     - serious
+     - tda_wide sweeps the whole detecting range.
+     - tda_wide sweeps 0.4 to 3.4 phase steps, over three wide codes. Open: not the whole
+       detecting range.
+   * - P4
+     - A calibration sweep in the channel takes 36 to 48 minutes a corner.
+     - serious
+     - Calibration from block runs through the model; the channel runs the judged conversions.
+     - linearity. The channel runs only the judged conversions and one long conversion that
+       places the wraps, but the trim is still found from the judged ones. Open.
+   * - P5
+     - Nine-bit coarse banks give 322 ns of full scale at ff_hot.
+     - moderate
+     - Ten-bit banks.
+     - Open: the banks have nine bits.
+   * - P6
+     - Tphi/K cannot agree with the stair width within 5 %.
+     - moderate
+     - The channel is judged on span_mean against tda_fine's codes a phase step.
+     - linearity prints span_mean and tda_fine codes_per_step. Open: not yet a row.
+   * - P7
+     - alpha of 4 % in a sample drifts half a stair over 12 stairs; the range target did not
+       follow from the tolerances.
+     - moderate
+     - alpha within +-3 % in every sample; range at least 1.75 steps at every corner.
+     - tda_fine prints alpha. Open in mismatch.

@@ -38,11 +38,16 @@ Each entry is a failure met while designing, its cause and the fix. Figures are 
 - **Wrap pairs placed beside the wraps.** The linearity bench placed its pairs from a fixed 44 ps comparator aperture and the programmed intervals, and at ff_hot a pair missed its wrap. Two errors had cancelled at tt. The interval at the pins is 67 ps longer than the programmed one, because STOP passes a buffer and START the 2 kohm source, and PD1 decides 1 ps before its clock's mid-rail point relative to the mid-rail rising edge of its phase, not 44 ps after it. Fix: the bench subtracts the measured skew, and the aperture is measured at each corner with the VCO's own edges and loads, a free-running VCO sampled by a clock that slides across its edges (-1.1, 6.6 and 38.3 ps at tt, ss_cold and ff_hot for VCO1).
 - **First conversion of a run unlike the rest.** RUN1 came 465 ps after START in the first conversion from the operating point and 535 ps after it in the next, and VCO1's edges moved by 45 ps. The control's reset is released about 0.5 ns after CLR falls, and START followed CLR by 0.4 ns, so the START capture waited for the reset. Fix: START follows CLR by 1 ns in every bench, and the timing, linearity and arming runs start with a conversion that is not measured. With START 3.6 ns after CLR, VCO1's edges still came 31 ps earlier than in the first conversion, which points to VCO1's gate line recovering from the conversion before. Open.
 
+- **Wrap pairs still missed at ff_hot, and at tt once.** Two causes, seen in the linearity bench's readings. The vernier gives PD1 an aperture of 32 ps at ff_hot, but the channel's own conversions flip about 30 ps later than that predicts, so every pair sat early. And VCO1's edges after a PD1 sample come about 30 ps late, because the comparators kick back onto the phases: wraps placed from edges after the sample of a short conversion were late by that much, which moved one pair off its wrap at tt and four at ff_hot. Fix: the eight judged intervals run first and bracket two wraps in the channel's own readings, a long conversion after them gives VCO1's edges with every wrap before its STOP, and the predicted wraps are shifted onto the brackets before the pairs run. Every conversion is read a fixed number of phase steps after STOP, so the time that VCO1's gate line has to recover before each START is the same.
+- **Arming bench counted every SYNC as late.** Its bounds of 5 and 6 phase steps were applied to SYNC - PDCLK1, which also holds the SYNC path's gate, flip-flop and bus, about 5.3 steps at tt. The bench also stopped when a SYNC came after its read, 1.4 ns after STOP. Fix: the armed edge is taken as SYNC - STOPOUT0, since both leave through the same cells, less the sample delay from STOP; the read comes 3 ns after STOP and a missing SYNC counts as late.
 - **The planted wide-switch fault gave no LSB.** With the fast chain at the wide-mode current in fine mode, fewer than two code edges fell in the fine window, and the bench stopped instead of printing a failing LSB. Fix: a window shorter than three codes is widened, and a window with fewer than two edges gives a lower bound of the code width. Widening about the window's centre took in a residue below the first stage at ss_cold, whose code was out of order, so the window is widened upwards only. At ss_cold a near tie at the end of a stair then made one point read the next code, and the bench stopped on that blip, as it did for the channel's own amplifier at 1.9 V. The bench now leaves a one-code blip out of the LSB and prints how many it left out; any larger step against the code's direction still stops it.
 
 ## Simulation
 
 - **A 40 ps time step gave non-monotonic stairs.** The residues of the sweep came out unevenly spaced and codes skipped. Fix: 20 ps, with KLU, which runs the channel 3.6 times faster than the default solver at 10 ps.
+
+- **Sign-off took 70 minutes on 8 cores.** Every amplifier bench ran a 138 ns vernier of VCO2 and its detectors only to print where PD2 decides, swept 4.5 points a code, the jitter deck stepped its 4 ns transient at 1 ps, the linearity bench ran its vernier for 90 clock cycles, and the channel benches read 12 ns after STOP. Fix: the amplifier benches measure VCO2's step from its own edges in the sweep (alpha) and drop the vernier, the fine sweep takes 3.7 points a code, the jitter transient steps at 5 ps (0.46 LSB either way at tt), the vernier runs 50 cycles and reads come 10 ns after STOP. One amplifier run at one corner fell from 12.6 to about 7.5 minutes with eight runs side by side. With 3.5 points a code the mean code width moved by up to one point spacing over the number of codes in the window, about 7 % at tt (17.8 ps against 19.1 ps at 4.5 points).
+- **A 40 ps step cap moved the amplifier's range by 5 %.** With ORATA_TSTEP=40p the tda_fine setup gave 2.20 steps of range against 2.09 at 20 ps, and one channel conversion at 50 ps read a different phase near a wrap. The cap stays at 20 ps, which holds about 55 time points a nanosecond in the channel.
 
 ## Bias
 
