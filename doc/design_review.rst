@@ -22,7 +22,7 @@ README.
      - serious
      - STOP2 is the crossover instant, the first stage where the fast edge leads. START2 is the
        leading edge through a stage-0 replica of the detector path.
-     - tda_fine: stair width ts/G and range 12(ts - tf). Met on the schematic: the fine LSB is 19.1, 22.7 and 27.0 ps at tt, ss_cold and ff_hot. STOP2 - START2 is flat within each stair at tt since the grant of stage k passes the slow edge of stage k + 2. At ss_cold a near tie still moves STOP2 by up to 70 ps at the end of a stair.
+     - tda_fine: stair width ts/G and range 12(ts - tf). Met on the schematic: the fine LSB is 18.1, 22.3 and 26.6 ps at tt, ss_cold and ff_hot, and the range 2.09, 2.01 and 2.28 steps (CI run of commit 0d7fe03). STOP2 - START2 is flat within each stair at tt since the grant of stage k passes the slow edge of stage k + 2.
    * - R1
      - Arming the edge four steps after the reading leaves too little time for the latch, and
        SYNC comes a period late near a detector boundary.
@@ -37,12 +37,12 @@ README.
      - serious
      - VCO2 is the same cell, with the same probe load, on the slow chain's gate voltage, so its
        phase step is ts and each stair is one code.
-     - tda_fine prints widest and missing codes from a sweep of 4.5 points a code, and where PD2 decides within each stair. No missing code at the three corners. PD2 decides 0.47 to 0.68 VCO2 step after an edge at tt, but at ss_cold VCO2's step is about 5 % longer than the stairs, and at 1.9 V there PD2 decides within 0.1 step of an edge on several stairs. In the channel at tt the fine code steps every 27.0 ps of interval (linearity fit) against 19.1 ps stairs in the amplifier bench. Open at ss_cold and in the channel.
+     - tda_fine prints widest and missing codes from a sweep of 3.7 points a code, and alpha, VCO2's step from its own edges over the slow stage delay. No missing code at the three corners. Alpha is 1.008, 1.020 and 0.997 at tt, ss_cold and ff_hot and 1.030 at ss_cold with 1.9 V, and in the mismatch samples it runs from 0.951 to 1.118, because VCO2's leg and the slow chain's leg are separate copies. Open at ss_cold with 1.9 V and in mismatch.
    * - R3
      - The range 12 ts/G falls short of the shifted residue window.
      - serious
      - The mirror ratio is set from simulated ts and tf (G = 8); Tphi = ts/1.5.
-     - tda_fine range_steps at every corner and in 10 mismatch samples. The range is 2.09, 2.01 and 2.28 steps at the three corners. Each chain line is now set by a 20-unit composite diode, after one of ten samples with single-unit diodes gave a 68.5 ps LSB. In ten mismatch samples at tt the LSB was 11.4 to 30.2 ps and the range 1.19 to 2.99 steps, with one sample giving no LSB, so the rows stay open.
+     - tda_fine range_steps at every corner and in 10 mismatch samples. The range is 2.09, 2.01 and 2.28 steps at the three corners. Each chain line is now set by a 20-unit composite diode, after one of ten samples with single-unit diodes gave a 68.5 ps LSB. In ten mismatch samples at tt the range is 1.19 to 2.99 steps, and five samples give an LSB (16.9 to 31.5 ps) while four have codes too narrow for the sweep and one stops, so the rows stay open.
    * - R4
      - A first conversion 30 ns after a slow bias start-up is 6.7 LSB off.
      - serious
@@ -59,12 +59,12 @@ README.
      - Bank B read as 8 CB + P is 64 LSB high for P = 7.
      - serious
      - E = 8(CA - 1) + P for bank A readings, 8(CB - [P >= 4]) + P otherwise.
-     - tests/test_code.py; the linearity bench straddles all eight wraps. The formula and the bank choice pass tests/test_code.py. In the channel the pairs straddle all eight wraps at tt and ss_cold, where the smallest step is 2 and 3 codes. At ff_hot a pair missed its wrap, so that corner is open.
+     - tests/test_code.py; the linearity bench straddles all eight wraps. The formula and the bank choice pass tests/test_code.py. In the channel the pairs straddle all eight wraps at the three corners, and the smallest step is 2, 3 and 2 codes at tt, ss_cold and ff_hot. Met on the schematic.
    * - R7
      - One gain trimmed from two wraps leaves a falling step elsewhere.
      - serious
      - The trim search visits all eight wraps and takes the largest span.
-     - linearity min_step_lsb over eight pairs. The linearity bench prints the span of each of the eight wraps (2.9 to 3.9 codes at tt, 4.7 to 5.7 at ss_cold) and takes the largest as the gain. The code error after that trim is 0.58 and 1.50 codes at tt and ss_cold.
+     - linearity min_step_lsb over eight pairs. The linearity bench prints the span of each of the eight wraps (2.9 to 3.9 codes at tt and ff_hot, 5.7 at ss_cold) and takes the largest as the gain. The code error after that trim is 0.69, 1.23 and 0.64 codes at tt, ss_cold and ff_hot. Met on the schematic, with the trim still found from the judged conversions (C7).
    * - R8
      - A fine LSB fitted from five residues is off by up to 25 % (fine) and 67 % (wide).
      - serious
@@ -86,7 +86,7 @@ README.
        1.7 V, and no bench runs that combination.
      - serious
      - Rows of the project's own configuration run the fine and wide LSB at ss_cold with 1.9 V and at ff_hot with 1.7 V.
-     - Confirmed and open: at ss_cold and 1.9 V the fine LSB was 33.2 ps before the stairs were flattened and 24.7 ps after the line diodes were changed, and with the present grant timing it is 33.8 ps, with one blip at a stair end left out (fine_lsb_cold_1v9). At ff_hot and 1.7 V it is 19.6 ps.
+     - Confirmed and open: at ss_cold and 1.9 V the fine LSB was 33.2 ps before the stairs were flattened and 24.7 ps after the line diodes were changed, and with the present grant timing it is 33.4 ps (fine_lsb_cold_1v9, CI run of commit 0d7fe03). At ff_hot and 1.7 V it is 19.5 ps. The wide rows at these supplies are not run.
    * - W2
      - A photon during wake-up gives a wrong code marked valid.
      - serious
@@ -123,7 +123,9 @@ added P1 to P7. The status column gives the run that covers each case and what i
        from the measured aperture; a project row holds G within 8 +- 5 %.
      - tda_fine prints each stair width in the window, the gain ts/lsb_ps and the codes a phase
        step; linearity prints span_mean. Open: the bench still sweeps the amplifier without
-       VCO1 running, and the gain is 8.5, 9.0 and 4.5 at tt, ss_cold and ff_hot.
+       VCO1 running, and the gain is 8.4, 9.0 and 4.4 at tt, ss_cold and ff_hot. A phase
+       step spans 3.8, 5.7 and 3.5 codes in the channel against 5.7, 6.2 and 3.0 in the
+       amplifier bench.
    * - C2
      - VCO2's step drifts against the stairs, so PD2 decides at VCO2 edges.
      - serious
@@ -162,7 +164,8 @@ added P1 to P7. The status column gives the run that covers each case and what i
      - CI takes 70 minutes on 8 cores against an aim of 30.
      - moderate
      - CPU budgets for a conversion and a bench run; block runs for calibration.
-     - .ci/run's printed wall time. See the README.
+     - .ci/run's printed wall time: 3,271 s on a clean clone of commit 0d7fe03, after the
+       amplifier bench dropped its VCO2 vernier and thinned its sweep. Open.
    * - P1
      - A completion gate costs about 185 ps, so with m = 6 the armed edge can pass at ss_cold.
      - serious

@@ -14,19 +14,20 @@ raw C1A C1B P1 C2A C2B P2 DONE HIT OVF ─► code assembly: CODE = K·E1 + (N_M
 
 ## Results
 
-All figures are from the transistor schematics (no layout is drawn yet), simulated in ngspice at the corners of the specification: tt (1.8 V, 25 C), ss_cold (ss, 1.7 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 105 C, low). Each comes from the named bench in one `signoff run signoff/orata.toml` on a clean clone of commit 0812ed4, whose circuits are this revision's. Rows still open stand in `signoff/pending` with their reason.
+All figures are from the transistor schematics (no layout is drawn yet), simulated in ngspice at the corners of the specification: tt (1.8 V, 25 C), ss_cold (ss, 1.7 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 105 C, low). Each comes from the named bench in one `.ci/run` (`signoff run signoff/orata.toml`) on a clean clone of commit 0d7fe03 with an empty HOME. Rows still open stand in `signoff/pending` with their reason.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
-| Fine LSB | 10 to 30 ps | 19.1 | 22.7 | 27.0 | tda_fine | met (schematic) |
-| Fine LSB, 10 mismatch samples at tt | 10 to 30 ps | 11.4 to 30.2 in nine samples (see below), no value in one | | | tda_fine | open |
+| Fine LSB | 10 to 30 ps | 18.1 | 22.3 | 26.6 | tda_fine | met (schematic) |
+| Fine LSB, 10 mismatch samples at tt | 10 to 30 ps | 17.4 to 31.5 in five samples, no value in five | | | tda_fine | open |
 | Residue range, fine mode | at least 1.5 steps | 2.09 | 2.01 | 2.28 | tda_fine | met (schematic) |
 | Residue range, 10 mismatch samples at tt | at least 1.5 steps | 1.19 to 2.99 | | | tda_fine | open |
-| Fine LSB at ss_cold 1.9 V and ff_hot 1.7 V | 10 to 30 ps | | 33.8 (see below) | 19.6 | tda_fine | open at ss_cold |
+| Fine LSB at ss_cold 1.9 V and ff_hot 1.7 V | 10 to 30 ps | | 33.4 | 19.5 | tda_fine | open at ss_cold |
+| Channel LSB, phase step over the trimmed gain | 10 to 30 ps | 25.8 | 21.8 | 19.6 | linearity | met (schematic) |
 | Wide LSB | 40 to 120 ps | 84.4 | 78.9 | 60.6 | tda_wide | met (schematic) |
 | Residue range, wide mode | at least 1.5 steps | 7.67 | 7.38 | 7.81 | tda_wide | met (schematic) |
-| Code error after trim | at most 2 LSB | 0.58 | 1.50 | no value | linearity | met at tt and ss_cold |
-| Smallest step across the eight wraps | at least 0.5 LSB | 2 | 3 | no value | linearity | met at tt and ss_cold |
+| Code error after trim | at most 2 LSB | 0.69 | 1.23 | 0.64 | linearity | met (schematic) |
+| Smallest step across the eight wraps | at least 0.5 LSB | 2 | 3 | 2 | linearity | met (schematic) |
 | First VCO period against steady | at most 5 % | 0.10 | 0.80 | -0.42 | wake | met (schematic) |
 | Bias settled to 1 % from EN | at most 100 ns | 24.1 | 27.4 | 22.5 | wake | met (schematic) |
 | First valid conversion after EN | at most 100 ns | 80.4 | not valid: 5 LSB off | 79.3 | wake | open at ss_cold |
@@ -34,9 +35,13 @@ All figures are from the transistor schematics (no layout is drawn yet), simulat
 | Current with EN low | at most 0.5 uA (tt, ss_cold), 5 uA (ff_hot) | 0.075 | 0.0045 | 1.55 | leak | met (schematic) |
 | Single-shot jitter, estimate from .noise | at most 0.7 LSB (stretch) | 0.46 | 0.32 | 0.56 | jitter | met (stretch) |
 
-At ff_hot the linearity bench stops: its pairs are placed from the aperture of PD1, measured at 33.0 ps there against -1.1 ps at tt, and a pair did not straddle its wrap. In the channel at tt the fine code steps every 27.0 ps of interval (the linearity bench's fit), against 19.1 ps stairs in the amplifier bench, so the code error is in codes of that size. In that run the tda_fine bench stopped at ss_cold with 1.9 V and in one mismatch sample, each on a single point at the end of a stair that read the next code. The bench now leaves such a one-code blip out of the LSB and prints how many it left out, and the figures of those two runs (33.8 and 16.8 ps) are measured that way from their points. START must follow the end of CLR by 1 ns, because the control's reset is released about 0.5 ns after CLR falls.
+The amplifier bench also prints what the plan holds it to beside the rows. The stair gain ts/lsb_ps is 8.39, 8.97 and 4.44 at tt, ss_cold and ff_hot against 8 +- 5 %, so at ff_hot the residue window still falls on uneven stages. VCO2's step against the slow stage delay (alpha) is 1.008, 1.020 and 0.997 against 1 +- 2 %, and 1.030 at ss_cold with 1.9 V. In the channel a phase step spans 3.79, 5.74 and 3.54 fine codes (linearity's span_mean) against 5.65, 6.20 and 2.95 in the amplifier bench (Tphi/lsb_ps), so the two disagree by more than the plan's 5 % at every corner.
 
-One channel conversion of a 2.5 ns interval took about 94 s of one core in ngspice (`make convert` on commit afe1807), of which about half was loading the models and the operating point, against the plan's 60 s.
+The linearity bench runs the eight judged intervals first, then a pair 2.5 LSB apart across each of the eight wraps. The pairs are placed from VCO1's edges in a long conversion and moved onto the two wraps that the eight readings bracket (by 0, -12.1 and +30.6 ps at the three corners), and its trim still comes from the judged conversions themselves. In the arming bench at tt (signoff sim, 21 steps of 1 ps through a PD1 boundary) the reading changed 2.5 ps before the predicted boundary, and the armed edge jumped by one phase step at the change and otherwise followed the interval; no SYNC came a period late or early.
+
+The planted fault (the wide-mode switch held on in fine mode) gives fine LSBs of 78.8 to 105.9 ps at the three corners in that run, and so fails fine_lsb at each.
+
+That CI run took 3,271 s of wall time on 8 cores, against an aim of 30 minutes, of which the specification rows took 2,921 s and the planted fault 347 s. The three linearity runs take about 40 minutes each with the other benches beside them, and the amplifier bench runs 18 times (three corners, two supply crossings, ten mismatch samples and the planted fault at three corners) at about 7.5 minutes each. One channel conversion of 2.5 ns (`make convert`) takes 139 s of one core in ngspice, 45 s of it for the operating point, against the plan's 15 s.
 
 ## Commands
 
@@ -55,8 +60,8 @@ The sign-off command `signoff` (installed on the machine) is a tool this project
 |---|---|
 | cir/ | one SPICE subcircuit a block: orata_bias, orata_dcell (with orata_probe), orata_vco, orata_pd, orata_tda_core, orata_ctrl, orata_channel |
 | char/ | gm/ID and delay extraction decks behind the device sizes |
-| model/orata/ | code assembly, bench drivers and measurements |
+| model/orata/ | code assembly, bench drivers and measurements (the behavioural model is not written yet) |
 | bench/ | plain ngspice decks run by signoff |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, design failures, datasheet |
+| doc/ | design review and design failures |
 | tests/ | unit tests of the code assembly and the measurements |
