@@ -408,7 +408,7 @@ def linearity(mode):
 def conversions(intervals, skew, read, name, mode, extra=()):
     """Channel conversions of the given intervals at the pins, after one that is not measured.
 
-    Each is read the time read after STOP, and must have given DONE by then. Returns the
+    Each is read a time read after STOP and must have given DONE by then. Returns the
     measured conversions, the waves and the schedule of those conversions.
     """
     runs = schedule([intervals[0] - skew] + [interval - skew for interval in intervals], 2e-9, read)
@@ -560,7 +560,7 @@ def leak(mode):
 
 
 def arming(mode):
-    """STOP stepped through +-10 ps of a detector's flip in 1 ps steps: SYNC - PDCLK1 and late SYNCs."""
+    """STOP stepped through +-10 ps of a detector's flip in 1 ps steps: the armed edge, late and early SYNCs."""
     t_start, edges, sample, tphi, _, skew = timing(mode)
     aperture = pd_aperture("nbv")[0]
     predicted = min(t - sample - aperture - t_start for t in edges[3] if t - sample - aperture - t_start >= 1.6e-9)
