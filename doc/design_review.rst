@@ -30,7 +30,7 @@ README.
      - The edge six steps after the reading is armed; the STOPOUT replica stands for 4.5 steps.
        ARMEN, a delayed copy of the gated STOP, lets the arm act only while the chosen phase is
        low.
-     - STOP stepped through +-10 ps of a detector's flip in 1 ps steps (arming bench, `make review`). Run at tt: SYNC - PDCLK1 fell one for one with the interval within 28.5 ps over the 21 steps, but every step read the same phase, because VCO1's edges came 45 ps later than in the timing conversion (see the first-conversion entry of the failure notes). Open: the run is to be repeated with the unmeasured first conversion.
+     - STOP stepped through +-10 ps of a PD1 boundary in 1 ps steps (arming bench, `make review`, run by signoff sim at each corner on commit 0d7fe03). The reading changes inside the sweep at every corner, and the armed edge jumps by one phase step there and otherwise falls one for one with the interval (within 4.6, 3.3 and 2.0 ps at tt, ss_cold and ff_hot). It comes 5.32 to 6.32, 5.40 to 6.39 and 5.03 to 6.04 steps after the sample. No SYNC is a period late or early. Open at ss_cold: on the first step past the boundary the armed edge came 58 ps (0.42 step) after its neighbours, so that conversion reads about 2.6 fine codes high. The completion gate of C3 and P1 is the fix.
    * - R2
      - With VCO2 slower than the slow chain, fine codes are 0.18 to 1 stair wide and the
        widest reaches 34 to 42 ps.
@@ -136,7 +136,7 @@ added P1 to P7. The status column gives the run that covers each case and what i
      - A slow PD1 decision near a boundary can arm the previous conversion's phase.
      - serious
      - The arm enable waits for every comparator; CLR clears the arm decode.
-     - arming at every corner (make review). Open: the completion gate is not built.
+     - arming at every corner (make review). Open: the completion gate is not built, and at ss_cold one step next to the boundary armed 58 ps late (see R1).
    * - C4
      - The slow chain holds 15 edge-carrying cells and the fast chain 13, against 12.
      - serious

@@ -37,7 +37,7 @@ All figures are from the transistor schematics (no layout is drawn yet), simulat
 
 The amplifier bench also prints what the plan holds it to beside the rows. The stair gain ts/lsb_ps is 8.39, 8.97 and 4.44 at tt, ss_cold and ff_hot against 8 +- 5 %, so at ff_hot the residue window still falls on uneven stages. VCO2's step against the slow stage delay (alpha) is 1.008, 1.020 and 0.997 against 1 +- 2 %, and 1.030 at ss_cold with 1.9 V. In the channel a phase step spans 3.79, 5.74 and 3.54 fine codes (linearity's span_mean) against 5.65, 6.20 and 2.95 in the amplifier bench (Tphi/lsb_ps), so the two disagree by more than the plan's 5 % at every corner.
 
-The linearity bench runs the eight judged intervals first, then a pair 2.5 LSB apart across each of the eight wraps. The pairs are placed from VCO1's edges in a long conversion and moved onto the two wraps that the eight readings bracket (by 0, -12.1 and +30.6 ps at the three corners), and its trim still comes from the judged conversions themselves. In the arming bench at tt (signoff sim, 21 steps of 1 ps through a PD1 boundary) the reading changed 2.5 ps before the predicted boundary, and the armed edge jumped by one phase step at the change and otherwise followed the interval; no SYNC came a period late or early.
+The linearity bench runs the eight judged intervals first, then a pair 2.5 LSB apart across each of the eight wraps. The pairs are placed from VCO1's edges in a long conversion and moved onto the two wraps that the eight readings bracket (by 0, -12.1 and +30.6 ps at the three corners), and its trim still comes from the judged conversions themselves. The arming bench (`make review`, 21 steps of 1 ps through a PD1 boundary, run by signoff sim on commit 0d7fe03) sees the reading change inside the sweep at all three corners, and no SYNC a period late or early. At ss_cold the first step past the boundary armed 58 ps late, which that conversion's code would carry as about 2.6 fine codes. The arm enable does not yet wait for PD1's decision.
 
 The planted fault (the wide-mode switch held on in fine mode) gives fine LSBs of 78.8 to 105.9 ps at the three corners in that run, and so fails fine_lsb at each.
 

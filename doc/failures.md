@@ -24,6 +24,7 @@ Each entry is a failure met while designing, its cause and the fix. Figures are 
 ## Control and channel
 
 - **OR tree skew.** A nand2/nor2 tree for SYNC gave up to 18 ps of pin-to-pin skew at tt. Fix: a bus that each of the eight flip-flops pulls down through the same cell (einvp_1), with a weak keeper and a reset precharge. A first tri-state bus selected by the decoder was disturbed for about 200 ps whenever the selection changed, which moved SYNC by about 1 ps; the pull-down bus moves only when a flop fires.
+- **A decision next to a boundary armed late at ss_cold.** In the arming bench at ss_cold, the first step past a PD1 boundary gave an armed edge 58 ps after its neighbours, 6.81 steps after the sample against 6.37 to 6.39. That conversion reads about 2.6 fine codes high and raises no flag. The timing fits the arm line of the new reading rising after its phase edge, so that the flip-flop is clocked by the arm line, but the run did not probe that node. Open: the fix is the completion gate of the plan, an arm enable that waits for every PD1 comparator.
 - **ARMEN too late at ff_hot.** Standard cells scale by 1.4 at ss_cold and 0.86 at ff_hot, against 1.47 and 0.68 for Tphi, so two delay cells put ARMEN 5.7 Tphi after PDCLK1 at ff_hot, past the earliest selected edge. Fix: one clkdlybuf4s25 and an and2_2, giving 3.0, 2.7 and 3.7 Tphi at tt, ss_cold and ff_hot (char/ctrl_bench.py sync). Open: with cells extracted by Magic the path is about 50 % slower and ARMEN comes 5.5 Tphi after PDCLK1 at ff_hot, so the chain must be centred again on extracted cells before layout.
 - **Slow PDCLK1.** With nand2_1 the clock took 222 ps after STOP; nand2_2 gives 176 ps.
 - **STOP held high across CLR.** Its release made a false STOP edge and the next conversion was marked as having no START. Fix: the no-START flop samples EN-gated STOP edges, and a START while STOP is high is ignored.
