@@ -374,14 +374,8 @@ def linearity(mode):
     t_start = sim.first(waves["start"], half, True, begin - 0.1e-9)
     t_stop = sim.first(waves["stop"], half, True, begin + interval - 0.1e-9)
     sample = sim.first(waves["xdut.pdclk1"], half, True, t_stop) - t_stop
-    wraps = []
-    for j in range(8):
-        edges = [t - sample - aperture - t_start for t in sim.crossings(waves[f"xdut.ph{j}"], half, True, t_start, t_stop)]
-        later = [edge for edge in edges if edge >= FIRST_WRAP]
-        if not later:
-            raise sim.SimError(f"VCO1 phase {j} gave no edge after {FIRST_WRAP * 1e9:g} ns in the long conversion")
-        wraps.append(later[0])
-    wraps.sort()
+    edges = {j: sim.crossings(waves[f"xdut.ph{j}"], half, True, t_start, t_stop) for j in range(8)}
+    wraps = sorted(first_wrap(edges[j], t_start, sample, aperture) for j in range(8))
     shift = measure.bracket_shift(wraps, [(interval, phase(raw.p1)) for interval, raw, _ in found])
     print(f"sample_ps = {sample * 1e12:.3f}")
     print(f"skew_ps = {skew * 1e12:.3f}")
@@ -403,6 +397,17 @@ def linearity(mode):
     print(f"flagged = {flagged}")
     print(f"err_lsb = {error:.4f}")
     print(f"min_step_lsb = {step:.4f}")
+
+
+def first_wrap(edges, t_start, sample, aperture):
+    """Interval at which a detector first flips on the given rising edges of its phase, from FIRST_WRAP on.
+
+    The detector flips when PDCLK1, sample after STOP, plus its aperture passes the edge.
+    """
+    later = [t - sample - aperture - t_start for t in edges if t - sample - aperture - t_start >= FIRST_WRAP]
+    if not later:
+        raise sim.SimError(f"VCO1 gave no phase edge after {FIRST_WRAP * 1e9:g} ns")
+    return later[0]
 
 
 def conversions(intervals, skew, read, name, mode, extra=()):
@@ -563,7 +568,7 @@ def arming(mode):
     """STOP stepped through +-10 ps of a detector's flip in 1 ps steps: the armed edge, late and early SYNCs."""
     t_start, edges, sample, tphi, _, skew = timing(mode)
     aperture = pd_aperture("nbv")[0]
-    predicted = min(t - sample - aperture - t_start for t in edges[3] if t - sample - aperture - t_start >= 1.6e-9)
+    predicted = first_wrap(edges[3], t_start, sample, aperture)
 
     # A coarse pass finds the flip in the conversions' own history, which can move VCO1's
     # edges by tens of ps against the timing run.

@@ -198,7 +198,7 @@ def flip_point(decisions, spread=9e-12):
 
 # VCO
 
-def phase_step(edges, phases=8):
+def phase_step(edges):
     """Mean phase step of a ring from the rising edges of its phases, in any order.
 
     Successive edges of the merged phases are one step apart; a step over 1.5 times the
