@@ -1,7 +1,6 @@
 orata_bias check at one corner
-.include /work/main/build/corners/tt.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include /work/main/cir/orata_bias.sp
+.include build/corners/tt.spice
+.include cir/orata_bias.sp
 
 * Swap the first include for ss_cold.spice or ff_hot.spice to run another corner.
 

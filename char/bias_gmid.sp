@@ -1,5 +1,5 @@
 orata_bias gm/ID and operating-point figures
-.include /work/main/build/corners/tt.spice
+.include build/corners/tt.spice
 
 * Swap the include line for ss_cold.spice or ff_hot.spice to read the other corners.
 * Figures at tt, quoted in cir/orata_bias.sp:

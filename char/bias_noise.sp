@@ -1,7 +1,6 @@
 orata_bias output current noise, tt
-.include /work/main/build/corners/tt.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include /work/main/cir/orata_bias.sp
+.include build/corners/tt.spice
+.include cir/orata_bias.sp
 
 * One consumer unit is split from the load and its drain current is read as a
 * voltage through hsense (1 V per A), because .noise only takes a voltage output.

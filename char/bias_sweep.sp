@@ -1,7 +1,6 @@
 orata_bias current against temperature and supply, tt process
-.include /work/main/build/corners/tt.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include /work/main/cir/orata_bias.sp
+.include build/corners/tt.spice
+.include cir/orata_bias.sp
 
 * The supply ramps from zero with EN following it, and IOUT is read 200 ns later.
 

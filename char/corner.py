@@ -2,12 +2,18 @@
 """Write a model header for a characterisation deck at one corner of the project's configuration."""
 
 import argparse
+import os
 import re
 import sys
 import tomllib
 from pathlib import Path
 
-KIT = Path("/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice")
+def kit():
+    """The kit's model library and standard cells, from $PDK_ROOT."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SystemExit("corner.py: PDK_ROOT is not set")
+    return Path(root) / "sky130A/libs.tech/combined/sky130.lib.spice", Path(root) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
 def corners(config):
@@ -31,12 +37,13 @@ def section(path, name):
 
 
 def header(corner, mismatch=False):
-    text = section(KIT, corner["process"] + ("_mm" if mismatch else ""))
+    models, cells = kit()
+    text = section(models, corner["process"] + ("_mm" if mismatch else ""))
     res, cap = corner.get("res", "typ"), corner.get("cap", "typ")
     if res != "typ":
         text = text.replace("res_nom", f"res_{res}").replace("cap_nom", f"cap_{cap}")
         text = text.replace("res_typical__cap_typical", f"res_{res}__cap_{cap}")
-    return f"{text}\n.temp {corner['temp']}\n.param vdd={corner['vdd']}\n"
+    return f"{text}\n.temp {corner['temp']}\n.param vdd={corner['vdd']}\n.include {cells}\n"
 
 
 def main():

@@ -8,7 +8,6 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "orata_ctrl"
-CELLS = "/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 # Tphi, supply, PD1 decision time after STOP, and estimates of PDCLK1 after the STOP source
 # (against a phase edge), PDCLK1 to ARMEN and the bench phase buffer delay
@@ -20,7 +19,7 @@ CORNERS = {
 }
 EDGE = 60e-12
 PORTS_OUT = ["run1", "frz1", "sync", "stopout0", "rst", "hit", "ovf", "done"] + [
-    f"c1{bank}{bit}" for bank in "ab" for bit in range(9)] + [
+    f"c1{bank}{bit}" for bank in "ab" for bit in range(10)] + [
     f"c2{bank}{bit}" for bank in "ab" for bit in range(3)]
 JOHNSON = ["1000", "1100", "1110", "1111", "0111", "0011", "0001", "0000"]
 
@@ -94,7 +93,6 @@ def header(corner, title):
     c = CORNERS[corner]
     return f"""{title}
 .include build/corners/{corner}.spice
-.include {CELLS}
 .include cir/orata_ctrl.sp
 .options klu
 
@@ -131,9 +129,11 @@ def bench_body(waves, vdd):
             lines.append(f"xc{port}{k} {port} vss sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09")
     lines.append("""
 * DEVICE UNDER TEST
-xdut vdut vss en clr start stop ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 q0 q1 q2 q3 stop2 end ph20 ph24
+* PD1's decided outputs: PDCLK1 delayed by one delay buffer, about a comparator's decision
+xdec pdclk1 vss vss vbench vbench dec sky130_fd_sc_hd__clkdlybuf4s25_1
+xdut vdut vss en clr start stop ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 q0 q1 q2 q3 dec dec dec dec stop2 end ph20 ph24
 + run1 frz1 pdclk1 sync stopout0 rst pdclk2 hit ovf done
-+ c1a0 c1a1 c1a2 c1a3 c1a4 c1a5 c1a6 c1a7 c1a8 c1b0 c1b1 c1b2 c1b3 c1b4 c1b5 c1b6 c1b7 c1b8
++ c1a0 c1a1 c1a2 c1a3 c1a4 c1a5 c1a6 c1a7 c1a8 c1a9 c1b0 c1b1 c1b2 c1b3 c1b4 c1b5 c1b6 c1b7 c1b8 c1b9
 + c2a0 c2a1 c2a2 c2b0 c2b1 c2b2 orata_ctrl
 """)
     text = "\n".join(lines)
@@ -522,8 +522,8 @@ def print_check(corner, sched, values):
         if plan["start"] and plan["stop"]:
             # the count gates stand open from reset, so every rising edge of the burst counts
             opened, closed = plan["t0"], get("tcntoff")
-            ca = bits(values, "c1a", k, 9, vdd)
-            cb = bits(values, "c1b", k, 9, vdd)
+            ca = bits(values, "c1a", k, 10, vdd)
+            cb = bits(values, "c1b", k, 10, vdd)
             ea, near_a = expected_counts(ph, 0, opened, closed, dbuf, tphi)
             eb, near_b = expected_counts(ph, 4, opened, closed, dbuf, tphi)
             report(f"{corner}_{name}_c1a", ca)
@@ -548,8 +548,8 @@ def print_check(corner, sched, values):
         else:
             tstop, tdone = get("tstop"), get("tdone")
             report(f"{corner}_{name}_stop_to_done_ns", None if tdone is None else (tdone - tstop) * 1e9)
-            report(f"{corner}_{name}_c1a", bits(values, "c1a", k, 9, vdd))
-            report(f"{corner}_{name}_c1b", bits(values, "c1b", k, 9, vdd))
+            report(f"{corner}_{name}_c1a", bits(values, "c1a", k, 10, vdd))
+            report(f"{corner}_{name}_c1b", bits(values, "c1b", k, 10, vdd))
     report(f"{corner}_en_low_max_done_v", values.get("maxdone_enlow"))
     report(f"{corner}_en_low_min_rst_v", values.get("minrst_enlow"))
     report(f"{corner}_en_low_to_done_low_ps", (values["tdone_en"] - values["ten_low"]) * 1e12)
@@ -582,7 +582,7 @@ def deck_ovf(corner):
     m.maximum("maxovf_before", "ovf", t0, wrap - 1e-9)
     m.when("tph0ref", "ph0", burst - 0.1e-9)
     for bank in ["c1a", "c1b"]:
-        for bit in range(9):
+        for bit in range(10):
             m.find(f"{bank}{bit}_end", f"{bank}{bit}", tstop + 3e-9)
     sched["ovf"] = dict(wrap=wrap, tstop=tstop)
     return sched, m, tstop + 3.5e-9
@@ -602,8 +602,8 @@ def print_ovf(corner, sched, values):
     report(f"{corner}_ovf_to_counten_off_ps", (values["tcntoff"] - values["tovf"]) * 1e12)
     report(f"{corner}_stop_after_ovf_max_pdclk1_v", values.get("maxpdclk1"))
     report(f"{corner}_stop_after_ovf_max_sync_v", values.get("maxsync"))
-    ca = sum((values[f"c1a{b}_end"] > vdd / 2) << b for b in range(9))
-    cb = sum((values[f"c1b{b}_end"] > vdd / 2) << b for b in range(9))
+    ca = sum((values[f"c1a{b}_end"] > vdd / 2) << b for b in range(10))
+    cb = sum((values[f"c1b{b}_end"] > vdd / 2) << b for b in range(10))
     opened, closed = 0, values["tcntoff"]
     ea, _ = expected_counts(ph, 0, opened, closed, dbuf, tphi)
     eb, _ = expected_counts(ph, 4, opened, closed, dbuf, tphi)

@@ -1,6 +1,5 @@
 * orata_ctrl cell delays, pin loads and delay-cell options
 .include build/corners/tt.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 vdd vdd 0 {vdd}
 vss vss 0 0

@@ -1,6 +1,5 @@
 * orata_ctrl PDCLK1 driver and ARMEN chain options
 .include build/corners/tt.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .options klu
 
 vdd vdd 0 {vdd}

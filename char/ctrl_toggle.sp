@@ -1,6 +1,5 @@
 * orata_ctrl first counter stage toggle limit
 .include build/corners/tt.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include cir/orata_ctrl.sp
 .options klu
 

@@ -1,7 +1,6 @@
 * dcell delay against tail current, each output loaded by a probe as in the chains
 .include build/corners/tt.spice
 .include cir/orata_dcell.sp
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .param iunit=10u
 
 vdd vdd 0 {vdd}

@@ -1,7 +1,6 @@
 orata_pd aperture: input crossing instant at which the decision flips, against crossing level
 
 .include ../build/corners/tt.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../cir/orata_pd.sp
 
 * CROSSING
@@ -19,10 +18,10 @@ xclock stop 0 0 vsup vsup clk sky130_fd_sc_hd__buf_4
 * DEVICE UNDER TEST AND LOADS
 vinp inp 0 pwl(0 0 {rise_start} 0 {rise_start+edge} {vdd})
 vinn inn 0 pwl(0 {vdd} {fall_start} {vdd} {fall_start+edge} 0)
-xdut vsup 0 clk inp inn q qb orata_pd
-xfar1 vsup 0 clk inp inn far1_q far1_qb orata_pd
-xfar2 vsup 0 clk inp inn far2_q far2_qb orata_pd
-xfar3 vsup 0 clk inp inn far3_q far3_qb orata_pd
+xdut vsup 0 clk inp inn q qb xdut_dec orata_pd
+xfar1 vsup 0 clk inp inn far1_q far1_qb xfar1_dec orata_pd
+xfar2 vsup 0 clk inp inn far2_q far2_qb xfar2_dec orata_pd
+xfar3 vsup 0 clk inp inn far3_q far3_qb xfar3_dec orata_pd
 xq1 q vsup 0 0 vsup vsup q_load1 sky130_fd_sc_hd__nand2_1
 xq2 q vsup 0 0 vsup vsup q_load2 sky130_fd_sc_hd__nand2_1
 xqb1 qb vsup 0 0 vsup vsup qb_load1 sky130_fd_sc_hd__nand2_1

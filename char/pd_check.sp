@@ -1,7 +1,6 @@
 orata_pd check: decision, regeneration, offset, kickback, energy and leakage
 
 .include ../build/corners/tt.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../cir/orata_pd.sp
 
 * SWEEP
@@ -30,7 +29,7 @@ vinn inn 0 pwl(0 {cm+vin/2} {1.5*tck-tin} {cm+vin/2} {1.5*tck-tin+tslew} {cm-vin
 vofs inp inp_s dc 0
 
 * DEVICE UNDER TEST
-xdut vdut 0 clk inp inn q qb orata_pd
+xdut vdut 0 clk inp inn q qb xdut_dec orata_pd
 xq1 q vsup 0 0 vsup vsup q_load1 sky130_fd_sc_hd__nand2_1
 xq2 q vsup 0 0 vsup vsup q_load2 sky130_fd_sc_hd__nand2_1
 xqb1 qb vsup 0 0 vsup vsup qb_load1 sky130_fd_sc_hd__nand2_1
@@ -50,12 +49,11 @@ xhinp 0 0 0 vsup vsup hinp sky130_fd_sc_hd__inv_2
 xhinn vsup 0 0 vsup vsup hinn sky130_fd_sc_hd__inv_2
 xrhinp 0 0 0 vref vref rhinp sky130_fd_sc_hd__inv_2
 xrhinn vref 0 0 vref vref rhinn sky130_fd_sc_hd__inv_2
-xkick vsup 0 clk kinp kinn kick_q kick_qb orata_pd
-xhold vsup 0 clk hinp hinn hold_q hold_qb orata_pd
-xfar vsup 0 clk inp inn far_q far_qb orata_pd
-xref vref 0 0 rinp rinn ref_q ref_qb orata_pd
-xrhold vref 0 0 rhinp rhinn rhold_q rhold_qb orata_pd
-
+xkick vsup 0 clk kinp kinn kick_q kick_qb xkick_dec orata_pd
+xhold vsup 0 clk hinp hinn hold_q hold_qb xhold_dec orata_pd
+xfar vsup 0 clk inp inn far_q far_qb xfar_dec orata_pd
+xref vref 0 0 rinp rinn ref_q ref_qb xref_dec orata_pd
+xrhold vref 0 0 rhinp rhinn rhold_q rhold_qb xrhold_dec orata_pd
 .ic v(q)=0 v(qb)={vdd}
 
 .control
@@ -130,6 +128,12 @@ foreach amplitude 1m 10m 100m
   set decision_$amplitude = "$&value"
   let value = 1e3*max(hold_q, 2*vh - hold_qb)
   set glitch_$amplitude = "$&value"
+  let dec_a = 1
+  let dec_b = 1
+  meas tran dec_a trig v(clk) val=$&vh td=$t2 rise=1 targ v(xdut_dec) val=$&vh td=$t2 rise=1
+  meas tran dec_b trig v(clk) val=$&vh td=$t3 rise=1 targ v(xdut_dec) val=$&vh td=$t3 rise=1
+  let value = 1e12*max(dec_a, dec_b)
+  set decided_$amplitude = "$&value"
   meas tran charge integ i(vdut) from=$t2 to=$t3
   let value = -1e15*2*vh*charge
   set energy_$amplitude = "$&value"
@@ -143,6 +147,8 @@ end
 echo decision_ps_1mv = $decision_1m
 echo decision_ps_10mv = $decision_10m
 echo decision_ps_100mv = $decision_100m
+echo decided_ps_1mv = $decided_1m
+echo decided_ps_100mv = $decided_100m
 let tau_ps = ($decision_1m - $decision_100m)/ln(100)
 echo tau_ps = $&tau_ps
 let glitch_mv = max($glitch_1m, max($glitch_10m, $glitch_100m))

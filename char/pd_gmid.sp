@@ -19,8 +19,7 @@ xphvt p_drain p_gate vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 as=0.58 ad=0
 * CLK high with equal inputs leaves out_p and out_n at the metastable point.
 vclk clk 0 {vdd}
 vin input 0 {vdd/2}
-xdut vdd 0 clk input input q qb orata_pd
-
+xdut vdd 0 clk input input q qb xdut_dec orata_pd
 .control
 op
 let vdd_v = v(vdd)

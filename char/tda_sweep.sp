@@ -2,7 +2,6 @@
 .include build/corners/tt.spice
 .include cir/orata_dcell.sp
 .include cir/orata_tda_core.sp
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .param resid=50p range=0
 
 vdd vdd 0 {vdd}

@@ -3,7 +3,6 @@
 .include cir/orata_dcell.sp
 .include cir/orata_tda_core.sp
 .include cir/orata_vco.sp
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 vdd vdd 0 {vdd}
 iref vdd nb 10u

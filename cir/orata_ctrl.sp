@@ -14,7 +14,7 @@ xdrive HI q VSS VSS VDD VDD BUS sky130_fd_sc_hd__einvp_1 $ _1: two 0.65 um NMOS 
 * RIPPLE COUNTERS
 * The outputs stay low until READ, so that the port wiring is charged once per
 * conversion rather than on every count (5 pJ of 20 pJ at tt).
-.subckt orata_ctrl_bank9 VDD VSS RSTN CK READ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 QN8
+.subckt orata_ctrl_bank10 VDD VSS RSTN CK READ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 QN9
 x0 CK bitn0 RSTN VSS VSS VDD VDD bit0 bitn0 sky130_fd_sc_hd__dfrbp_1 $ _1: toggles above 2 GHz at ff_hot, see ctrl_toggle
 x1 bitn0 bitn1 RSTN VSS VSS VDD VDD bit1 bitn1 sky130_fd_sc_hd__dfrbp_1 $ _1: half rate of bit 0
 x2 bitn1 bitn2 RSTN VSS VSS VDD VDD bit2 bitn2 sky130_fd_sc_hd__dfrbp_1 $ _1
@@ -23,7 +23,8 @@ x4 bitn3 bitn4 RSTN VSS VSS VDD VDD bit4 bitn4 sky130_fd_sc_hd__dfrbp_1 $ _1
 x5 bitn4 bitn5 RSTN VSS VSS VDD VDD bit5 bitn5 sky130_fd_sc_hd__dfrbp_1 $ _1
 x6 bitn5 bitn6 RSTN VSS VSS VDD VDD bit6 bitn6 sky130_fd_sc_hd__dfrbp_1 $ _1
 x7 bitn6 bitn7 RSTN VSS VSS VDD VDD bit7 bitn7 sky130_fd_sc_hd__dfrbp_1 $ _1
-x8 bitn7 QN8 RSTN VSS VSS VDD VDD bit8 QN8 sky130_fd_sc_hd__dfrbp_1 $ _1
+x8 bitn7 bitn8 RSTN VSS VSS VDD VDD bit8 bitn8 sky130_fd_sc_hd__dfrbp_1 $ _1
+x9 bitn8 QN9 RSTN VSS VSS VDD VDD bit9 QN9 sky130_fd_sc_hd__dfrbp_1 $ _1: ten bits, 1024 periods or 644 ns at ff_hot (Tphi 78.6 ps)
 xo0 bit0 READ VSS VSS VDD VDD Q0 sky130_fd_sc_hd__and2_1 $ _1: 10 fF wire plus one gate, static
 xo1 bit1 READ VSS VSS VDD VDD Q1 sky130_fd_sc_hd__and2_1 $ _1
 xo2 bit2 READ VSS VSS VDD VDD Q2 sky130_fd_sc_hd__and2_1 $ _1
@@ -33,6 +34,7 @@ xo5 bit5 READ VSS VSS VDD VDD Q5 sky130_fd_sc_hd__and2_1 $ _1
 xo6 bit6 READ VSS VSS VDD VDD Q6 sky130_fd_sc_hd__and2_1 $ _1
 xo7 bit7 READ VSS VSS VDD VDD Q7 sky130_fd_sc_hd__and2_1 $ _1
 xo8 bit8 READ VSS VSS VDD VDD Q8 sky130_fd_sc_hd__and2_1 $ _1
+xo9 bit9 READ VSS VSS VDD VDD Q9 sky130_fd_sc_hd__and2_1 $ _1
 .ends
 
 .subckt orata_ctrl_bank3 VDD VSS RSTN CK READ Q0 Q1 Q2
@@ -45,9 +47,9 @@ xo2 bit2 READ VSS VSS VDD VDD Q2 sky130_fd_sc_hd__and2_1 $ _1
 .ends
 
 .subckt orata_ctrl VDD VSS EN CLR START STOP PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7
-+ Q0 Q1 Q2 Q3 STOP2 END PH20 PH24 RUN1 FRZ1 PDCLK1 SYNC STOPOUT0 RST PDCLK2
-+ HIT OVF DONE C1A0 C1A1 C1A2 C1A3 C1A4 C1A5 C1A6 C1A7 C1A8
-+ C1B0 C1B1 C1B2 C1B3 C1B4 C1B5 C1B6 C1B7 C1B8 C2A0 C2A1 C2A2 C2B0 C2B1 C2B2
++ Q0 Q1 Q2 Q3 DEC0 DEC1 DEC2 DEC3 STOP2 END PH20 PH24 RUN1 FRZ1 PDCLK1 SYNC STOPOUT0 RST PDCLK2
++ HIT OVF DONE C1A0 C1A1 C1A2 C1A3 C1A4 C1A5 C1A6 C1A7 C1A8 C1A9
++ C1B0 C1B1 C1B2 C1B3 C1B4 C1B5 C1B6 C1B7 C1B8 C1B9 C2A0 C2A1 C2A2 C2B0 C2B1 C2B2
 
 * TIES
 xtie VSS VSS VDD VDD hi lo sky130_fd_sc_hd__conb_1 $ only tie cell
@@ -97,26 +99,34 @@ xstoppedn stopped rstnl VSS VSS VDD VDD stoppedn sky130_fd_sc_hd__nand2_1 $ _1
 xcounten stopped ovfq VSS VSS VDD VDD counten sky130_fd_sc_hd__nor2_1 $ _1: two gate pins
 
 * ARM ENABLE
-* ARMEN must rise after the PD1 comparators and the decoder have settled and
-* before the earliest selected edge, 5 Tphi after PDCLK1. The chain is centred
-* for ff_hot, where the cells are slowest against Tphi. STOPPED also enters the
-* last gate so that ARMEN drops at once on reset.
-xarmd stopped VSS VSS VDD VDD armd sky130_fd_sc_hd__clkdlybuf4s25_1 $ 160 ps, ARMEN 280 ps after PDCLK1 at tt (ctrl_paths)
-xarmen armd stopped VSS VSS VDD VDD armen sky130_fd_sc_hd__and2_2 $ _2: eight and3 pins, within 0.3 ps after 90 ps
+* ARMEN waits for every PD1 comparator to decide (C3): UNDEC falls when all four DEC
+* outputs are high, and DEC is low through the precharge, which holds from CLR until
+* PDCLK1, so ARMEN can't act on the previous conversion's reading. The edge armed is
+* m = 7 phase steps after the reading (P1): the armed phase is low from about 3 to 6
+* steps after PD1 samples. DEC comes 165 to 225 ps after PDCLK1 at ff_hot and tt and
+* about 300 ps at ss_cold, and the two gates after it take 250 to 370 ps more, which
+* with m = 6 left about 40 ps before the earliest armed edge at ss_cold. STOPPEDN drops
+* ARMEN at once on reset.
+xundec DEC0 DEC1 DEC2 DEC3 VSS VSS VDD VDD undec sky130_fd_sc_hd__nand4_2 $ _2: one nor2 pin, the four series NMOS fall fast
+xarmen undec stoppedn VSS VSS VDD VDD armen sky130_fd_sc_hd__nor2_2 $ _2: eight and3 pins
 
 * DECODE
+* Phase k is armed for the reading P = k - 7, modulo 8.
+* The decode settles one inverter and one gate after Q, ahead of ARMEN, which waits for
+* DEC through two gates. CLR clears every line, on pin A, the top of the PMOS stack, as it
+* stays put during a conversion.
 xq0n Q0 VSS VSS VDD VDD q0n sky130_fd_sc_hd__inv_1 $ _1: two gate pins
 xq1n Q1 VSS VSS VDD VDD q1n sky130_fd_sc_hd__inv_1 $ _1
 xq2n Q2 VSS VSS VDD VDD q2n sky130_fd_sc_hd__inv_1 $ _1
 xq3n Q3 VSS VSS VDD VDD q3n sky130_fd_sc_hd__inv_1 $ _1
-xarm0 q2n Q3 VSS VSS VDD VDD arm0 sky130_fd_sc_hd__nor2_1 $ _1: P=2, 1110
-xarm1 q3n q0n VSS VSS VDD VDD arm1 sky130_fd_sc_hd__nor2_1 $ _1: P=3, 1111
-xarm2 Q0 q1n VSS VSS VDD VDD arm2 sky130_fd_sc_hd__nor2_1 $ _1: P=4, 0111
-xarm3 Q1 q2n VSS VSS VDD VDD arm3 sky130_fd_sc_hd__nor2_1 $ _1: P=5, 0011
-xarm4 Q2 q3n VSS VSS VDD VDD arm4 sky130_fd_sc_hd__nor2_1 $ _1: P=6, 0001
-xarm5 Q3 Q0 VSS VSS VDD VDD arm5 sky130_fd_sc_hd__nor2_1 $ _1: P=7, 0000
-xarm6 q0n Q1 VSS VSS VDD VDD arm6 sky130_fd_sc_hd__nor2_1 $ _1: P=0, 1000
-xarm7 q1n Q2 VSS VSS VDD VDD arm7 sky130_fd_sc_hd__nor2_1 $ _1: P=1, 1100
+xarm0 rsti q1n Q2 VSS VSS VDD VDD arm0 sky130_fd_sc_hd__nor3_1 $ _1: P=1, 1100; one and3 pin
+xarm1 rsti q2n Q3 VSS VSS VDD VDD arm1 sky130_fd_sc_hd__nor3_1 $ _1: P=2, 1110
+xarm2 rsti q3n q0n VSS VSS VDD VDD arm2 sky130_fd_sc_hd__nor3_1 $ _1: P=3, 1111
+xarm3 rsti Q0 q1n VSS VSS VDD VDD arm3 sky130_fd_sc_hd__nor3_1 $ _1: P=4, 0111
+xarm4 rsti Q1 q2n VSS VSS VDD VDD arm4 sky130_fd_sc_hd__nor3_1 $ _1: P=5, 0011
+xarm5 rsti Q2 q3n VSS VSS VDD VDD arm5 sky130_fd_sc_hd__nor3_1 $ _1: P=6, 0001
+xarm6 rsti Q3 Q0 VSS VSS VDD VDD arm6 sky130_fd_sc_hd__nor3_1 $ _1: P=7, 0000
+xarm7 rsti q0n Q1 VSS VSS VDD VDD arm7 sky130_fd_sc_hd__nor3_1 $ _1: P=0, 1000
 
 * PHASE SLICES
 xph0 VDD VSS rstnl hi PH0 arm0 armen counten cka syncbus orata_ctrl_phase
@@ -158,8 +168,8 @@ xstopoutd STOPOUT0 VSS VSS VDD VDD stopoutd sky130_fd_sc_hd__dlygate4sd1_1 $ loa
 xfrz syncd ovfq VSS VSS VDD VDD FRZ1 sky130_fd_sc_hd__or2_2 $ _2: 10 fF wire plus one gate
 
 * COARSE BANKS
-xbanka VDD VSS rstnc cka read C1A0 C1A1 C1A2 C1A3 C1A4 C1A5 C1A6 C1A7 C1A8 carrya orata_ctrl_bank9
-xbankb VDD VSS rstnc ckb read C1B0 C1B1 C1B2 C1B3 C1B4 C1B5 C1B6 C1B7 C1B8 carryb orata_ctrl_bank9
+xbanka VDD VSS rstnc cka read C1A0 C1A1 C1A2 C1A3 C1A4 C1A5 C1A6 C1A7 C1A8 C1A9 carrya orata_ctrl_bank10
+xbankb VDD VSS rstnc ckb read C1B0 C1B1 C1B2 C1B3 C1B4 C1B5 C1B6 C1B7 C1B8 C1B9 carryb orata_ctrl_bank10
 
 * OVERFLOW
 xovf carrya hi rstnc VSS VSS VDD VDD ovfq ovfqn sky130_fd_sc_hd__dfrbp_1 $ _1: four gate loads

@@ -1,4 +1,4 @@
-.subckt orata_pd VDD VSS CLK INP INN Q QB
+.subckt orata_pd VDD VSS CLK INP INN Q QB DEC
 
 * STRONGARM CORE
 * out_p falls when INP is above INN and out_n when it is below.
@@ -43,4 +43,18 @@ xkeep_qp Q QB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35 as=0.1218 ad=0.1
 xkeep_qn Q QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ weak, as xkeep_qp
 xkeep_bp QB Q VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ matched to xkeep_qp
 xkeep_bn QB Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ matched to xkeep_qn
+
+* DECIDED OUTPUT
+* DEC is set XOR reset: low through precharge, high once exactly one side has fired, so
+* a slow decision near a boundary, with both sides part way up, reads as undecided. It
+* switches in step with Q and QB, whose drivers take the same nodes. The arm enable of
+* the control waits for DEC of all four detectors of VCO1.
+xdec_ps decp set VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ hvt: with DEC low one PMOS pair holds off the supply; two in series
+xdec_pr decp reset VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ matched to xdec_ps
+xdec_psb DEC set_b decp VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ raises one and4 pin in about 60 ps at tt
+xdec_prb DEC reset_b decp VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ matched to xdec_psb
+xdec_ns DEC set decn1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum: both sides high is the rare path
+xdec_nr decn1 reset VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
+xdec_nsb DEC set_b decn2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum: clears DEC in the precharge, which lasts a conversion
+xdec_nrb decn2 reset_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
 .ends

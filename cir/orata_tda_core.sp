@@ -129,10 +129,13 @@ xirange RANGE VSS VSS VDD VDD rangeb sky130_fd_sc_hd__inv_1
 xhold CLR VSS VSS VDD VDD hold sky130_fd_sc_hd__buf_16  $ 300 fF in 0.3 ns at ss_cold
 
 * STOPOUT REPLICA
-* Four cells at the VCO1 current against one on the SYNC side, and six more inverters,
-* put SYNC - STOPOUT0 = (5, 6] Tphi on stages 3 to 9 of the chains, where the stairs are
-* even, and leave stages 10 to 12 for the window's shift over corners and mismatch. Both chain inputs come from a cell, a probe and inverters, so both chains start
-* from edges of one shape and rails without skew.
+* Five cells at the VCO1 current against one on the SYNC side, and four more inverters,
+* put SYNC - STOPOUT0 = (6, 7] Tphi, the edge armed seven steps after PD1's reading less
+* PD1's aperture, on the middle stages of the chains. Six inverters put the channel's
+* residues on stages 1 to 5 at tt, where the first stairs are uneven: PD1's aperture is
+* 2 to 5 ps at tt and ss_cold and 32 ps at ff_hot, not the 0.45 Tphi that they were
+* sized for. Both chain inputs come from a cell, a probe and inverters, so both chains
+* start from edges of one shape and rails without skew.
 * STOPOUT0 leaves the control block at STOP, while PD1 samples at PDCLK1, so the path
 * from STOP to PDCLK1 (nand2_2, clkinv_4 and four comparator clocks) is copied first.
 xclka INS VDD VSS VSS VDD VDD sclkn sky130_fd_sc_hd__nand2_2
@@ -146,6 +149,7 @@ xr1 VDD VSS NBV r0p r0n r1p r1n hold orata_dcell
 xr2 VDD VSS NBV r1p r1n r2p r2n hold orata_dcell
 xr3 VDD VSS NBV r2p r2n r3p r3n hold orata_dcell
 xr4 VDD VSS NBV r3p r3n r4p r4n hold orata_dcell
+xr5 VDD VSS NBV r4p r4n r5p r5n hold orata_dcell  $ the seventh step of m = 7
 xrp1 VDD VSS r1p qr1p orata_probe
 xrn1 VDD VSS r1n qr1n orata_probe
 xrp2 VDD VSS r2p qr2p orata_probe
@@ -154,21 +158,18 @@ xrp3 VDD VSS r3p qr3p orata_probe
 xrn3 VDD VSS r3n qr3n orata_probe
 xrp4 VDD VSS r4p qr4p orata_probe
 xrn4 VDD VSS r4n qr4n orata_probe
-xisp1 qr4p VSS VSS VDD VDD sp1 sky130_fd_sc_hd__inv_2
-xisn1 qr4n VSS VSS VDD VDD sn1 sky130_fd_sc_hd__inv_2
+xrp5 VDD VSS r5p qr5p orata_probe
+xrn5 VDD VSS r5n qr5n orata_probe
+xisp1 qr5p VSS VSS VDD VDD sp1 sky130_fd_sc_hd__inv_2
+xisn1 qr5n VSS VSS VDD VDD sn1 sky130_fd_sc_hd__inv_2
 xisp2 sp1 VSS VSS VDD VDD sp2 sky130_fd_sc_hd__inv_2
 xisn2 sn1 VSS VSS VDD VDD sn2 sky130_fd_sc_hd__inv_2
 xisp3 sp2 VSS VSS VDD VDD sp3 sky130_fd_sc_hd__inv_2
 xisn3 sn2 VSS VSS VDD VDD sn3 sky130_fd_sc_hd__inv_2
 xisp4 sp3 VSS VSS VDD VDD sp4 sky130_fd_sc_hd__inv_2
 xisn4 sn3 VSS VSS VDD VDD sn4 sky130_fd_sc_hd__inv_2
-xisp5 sp4 VSS VSS VDD VDD sp5 sky130_fd_sc_hd__inv_2
-xisn5 sn4 VSS VSS VDD VDD sn5 sky130_fd_sc_hd__inv_2
-xisp6 sp5 VSS VSS VDD VDD sp6 sky130_fd_sc_hd__inv_2
-xisn6 sn5 VSS VSS VDD VDD sn6 sky130_fd_sc_hd__inv_2
-xisp7 sp6 VSS VSS VDD VDD sip sky130_fd_sc_hd__inv_2
-xisn7 sn6 VSS VSS VDD VDD sin sky130_fd_sc_hd__inv_2
-
+xisp5 sp4 VSS VSS VDD VDD sip sky130_fd_sc_hd__inv_2
+xisn5 sn4 VSS VSS VDD VDD sin sky130_fd_sc_hd__inv_2
 * SYNC CONDITIONING
 xifa INF VSS VSS VDD VDD y0n sky130_fd_sc_hd__inv_2
 xifb y0n VSS VSS VDD VDD y0p sky130_fd_sc_hd__inv_2
@@ -332,7 +333,7 @@ xgn12 g12 ma12 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=
 * slow edge of stage k. STOP2 - START2 is then (k + 1) ts plus a constant, whatever the
 * lead at the crossover, so each stair is flat and one VCO2 step long. A grant near a tie
 * has 2 ts to resolve: with one stage its late grants still moved STOP2 by up to 90 ps at
-* the end of each stair. START2 is taken from the first replica cell, about 3.2 ts before
+* the end of each stair. START2 is taken from the first replica cell, about 3.6 ts before
 * the slow chain input, because VCO2 needs about 500 ps from RUN to its first steady edge
 * and the first stair must clear that.
 xe0 VDD qr1n VSS VSS VDD VDD e0 sky130_fd_sc_hd__and2_1  $ stage-0 replica, early

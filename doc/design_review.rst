@@ -22,15 +22,14 @@ README.
      - serious
      - STOP2 is the crossover instant, the first stage where the fast edge leads. START2 is the
        leading edge through a stage-0 replica of the detector path.
-     - tda_fine: stair width ts/G and range 12(ts - tf). Met on the schematic: the fine LSB is 18.1, 22.3 and 26.6 ps at tt, ss_cold and ff_hot, and the range 2.09, 2.01 and 2.28 steps (CI run of commit 0d7fe03). STOP2 - START2 is flat within each stair at tt since the grant of stage k passes the slow edge of stage k + 2.
+     - tda_fine: stair width ts/G and range. Met on the schematic: the fine LSB is 17.3, 24.6 and 16.2 ps at tt, ss_cold and ff_hot, and the range 1.97, 1.89 and 1.58 steps, with the amplifier in the channel's surroundings (run outside CI on this revision at each corner). STOP2 - START2 is flat within each stair since the grant of stage k passes the slow edge of stage k + 2.
    * - R1
      - Arming the edge four steps after the reading leaves too little time for the latch, and
        SYNC comes a period late near a detector boundary.
      - serious
-     - The edge six steps after the reading is armed; the STOPOUT replica stands for 4.5 steps.
-       ARMEN, a delayed copy of the gated STOP, lets the arm act only while the chosen phase is
-       low.
-     - STOP stepped through +-10 ps of a PD1 boundary in 1 ps steps (arming bench, `make review`, run by signoff sim at each corner on commit 0d7fe03). The reading changes inside the sweep at every corner, and the armed edge jumps by one phase step there and otherwise falls one for one with the interval (within 4.6, 3.3 and 2.0 ps at tt, ss_cold and ff_hot). It comes 5.32 to 6.32, 5.40 to 6.39 and 5.03 to 6.04 steps after the sample. No SYNC is a period late or early. Open at ss_cold: on the first step past the boundary the armed edge came 58 ps (0.42 step) after its neighbours, so that conversion reads about 2.6 fine codes high. The completion gate of C3 and P1 is the fix.
+     - The edge seven steps after the reading is armed (m = 7, see P1); the STOPOUT replica
+       stands for 5.5 steps. ARMEN waits for every PD1 comparator to decide (C3).
+     - STOP stepped through +-10 ps of a PD1 boundary in 1 ps steps (arming bench, `make review`; run outside CI on this revision at each corner). At tt the reading changes inside the sweep, the armed edge comes 6.36 to 6.42 steps after the sample before the boundary and 7.22 to 7.37 after it, falling one for one with the interval within 4.2 ps, and no SYNC is late or early. At ss_cold four of the 21 conversions, within 8 ps before the boundary, give a SYNC 1.2 steps late: ARMEN itself clocks the flip-flop, since it comes up to 1177 ps after PDCLK1 there against 665 ps away from the boundary. Open at ss_cold; the run at ff_hot was stopped before it finished, to leave the machine to CI.
    * - R2
      - With VCO2 slower than the slow chain, fine codes are 0.18 to 1 stair wide and the
        widest reaches 34 to 42 ps.
@@ -42,7 +41,7 @@ README.
      - The range 12 ts/G falls short of the shifted residue window.
      - serious
      - The mirror ratio is set from simulated ts and tf (G = 8); Tphi = ts/1.5.
-     - tda_fine range_steps at every corner and in 10 mismatch samples. The range is 2.09, 2.01 and 2.28 steps at the three corners. Each chain line is now set by a 20-unit composite diode, after one of ten samples with single-unit diodes gave a 68.5 ps LSB. In ten mismatch samples at tt the range is 1.19 to 2.99 steps, and five samples give an LSB (16.9 to 31.5 ps) while four have codes too narrow for the sweep and one stops, so the rows stay open.
+     - tda_fine range_steps at every corner and in 10 mismatch samples. The range is 1.97, 1.89 and 1.58 steps at the three corners (run outside CI on this revision at each corner): 0.4 to 0.7 step less than before, since the window moved two stages on (C1). The ten mismatch samples have not been rerun on this revision outside CI; on commit 0d7fe03's circuit they gave 1.19 to 2.99 steps. Open in mismatch.
    * - R4
      - A first conversion 30 ns after a slow bias start-up is 6.7 LSB off.
      - serious
@@ -64,7 +63,7 @@ README.
      - One gain trimmed from two wraps leaves a falling step elsewhere.
      - serious
      - The trim search visits all eight wraps and takes the largest span.
-     - linearity min_step_lsb over eight pairs. The linearity bench prints the span of each of the eight wraps (2.9 to 3.9 codes at tt and ff_hot, 5.7 at ss_cold) and takes the largest as the gain. The code error after that trim is 0.69, 1.23 and 0.64 codes at tt, ss_cold and ff_hot. Met on the schematic, with the trim still found from the judged conversions (C7).
+     - linearity min_step_lsb over eight pairs. The eight wraps span 5.39 to 6.39 codes at the three corners and the largest sets the gain. The code error after that trim is 0.39, 0.49 and 1.18 codes at tt, ss_cold and ff_hot, and the smallest step 2 codes (run outside CI on this revision at each corner). Met on the schematic, with the trim still found from the judged conversions (C7).
    * - R8
      - A fine LSB fitted from five residues is off by up to 25 % (fine) and 67 % (wide).
      - serious
@@ -86,7 +85,7 @@ README.
        1.7 V, and no bench runs that combination.
      - serious
      - Rows of the project's own configuration run the fine and wide LSB at ss_cold with 1.9 V and at ff_hot with 1.7 V.
-     - Confirmed and open: at ss_cold and 1.9 V the fine LSB was 33.2 ps before the stairs were flattened and 24.7 ps after the line diodes were changed, and with the present grant timing it is 33.4 ps (fine_lsb_cold_1v9, CI run of commit 0d7fe03). At ff_hot and 1.7 V it is 19.5 ps. The wide rows at these supplies are not run.
+     - The project's rows fine_lsb_cold_1v9, fine_lsb_hot_1v7, wide_lsb_cold_1v9 and wide_lsb_hot_1v7 run in CI. Open: on this revision the amplifier bench gives no fine LSB at either crossing (run outside CI): at ss_cold and 1.9 V its codes of 27.5 ps get under three sweep points, and at ff_hot and 1.7 V the range is 1.14 steps, since PD1's aperture there is 57 ps.
    * - W2
      - A photon during wake-up gives a wrong code marked valid.
      - serious
@@ -121,22 +120,17 @@ added P1 to P7. The status column gives the run that covers each case and what i
      - serious
      - The amplifier bench reproduces the channel around the amplifier and places its window
        from the measured aperture; a project row holds G within 8 +- 5 %.
-     - tda_fine prints each stair width in the window, the gain ts/lsb_ps and the codes a phase
-       step; linearity prints span_mean. Open: the bench still sweeps the amplifier without
-       VCO1 running, and the gain is 8.4, 9.0 and 4.4 at tt, ss_cold and ff_hot. A phase
-       step spans 3.8, 5.7 and 3.5 codes in the channel against 5.7, 6.2 and 3.0 in the
-       amplifier bench.
+     - tda_fine now runs the amplifier in the channel's surroundings: VCO1 started and frozen by its own SYNC, SYNC and STOPOUT0 through slices of the control, PD1 sampling at STOP, and PD1's aperture measured at that corner from a train of STOPs across VCO1's phase. It prints each stair, the first and last stage that the window uses and G = ts/(ts - tf), a row (gain_fine) holds G at 8 +- 5 %, and gain_wide holds the wide G at 2 +- 5 %. With the STOPOUT replica two inverters shorter, the window uses stages 3 to 7, 3 to 8 and 4 to 9 at tt, ss_cold and ff_hot, and G is 7.93, 8.15 and 7.88 (run outside CI on this revision at each corner). In the channel a phase step now spans 5.64, 5.52 and 5.36 fine codes (linearity span_mean) against 5.93, 5.67 and 4.87 in the amplifier bench: within 5 % at tt and ss_cold, 10 % apart at ff_hot. Open at ff_hot for span_mean; the channel LSB is 17.4, 22.9 and 16.4 ps.
    * - C2
      - VCO2's step drifts against the stairs, so PD2 decides at VCO2 edges.
      - serious
      - alpha = tau2/ts within +-2 % at every corner and +-3 % in every mismatch sample.
-     - tda_fine prints alpha from VCO2's own edges in the sweep: 1.008, 1.020 and 0.997 at tt,
-       ss_cold and ff_hot, and 1.030 at ss_cold with 1.9 V. Open at ss_cold, and not yet a row.
+     - tda_fine prints alpha, widest and missing codes, and the rows alpha and alpha_mismatch hold them. Alpha is 1.0095, 1.0235 and 1.0006 at tt, ss_cold and ff_hot (run outside CI on this revision at each corner), with no missing code. Open at ss_cold and in mismatch.
    * - C3
      - A slow PD1 decision near a boundary can arm the previous conversion's phase.
      - serious
-     - The arm enable waits for every comparator; CLR clears the arm decode.
-     - arming at every corner (make review). Open: the completion gate is not built, and at ss_cold one step next to the boundary armed 58 ps late (see R1).
+     - The arm enable waits for every comparator: orata_pd has a decided output DEC (set XOR reset), ARMEN is a nor2 of a nand4 of the four DEC and STOPPEDN, and CLR clears the arm decode.
+     - arming at every corner (make review). Met at tt: no late or early SYNC, and the decode settles at least 150 ps before ARMEN. Open at ss_cold: PD1 decides slowly within about 5 ps of its boundary, and four SYNCs come from ARMEN 1.2 steps late (see R1).
    * - C4
      - The slow chain holds 15 edge-carrying cells and the fast chain 13, against 12.
      - serious
@@ -169,8 +163,8 @@ added P1 to P7. The status column gives the run that covers each case and what i
    * - P1
      - A completion gate costs about 185 ps, so with m = 6 the armed edge can pass at ss_cold.
      - serious
-     - m grows beyond 6 with the STOPOUT replica.
-     - arming at every corner. Open with C3.
+     - m = 7, with a fifth cell in the STOPOUT replica.
+     - arming at every corner. With m = 6 ARMEN came 663 to 680 ps after PDCLK1 at ss_cold against an earliest armed edge near 722 ps; with m = 7 it lies 75 to 195 ps inside the armed phase's low half at the three corners away from a boundary (channel runs of seven conversions a corner). Open at ss_cold next to a boundary (C3).
    * - P2
      - The energy items did not match the measured split.
      - serious
@@ -192,12 +186,12 @@ added P1 to P7. The status column gives the run that covers each case and what i
      - Nine-bit coarse banks give 322 ns of full scale at ff_hot.
      - moderate
      - Ten-bit banks.
-     - Open: the banks have nine bits.
+     - Ten-bit banks in cir/orata_ctrl.sp, 1024 VCO1 periods or 644 ns at ff_hot. No bench converts an interval near full scale yet.
    * - P6
      - Tphi/K cannot agree with the stair width within 5 %.
      - moderate
      - The channel is judged on span_mean against tda_fine's codes a phase step.
-     - linearity prints span_mean and tda_fine codes_per_step. Open: not yet a row.
+     - linearity prints span_mean and tda_fine codes_per_step: 5.64 against 5.93 at tt, 5.52 against 5.67 at ss_cold and 5.36 against 4.87 at ff_hot (run outside CI on this revision at each corner). Open at ff_hot, and not a row, since the two figures come from two benches.
    * - P7
      - alpha of 4 % in a sample drifts half a stair over 12 stairs; the range target did not
        follow from the tolerances.

@@ -196,3 +196,56 @@ def test_bracket_shift_needs_a_change():
         measure.bracket_shift([100.0], [(60.0, 3), (90.0, 3)])
     with pytest.raises(MeasureError):
         measure.bracket_shift([100.0], [(90.0, 3), (60.0, 4)])
+
+
+# APERTURE OF A DETECTOR CLOCKED ACROSS A VCO'S EDGES
+
+def vernier_waves(aperture, tphi=97e-12, clocks=50, volts=1.8):
+    """Waves of a VCO's four phases, a clock train of 1.5 ns period and four detectors that
+    set Q when their phase's rising edge comes before the clock plus the aperture."""
+    def square(rises, period, stop):
+        times, values = [0.0], [0.0]
+        for rise in rises:
+            for t, v in ((rise - 10e-12, 0.0), (rise + 10e-12, volts), (rise + period / 2 - 10e-12, volts),
+                         (rise + period / 2 + 10e-12, 0.0)):
+                if t > times[-1] and t < stop:
+                    times.append(t)
+                    values.append(v)
+        return times, values
+    stop = 14e-9 + clocks * 1.5e-9 + 1e-9
+    period = 8 * tphi
+    waves = {}
+    for j in range(4):
+        rises = [0.2e-9 + j * tphi + n * period for n in range(int(stop / period) + 1)]
+        waves[f"ph{j}"] = square(rises, period, stop)
+    ticks = [14e-9 + k * 1.5e-9 for k in range(clocks)]
+    waves["clk"] = square(ticks, 1.5e-9, stop)
+    for j in range(4):
+        times, values = [0.0], [0.0]
+        for tick in ticks:
+            near = min((0.2e-9 + j * tphi + n * period for n in range(int(stop / period) + 1)), key=lambda e: abs(e - tick))
+            level = volts if near - tick < aperture else 0.0
+            times += [tick + 0.2e-9, tick + 0.21e-9]
+            values += [values[-1], level]
+        times.append(stop)
+        values.append(values[-1])
+        waves[f"q{j}"] = (times, values)
+    return waves
+
+
+def test_aperture_flips_known_answers(monkeypatch):
+    from orata import bench
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    for aperture in (12e-12, -20e-12):
+        found, tphi = bench.aperture_flips(vernier_waves(aperture), "clk", "ph", "q", 14e-9, "test")
+        assert found == pytest.approx(aperture, abs=4e-12)
+        assert tphi == pytest.approx(97e-12, rel=1e-3)
+
+
+def test_aperture_flips_without_clock_fails(monkeypatch):
+    from orata import bench, sim
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    waves = vernier_waves(12e-12)
+    waves["clk"] = ([0.0, 1e-9, 100e-9], [0.0, 0.0, 0.0])
+    with pytest.raises(sim.SimError):
+        bench.aperture_flips(waves, "clk", "ph", "q", 14e-9, "test")

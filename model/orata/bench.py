@@ -4,7 +4,7 @@ import argparse
 import sys
 
 from . import measure, sim
-from .code import Raw, Trim, assemble, phase, steps, FINE_OFS
+from .code import Raw, Trim, assemble, phase, steps, COARSE_BITS, FINE_OFS
 
 # AMPLIFIER AND FINE STAGE
 # The deck holds what the channel holds around the amplifier: bias, VCO1 with its phase
@@ -21,35 +21,96 @@ xtda vdd 0 nb range ins inf start2 stop2 end clr nbs nbv orata_tda_core
 xvco2 vdd 0 nbs start2 0 ph20 ph21 ph22 ph23 ph24 ph25 ph26 ph27 orata_vco
 xck2 stop2 0 0 vdd vdd pdclk2 sky130_fd_sc_hd__buf_4
 {detectors}
+xclr clr0 0 0 vdd vdd clr sky130_fd_sc_hd__buf_2
+vclr clr0 0 pwl({clr})
+{drive}"""
+
+# INS and INF from standard-cell drivers, for the edge pair that times the stages
+EDGES = """
 xins ins0 0 0 vdd vdd ins sky130_fd_sc_hd__buf_2
 xinf inf0 0 0 vdd vdd inf sky130_fd_sc_hd__buf_2
-xclr clr0 0 0 vdd vdd clr sky130_fd_sc_hd__buf_2
 vins ins0 0 pwl({ins})
 vinf inf0 0 pwl({inf})
-vclr clr0 0 pwl({clr})
 {coarse}"""
 
-# VCO1 with its detectors and control loads, for the phase step alone
+# VCO1 with its detectors and control loads, for the phase step and PD1's aperture. PD1
+# samples once at a STOP 0.8 ns after RUN1 through the control's clock path, since its
+# kickback delays the later edges of VCO1 by up to about 30 ps, as in a conversion; after
+# the edge pair a train of STOPs slides across VCO1's phase for the aperture.
 COARSE = """
 xvco1 vdd 0 nbv run1 0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 orata_vco
-xck1 0 0 0 vdd vdd pdclk1 sky130_fd_sc_hd__buf_4
 xrun run0 0 0 vdd vdd run1 sky130_fd_sc_hd__buf_2
 vrun run0 0 pwl({run})
+vstop stop0 0 pwl({stop})
+xstop stop0 0 0 vdd vdd stop sky130_fd_sc_hd__buf_2
+xstopg stop vdd 0 0 vdd vdd stopgn sky130_fd_sc_hd__nand2_2
+xpdclk1 stopgn 0 0 vdd vdd pdclk1 sky130_fd_sc_hd__clkinv_4
 """
 
 
-def detectors(coarse):
+# The channel around the amplifier for the residue sweep. VCO1 starts on RUN1 and is
+# frozen by its own SYNC; SYNC is phase 0 through a slice of the control, armed by ARMEN,
+# and STOPOUT0 is STOP through the replica slice, each on a bus as in the control; PD1
+# samples VCO1 at STOP through the control's clock path. The other seven slices load
+# their phases and the SYNC bus but are never armed.
+SURROUNDINGS = """
+xtie 0 0 vdd vdd hi lo sky130_fd_sc_hd__conb_1
+xrsti clr 0 0 vdd vdd rst sky130_fd_sc_hd__buf_2
+xrstnl clr 0 0 vdd vdd rstn sky130_fd_sc_hd__inv_2
+vrun run0 0 pwl({run})
+xrun run0 0 0 vdd vdd run1 sky130_fd_sc_hd__buf_2
+xvco1 vdd 0 nbv run1 frz1 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 orata_vco
+vstop stop0 0 pwl({stop})
+xstop stop0 0 0 vdd vdd stop sky130_fd_sc_hd__buf_2
+xstopg stop hi 0 0 vdd vdd stopgn sky130_fd_sc_hd__nand2_2
+xpdclk1 stopgn 0 0 vdd vdd pdclk1 sky130_fd_sc_hd__clkinv_4
+varmen armen0 0 pwl({armen})
+xarmen armen0 0 0 vdd vdd armen sky130_fd_sc_hd__buf_2
+xph0 vdd 0 rstn hi ph0 hi armen lo nc0 syncbus orata_ctrl_phase
+xph1 vdd 0 rstn hi ph1 lo armen lo nc1 syncbus orata_ctrl_phase
+xph2 vdd 0 rstn hi ph2 lo armen lo nc2 syncbus orata_ctrl_phase
+xph3 vdd 0 rstn hi ph3 lo armen lo nc3 syncbus orata_ctrl_phase
+xph4 vdd 0 rstn hi ph4 lo armen lo nc4 syncbus orata_ctrl_phase
+xph5 vdd 0 rstn hi ph5 lo armen lo nc5 syncbus orata_ctrl_phase
+xph6 vdd 0 rstn hi ph6 lo armen lo nc6 syncbus orata_ctrl_phase
+xph7 vdd 0 rstn hi ph7 lo armen lo nc7 syncbus orata_ctrl_phase
+xsync syncbus 0 0 vdd vdd inf sky130_fd_sc_hd__clkinv_2
+xsynckeep inf rst 0 0 vdd vdd syncbus sky130_fd_sc_hd__einvn_0
+xsyncpre lo rstn 0 0 vdd vdd syncbus sky130_fd_sc_hd__einvn_2
+xstopslice vdd 0 rstn hi stop hi hi vdd stopx stopbus orata_ctrl_phase
+xstopbus1 hi lo 0 0 vdd vdd stopbus sky130_fd_sc_hd__einvp_1
+xstopbus2 hi lo 0 0 vdd vdd stopbus sky130_fd_sc_hd__einvp_1
+xstopbus3 hi lo 0 0 vdd vdd stopbus sky130_fd_sc_hd__einvp_1
+xstopbus4 hi lo 0 0 vdd vdd stopbus sky130_fd_sc_hd__einvp_1
+xstopbus5 hi lo 0 0 vdd vdd stopbus sky130_fd_sc_hd__einvp_1
+xstopbus6 hi lo 0 0 vdd vdd stopbus sky130_fd_sc_hd__einvp_1
+xstopbus7 hi lo 0 0 vdd vdd stopbus sky130_fd_sc_hd__einvp_1
+xstopout stopbus 0 0 vdd vdd ins sky130_fd_sc_hd__clkinv_2
+xstopkeep ins rst 0 0 vdd vdd stopbus sky130_fd_sc_hd__einvn_0
+xstoppre lo rstn 0 0 vdd vdd stopbus sky130_fd_sc_hd__einvn_2
+xsyncd inf 0 0 vdd vdd syncd sky130_fd_sc_hd__dlygate4sd1_1
+xstopoutd ins 0 0 vdd vdd stopoutd sky130_fd_sc_hd__dlygate4sd1_1
+xfrz syncd lo 0 0 vdd vdd frz1 sky130_fd_sc_hd__or2_2
+cw_sync inf 0 6f
+cw_stopout0 ins 0 6f
+"""
+
+
+def detectors(coarse, slices=False):
+    """PD2 with its bank loads; with coarse, PD1 and the wire on VCO1's phases, and the
+    control's gates on them unless the control's own slices are in the deck."""
     lines = []
     for j in range(4):
-        lines.append(f"xpd2{j} vdd 0 pdclk2 ph2{j} ph2{j + 4} p2{j} pb2{j} orata_pd")
+        lines.append(f"xpd2{j} vdd 0 pdclk2 ph2{j} ph2{j + 4} p2{j} pb2{j} d2{j} orata_pd")
         if coarse:
-            lines.append(f"xpd1{j} vdd 0 pdclk1 ph{j} ph{j + 4} q1{j} qb1{j} orata_pd")
+            lines.append(f"xpd1{j} vdd 0 pdclk1 ph{j} ph{j + 4} q1{j} qb1{j} d1{j} orata_pd")
     for j in range(8):
         lines.append(f"xl2{j} ph2{j} 0 0 0 vdd vdd l2{j} sky130_fd_sc_hd__and2_1")
         lines.append(f"cw2{j} ph2{j} 0 3f")
         if coarse:
-            lines.append(f"xla{j} ph{j} 0 0 0 vdd vdd la{j} sky130_fd_sc_hd__and2_1")
-            lines.append(f"xlb{j} ph{j} 0 0 0 0 vdd vdd lb{j} sky130_fd_sc_hd__and3_1")
+            if not slices:
+                lines.append(f"xla{j} ph{j} 0 0 0 vdd vdd la{j} sky130_fd_sc_hd__and2_1")
+                lines.append(f"xlb{j} ph{j} 0 0 0 0 vdd vdd lb{j} sky130_fd_sc_hd__and3_1")
             lines.append(f"cw1{j} ph{j} 0 4f")
     return "\n".join(lines)
 
@@ -70,9 +131,31 @@ def deck(mode, events, run_at, stop):
         ins += [(start, 1), (start + high, 0)]
         inf += [(start + delay, 1), (start + high, 0)]
         clr += [(start + high, 1), (start + high + CLR_WIDTH, 0)]
-    coarse = COARSE.format(run=pwl([(run_at, 1)], volts)) if run_at else ""
+    train = [(run_at + 0.8e-9, 1), (run_at + 1.5e-9, 0)]
+    for k in range(CYCLES):
+        train += [(stop + k * 1.5e-9, 1), (stop + k * 1.5e-9 + 0.7e-9, 0)]
+    coarse = COARSE.format(run=pwl([(run_at, 1)], volts), stop=pwl(train, volts)) if run_at else ""
+    if run_at:
+        stop += CYCLES * 1.5e-9 + 0.5e-9
+    drive = EDGES.format(ins=pwl(ins, volts), inf=pwl(inf, volts), coarse=coarse)
     return FIXTURE.format(vdd="{vdd}", range_volts="{vdd}" if mode == "wide" else 0, detectors=detectors(bool(run_at)),
-                          ins=pwl(ins, volts), inf=pwl(inf, volts), clr=pwl(clr, volts), coarse=coarse), stop
+                          clr=pwl(clr, volts), drive=drive), stop
+
+
+def surrounded(mode, events, stop):
+    """events: (start, STOP time, ARMEN time, time high), each followed by a CLR pulse.
+
+    RUN1 rises at the start, and STOP, ARMEN and RUN1 fall when CLR rises."""
+    volts = sim.vdd()
+    run, stops, armen, clr = [], [], [], [(0.1e-9, 1), (0.5e-9, 0)]
+    for start, t_stop, t_armen, high in events:
+        run += [(start, 1), (start + high, 0)]
+        stops += [(t_stop, 1), (start + high, 0)]
+        armen += [(t_armen, 1), (start + high, 0)]
+        clr += [(start + high, 1), (start + high + CLR_WIDTH, 0)]
+    drive = SURROUNDINGS.format(run=pwl(run, volts), stop=pwl(stops, volts), armen=pwl(armen, volts))
+    return FIXTURE.format(vdd="{vdd}", range_volts="{vdd}" if mode == "wide" else 0,
+                          detectors=detectors(True, slices=True), clr=pwl(clr, volts), drive=drive), stop
 
 
 def stage_times(waves, start, volts):
@@ -88,12 +171,17 @@ def tda(mode):
     # Phase step, stage delays and the amplifier's range, from one edge pair
     probe = [(8e-9, 0.6e-9, 5e-9)]
     body, stop = deck(mode, probe, 1e-9, 14e-9)
-    nodes = ["ph1", "ins", "inf", "xtda.s0p", "xtda.s12p", "xtda.f0p", "xtda.f12p", "start2", "stop2", "pdclk2", "xtda.sclk"]
+    nodes = ([f"ph{j}" for j in range(8)] + [f"q1{j}" for j in range(4)]
+             + ["run1", "pdclk1", "ins", "inf", "xtda.s0p", "xtda.s12p", "xtda.f0p", "xtda.f12p", "start2", "stop2",
+                "pdclk2", "xtda.sclk"])
     waves = sim.run("tda_setup", body, nodes, stop)
     edges = sim.crossings(waves["ph1"], half, True, 1e-9, 8e-9)
     if len(edges) < 5:
         raise sim.SimError(f"VCO1 gave {len(edges)} edges of phase 1 in 7 ns")
     tphi = (edges[-1] - edges[-3]) / 16
+    # The phase-0 edge that the sweep arms, the first after FIRST_WRAP from RUN1
+    t_run = sim.first(waves["run1"], half, True, 0.5e-9)
+    armed = sim.first(waves["ph0"], half, True, t_run + FIRST_WRAP) - t_run
     (s0, s12), (f0, f12) = stage_times(waves, 7.5e-9, volts)
     t_ins = sim.first(waves["ins"], half, True, 7.5e-9)
     t_inf = sim.first(waves["inf"], half, True, 7.5e-9)
@@ -101,12 +189,12 @@ def tda(mode):
     if ts <= tf:
         raise sim.SimError(f"the fast chain is not faster: ts {ts * 1e12:.1f} ps, tf {tf * 1e12:.1f} ps")
 
-    # The residue is SYNC - STOPOUT0 at the amplifier's pins less the 4.5 phase steps that
-    # the STOPOUT replica stands for, the aperture of PD1 (about 0.45 Tphi at every
-    # corner) and the copy of the STOP-to-PDCLK1 path, so the channel puts it in
-    # [0.5, 1.5) Tphi.
+    # The residue is SYNC - STOPOUT0 at the amplifier's pins less the 5.5 phase steps that
+    # the STOPOUT replica stands for, the aperture of PD1 measured at this corner and the
+    # copy of the STOP-to-PDCLK1 path, so the channel puts it in [0.5, 1.5) Tphi.
+    aperture = aperture_flips(waves, "pdclk1", "ph", "q1", 14e-9, "VCO1")[0]
     clock = sim.first(waves["xtda.sclk"], half, True, 7.5e-9) - sim.first(waves["ins"], half, True, 7.5e-9)
-    replica = REPLICA_STEPS * tphi + clock
+    replica = REPLICA_STEPS * tphi + clock + aperture
 
     def residue(ins, inf):
         return inf - ins - replica
@@ -115,6 +203,7 @@ def tda(mode):
     reach = (s12 - t_ins) - (f12 - t_inf) - replica
 
     print(f"tphi_ps = {tphi * 1e12:.3f}")
+    print(f"aperture_ps = {aperture * 1e12:.3f}")
     print(f"ts_ps = {ts * 1e12:.3f}")
     print(f"tf_ps = {tf * 1e12:.3f}")
     print(f"range_steps = {reach / tphi:.4f}")
@@ -133,14 +222,22 @@ def tda(mode):
         print(f"note: window widened to {low:.3f} to {high_end:.3f} phase steps for codes of {(ts - tf) * 1e12:.1f} ps")
     step = (ts - tf) / POINTS_PER_CODE[mode]
     residues = [(low - 0.05) * tphi + i * step for i in range(int((high_end - low + 0.1) * tphi / step) + 1)]
-    high = 7 * tphi + 15 * ts + clock + 0.3e-9
+    # Each point starts VCO1, arms its phase-0 edge two steps ahead and places STOP so that
+    # SYNC - STOPOUT0 gives the residue; SYNC comes a slice delay after the armed edge, as
+    # STOPOUT0 after STOP. The residue is then taken from SYNC and STOPOUT0 as they came.
+    high = armed + 0.7e-9 + 16 * ts
     period = high + 1.9e-9
-    events = [(1e-9 + i * period, r + replica, high) for i, r in enumerate(residues)]
-    body, stop = deck(mode, events, 0, events[-1][0] + period)
-    nodes = ["ins", "inf", "start2", "stop2", "pdclk2", "p20", "p21", "p22", "p23"] + [f"ph2{j}" for j in range(8)]
+    # The first point is run twice and its first run dropped: the buses, VCO1 and the
+    # amplifier then start every measured point from the state that a conversion leaves.
+    events = [(1e-9 + i * period, 1e-9 + i * period + armed - r - replica, 1e-9 + i * period + armed - 2 * tphi, high)
+              for i, r in enumerate(residues[:1] + residues)]
+    body, stop = surrounded(mode, events, events[-1][0] + period)
+    events = events[1:]
+    nodes = (["ins", "inf", "start2", "stop2", "pdclk2", "p20", "p21", "p22", "p23"] + [f"ph2{j}" for j in range(8)]
+             + [f"xtda.e{k}" for k in range(1, 13)])
     waves = sim.run("tda_sweep", body, nodes, stop)
-    found, codes, vco2_steps = [], [], []
-    for start, _, _ in events:
+    found, codes, vco2_steps, stages = [], [], [], []
+    for start, _, _, high in events:
         t_ins = sim.first(waves["ins"], half, True, start)
         t_inf = sim.first(waves["inf"], half, True, start)
         launch = sim.first(waves["start2"], half, True, start)
@@ -156,9 +253,21 @@ def tda(mode):
         edges = [edge for j in range(8) for edge in sim.crossings(waves[f"ph2{j}"], half, True, launch + VCO2_SETTLE, sample)]
         if len(edges) >= 4:
             vco2_steps.append(measure.phase_step(edges))
+        # The stage whose grant ends the stair: the first of e1 to e12 to rise
+        grants = {k: sim.crossings(waves[f"xtda.e{k}"], half, True, start, start + high) for k in range(1, 13)}
+        fired = [(times[0], k) for k, times in grants.items() if times]
+        stages.append(min(fired)[1] if fired else None)
         print(f"point residue_ps={found[-1] * 1e12:.3f} out_ps={(sample - launch) * 1e12:.3f} "
-              f"a={bank_a} b={bank_b} reading={reading} code={codes[-1]} vco2_edges={len(edges)}")
+              f"a={bank_a} b={bank_b} reading={reading} code={codes[-1]} stage={stages[-1]} vco2_edges={len(edges)}")
 
+    # The stages that the channel's residues of 0.5 to 1.5 phase steps use
+    inside = [k for r, k in zip(found, stages) if 0.5 * tphi <= r < 1.5 * tphi]
+    if None in inside or not inside:
+        raise sim.SimError("a residue inside 0.5 to 1.5 phase steps crossed over at no detecting stage")
+    print(f"first_stage = {min(inside)}")
+    print(f"last_stage = {max(inside)}")
+    # The amplifier's own gain from its stage delays
+    print(f"g = {ts / (ts - tf):.4f}")
     floor = measure.width_floor(found, codes, low * tphi, high_end * tphi)
     if floor is not None:
         # Too few codes in the window for a mean, so the codes are at least this wide.
@@ -187,7 +296,7 @@ def tda(mode):
 # START comes from the SPAD front-end model, a 100 ps edge through 2 kohm. STOP, CLR, EN
 # and RANGE come from standard-cell drivers, and every output drives one gate. The channel
 # has a supply of its own, so its energy leaves out the bench's drivers and loads.
-OUTPUTS = ([f"c1a{i}" for i in range(9)] + [f"c1b{i}" for i in range(9)] + [f"p1{i}" for i in range(4)]
+OUTPUTS = ([f"c1a{i}" for i in range(COARSE_BITS)] + [f"c1b{i}" for i in range(COARSE_BITS)] + [f"p1{i}" for i in range(4)]
            + [f"c2a{i}" for i in range(3)] + [f"c2b{i}" for i in range(3)] + [f"p2{i}" for i in range(4)]
            + ["done", "hit", "ovf"])
 CHANNEL = """
@@ -225,7 +334,7 @@ def channel(conversions, en=None, mode="fine"):
 def raw_at(waves, time, half):
     bit = {name: int(sim.value(waves[name], time) > half) for name in OUTPUTS}
     number = lambda prefix, width: sum(bit[f"{prefix}{i}"] << i for i in range(width))
-    return Raw(c1a=number("c1a", 9), c1b=number("c1b", 9), p1=tuple(bit[f"p1{i}"] for i in range(4)),
+    return Raw(c1a=number("c1a", COARSE_BITS), c1b=number("c1b", COARSE_BITS), p1=tuple(bit[f"p1{i}"] for i in range(4)),
                c2a=number("c2a", 3), c2b=number("c2b", 3), p2=tuple(bit[f"p2{i}"] for i in range(4)),
                done=bit["done"], hit=bit["hit"], ovf=bit["ovf"])
 
@@ -316,10 +425,9 @@ def mirror_leg(line):
 
 def pd_aperture(line="nbv"):
     """Aperture of the detectors of VCO1 (line nbv) or VCO2 (line nbs) after their clock, and the VCO's phase step."""
-    half = sim.vdd() / 2
     lines = []
     for j in range(4):
-        lines.append(f"xpd{j} vdd 0 clk ph{j} ph{j + 4} q{j} qb{j} orata_pd")
+        lines.append(f"xpd{j} vdd 0 clk ph{j} ph{j + 4} q{j} qb{j} d{j} orata_pd")
     for j in range(8):
         lines.append(f"xla{j} ph{j} 0 0 0 vdd vdd la{j} sky130_fd_sc_hd__and2_1")
         if line == "nbv":
@@ -328,18 +436,29 @@ def pd_aperture(line="nbv"):
     body = VERNIER.format(vdd="{vdd}", line=line, detectors="\n".join(lines), mirror=mirror_leg(line))
     nodes = ["clk"] + [f"ph{j}" for j in range(8)] + [f"q{j}" for j in range(4)]
     waves = sim.run(f"aperture_{line}", body, nodes, 3.5e-9 + CYCLES * 1.5e-9, "5p")
-    clocks = sim.crossings(waves["clk"], half, True, 3.0e-9)
-    rising = {j: sim.crossings(waves[f"ph{j}"], half, True, 2.0e-9) for j in range(4)}
+    return aperture_flips(waves, "clk", "ph", "q", 3.0e-9, line)
+
+
+def aperture_flips(waves, clock, phases, outputs, after, name):
+    """Aperture of four detectors clocked by a train that slides across a VCO's edges, and the VCO's step.
+
+    The clock's period is not a multiple of the VCO's, so its edges fall at every point of
+    the VCO's phase; a detector flips where its phase's mid-rail rising edge passes the
+    clock plus the aperture.
+    """
+    half = sim.vdd() / 2
+    clocks = sim.crossings(waves[clock], half, True, after)
+    rising = {j: sim.crossings(waves[f"{phases}{j}"], half, True, after - 1e-9) for j in range(4)}
     if len(clocks) < CYCLES - 2 or min(len(edges) for edges in rising.values()) < 20:
-        raise sim.SimError(f"the {line} VCO or its detector clock did not run")
+        raise sim.SimError(f"the {name} VCO or its detector clock did not run")
     tphi = (rising[0][-1] - rising[0][-11]) / 80
     decisions = []
-    for clock in clocks[:-1]:
+    for time in clocks[:-1]:
         for j in range(4):
             # only edges well inside the half period that phase j is high
-            near = min(rising[j], key=lambda edge: abs(edge - clock))
-            if abs(near - clock) < 1.5 * tphi:
-                decisions.append((near - clock, sim.value(waves[f"q{j}"], clock + 0.5e-9) > half))
+            near = min(rising[j], key=lambda edge: abs(edge - time))
+            if abs(near - time) < 1.5 * tphi:
+                decisions.append((near - time, sim.value(waves[f"{outputs}{j}"], time + 0.5e-9) > half))
     decisions.sort()
     # An edge before the sampling instant leaves the phase high and sets Q. The four
     # detectors are pooled, so their offsets under mismatch spread the flips.
@@ -585,14 +704,14 @@ def arming(mode):
     if len({reading for _, _, reading in points}) < 2:
         raise sim.SimError("the reading did not change inside the fine sweep")
 
-    # SYNC is the edge armed six steps after the reading, so it comes (5, 6] steps after the
-    # sample; a period late is 8 steps more, and the previous conversion's arm is earlier.
-    late = sum(value > 6.5 * tphi for _, value, _ in points)
-    early = sum(value < 4.5 * tphi for _, value, _ in points)
+    # SYNC is the edge armed seven steps after the reading, so it comes (6, 7] steps after
+    # the sample; a period late is 8 steps more, and the previous conversion's arm is earlier.
+    late = sum(value > 7.5 * tphi for _, value, _ in points)
+    early = sum(value < 5.5 * tphi for _, value, _ in points)
     # Away from the wrap the armed edge falls one for one with the interval.
     errors = []
     for reading in {p for _, _, p in points}:
-        side = [(t, v) for t, v, p in points if p == reading and v < 6.5 * tphi]
+        side = [(t, v) for t, v, p in points if p == reading and v < 7.5 * tphi]
         if len(side) >= 3:
             errors.append(max(v + t for t, v in side) - min(v + t for t, v in side))
     print(f"tphi_ps = {tphi * 1e12:.3f}")
@@ -613,11 +732,15 @@ def arming_points(intervals, skew, name, aperture):
     """
     half = sim.vdd() / 2
     runs = schedule([intervals[0] - skew] + [interval - skew for interval in intervals], 2e-9, SYNC_WAIT)
-    found, waves = convert(runs, name, "fine", extra=["xdut.sync", "xdut.stopout0", "xdut.pdclk1"])
+    found, waves = convert(runs, name, "fine", extra=["xdut.sync", "xdut.stopout0", "xdut.pdclk1", "xdut.xctrl.armen"])
     points = []
     for (begin, programmed, read), (interval, raw, _) in zip(runs[1:], found[1:]):
         t_stop = sim.first(waves["stop"], half, True, begin + programmed - 0.1e-9)
-        sample = sim.first(waves["xdut.pdclk1"], half, True, t_stop, read) + aperture
+        clock = sim.first(waves["xdut.pdclk1"], half, True, t_stop, read)
+        sample = clock + aperture
+        # ARMEN waits for PD1's decision, so its delay after PDCLK1 grows near a boundary.
+        armen = sim.first(waves["xdut.xctrl.armen"], half, True, t_stop, read) - clock
+        print(f"armen interval_ps={interval * 1e12:.1f} after_pdclk1_ps={armen * 1e12:.1f}")
         stopout = sim.first(waves["xdut.stopout0"], half, True, t_stop, read)
         syncs = sim.crossings(waves["xdut.sync"], half, True, t_stop, read)
         edge = syncs[0] - stopout + t_stop - sample if syncs else float("inf")
@@ -625,7 +748,7 @@ def arming_points(intervals, skew, name, aperture):
     return sorted(points)
 
 
-REPLICA_STEPS = 4.95
+REPLICA_STEPS = 5.5  # m - 1.5 phase steps, with the edge armed m = 7 steps after the reading
 CLR_WIDTH = 1.5e-9  # the amplifier's HOLD needs 1.5 ns at ss_cold
 CLR_RECOVERY = 1.0e-9  # the control's reset ends 0.5 ns after CLR falls at tt, and START must follow it
 SYNC_WAIT = 3e-9  # a SYNC a period late still comes within this at ss_cold
@@ -637,8 +760,8 @@ WRAP_INTERVAL = 5e-9  # every wrap before STOP at ss_cold
 WINDOWS = {"fine": (0.5, 1.5), "wide": (0.4, 3.4)}
 POINTS_PER_CODE = {"fine": 3.7, "wide": 4.5}  # wide codes come out 14 % under ts - tf at ss_cold
 VCO2_SETTLE = 0.7e-9  # VCO2 gives its first steady edge about 0.5 ns after RUN
-NOMINAL = Trim(n_min=10, n_max=17, n_th=19, pd_ofs=1)  # the linearity bench's trim at tt
-NOMINAL_LSB = {"fine": 19e-12, "wide": 71e-12}
+NOMINAL = Trim(n_min=7, n_max=13, n_th=15, pd_ofs=1)  # the linearity bench's trim at tt
+NOMINAL_LSB = {"fine": 17.4e-12, "wide": 71e-12}  # fine: the channel LSB at tt (linearity lsb_fit_ps); wide: no linearity run in wide mode yet
 NB_PERCENT = 0.7e-3  # 1 % of the unit current at gm/ID 15
 BENCHES = {"tda": tda, "linearity": linearity, "convert": convert_one, "wake": wake, "energy": energy, "leak": leak, "arming": arming}
 

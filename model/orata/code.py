@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass
 
-COARSE_BITS = 9
+COARSE_BITS = 10
 FINE_BITS = 3
 JOHNSON = {(1, 0, 0, 0): 0, (1, 1, 0, 0): 1, (1, 1, 1, 0): 2, (1, 1, 1, 1): 3,
            (0, 1, 1, 1): 4, (0, 0, 1, 1): 5, (0, 0, 0, 1): 6, (0, 0, 0, 0): 7}

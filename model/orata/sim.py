@@ -6,7 +6,6 @@ from bisect import bisect_left
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
-HD = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 LEVELS = ["orata_vco", "orata_tda_core", "orata_channel"]
 
 
@@ -28,7 +27,10 @@ def includes():
     header, netlist, _ = environment()
     lines = [f'.include "{header}"', f'.include "{netlist}"']
     lines += [f'.include "{ROOT / "cir" / (level + ".sp")}"' for level in LEVELS]
-    lines += [f'.include "{ROOT / "cir" / "orata_dcell.sp"}"', f'.include "{HD}"']
+    if not os.environ.get("PDK_ROOT"):
+        raise SimError("PDK_ROOT not set: the standard cells come from the kit under it")
+    cells = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    lines += [f'.include "{ROOT / "cir" / "orata_dcell.sp"}"', f'.include "{cells}"']
     return "\n".join(lines)
 
 

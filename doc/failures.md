@@ -24,7 +24,7 @@ Each entry is a failure met while designing, its cause and the fix. Figures are 
 ## Control and channel
 
 - **OR tree skew.** A nand2/nor2 tree for SYNC gave up to 18 ps of pin-to-pin skew at tt. Fix: a bus that each of the eight flip-flops pulls down through the same cell (einvp_1), with a weak keeper and a reset precharge. A first tri-state bus selected by the decoder was disturbed for about 200 ps whenever the selection changed, which moved SYNC by about 1 ps; the pull-down bus moves only when a flop fires.
-- **A decision next to a boundary armed late at ss_cold.** In the arming bench at ss_cold, the first step past a PD1 boundary gave an armed edge 58 ps after its neighbours, 6.81 steps after the sample against 6.37 to 6.39. That conversion reads about 2.6 fine codes high and raises no flag. The timing fits the arm line of the new reading rising after its phase edge, so that the flip-flop is clocked by the arm line, but the run did not probe that node. Open: the fix is the completion gate of the plan, an arm enable that waits for every PD1 comparator.
+- **A decision next to a boundary armed late at ss_cold.** In the arming bench at ss_cold, the first step past a PD1 boundary gave an armed edge 58 ps after its neighbours, 6.81 steps after the sample against 6.37 to 6.39. That conversion reads about 2.6 fine codes high and raises no flag. The timing fits the arm line of the new reading rising after its phase edge, so that the flip-flop is clocked by the arm line, but the run did not probe that node. Fix: the completion gate of the plan, an arm enable that waits for every PD1 comparator (below).
 - **ARMEN too late at ff_hot.** Standard cells scale by 1.4 at ss_cold and 0.86 at ff_hot, against 1.47 and 0.68 for Tphi, so two delay cells put ARMEN 5.7 Tphi after PDCLK1 at ff_hot, past the earliest selected edge. Fix: one clkdlybuf4s25 and an and2_2, giving 3.0, 2.7 and 3.7 Tphi at tt, ss_cold and ff_hot (char/ctrl_bench.py sync). Open: with cells extracted by Magic the path is about 50 % slower and ARMEN comes 5.5 Tphi after PDCLK1 at ff_hot, so the chain must be centred again on extracted cells before layout.
 - **Slow PDCLK1.** With nand2_1 the clock took 222 ps after STOP; nand2_2 gives 176 ps.
 - **STOP held high across CLR.** Its release made a false STOP edge and the next conversion was marked as having no START. Fix: the no-START flop samples EN-gated STOP edges, and a START while STOP is high is ignored.
@@ -33,6 +33,12 @@ Each entry is a failure met while designing, its cause and the fix. Figures are 
 - **Net names clashing by case.** Internal nets q0 to q8 were the ports Q0 to Q8 to ngspice, which ignores case, and the contention drew 83 pJ. Fix: renamed.
 - **Bank B counted the resting phase.** The count gates opened at HIT while VCO1 was held with PH4 high, so bank B took one count that no PH4 edge made and read 8 steps high against bank A (linearity bench). Fix: the gates stand open from reset until STOP, so a phase that rests high makes no edge when counting starts.
 - **Residues past the amplifier's range.** STOPOUT0 leaves the control block at STOP, but PD1 samples at PDCLK1, 142 ps later, so SYNC - STOPOUT0 came out 7.2 Tphi instead of 5 to 6 and every conversion ran to the backstop. Fix: the STOPOUT replica starts with a copy of the STOP-to-PDCLK1 path and its load, and the replica stands for 4.95 steps.
+- **Arm enable through four gates after PD1's decision.** With DEC of the four comparators into a nand4, an inverter and an and2, and the decode lines gated by the same NAND, ARMEN rose 585 ps after PDCLK1 at tt, later than the armed phase edge (549 to 598 ps), so SYNC came from ARMEN itself (channel runs of 8 conversions at the three corners, saving the arm path's nodes). Fix: ARMEN is a nor2 of the NAND and STOPPEDN, two gates after DEC, and the decode is cleared by CLR instead, so it settles at least 150 ps before ARMEN.
+- **Edge armed six steps after the reading passed at ss_cold.** With the two-gate arm enable, ARMEN came 663 to 680 ps after PDCLK1 at ss_cold against an earliest armed edge near 722 ps, and one comparator at a tie took 866 ps to decide, so SYNC came a VCO1 period late (same runs). Fix: the edge seven steps after the reading is armed (m = 7), and the STOPOUT replica has a fifth cell at the VCO1 current. The armed phase is now low from about 3 to 6 steps after the sample, and ARMEN lies 75 to 195 ps inside that window at the three corners.
+- **Residue window of the amplifier bench not the channel's.** The amplifier bench took the residue as SYNC - STOPOUT0 less 4.95 phase steps, that is with PD1's aperture at 0.45 Tphi, but PD1's aperture measured at each corner is 2.5 ps at tt, 6.6 ps at ss_cold and 34.7 ps at ff_hot (vernier of VCO1 and PD1). With the aperture measured and the amplifier in the channel's surroundings (VCO1 started and frozen by its own SYNC, SYNC and STOPOUT0 through slices of the control), the channel's residues of 0.5 to 1.5 steps used stages 1 to 5 at tt, with a 41 ps stair on stage 3 (tda_fine). Fix: two of the seven inverters after the STOPOUT replica are dropped, which moves the window two stages on: stages 3 to 7 at tt, 3 to 8 at ss_cold and 5 to 10 at ff_hot.
+- **Slow PD1 decisions next to a boundary at ss_cold.** With the completion gate and m = 7, the arming bench at ss_cold gave four SYNCs of 21 that came 1.2 phase steps late, all within 8 ps before the boundary: ARMEN came 1127 to 1177 ps after PDCLK1 there, against 665 ps away from the boundary, so it clocked the flip-flop itself while the armed phase was high. At tt ARMEN slows only from 455 to 695 ps, at the one step next to the boundary. Open: PD1 regenerates too slowly at ss_cold for inputs this close to its boundary.
+- **Amplifier range short at ff_hot and 1.7 V.** PD1's aperture, measured in the amplifier bench's setup run, is -24 ps at ss_cold and 1.9 V, 2.5 ps at tt, 42 ps at ff_hot and 57 ps at ff_hot and 1.7 V, so the channel's residue window moves by 0.7 phase step over the supply and temperature range. With the window two stages on, the range at ff_hot and 1.7 V is 1.14 steps and residues above it cross over at no stage. Open: the STOPOUT replica must follow PD1's aperture, or the range must grow, before the window can be centred at every crossing.
+- **VCO1's armed edge came late in the surrounded amplifier bench.** PD1's kickback at STOP delays VCO1's later edges, which the setup run did not have, so at ff_hot the sweep's residues came 25 ps above the planned ones and left the bottom of the window without points. Fix: PD1 samples once at a STOP in the setup run as well.
 
 ## Benches
 
