@@ -18,6 +18,7 @@ CORNERS = {
     "ff_hot": dict(tphi=65e-12, vdd=1.9, qdelay=137e-12, dpd=153e-12, arm=236e-12, dbuf=85.6e-12),
 }
 EDGE = 60e-12
+ARM_STEPS = 7  # the edge armed after the reading, as the decode of orata_ctrl
 PORTS_OUT = ["run1", "frz1", "sync", "stopout0", "rst", "hit", "ovf", "done"] + [
     f"c1{bank}{bit}" for bank in "ab" for bit in range(10)] + [
     f"c2{bank}{bit}" for bank in "ab" for bit in range(3)]
@@ -339,7 +340,7 @@ def deck_sync(corner, cases=None):
     for k, case in enumerate(cases):
         plan = sched["plan"][k]
         reported = case["p"] if case.get("reported") is None else case["reported"]
-        s = (reported + 6) % 8
+        s = (reported + ARM_STEPS) % 8
         tstop = plan["tstop"] + EDGE / 2 + c["dbuf"]
         armen = tstop + c["dpd"] + c["arm"]
         edge = min(t + EDGE / 2 + c["dbuf"] for t in ph.rises[s] if t + EDGE / 2 + c["dbuf"] > armen)
@@ -372,7 +373,7 @@ def check_sync(corner, sched, values):
             return value if value is not None and value < plan["finish"] else None
         tstop, tpd, tarm, tso, tsync = (get(n) for n in ["tstop", "tpd", "tarm", "tso", "tsync"])
         reported = plan["p"] if plan["reported"] is None else plan["reported"]
-        s = (reported + 6) % 8
+        s = (reported + ARM_STEPS) % 8
         if None in (tstop, tpd, tarm, tso, tsync):
             rows.append(dict(k=k, ok=False, why="missing edge"))
             continue

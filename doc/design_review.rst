@@ -47,7 +47,7 @@ README.
      - serious
      - A bias settling to 0.1 % in under 40 ns (tau under 5 ns); valid means within 2 LSB of a
        settled conversion of the same 20 ns interval.
-     - wake at every corner. The bias settles to 1 % in 24.1, 27.4 and 22.5 ns and the first VCO period is 0.10, 0.80 and -0.42 % long at tt, ss_cold and ff_hot. The first conversion, with START 55 ns after EN, is valid 80.4 and 79.3 ns after EN at tt and ff_hot. Open at ss_cold, where its code is 5 LSB from the settled one.
+     - wake at every corner. The bias settles to 1 % in 24.1, 27.4 and 22.5 ns and the first VCO period is 0.10, 0.80 and -0.42 % long at tt, ss_cold and ff_hot. The first conversion, with START 55 ns after EN, is valid 80.4 and 79.3 ns after EN at tt and ff_hot. Open at ss_cold, where its code is 5 LSB from the settled one, also on this revision (wake at ss_cold through signoff sim: first period 0.41 % long, bias settled in 27.4 ns).
    * - R5
      - A strong-inversion constant-gm reference spreads the delays 3.1 times over the corners.
      - serious
@@ -85,7 +85,7 @@ README.
        1.7 V, and no bench runs that combination.
      - serious
      - Rows of the project's own configuration run the fine and wide LSB at ss_cold with 1.9 V and at ff_hot with 1.7 V.
-     - The project's rows fine_lsb_cold_1v9, fine_lsb_hot_1v7, wide_lsb_cold_1v9 and wide_lsb_hot_1v7 run in CI. Open: on this revision the amplifier bench gives no fine LSB at either crossing (run outside CI): at ss_cold and 1.9 V its codes of 27.5 ps get under three sweep points, and at ff_hot and 1.7 V the range is 1.14 steps, since PD1's aperture there is 57 ps.
+     - The project's rows fine_lsb_cold_1v9, fine_lsb_hot_1v7, wide_lsb_cold_1v9 and wide_lsb_hot_1v7 run in CI. Open: on this revision the amplifier bench gives no fine LSB at either crossing (run outside CI): at ss_cold and 1.9 V its codes of 27.5 ps get under three sweep points, and at ff_hot and 1.7 V the range is 1.14 steps, since PD1's aperture there is 57 ps. The wide LSB at ss_cold and 1.9 V is 134.9 ps against 120 ps, on stages 1 and 2.
    * - W2
      - A photon during wake-up gives a wrong code marked valid.
      - serious
@@ -158,8 +158,7 @@ added P1 to P7. The status column gives the run that covers each case and what i
      - CI takes 70 minutes on 8 cores against an aim of 30.
      - moderate
      - CPU budgets for a conversion and a bench run; block runs for calibration.
-     - .ci/run's printed wall time: 3,271 s on a clean clone of commit 0d7fe03, after the
-       amplifier bench dropped its VCO2 vernier and thinned its sweep. Open.
+     - .ci/run's printed wall time: 3,271 s on a clean clone of commit 0d7fe03. The clean-clone run of commit de38817 was stopped after 47 minutes: every amplifier bench ran past its 25-minute limit, with its setup run about 9 minutes and its sweep over 16 minutes while eight ngspice runs shared the machine. The limits are now 60 minutes for the amplifier benches and 100 for linearity. Open.
    * - P1
      - A completion gate costs about 185 ps, so with m = 6 the armed edge can pass at ss_cold.
      - serious

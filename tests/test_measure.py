@@ -236,8 +236,8 @@ def vernier_waves(aperture, tphi=97e-12, clocks=50, volts=1.8):
 def test_aperture_flips_known_answers(monkeypatch):
     from orata import bench
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    for aperture in (12e-12, -20e-12):
-        found, tphi = bench.aperture_flips(vernier_waves(aperture), "clk", "ph", "q", 14e-9, "test")
+    for aperture, clocks in ((12e-12, 50), (-20e-12, 50), (12e-12, 25)):
+        found, tphi = bench.aperture_flips(vernier_waves(aperture, clocks=clocks), "clk", "ph", "q", 14e-9, "test", clocks)
         assert found == pytest.approx(aperture, abs=4e-12)
         assert tphi == pytest.approx(97e-12, rel=1e-3)
 
@@ -248,4 +248,4 @@ def test_aperture_flips_without_clock_fails(monkeypatch):
     waves = vernier_waves(12e-12)
     waves["clk"] = ([0.0, 1e-9, 100e-9], [0.0, 0.0, 0.0])
     with pytest.raises(sim.SimError):
-        bench.aperture_flips(waves, "clk", "ph", "q", 14e-9, "test")
+        bench.aperture_flips(waves, "clk", "ph", "q", 14e-9, "test", 50)

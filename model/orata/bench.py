@@ -132,11 +132,11 @@ def deck(mode, events, run_at, stop):
         inf += [(start + delay, 1), (start + high, 0)]
         clr += [(start + high, 1), (start + high + CLR_WIDTH, 0)]
     train = [(run_at + 0.8e-9, 1), (run_at + 1.5e-9, 0)]
-    for k in range(CYCLES):
+    for k in range(TRAIN_CYCLES):
         train += [(stop + k * 1.5e-9, 1), (stop + k * 1.5e-9 + 0.7e-9, 0)]
     coarse = COARSE.format(run=pwl([(run_at, 1)], volts), stop=pwl(train, volts)) if run_at else ""
     if run_at:
-        stop += CYCLES * 1.5e-9 + 0.5e-9
+        stop += TRAIN_CYCLES * 1.5e-9 + 0.5e-9
     drive = EDGES.format(ins=pwl(ins, volts), inf=pwl(inf, volts), coarse=coarse)
     return FIXTURE.format(vdd="{vdd}", range_volts="{vdd}" if mode == "wide" else 0, detectors=detectors(bool(run_at)),
                           clr=pwl(clr, volts), drive=drive), stop
@@ -192,7 +192,7 @@ def tda(mode):
     # The residue is SYNC - STOPOUT0 at the amplifier's pins less the 5.5 phase steps that
     # the STOPOUT replica stands for, the aperture of PD1 measured at this corner and the
     # copy of the STOP-to-PDCLK1 path, so the channel puts it in [0.5, 1.5) Tphi.
-    aperture = aperture_flips(waves, "pdclk1", "ph", "q1", 14e-9, "VCO1")[0]
+    aperture = aperture_flips(waves, "pdclk1", "ph", "q1", 14e-9, "VCO1", TRAIN_CYCLES)[0]
     clock = sim.first(waves["xtda.sclk"], half, True, 7.5e-9) - sim.first(waves["ins"], half, True, 7.5e-9)
     replica = REPLICA_STEPS * tphi + clock + aperture
 
@@ -410,6 +410,7 @@ cw clk 0 8f
 {detectors}
 """
 CYCLES = 50
+TRAIN_CYCLES = 50  # the amplifier bench's setup run; with 25 the aperture at tt moved by 8.6 ps
 
 
 def mirror_leg(line):
@@ -436,10 +437,10 @@ def pd_aperture(line="nbv"):
     body = VERNIER.format(vdd="{vdd}", line=line, detectors="\n".join(lines), mirror=mirror_leg(line))
     nodes = ["clk"] + [f"ph{j}" for j in range(8)] + [f"q{j}" for j in range(4)]
     waves = sim.run(f"aperture_{line}", body, nodes, 3.5e-9 + CYCLES * 1.5e-9, "5p")
-    return aperture_flips(waves, "clk", "ph", "q", 3.0e-9, line)
+    return aperture_flips(waves, "clk", "ph", "q", 3.0e-9, line, CYCLES)
 
 
-def aperture_flips(waves, clock, phases, outputs, after, name):
+def aperture_flips(waves, clock, phases, outputs, after, name, cycles):
     """Aperture of four detectors clocked by a train that slides across a VCO's edges, and the VCO's step.
 
     The clock's period is not a multiple of the VCO's, so its edges fall at every point of
@@ -449,7 +450,7 @@ def aperture_flips(waves, clock, phases, outputs, after, name):
     half = sim.vdd() / 2
     clocks = sim.crossings(waves[clock], half, True, after)
     rising = {j: sim.crossings(waves[f"{phases}{j}"], half, True, after - 1e-9) for j in range(4)}
-    if len(clocks) < CYCLES - 2 or min(len(edges) for edges in rising.values()) < 20:
+    if len(clocks) < cycles - 2 or min(len(edges) for edges in rising.values()) < 20:
         raise sim.SimError(f"the {name} VCO or its detector clock did not run")
     tphi = (rising[0][-1] - rising[0][-11]) / 80
     decisions = []

@@ -24,6 +24,11 @@ All figures are from the transistor schematics (no layout is drawn yet), simulat
 | VCO2 step over stair (alpha) | 0.98 to 1.02 | 1.0095 | 1.0235 | 1.0006 | tda_fine | bench | open at ss_cold |
 | Stages the channel's residues use | | 3 to 7 | 3 to 8 | 4 to 9 | tda_fine | bench | |
 | Fine LSB at ss_cold 1.9 V and ff_hot 1.7 V | 10 to 30 ps | | no value: codes of 27.5 ps under three sweep points | no value: range 1.14 steps | tda_fine | bench | open |
+| Wide LSB | 40 to 120 ps | 88.4 | | | tda_wide | bench | met at tt (schematic) |
+| Wide LSB at ss_cold 1.9 V | 40 to 120 ps | | 134.9 | | tda_wide | bench | open |
+| Energy of one 50 ns shot, EN up to EN down | at most 100 pJ | 118.6 | | | energy | bench | open |
+| Current with EN low, ff_hot | at most 5 uA | | | 1.59 | leak | bench | met (schematic) |
+| First valid conversion after EN, ss_cold | at most 100 ns | | not valid: 5 LSB off | | wake | bench | open |
 | Channel LSB, phase step over the trimmed gain | 10 to 30 ps | 17.4 | 22.9 | 16.4 | linearity | bench | met (schematic) |
 | Code error after trim | at most 2 LSB | 0.39 | 0.49 | 1.18 | linearity | bench | met (schematic) |
 | Smallest step across the eight wraps | at least 0.5 LSB | 2 | 2 | 2 | linearity | bench | met (schematic) |
@@ -42,7 +47,7 @@ All figures are from the transistor schematics (no layout is drawn yet), simulat
 
 The amplifier bench now runs the amplifier as the channel holds it: VCO1 is started for each point and frozen by its own SYNC, SYNC and STOPOUT0 come through slices of the control and their buses, PD1 samples VCO1 at STOP, and the residue is SYNC - STOPOUT0 less 5.5 phase steps, the copy of the STOP-to-PDCLK1 path and PD1's aperture measured at that corner. PD1's arm enable waits for all four comparators, and the edge armed is seven phase steps after the reading. The arming bench puts the armed edge 6.36 to 6.42 steps after the sample before a boundary and 7.22 to 7.37 after it at tt; at ss_cold, within 8 ps before the boundary, PD1 decides so slowly that the arm enable clocks the flip-flop itself, 1.2 steps late.
 
-The banks have ten bits, 644 ns of full scale at ff_hot. The clean-clone CI run of commit 0d7fe03 took 3,271 s of wall time on 8 cores, against an aim of 30 minutes; with the amplifier in the channel's surroundings each amplifier run is longer.
+The banks have ten bits, 644 ns of full scale at ff_hot. The clean-clone CI run of commit 0d7fe03 took 3,271 s of wall time on 8 cores, against an aim of 30 minutes. With the amplifier in the channel's surroundings each amplifier run is longer: the clean-clone run of commit de38817 was stopped after 47 minutes, with every amplifier bench over its 25-minute limit, so the rows above have no CI figures for that commit.
 
 ## Commands
 
