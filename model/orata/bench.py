@@ -209,7 +209,7 @@ def tda(mode):
     print(f"range_steps = {reach / tphi:.4f}")
 
 
-    # Residue sweep: 3.7 points a code across the window (4.5 in wide mode). The wide LSB is about
+    # Residue sweep: 4.5 points a code of ts - tf across the window. The wide LSB is about
     # 0.8 Tphi, so its window spans three phase steps from 0.4, 0.1 step below the
     # channel's residues of 0.5 to 1.5 steps. A code is about ts - tf
     # wide; the window holds at least three codes, so that an amplifier whose gain has
@@ -759,7 +759,7 @@ READ_AFTER_STOP = 10e-9  # DONE comes 5.4 ns after STOP at tt and 7.4 ns at ss_c
 TIMING_INTERVAL = 6e-9  # four VCO1 periods at ss_cold
 WRAP_INTERVAL = 5e-9  # every wrap before STOP at ss_cold
 WINDOWS = {"fine": (0.5, 1.5), "wide": (0.4, 3.4)}
-POINTS_PER_CODE = {"fine": 3.7, "wide": 4.5}  # wide codes come out 14 % under ts - tf at ss_cold
+POINTS_PER_CODE = {"fine": 4.5, "wide": 4.5}  # codes come out up to 20 % under ts - tf (fine at tt, wide at ss_cold)
 VCO2_SETTLE = 0.7e-9  # VCO2 gives its first steady edge about 0.5 ns after RUN
 NOMINAL = Trim(n_min=7, n_max=13, n_th=15, pd_ofs=1)  # the linearity bench's trim at tt
 NOMINAL_LSB = {"fine": 17.4e-12, "wide": 71e-12}  # fine: the channel LSB at tt (linearity lsb_fit_ps); wide: no linearity run in wide mode yet
