@@ -33,7 +33,7 @@ All figures are from the transistor schematics (no layout is drawn yet), simulat
 | Code error after trim | at most 2 LSB | 0.39 | 0.49 | 1.18 | linearity | bench | met (schematic) |
 | Smallest step across the eight wraps | at least 0.5 LSB | 2 | 2 | 2 | linearity | bench | met (schematic) |
 | Fine codes a phase step, channel and amplifier bench | within 5 % | 5.64, 5.93 | 5.52, 5.67 | 5.36, 4.87 | linearity, tda_fine | bench | open at ff_hot |
-| Late or early SYNCs, STOP within 10 ps of a PD1 boundary | none | 0, 0 | 4, 0 | not run on this revision | arming | bench | open at ss_cold and ff_hot |
+| Late or early SYNCs, STOP within 10 ps of a PD1 boundary | none | 0, 0 | 4, 0 | 0, 0 | arming | bench (ff_hot: signoff sim) | open at ss_cold |
 | Fine LSB, 10 mismatch samples at tt | 10 to 30 ps | 17.4 to 31.5 in five samples, no value in five | | | tda_fine | CI 0d7fe03 | open |
 | Residue range, 10 mismatch samples at tt | at least 1.5 steps | 1.19 to 2.99 | | | tda_fine | CI 0d7fe03 | open |
 | Wide LSB | 40 to 120 ps | 84.4 | 78.9 | 60.6 | tda_wide | CI 0d7fe03 | met (schematic) |
