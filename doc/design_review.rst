@@ -29,7 +29,7 @@ README.
      - serious
      - The edge seven steps after the reading is armed (m = 7, see P1); the STOPOUT replica
        stands for 5.5 steps. ARMEN waits for every PD1 comparator to decide (C3).
-     - STOP stepped through +-10 ps of a PD1 boundary in 1 ps steps (arming bench, `make review`; run outside CI on this revision at each corner). At tt the reading changes inside the sweep, the armed edge comes 6.36 to 6.42 steps after the sample before the boundary and 7.22 to 7.37 after it, falling one for one with the interval within 4.2 ps, and no SYNC is late or early. At ss_cold four of the 21 conversions, within 8 ps before the boundary, give a SYNC 1.2 steps late: ARMEN itself clocks the flip-flop, since it comes up to 1177 ps after PDCLK1 there against 665 ps away from the boundary. At ff_hot (signoff sim on commit 2cfac2e's circuit) the reading changes inside the sweep, the armed edge comes 6.04 to 6.18 steps after the sample before the boundary and 6.92 to 7.06 after it, within 2.85 ps of one for one, and no SYNC is late or early. Open at ss_cold.
+     - STOP stepped through +-10 ps of a PD1 boundary in 1 ps steps (arming bench, `make review`; run outside CI on this revision at each corner). At tt the reading changes inside the sweep, the armed edge comes 6.36 to 6.42 steps after the sample before the boundary and 7.22 to 7.37 after it, falling one for one with the interval within 4.2 ps, and no SYNC is late or early. At ss_cold four of the 21 conversions, within 8 ps before the boundary, give a SYNC 1.2 steps late: ARMEN itself clocks the flip-flop, since it comes up to 1177 ps after PDCLK1 there against 665 ps away from the boundary. At ff_hot (signoff sim on the circuit of commit de38817, unchanged since) the reading changes inside the sweep, the armed edge comes 6.04 to 6.18 steps after the sample before the boundary and 6.92 to 7.06 after it, within 2.85 ps of one for one, and no SYNC is late or early. Open at ss_cold.
    * - R2
      - With VCO2 slower than the slow chain, fine codes are 0.18 to 1 stair wide and the
        widest reaches 34 to 42 ps.
