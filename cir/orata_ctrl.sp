@@ -104,7 +104,7 @@ xcounten stopped ovfq VSS VSS VDD VDD counten sky130_fd_sc_hd__nor2_1 $ _1: two 
 * PDCLK1, so ARMEN can't act on the previous conversion's reading. The edge armed is
 * m = 7 phase steps after the reading (P1): the armed phase is low from about 3 to 6
 * steps after PD1 samples. DEC comes 165 to 225 ps after PDCLK1 at ff_hot and tt and
-* about 300 ps at ss_cold, and the two gates after it take 250 to 370 ps more, which
+* about 300 ps at ss_cold, and the two gates after it take 200 to 350 ps more, which
 * with m = 6 left about 40 ps before the earliest armed edge at ss_cold. STOPPEDN drops
 * ARMEN at once on reset.
 xundec DEC0 DEC1 DEC2 DEC3 VSS VSS VDD VDD undec sky130_fd_sc_hd__nand4_2 $ _2: one nor2 pin, the four series NMOS fall fast

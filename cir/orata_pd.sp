@@ -51,7 +51,7 @@ xkeep_bn QB Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 as=0.1218 ad=0.1218 
 * the control waits for DEC of all four detectors of VCO1.
 xdec_ps decp set VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ hvt: with DEC low one PMOS pair holds off the supply; two in series
 xdec_pr decp reset VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ matched to xdec_ps
-xdec_psb DEC set_b decp VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ raises one and4 pin in about 60 ps at tt
+xdec_psb DEC set_b decp VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ drives one nand4 pin; in the channel DEC comes 165 to 225 ps after CLK at ff_hot and tt
 xdec_prb DEC reset_b decp VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ matched to xdec_psb
 xdec_ns DEC set decn1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum: both sides high is the rare path
 xdec_nr decn1 reset VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum

@@ -170,6 +170,7 @@ xisp4 sp3 VSS VSS VDD VDD sp4 sky130_fd_sc_hd__inv_2
 xisn4 sn3 VSS VSS VDD VDD sn4 sky130_fd_sc_hd__inv_2
 xisp5 sp4 VSS VSS VDD VDD sip sky130_fd_sc_hd__inv_2
 xisn5 sn4 VSS VSS VDD VDD sin sky130_fd_sc_hd__inv_2
+
 * SYNC CONDITIONING
 xifa INF VSS VSS VDD VDD y0n sky130_fd_sc_hd__inv_2
 xifb y0n VSS VSS VDD VDD y0p sky130_fd_sc_hd__inv_2

@@ -131,12 +131,13 @@ def deck(mode, events, run_at, stop):
         ins += [(start, 1), (start + high, 0)]
         inf += [(start + delay, 1), (start + high, 0)]
         clr += [(start + high, 1), (start + high + CLR_WIDTH, 0)]
-    train = [(run_at + 0.8e-9, 1), (run_at + 1.5e-9, 0)]
-    for k in range(TRAIN_CYCLES):
-        train += [(stop + k * 1.5e-9, 1), (stop + k * 1.5e-9 + 0.7e-9, 0)]
-    coarse = COARSE.format(run=pwl([(run_at, 1)], volts), stop=pwl(train, volts)) if run_at else ""
+    coarse = ""
     if run_at:
-        stop += TRAIN_CYCLES * 1.5e-9 + 0.5e-9
+        train = [(run_at + 0.8e-9, 1), (run_at + 1.5e-9, 0)]
+        for k in range(CYCLES):
+            train += [(stop + k * 1.5e-9, 1), (stop + k * 1.5e-9 + 0.7e-9, 0)]
+        coarse = COARSE.format(run=pwl([(run_at, 1)], volts), stop=pwl(train, volts))
+        stop += CYCLES * 1.5e-9 + 0.5e-9
     drive = EDGES.format(ins=pwl(ins, volts), inf=pwl(inf, volts), coarse=coarse)
     return FIXTURE.format(vdd="{vdd}", range_volts="{vdd}" if mode == "wide" else 0, detectors=detectors(bool(run_at)),
                           clr=pwl(clr, volts), drive=drive), stop
@@ -192,7 +193,7 @@ def tda(mode):
     # The residue is SYNC - STOPOUT0 at the amplifier's pins less the 5.5 phase steps that
     # the STOPOUT replica stands for, the aperture of PD1 measured at this corner and the
     # copy of the STOP-to-PDCLK1 path, so the channel puts it in [0.5, 1.5) Tphi.
-    aperture = aperture_flips(waves, "pdclk1", "ph", "q1", 14e-9, "VCO1", TRAIN_CYCLES)[0]
+    aperture = aperture_flips(waves, "pdclk1", "ph", "q1", 14e-9, "VCO1", CYCLES)[0]
     clock = sim.first(waves["xtda.sclk"], half, True, 7.5e-9) - sim.first(waves["ins"], half, True, 7.5e-9)
     replica = REPLICA_STEPS * tphi + clock + aperture
 
@@ -409,8 +410,7 @@ xclock clock0 0 0 vdd vdd clk sky130_fd_sc_hd__clkinv_4
 cw clk 0 8f
 {detectors}
 """
-CYCLES = 50
-TRAIN_CYCLES = 50  # the amplifier bench's setup run; with 25 the aperture at tt moved by 8.6 ps
+CYCLES = 50  # also the STOPs of the amplifier bench's setup run: with 25 its aperture at tt moved by 8.6 ps
 
 
 def mirror_leg(line):
