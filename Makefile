@@ -4,7 +4,7 @@ INTERVAL ?= 2.5n
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all convert unit signoff pending test review clean
+.PHONY: all convert unit signoff pending test review supply clean
 
 all: $(CORNERS:%=build/corners/%.spice)
 
@@ -33,6 +33,12 @@ review:
 	@for corner in $(CORNERS); do \
 	    signoff sim signoff/orata.toml arming --corner $$corner --samples 0 --out build/review/$$corner || exit 1; \
 	done
+
+# The fine LSB at the supply crossings, ss_cold at 1.9 V and ff_hot at 1.7 V, too long
+# for CI beside the wide rows there (doc/supply.md)
+supply:
+	signoff sim signoff/orata.toml tda_fine --corner ss_cold --samples 0 --at vdd=1.9 --out build/supply/ss_cold_1v9
+	signoff sim signoff/orata.toml tda_fine --corner ff_hot --samples 0 --at vdd=1.7 --out build/supply/ff_hot_1v7
 
 clean:
 	rm -rf build

@@ -85,7 +85,7 @@ README.
        1.7 V, and no bench runs that combination.
      - serious
      - Rows of the project's own configuration run the fine and wide LSB at ss_cold with 1.9 V and at ff_hot with 1.7 V.
-     - The project's rows fine_lsb_cold_1v9, fine_lsb_hot_1v7, wide_lsb_cold_1v9 and wide_lsb_hot_1v7 run in CI. Open: on this revision the amplifier bench gives no fine LSB at either crossing (run outside CI): at ss_cold and 1.9 V its codes of 27.5 ps get under three sweep points, and at ff_hot and 1.7 V the range is 1.14 steps, since PD1's aperture there is 57 ps. The wide LSB at ss_cold and 1.9 V is 134.9 ps against 120 ps, on stages 1 and 2.
+     - The project's rows wide_lsb_cold_1v9 and wide_lsb_hot_1v7 run in CI; the fine LSB at the same two points is `make supply`, recorded with its commands in doc/supply.md. At ss_cold and 1.9 V the fine LSB is 26.7 ps, met; at ff_hot and 1.7 V the bench gives no value, as the amplifier's range there is 1.26 steps (listed as fine_lsb_supply). In the signoff sim runs of this revision the wide LSB is 120.2 ps at ss_cold and 1.9 V against 120 ps, open, and 42.8 ps at ff_hot and 1.7 V, met.
    * - W2
      - A photon during wake-up gives a wrong code marked valid.
      - serious
@@ -120,7 +120,7 @@ added P1 to P7. The status column gives the run that covers each case and what i
      - serious
      - The amplifier bench reproduces the channel around the amplifier and places its window
        from the measured aperture; a project row holds G within 8 +- 5 %.
-     - tda_fine now runs the amplifier in the channel's surroundings: VCO1 started and frozen by its own SYNC, SYNC and STOPOUT0 through slices of the control, PD1 sampling at STOP, and PD1's aperture measured at that corner from a train of STOPs across VCO1's phase. It prints each stair, the first and last stage that the window uses and G = ts/(ts - tf), a row (gain_fine) holds G at 8 +- 5 %, and gain_wide holds the wide G at 2 +- 5 %. With the STOPOUT replica two inverters shorter, the window uses stages 3 to 7, 3 to 8 and 4 to 9 at tt, ss_cold and ff_hot, and G is 7.93, 8.15 and 7.88 (run outside CI on this revision at each corner). In the channel a phase step now spans 5.64, 5.52 and 5.36 fine codes (linearity span_mean) against 5.93, 5.67 and 4.87 in the amplifier bench: within 5 % at tt and ss_cold, 10 % apart at ff_hot. Open at ff_hot for span_mean; the channel LSB is 17.4, 22.9 and 16.4 ps.
+     - tda_fine now runs the amplifier in the channel's surroundings: VCO1 started and frozen by its own SYNC, SYNC and STOPOUT0 through slices of the control, PD1 sampling at STOP, and PD1's aperture measured at that corner from a vernier of VCO1 and PD1 clocked through the control's own STOP-to-PDCLK1 cells. It prints each stair, the first and last stage that the window uses and G = ts/(ts - tf); the rows gain_fine and gain_wide hold G at 8 +- 5 % and 2 +- 5 % from the gain deck tda_gain, one edge pair through an amplifier in each mode (7.97, 8.27 and 7.81 fine, 2.00, 2.07 and 2.03 wide at tt, ss_cold and ff_hot, signoff sim runs of this revision). With the STOPOUT replica two inverters shorter, the window uses stages 3 to 7, 3 to 8 and 4 to 9 at tt, ss_cold and ff_hot, and G is 7.93, 8.15 and 7.88 (run outside CI on this revision at each corner). In the channel a phase step now spans 5.64, 5.52 and 5.36 fine codes (linearity span_mean) against 5.93, 5.67 and 4.87 in the amplifier bench: within 5 % at tt and ss_cold, 10 % apart at ff_hot. Open at ff_hot for span_mean; the channel LSB is 17.4, 22.9 and 16.4 ps.
    * - C2
      - VCO2's step drifts against the stairs, so PD2 decides at VCO2 edges.
      - serious

@@ -33,10 +33,9 @@ vins ins0 0 pwl({ins})
 vinf inf0 0 pwl({inf})
 {coarse}"""
 
-# VCO1 with its detectors and control loads, for the phase step and PD1's aperture. PD1
+# VCO1 with its detectors and control loads, for the phase step and the armed edge. PD1
 # samples once at a STOP 0.8 ns after RUN1 through the control's clock path, since its
-# kickback delays the later edges of VCO1 by up to about 30 ps, as in a conversion; after
-# the edge pair a train of STOPs slides across VCO1's phase for the aperture.
+# kickback delays the later edges of VCO1 by up to about 30 ps, as in a conversion.
 COARSE = """
 xvco1 vdd 0 nbv run1 0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 orata_vco
 xrun run0 0 0 vdd vdd run1 sky130_fd_sc_hd__buf_2
@@ -52,7 +51,8 @@ xpdclk1 stopgn 0 0 vdd vdd pdclk1 sky130_fd_sc_hd__clkinv_4
 # frozen by its own SYNC; SYNC is phase 0 through a slice of the control, armed by ARMEN,
 # and STOPOUT0 is STOP through the replica slice, each on a bus as in the control; PD1
 # samples VCO1 at STOP through the control's clock path. The other seven slices load
-# their phases and the SYNC bus but are never armed.
+# their phases and the SYNC bus but are never armed: their gates' outputs stay low, so
+# each stands as its two gates and its bus driver, off, without the flip-flop.
 SURROUNDINGS = """
 xtie 0 0 vdd vdd hi lo sky130_fd_sc_hd__conb_1
 xrsti clr 0 0 vdd vdd rst sky130_fd_sc_hd__buf_2
@@ -67,13 +67,27 @@ xpdclk1 stopgn 0 0 vdd vdd pdclk1 sky130_fd_sc_hd__clkinv_4
 varmen armen0 0 pwl({armen})
 xarmen armen0 0 0 vdd vdd armen sky130_fd_sc_hd__buf_2
 xph0 vdd 0 rstn hi ph0 hi armen lo nc0 syncbus orata_ctrl_phase
-xph1 vdd 0 rstn hi ph1 lo armen lo nc1 syncbus orata_ctrl_phase
-xph2 vdd 0 rstn hi ph2 lo armen lo nc2 syncbus orata_ctrl_phase
-xph3 vdd 0 rstn hi ph3 lo armen lo nc3 syncbus orata_ctrl_phase
-xph4 vdd 0 rstn hi ph4 lo armen lo nc4 syncbus orata_ctrl_phase
-xph5 vdd 0 rstn hi ph5 lo armen lo nc5 syncbus orata_ctrl_phase
-xph6 vdd 0 rstn hi ph6 lo armen lo nc6 syncbus orata_ctrl_phase
-xph7 vdd 0 rstn hi ph7 lo armen lo nc7 syncbus orata_ctrl_phase
+xcount1 ph1 lo 0 0 vdd vdd nc1 sky130_fd_sc_hd__and2_1
+xarm1 ph1 lo armen 0 0 vdd vdd ncl1 sky130_fd_sc_hd__and3_1
+xdrive1 hi lo 0 0 vdd vdd syncbus sky130_fd_sc_hd__einvp_1
+xcount2 ph2 lo 0 0 vdd vdd nc2 sky130_fd_sc_hd__and2_1
+xarm2 ph2 lo armen 0 0 vdd vdd ncl2 sky130_fd_sc_hd__and3_1
+xdrive2 hi lo 0 0 vdd vdd syncbus sky130_fd_sc_hd__einvp_1
+xcount3 ph3 lo 0 0 vdd vdd nc3 sky130_fd_sc_hd__and2_1
+xarm3 ph3 lo armen 0 0 vdd vdd ncl3 sky130_fd_sc_hd__and3_1
+xdrive3 hi lo 0 0 vdd vdd syncbus sky130_fd_sc_hd__einvp_1
+xcount4 ph4 lo 0 0 vdd vdd nc4 sky130_fd_sc_hd__and2_1
+xarm4 ph4 lo armen 0 0 vdd vdd ncl4 sky130_fd_sc_hd__and3_1
+xdrive4 hi lo 0 0 vdd vdd syncbus sky130_fd_sc_hd__einvp_1
+xcount5 ph5 lo 0 0 vdd vdd nc5 sky130_fd_sc_hd__and2_1
+xarm5 ph5 lo armen 0 0 vdd vdd ncl5 sky130_fd_sc_hd__and3_1
+xdrive5 hi lo 0 0 vdd vdd syncbus sky130_fd_sc_hd__einvp_1
+xcount6 ph6 lo 0 0 vdd vdd nc6 sky130_fd_sc_hd__and2_1
+xarm6 ph6 lo armen 0 0 vdd vdd ncl6 sky130_fd_sc_hd__and3_1
+xdrive6 hi lo 0 0 vdd vdd syncbus sky130_fd_sc_hd__einvp_1
+xcount7 ph7 lo 0 0 vdd vdd nc7 sky130_fd_sc_hd__and2_1
+xarm7 ph7 lo armen 0 0 vdd vdd ncl7 sky130_fd_sc_hd__and3_1
+xdrive7 hi lo 0 0 vdd vdd syncbus sky130_fd_sc_hd__einvp_1
 xsync syncbus 0 0 vdd vdd inf sky130_fd_sc_hd__clkinv_2
 xsynckeep inf rst 0 0 vdd vdd syncbus sky130_fd_sc_hd__einvn_0
 xsyncpre lo rstn 0 0 vdd vdd syncbus sky130_fd_sc_hd__einvn_2
@@ -133,11 +147,8 @@ def deck(mode, events, run_at, stop):
         clr += [(start + high, 1), (start + high + CLR_WIDTH, 0)]
     coarse = ""
     if run_at:
-        train = [(run_at + 0.8e-9, 1), (run_at + 1.5e-9, 0)]
-        for k in range(CYCLES):
-            train += [(stop + k * 1.5e-9, 1), (stop + k * 1.5e-9 + 0.7e-9, 0)]
-        coarse = COARSE.format(run=pwl([(run_at, 1)], volts), stop=pwl(train, volts))
-        stop += CYCLES * 1.5e-9 + 0.5e-9
+        kick = [(run_at + 0.8e-9, 1), (run_at + 1.5e-9, 0)]
+        coarse = COARSE.format(run=pwl([(run_at, 1)], volts), stop=pwl(kick, volts))
     drive = EDGES.format(ins=pwl(ins, volts), inf=pwl(inf, volts), coarse=coarse)
     return FIXTURE.format(vdd="{vdd}", range_volts="{vdd}" if mode == "wide" else 0, detectors=detectors(bool(run_at)),
                           clr=pwl(clr, volts), drive=drive), stop
@@ -187,13 +198,14 @@ def tda(mode):
     t_ins = sim.first(waves["ins"], half, True, 7.5e-9)
     t_inf = sim.first(waves["inf"], half, True, 7.5e-9)
     ts, tf = (s12 - s0) / 12, (f12 - f0) / 12
+    backstop = s12 - t_ins
     if ts <= tf:
         raise sim.SimError(f"the fast chain is not faster: ts {ts * 1e12:.1f} ps, tf {tf * 1e12:.1f} ps")
 
     # The residue is SYNC - STOPOUT0 at the amplifier's pins less the 5.5 phase steps that
     # the STOPOUT replica stands for, the aperture of PD1 measured at this corner and the
     # copy of the STOP-to-PDCLK1 path, so the channel puts it in [0.5, 1.5) Tphi.
-    aperture = aperture_flips(waves, "pdclk1", "ph", "q1", 14e-9, "VCO1", CYCLES)[0]
+    aperture = pd_aperture("nbv")[0]
     clock = sim.first(waves["xtda.sclk"], half, True, 7.5e-9) - sim.first(waves["ins"], half, True, 7.5e-9)
     replica = REPLICA_STEPS * tphi + clock + aperture
 
@@ -226,7 +238,10 @@ def tda(mode):
     # Each point starts VCO1, arms its phase-0 edge two steps ahead and places STOP so that
     # SYNC - STOPOUT0 gives the residue; SYNC comes a slice delay after the armed edge, as
     # STOPOUT0 after STOP. The residue is then taken from SYNC and STOPOUT0 as they came.
-    high = armed + 0.7e-9 + 16 * ts
+    # Each point is read after its slowest case: the slow edge at the backstop, 12 stages
+    # on, with PD2's clock and decision after it. SYNC, and so STOPOUT0, comes within a
+    # slice delay of the armed edge.
+    high = armed + backstop + 0.8e-9
     period = high + 1.9e-9
     # The first point is run twice and its first run dropped: the buses, VCO1 and the
     # amplifier then start every measured point from the state that a conversion leaves.
@@ -237,12 +252,19 @@ def tda(mode):
     nodes = (["ins", "inf", "start2", "stop2", "pdclk2", "p20", "p21", "p22", "p23"] + [f"ph2{j}" for j in range(8)]
              + [f"xtda.e{k}" for k in range(1, 13)])
     waves = sim.run("tda_sweep", body, nodes, stop)
-    found, codes, vco2_steps, stages = [], [], [], []
+    found, codes, vco2_steps, stages, residues_all = [], [], [], [], []
     for start, _, _, high in events:
         t_ins = sim.first(waves["ins"], half, True, start)
         t_inf = sim.first(waves["inf"], half, True, start)
+        residues_all.append(residue(t_ins, t_inf))
         launch = sim.first(waves["start2"], half, True, start)
-        sample = sim.first(waves["pdclk2"], half, True, start)
+        clocks = sim.crossings(waves["pdclk2"], half, True, start, start + high - PD2_DECIDE)
+        if not clocks:
+            # PD2 was not clocked in time to decide before the read: the point has no code.
+            stages.append(None)
+            print(f"point residue_ps={residue(t_ins, t_inf) * 1e12:.3f} no PD2 decision before the read")
+            continue
+        sample = clocks[0]
         # The fine banks count up to their gate, which closes about when PD2 samples.
         bank_a = len(sim.crossings(waves["ph20"], half, True, launch - 0.2e-9, sample))
         bank_b = len(sim.crossings(waves["ph24"], half, True, launch - 0.2e-9, sample))
@@ -262,7 +284,7 @@ def tda(mode):
               f"a={bank_a} b={bank_b} reading={reading} code={codes[-1]} stage={stages[-1]} vco2_edges={len(edges)}")
 
     # The stages that the channel's residues of 0.5 to 1.5 phase steps use
-    inside = [k for r, k in zip(found, stages) if 0.5 * tphi <= r < 1.5 * tphi]
+    inside = [k for r, k in zip(residues_all, stages) if 0.5 * tphi <= r < 1.5 * tphi]
     if None in inside or not inside:
         raise sim.SimError("a residue inside 0.5 to 1.5 phase steps crossed over at no detecting stage")
     print(f"first_stage = {min(inside)}")
@@ -392,8 +414,9 @@ def timing(mode):
 
 # The instant after its clock at which a phase detector's decision flips, taken from a
 # VCO's own edges. A free-running VCO with its channel loads is sampled by four detectors
-# on a clkinv_4 clock whose 1.5 ns period slides the clock across the phase edges. The
-# flip lies where the mid-rail rising edge of a phase passes the clock plus the aperture.
+# on a clock through the control's STOP-to-PDCLK1 path (buf_2, nand2_2, clkinv_4), whose
+# 1.5 ns period slides the clock across the phase edges. The flip lies where the mid-rail
+# rising edge of a phase passes the clock plus the aperture.
 # The VCO's gate line comes from its own leg of the amplifier's mirror, copied from the
 # amplifier's netlist, since the whole amplifier would make the run ten times longer.
 VERNIER = """
@@ -406,11 +429,13 @@ vrun run0 0 pwl(0 0 1n 0 1.06n {vdd})
 xrun run0 0 0 vdd vdd run sky130_fd_sc_hd__buf_2
 xvco vdd 0 {line} run 0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 orata_vco
 vclock clock0 0 pulse(0 {vdd} 2.9n 50p 50p 0.7n 1.5n)
-xclock clock0 0 0 vdd vdd clk sky130_fd_sc_hd__clkinv_4
+xclockb clock0 0 0 vdd vdd clockb sky130_fd_sc_hd__buf_2
+xclockg clockb vdd 0 0 vdd vdd clockgn sky130_fd_sc_hd__nand2_2
+xclock clockgn 0 0 vdd vdd clk sky130_fd_sc_hd__clkinv_4
 cw clk 0 8f
 {detectors}
 """
-CYCLES = 50  # also the STOPs of the amplifier bench's setup run: with 25 its aperture at tt moved by 8.6 ps
+CYCLES = 50  # clocks of the aperture run: with 25 the amplifier bench's aperture at tt moved by 8.6 ps
 
 
 def mirror_leg(line):
@@ -436,7 +461,8 @@ def pd_aperture(line="nbv"):
         lines.append(f"cw{j} ph{j} 0 {4 if line == 'nbv' else 3}f")
     body = VERNIER.format(vdd="{vdd}", line=line, detectors="\n".join(lines), mirror=mirror_leg(line))
     nodes = ["clk"] + [f"ph{j}" for j in range(8)] + [f"q{j}" for j in range(4)]
-    waves = sim.run(f"aperture_{line}", body, nodes, 3.5e-9 + CYCLES * 1.5e-9, "5p")
+    # A 10 ps step moves the aperture at tt by 0.4 ps against 5 ps, a 20 ps step by 2.5 ps.
+    waves = sim.run(f"aperture_{line}", body, nodes, 3.5e-9 + CYCLES * 1.5e-9, "10p")
     return aperture_flips(waves, "clk", "ph", "q", 3.0e-9, line, CYCLES)
 
 
@@ -760,6 +786,7 @@ TIMING_INTERVAL = 6e-9  # four VCO1 periods at ss_cold
 WRAP_INTERVAL = 5e-9  # every wrap before STOP at ss_cold
 WINDOWS = {"fine": (0.5, 1.5), "wide": (0.4, 3.4)}
 POINTS_PER_CODE = {"fine": 4.5, "wide": 4.5}  # codes come out up to 20 % under ts - tf (fine at tt, wide at ss_cold)
+PD2_DECIDE = 0.4e-9  # PD2's outputs are valid 197 ps after its clock at tt and 312 ps at ss_cold
 VCO2_SETTLE = 0.7e-9  # VCO2 gives its first steady edge about 0.5 ns after RUN
 NOMINAL = Trim(n_min=7, n_max=13, n_th=15, pd_ofs=1)  # the linearity bench's trim at tt
 NOMINAL_LSB = {"fine": 17.4e-12, "wide": 71e-12}  # fine: the channel LSB at tt (linearity lsb_fit_ps); wide: no linearity run in wide mode yet

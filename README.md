@@ -58,6 +58,8 @@ The sign-off command `signoff` (installed on the machine) is a tool this project
 | Convert one interval at the typical corner, print the raw outputs and the code | `make convert INTERVAL=2.5n` |
 | Unit tests, `signoff run` on every configuration, then the pending list | `make test` |
 
+RANGE selects fine (low) or wide (high) mode and is a static setting: hold it for the whole shot. Switched 6.5 ns before a conversion, the amplifier's mirror had not settled and the slow stage came 18 % late in wide mode (Design failures, Simulation).
+
 `make convert` runs the whole channel in ngspice through `signoff sim` and prints the measured interval, the raw outputs and the assembled code with the nominal trim. `make review` runs the arming bench at the three corners, which is too long for CI.
 
 ## Layout of the repository

@@ -56,7 +56,9 @@ Each entry is a failure met while designing, its cause and the fix. Figures are 
 - **Sign-off took 70 minutes on 8 cores.** Every amplifier bench ran a 138 ns vernier of VCO2 and its detectors only to print where PD2 decides, swept 4.5 points a code, the jitter deck stepped its 4 ns transient at 1 ps, the linearity bench ran its vernier for 90 clock cycles, and the channel benches read 12 ns after STOP. Fix: the amplifier benches measure VCO2's step from its own edges in the sweep (alpha) and drop the vernier, the fine sweep takes 3.7 points a code, the jitter transient steps at 5 ps (0.46 LSB either way at tt), the vernier runs 50 cycles and reads come 10 ns after STOP. One amplifier run at one corner fell from 12.6 to about 7.5 minutes with eight runs side by side. With 3.5 points a code the mean code width moved by up to one point spacing over the number of codes in the window, about 7 % at tt (17.8 ps against 19.1 ps at 4.5 points).
 - **A 40 ps step cap moved the amplifier's range by 5 %.** With ORATA_TSTEP=40p the tda_fine setup gave 2.20 steps of range against 2.09 at 20 ps, and one channel conversion at 50 ps read a different phase near a wrap. The cap stays at 20 ps, which holds about 55 time points a nanosecond in the channel.
 - **Sweep too sparse for the channel's codes.** With PD1's aperture from a train of 25 STOPs (-8.1 ps at tt), the amplifier bench's codes at tt came out 15.3 ps wide against ts - tf = 19.1 ps, so its 3.7 points a ts - tf gave 2.99 points a code and the bench stopped on its own density check. Fix: 4.5 points a ts - tf in fine mode as in wide mode, and the train stays at 50 STOPs.
-- **Amplifier bench over its time limit in CI.** With VCO1, the control's slices and a 75 ns train of STOPs for PD1's aperture in the amplifier bench, its setup run took about 9 minutes and its sweep over 16 minutes with eight ngspice runs side by side, so the sign-off run stopped it at its 25 minutes before the sweep wrote its data, at every corner and sample (clean-clone CI run of commit de38817, stopped after 47 minutes). A train of 25 STOPs moved the aperture at tt by 8.6 ps against 50, so the train stays at 50. Fix: the amplifier benches have 60 minutes and linearity 100. Each ngspice run in that CI also spent several minutes loading the kit's models while eight ran at once.
+- **Amplifier bench over its time limit in CI.** With VCO1, the control's slices and a 75 ns train of STOPs for PD1's aperture in the amplifier bench, its setup run took about 9 minutes and its sweep over 16 minutes with eight ngspice runs side by side, so the sign-off run stopped it at its 25 minutes before the sweep wrote its data, at every corner and sample (clean-clone CI run of commit de38817, stopped after 47 minutes). A train of 25 STOPs moved the aperture at tt by 8.6 ps against 50, so the train stays at 50. Fix: the amplifier benches have 60 minutes and linearity 100. The time goes into the transients: under the sign-off's simulator settings ngspice reads the channel's 4,600 transistors in about 14 s and finds its operating point in about 66 s (one core, tt).
+- **Sign-off stopped at the CI's 7,200 s.** The CI run of commit b47ce86 spent 6,200 s on the sign-off's rows and was stopped at 7,200 s during the planted fault, which ran the amplifier bench again at three corners. Every one of the twenty amplifier runs (three corners, ten mismatch samples, four supply points, three wide) carried a 75 ns train of STOPs through the whole amplifier deck of about 1,900 transistors for PD1's aperture. Fix: the aperture comes from the vernier deck of VCO1 and PD1 (about 450 transistors) clocked through the control's own STOP-to-PDCLK1 cells, at a 10 ps step (0.4 ps from 5 ps at tt); the setup run keeps the single STOP whose kickback places the armed edge; the seven slices that are never armed lose their flip-flops, whose clocks stay low; the fault is aimed at a gain deck (tda_gain) of a few minutes; and the fine LSB at the two supply crossings is `make supply`.
+- **Mode switched during a run: the mirror had not settled.** A gain deck that switched RANGE 6.5 ns before its wide-mode edge pair, during CLR, gave a slow stage of 178.9 ps against 151.3 ps in fine mode, and G = 1.87 at tt; with RANGE static from the start the slow stage is 151.3 ps in both modes and G = 2.00. Fix: the gain deck holds two amplifiers, one a mode. RANGE is a static setting of the channel and is documented as such.
 
 ## Bias
 

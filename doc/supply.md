@@ -1,0 +1,21 @@
+# Fine LSB at the supply crossings
+
+The fine LSB goes as C V (1/Is - 1/If), and the bias sets Is by T/R alone, so the LSB is largest cold at the top of the supply range and smallest hot at the bottom. The wide LSB at these two points runs in CI (rows wide_lsb_cold_1v9 and wide_lsb_hot_1v7 of the project's configuration). The fine LSB there is the amplifier bench, tda_fine, on the schematic, run by
+
+    make supply
+
+which runs, one after the other,
+
+    signoff sim signoff/orata.toml tda_fine --corner ss_cold --samples 0 --at vdd=1.9 --out build/supply/ss_cold_1v9
+    signoff sim signoff/orata.toml tda_fine --corner ff_hot --samples 0 --at vdd=1.7 --out build/supply/ff_hot_1v7
+
+The limit is the fine LSB's, 10 to 30 ps, with the residue range and alpha printed beside it.
+
+| Point | Fine LSB | Range | G = ts/(ts - tf) | Stages used | alpha | PD1 aperture | Run |
+|---|---|---|---|---|---|---|---|
+| ss_cold, 1.9 V | 26.7 ps, met | 2.37 steps | 7.09 | 3 to 6 | 1.038 | -21.2 ps | first line, on the amplifier bench of this revision before each sweep point's read was timed from the backstop (about 0.5 ns later at ss_cold) |
+| ff_hot, 1.7 V | no value | 1.26 steps | 9.41 | | | 49.8 ps | second line, on the same bench |
+
+At ff_hot and 1.7 V the bench stops with "a residue inside 0.5 to 1.5 phase steps crossed over at no detecting stage": the amplifier's range is 1.26 phase steps, so residues from 1.26 to 1.5 steps reach the backstop with no decision. PD1's aperture there is 49.8 ps, 0.61 phase step, against 32.1 ps at ff_hot and 1.9 V, which moves the channel's residues up by 0.2 step. The row stands in signoff/pending as fine_lsb_supply.
+
+At ss_cold and 1.9 V the LSB is met, but G is 7.09 against 7.6 to 8.4 and alpha 1.038 against 0.98 to 1.02; the gain and alpha rows are held at the corners' own supplies only.
