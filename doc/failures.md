@@ -59,6 +59,7 @@ Each entry is a failure met while designing, its cause and the fix. Figures are 
 - **Amplifier bench over its time limit in CI.** With VCO1, the control's slices and a 75 ns train of STOPs for PD1's aperture in the amplifier bench, its setup run took about 9 minutes and its sweep over 16 minutes with eight ngspice runs side by side, so the sign-off run stopped it at its 25 minutes before the sweep wrote its data, at every corner and sample (clean-clone CI run of commit de38817, stopped after 47 minutes). A train of 25 STOPs moved the aperture at tt by 8.6 ps against 50, so the train stays at 50. Fix: the amplifier benches have 60 minutes and linearity 100. The time goes into the transients: under the sign-off's simulator settings ngspice reads the channel's 4,600 transistors in about 14 s and finds its operating point in about 66 s (one core, tt).
 - **Sign-off stopped at the CI's 7,200 s.** The CI run of commit b47ce86 spent 6,200 s on the sign-off's rows and was stopped at 7,200 s during the planted fault, which ran the amplifier bench again at three corners. Every one of the twenty amplifier runs (three corners, ten mismatch samples, four supply points, three wide) carried a 75 ns train of STOPs through the whole amplifier deck of about 1,900 transistors for PD1's aperture. Fix: the aperture comes from the vernier deck of VCO1 and PD1 (about 450 transistors) clocked through the control's own STOP-to-PDCLK1 cells, at a 10 ps step (0.4 ps from 5 ps at tt); the setup run keeps the single STOP whose kickback places the armed edge; the seven slices that are never armed lose their flip-flops, whose clocks stay low; the fault is aimed at a gain deck (tda_gain) of a few minutes; and the fine LSB at the two supply crossings is `make supply`.
 - **Mode switched during a run: the mirror had not settled.** A gain deck that switched RANGE 6.5 ns before its wide-mode edge pair, during CLR, gave a slow stage of 178.9 ps against 151.3 ps in fine mode, and G = 1.87 at tt; with RANGE static from the start the slow stage is 151.3 ps in both modes and G = 2.00. Fix: the gain deck holds two amplifiers, one a mode. RANGE is a static setting of the channel and is documented as such.
+- **Sweep points read before PD2 had decided at ss_cold.** Each point was read 0.7 ns plus 16 slow stages after its armed edge, but at ss_cold a crossover at stage 7 clocks PD2 only 4.27 ns after STOPOUT0, and PD2 needs about 0.3 ns more, so the last points of the window read PD2's previous state. The fine LSB at ss_cold was 24.6 ps that way; with every read timed from the slow chain's backstop, 12 stages on, plus 0.8 ns, and a point whose PD2 clock comes less than 0.4 ns before its read counted as having no code, it is 19.7 ps (signoff sim of this revision). A residue beyond the amplifier's range, which reaches neither a detector nor the backstop in time, now stops the bench with its reason instead of a missing-crossing error.
 
 ## Bias
 
