@@ -22,7 +22,7 @@ README.
      - serious
      - STOP2 is the crossover instant, the first stage where the fast edge leads. START2 is the
        leading edge through a stage-0 replica of the detector path.
-     - tda_fine: stair width ts/G and range. Met on the schematic: the fine LSB is 17.3, 24.6 and 16.2 ps at tt, ss_cold and ff_hot, and the range 1.97, 1.89 and 1.58 steps, with the amplifier in the channel's surroundings (run outside CI on this revision at each corner). STOP2 - START2 is flat within each stair since the grant of stage k passes the slow edge of stage k + 2.
+     - tda_fine: stair width ts/G and range. Met on the schematic: the fine LSB is 27.5, 19.7 and 15.5 ps at tt, ss_cold and ff_hot, and the range 2.00, 1.95 and 1.72 steps, with the amplifier in the channel's surroundings (clean-clone CI of commit 0338fc3). At ss_cold and ff_hot the sweep covers only part of the window (Design failures, Simulation). STOP2 - START2 is flat within each stair since the grant of stage k passes the slow edge of stage k + 2.
    * - R1
      - Arming the edge four steps after the reading leaves too little time for the latch, and
        SYNC comes a period late near a detector boundary.
@@ -41,7 +41,7 @@ README.
      - The range 12 ts/G falls short of the shifted residue window.
      - serious
      - The mirror ratio is set from simulated ts and tf (G = 8); Tphi = ts/1.5.
-     - tda_fine range_steps at every corner and in 10 mismatch samples. The range is 1.97, 1.89 and 1.58 steps at the three corners (run outside CI on this revision at each corner): 0.4 to 0.7 step less than before, since the window moved two stages on (C1). The ten mismatch samples have not been rerun on this revision outside CI; on commit 0d7fe03's circuit they gave 1.19 to 2.99 steps. Open in mismatch.
+     - tda_fine range_steps at every corner and in 10 mismatch samples. The range is 2.00, 1.95 and 1.72 steps at the three corners, and 1.07 to 2.70 steps in the ten mismatch samples at tt, under 1.5 in three of them; two samples give no value, as their PD1 aperture can't be measured (clean-clone CI of commit 0338fc3). Open in mismatch.
    * - R4
      - A first conversion 30 ns after a slow bias start-up is 6.7 LSB off.
      - serious
@@ -63,7 +63,7 @@ README.
      - One gain trimmed from two wraps leaves a falling step elsewhere.
      - serious
      - The trim search visits all eight wraps and takes the largest span.
-     - linearity min_step_lsb over eight pairs. The eight wraps span 5.39 to 6.39 codes at the three corners and the largest sets the gain. The code error after that trim is 0.39, 0.49 and 1.18 codes at tt, ss_cold and ff_hot, and the smallest step 2 codes (run outside CI on this revision at each corner). Met on the schematic, with the trim still found from the judged conversions (C7).
+     - linearity min_step_lsb over eight pairs. The eight wraps span 5.39 to 6.39 codes at the three corners and the largest sets the gain. The code error after that trim is 0.39, 5.48 and 0.45 codes at tt, ss_cold and ff_hot, and the smallest step 2, 3 and 2 codes (clean-clone CI of commit 0338fc3). At ss_cold one judged interval, 16 ps before a PD1 boundary, reads one phase step too many, as a late SYNC gives (C3). Open at ss_cold; the trim is still found from the judged conversions (C7).
    * - R8
      - A fine LSB fitted from five residues is off by up to 25 % (fine) and 67 % (wide).
      - serious
@@ -120,12 +120,12 @@ added P1 to P7. The status column gives the run that covers each case and what i
      - serious
      - The amplifier bench reproduces the channel around the amplifier and places its window
        from the measured aperture; a project row holds G within 8 +- 5 %.
-     - tda_fine now runs the amplifier in the channel's surroundings: VCO1 started and frozen by its own SYNC, SYNC and STOPOUT0 through slices of the control, PD1 sampling at STOP, and PD1's aperture measured at that corner from a vernier of VCO1 and PD1 clocked through the control's own STOP-to-PDCLK1 cells. It prints each stair, the first and last stage that the window uses and G = ts/(ts - tf); the rows gain_fine and gain_wide hold G at 8 +- 5 % and 2 +- 5 % from the gain deck tda_gain, one edge pair through an amplifier in each mode (7.97, 8.27 and 7.81 fine, 2.00, 2.07 and 2.03 wide at tt, ss_cold and ff_hot, signoff sim runs of this revision). With the STOPOUT replica two inverters shorter, the window uses stages 3 to 7, 3 to 8 and 4 to 9 at tt, ss_cold and ff_hot, and G is 7.93, 8.15 and 7.88 (run outside CI on this revision at each corner). In the channel a phase step now spans 5.64, 5.52 and 5.36 fine codes (linearity span_mean) against 5.93, 5.67 and 4.87 in the amplifier bench: within 5 % at tt and ss_cold, 10 % apart at ff_hot. Open at ff_hot for span_mean; the channel LSB is 17.4, 22.9 and 16.4 ps.
+     - tda_fine now runs the amplifier in the channel's surroundings: VCO1 started and frozen by its own SYNC, SYNC and STOPOUT0 through slices of the control, PD1 sampling at STOP, and PD1's aperture measured at that corner from a vernier of VCO1 and PD1 clocked through the control's own STOP-to-PDCLK1 cells. It prints each stair, the first and last stage that the window uses and G = ts/(ts - tf); the rows gain_fine and gain_wide hold G at 8 +- 5 % and 2 +- 5 % from the gain deck tda_gain, one edge pair through an amplifier in each mode (7.97, 8.27 and 7.81 fine, 2.00, 2.07 and 2.03 wide at tt, ss_cold and ff_hot, signoff sim runs of this revision). The window uses stages 3 to 7, 3 to 7 and 4 to 8 at tt, ss_cold and ff_hot (clean-clone CI of commit 0338fc3). In the channel a phase step spans 5.64, 5.95 and 4.59 fine codes (linearity span_mean) against 3.73, 7.02 and 5.08 in the amplifier bench: 34 %, 18 % and 11 % apart. Open: at tt the amplifier bench misses one code, and at ss_cold and ff_hot its sweep covers only part of the window. The channel LSB is 17.4, 19.1 and 15.9 ps.
    * - C2
      - VCO2's step drifts against the stairs, so PD2 decides at VCO2 edges.
      - serious
      - alpha = tau2/ts within +-2 % at every corner and +-3 % in every mismatch sample.
-     - tda_fine prints alpha, widest and missing codes, and the rows alpha and alpha_mismatch hold them. Alpha is 1.0095, 1.0235 and 1.0006 at tt, ss_cold and ff_hot (run outside CI on this revision at each corner), with no missing code. Open at ss_cold and in mismatch.
+     - tda_fine prints alpha, widest and missing codes, and the rows alpha and alpha_mismatch hold them. Alpha is 1.0137, 1.0277 and 0.9980 at tt, ss_cold and ff_hot, and 0.950 to 0.989 in the four mismatch samples that give a value (clean-clone CI of commit 0338fc3). At tt one code is missing: PD2 samples VCO2 within about 12 ps of one of its edges at stage 4. Open at tt (missing code), at ss_cold and in mismatch.
    * - C3
      - A slow PD1 decision near a boundary can arm the previous conversion's phase.
      - serious
@@ -158,7 +158,7 @@ added P1 to P7. The status column gives the run that covers each case and what i
      - CI takes 70 minutes on 8 cores against an aim of 30.
      - moderate
      - CPU budgets for a conversion and a bench run; block runs for calibration.
-     - .ci/run's printed wall time: 3,271 s on a clean clone of commit 0d7fe03. The clean-clone run of commit de38817 was stopped after 47 minutes: every amplifier bench ran past its 25-minute limit, with its setup run about 9 minutes and its sweep over 16 minutes while eight ngspice runs shared the machine. The limits are now 60 minutes for the amplifier benches and 100 for linearity. Open.
+     - .ci/run's wall time: 5,101 s on a clean clone of commit 0338fc3, 4,821 s of it in the sign-off's rows and 278 s in the planted fault (3,271 s for commit 0d7fe03; the CI of commit b47ce86 stopped at 7,200 s). PD1's aperture now comes from a vernier of about 450 transistors rather than a train of STOPs through the 1,900-transistor amplifier deck, the fault runs a gain deck of a few minutes, and the fine LSB at the supply crossings is `make supply`. A tda_fine run takes about 23 minutes with eight ngspice runs side by side, and a mismatch sample with a short range up to 35. Open: the aim is 30 minutes.
    * - P1
      - A completion gate costs about 185 ps, so with m = 6 the armed edge can pass at ss_cold.
      - serious
@@ -190,7 +190,7 @@ added P1 to P7. The status column gives the run that covers each case and what i
      - Tphi/K cannot agree with the stair width within 5 %.
      - moderate
      - The channel is judged on span_mean against tda_fine's codes a phase step.
-     - linearity prints span_mean and tda_fine codes_per_step: 5.64 against 5.93 at tt, 5.52 against 5.67 at ss_cold and 5.36 against 4.87 at ff_hot (run outside CI on this revision at each corner). Open at ff_hot, and not a row, since the two figures come from two benches.
+     - linearity prints span_mean and tda_fine codes_per_step: 5.64 against 3.73 at tt, 5.95 against 7.02 at ss_cold and 4.59 against 5.08 at ff_hot (clean-clone CI of commit 0338fc3). Open at every corner, and not a row, since the two figures come from two benches.
    * - P7
      - alpha of 4 % in a sample drifts half a stair over 12 stairs; the range target did not
        follow from the tolerances.

@@ -14,40 +14,39 @@ raw C1A C1B P1 C2A C2B P2 DONE HIT OVF ─► code assembly: CODE = K·E1 + (N_M
 
 ## Results
 
-All figures are from the transistor schematics (no layout is drawn yet), simulated in ngspice at the corners of the specification: tt (1.8 V, 25 C), ss_cold (ss, 1.7 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 105 C, low). Rows marked *bench* come from the project's bench functions run at each corner outside CI on the commit that added the arm completion gate (`python3 -m orata.bench NAME` with signoff's model header for that corner); rows marked *CI 0d7fe03* are from the clean-clone `.ci/run` of commit 0d7fe03 and have not been rerun since outside CI. Rows still open stand in `signoff/pending` with their reason.
+All figures are from the transistor schematics (no layout is drawn yet), simulated in ngspice at the corners of the specification: tt (1.8 V, 25 C), ss_cold (ss, 1.7 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 105 C, low). Rows marked *CI 0338fc3* come from the clean-clone `.ci/run` of commit 0338fc3; the others name their run. Rows still open stand in `signoff/pending` with their reason.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|
-| Fine LSB | 10 to 30 ps | 17.3 | 24.6 | 16.2 | tda_fine | bench | met (schematic) |
-| Residue range, fine mode | at least 1.5 steps | 1.97 | 1.89 | 1.58 | tda_fine | bench | met (schematic) |
-| Amplifier gain ts/(ts - tf), fine | 7.6 to 8.4 | 7.93 | 8.15 | 7.88 | tda_fine | bench | met (schematic) |
-| VCO2 step over stair (alpha) | 0.98 to 1.02 | 1.0095 | 1.0235 | 1.0006 | tda_fine | bench | open at ss_cold |
-| Stages the channel's residues use | | 3 to 7 | 3 to 8 | 4 to 9 | tda_fine | bench | |
-| Fine LSB at ss_cold 1.9 V and ff_hot 1.7 V | 10 to 30 ps | | no value: codes of 27.5 ps under three sweep points | no value: range 1.14 steps | tda_fine | bench | open |
-| Wide LSB | 40 to 120 ps | 88.4 | | | tda_wide | bench | met at tt (schematic) |
-| Wide LSB at ss_cold 1.9 V | 40 to 120 ps | | 134.9 | | tda_wide | bench | open |
-| Energy of one 50 ns shot, EN up to EN down | at most 100 pJ | 118.6 | | | energy | bench | open |
-| Current with EN low, ff_hot | at most 5 uA | | | 1.59 | leak | bench | met (schematic) |
-| First valid conversion after EN, ss_cold | at most 100 ns | | not valid: 5 LSB off | | wake | bench | open |
-| Channel LSB, phase step over the trimmed gain | 10 to 30 ps | 17.4 | 22.9 | 16.4 | linearity | bench | met (schematic) |
-| Code error after trim | at most 2 LSB | 0.39 | 0.49 | 1.18 | linearity | bench | met (schematic) |
-| Smallest step across the eight wraps | at least 0.5 LSB | 2 | 2 | 2 | linearity | bench | met (schematic) |
-| Fine codes a phase step, channel and amplifier bench | within 5 % | 5.64, 5.93 | 5.52, 5.67 | 5.36, 4.87 | linearity, tda_fine | bench | open at ff_hot |
-| Late or early SYNCs, STOP within 10 ps of a PD1 boundary | none | 0, 0 | 4, 0 | 0, 0 | arming | bench (ff_hot: signoff sim) | open at ss_cold |
-| Fine LSB, 10 mismatch samples at tt | 10 to 30 ps | 17.4 to 31.5 in five samples, no value in five | | | tda_fine | CI 0d7fe03 | open |
-| Residue range, 10 mismatch samples at tt | at least 1.5 steps | 1.19 to 2.99 | | | tda_fine | CI 0d7fe03 | open |
-| Wide LSB | 40 to 120 ps | 84.4 | 78.9 | 60.6 | tda_wide | CI 0d7fe03 | met (schematic) |
-| Amplifier gain, wide | 1.9 to 2.1 | 2.00 | 2.07 | 2.02 | tda_wide | CI 0d7fe03 (ts and tf) | met (schematic) |
-| First VCO period against steady | at most 5 % | 0.10 | 0.80 | -0.42 | wake | CI 0d7fe03 | met (schematic) |
-| Bias settled to 1 % from EN | at most 100 ns | 24.1 | 27.4 | 22.5 | wake | CI 0d7fe03 | met (schematic) |
-| First valid conversion after EN | at most 100 ns | 80.4 | not valid: 5 LSB off | 79.3 | wake | CI 0d7fe03 | open at ss_cold |
-| Energy of one 50 ns shot, EN up to EN down | at most 100 pJ | 117.5 | | | energy | CI 0d7fe03 | open |
-| Current with EN low | at most 0.5 uA (tt, ss_cold), 5 uA (ff_hot) | 0.075 | 0.0045 | 1.55 | leak | CI 0d7fe03 | met (schematic) |
-| Single-shot jitter, estimate from .noise | at most 0.7 LSB (stretch) | 0.46 | 0.32 | 0.56 | jitter | CI 0d7fe03 | met (stretch) |
+| Fine LSB | 10 to 30 ps | 27.5 | 19.7 | 15.5 | tda_fine | CI 0338fc3 | met (schematic) |
+| Residue range, fine mode | at least 1.5 steps | 2.00 | 1.95 | 1.72 | tda_fine | CI 0338fc3 | met (schematic) |
+| Missing codes in the fine window | none | 1 | 0 | 0 | tda_fine | CI 0338fc3 | open at tt |
+| VCO2 step over stair (alpha) | 0.98 to 1.02 | 1.0137 | 1.0277 | 0.9980 | tda_fine | CI 0338fc3 | open at ss_cold |
+| Stages the channel's residues use | | 3 to 7 | 3 to 7 | 4 to 8 | tda_fine | CI 0338fc3 | |
+| Amplifier gain ts/(ts - tf), fine | 7.6 to 8.4 | 7.97 | 8.27 | 7.81 | tda_gain | CI 0338fc3 | met (schematic) |
+| Amplifier gain, wide | 1.9 to 2.1 | 2.00 | 2.07 | 2.03 | tda_gain | CI 0338fc3 | met (schematic) |
+| Wide LSB | 40 to 120 ps | 132.8 | 171.5 | 63.7 | tda_wide | CI 0338fc3 | open at tt and ss_cold |
+| Wide range | at least 1.5 steps | 7.58 | 7.31 | 7.26 | tda_wide | CI 0338fc3 | met (schematic) |
+| Channel LSB, phase step over the trimmed gain | 10 to 30 ps | 17.4 | 19.1 | 15.9 | linearity | CI 0338fc3 | met (schematic) |
+| Code error after trim | at most 2 LSB | 0.39 | 5.48 | 0.45 | linearity | CI 0338fc3 | open at ss_cold |
+| Smallest step across the eight wraps | at least 0.5 LSB | 2 | 3 | 2 | linearity | CI 0338fc3 | met (schematic) |
+| Fine codes a phase step, channel (span_mean) and amplifier bench (codes_per_step) | within 5 % | 5.64, 3.73 | 5.95, 7.02 | 4.59, 5.08 | linearity, tda_fine | CI 0338fc3 | open |
+| First VCO period against steady | at most 5 % | -0.11 | 0.41 | -0.61 | wake | CI 0338fc3 | met (schematic) |
+| Bias settled to 1 % from EN | at most 100 ns | 24.1 | 27.4 | 22.4 | wake | CI 0338fc3 | met (schematic) |
+| First valid conversion after EN | at most 100 ns | 80.4 | not valid: 5 codes off | not valid: 2 codes off | wake | CI 0338fc3 | open |
+| Energy of one 50 ns shot, EN up to EN down | at most 100 pJ | 118.6 | | | energy | CI 0338fc3 | open |
+| Current with EN low | at most 0.5 uA (tt, ss_cold), 5 uA (ff_hot) | 0.074 | 0.0015 | 1.59 | leak | CI 0338fc3 | met (schematic) |
+| Single-shot jitter, estimate from .noise | at most 0.7 LSB (stretch) | 0.46 | 0.32 | 0.56 | jitter | CI 0338fc3 | met (stretch) |
+| Fine LSB, 10 mismatch samples at tt | 10 to 30 ps | 18.4 to 41.0 in four samples, no value in six | | | tda_fine | CI 0338fc3 | open |
+| Residue range, 10 mismatch samples at tt | at least 1.5 steps | 1.07 to 2.70, no value in two | | | tda_fine | CI 0338fc3 | open |
+| Alpha, 10 mismatch samples at tt | 0.97 to 1.03 | 0.950 to 0.989 in four samples | | | tda_fine | CI 0338fc3 | open |
+| Wide LSB at ss_cold 1.9 V and ff_hot 1.7 V | 40 to 120 ps | | 120.6 | 42.8 | tda_wide | CI 0338fc3 | open at ss_cold 1.9 V |
+| Fine LSB at ss_cold 1.9 V and ff_hot 1.7 V | 10 to 30 ps | | no value: codes of 22 ps under three sweep points | no value: range 1.26 steps | tda_fine | `make supply` on 0338fc3 | open |
+| Late or early SYNCs, STOP within 10 ps of a PD1 boundary | none | 0, 0 | 4, 0 | 0, 0 | arming | `make review` on commit b47ce86's circuit | open at ss_cold |
 
-The amplifier bench now runs the amplifier as the channel holds it: VCO1 is started for each point and frozen by its own SYNC, SYNC and STOPOUT0 come through slices of the control and their buses, PD1 samples VCO1 at STOP, and the residue is SYNC - STOPOUT0 less 5.5 phase steps, the copy of the STOP-to-PDCLK1 path and PD1's aperture measured at that corner. PD1's arm enable waits for all four comparators, and the edge armed is seven phase steps after the reading. The arming bench puts the armed edge 6.36 to 6.42 steps after the sample before a boundary and 7.22 to 7.37 after it at tt; at ss_cold, within 8 ps before the boundary, PD1 decides so slowly that the arm enable clocks the flip-flop itself, 1.2 steps late.
+The amplifier bench runs the amplifier as the channel holds it: VCO1 is started for each point and frozen by its own SYNC, SYNC and STOPOUT0 come through slices of the control and their buses, PD1 samples VCO1 at STOP, and the residue is SYNC - STOPOUT0 less 5.5 phase steps, the copy of the STOP-to-PDCLK1 path and PD1's aperture, measured at that corner on a vernier of VCO1 and PD1 clocked through the control's own cells. Each point is read after the slow chain's backstop plus 0.8 ns. The residues that SYNC and STOPOUT0 give lie about 28 ps under the planned ones at ss_cold and 12 ps over at ff_hot, so there the sweep covers the window from 0.5 to 1.33 phase steps and from 0.62 to 1.5 steps respectively (Design failures, Simulation). PD1's arm enable waits for all four comparators, and the edge armed is seven phase steps after the reading; at ss_cold, within 8 ps before a PD1 boundary, PD1 decides so slowly that a SYNC comes a phase step late, and one of linearity's judged intervals at ss_cold, 16 ps before a boundary, reads one phase step too many in the same way.
 
-The banks have ten bits, 644 ns of full scale at ff_hot. The clean-clone CI run of commit 0d7fe03 took 3,271 s of wall time on 8 cores, against an aim of 30 minutes. With the amplifier in the channel's surroundings each amplifier run is longer: the clean-clone run of commit de38817 was stopped after 47 minutes, with every amplifier bench over its 25-minute limit, so the rows above have no CI figures for that commit.
+The banks have ten bits, 644 ns of full scale at ff_hot. The clean-clone `.ci/run` of commit 0338fc3 took 5,101 s of wall time on 8 cores, 4,821 s of it in the sign-off's rows and 278 s in the planted fault, against an aim of 30 minutes. Its verdict was SIGNOFF FAIL, only because the missing code at tt was not yet listed in `signoff/pending`; it is listed now.
 
 ## Commands
 

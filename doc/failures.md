@@ -57,9 +57,10 @@ Each entry is a failure met while designing, its cause and the fix. Figures are 
 - **A 40 ps step cap moved the amplifier's range by 5 %.** With ORATA_TSTEP=40p the tda_fine setup gave 2.20 steps of range against 2.09 at 20 ps, and one channel conversion at 50 ps read a different phase near a wrap. The cap stays at 20 ps, which holds about 55 time points a nanosecond in the channel.
 - **Sweep too sparse for the channel's codes.** With PD1's aperture from a train of 25 STOPs (-8.1 ps at tt), the amplifier bench's codes at tt came out 15.3 ps wide against ts - tf = 19.1 ps, so its 3.7 points a ts - tf gave 2.99 points a code and the bench stopped on its own density check. Fix: 4.5 points a ts - tf in fine mode as in wide mode, and the train stays at 50 STOPs.
 - **Amplifier bench over its time limit in CI.** With VCO1, the control's slices and a 75 ns train of STOPs for PD1's aperture in the amplifier bench, its setup run took about 9 minutes and its sweep over 16 minutes with eight ngspice runs side by side, so the sign-off run stopped it at its 25 minutes before the sweep wrote its data, at every corner and sample (clean-clone CI run of commit de38817, stopped after 47 minutes). A train of 25 STOPs moved the aperture at tt by 8.6 ps against 50, so the train stays at 50. Fix: the amplifier benches have 60 minutes and linearity 100. The time goes into the transients: under the sign-off's simulator settings ngspice reads the channel's 4,600 transistors in about 14 s and finds its operating point in about 66 s (one core, tt).
-- **Sign-off stopped at the CI's 7,200 s.** The CI run of commit b47ce86 spent 6,200 s on the sign-off's rows and was stopped at 7,200 s during the planted fault, which ran the amplifier bench again at three corners. Every one of the twenty amplifier runs (three corners, ten mismatch samples, four supply points, three wide) carried a 75 ns train of STOPs through the whole amplifier deck of about 1,900 transistors for PD1's aperture. Fix: the aperture comes from the vernier deck of VCO1 and PD1 (about 450 transistors) clocked through the control's own STOP-to-PDCLK1 cells, at a 10 ps step (0.4 ps from 5 ps at tt); the setup run keeps the single STOP whose kickback places the armed edge; the seven slices that are never armed lose their flip-flops, whose clocks stay low; the fault is aimed at a gain deck (tda_gain) of a few minutes; and the fine LSB at the two supply crossings is `make supply`.
+- **Sign-off stopped at the CI's 7,200 s.** The CI run of commit b47ce86 spent 6,200 s on the sign-off's rows and was stopped at 7,200 s during the planted fault, which ran the amplifier bench again at three corners. Every one of the twenty amplifier runs (three corners, ten mismatch samples, four supply points, three wide) carried a 75 ns train of STOPs through the whole amplifier deck of about 1,900 transistors for PD1's aperture. Fix: the aperture comes from the vernier deck of VCO1 and PD1 (about 450 transistors) clocked through the control's own STOP-to-PDCLK1 cells, at a 10 ps step (0.4 ps from 5 ps at tt); the setup run keeps the single STOP whose kickback places the armed edge; the seven slices that are never armed lose their flip-flops, whose clocks stay low; the fault is aimed at a gain deck (tda_gain) of a few minutes; and the fine LSB at the two supply crossings is `make supply`. The clean-clone CI of commit 0338fc3 then took 5,101 s.
 - **Mode switched during a run: the mirror had not settled.** A gain deck that switched RANGE 6.5 ns before its wide-mode edge pair, during CLR, gave a slow stage of 178.9 ps against 151.3 ps in fine mode, and G = 1.87 at tt; with RANGE static from the start the slow stage is 151.3 ps in both modes and G = 2.00. Fix: the gain deck holds two amplifiers, one a mode. RANGE is a static setting of the channel and is documented as such.
 - **Sweep points read before PD2 had decided at ss_cold.** Each point was read 0.7 ns plus 16 slow stages after its armed edge, but at ss_cold a crossover at stage 7 clocks PD2 only 4.27 ns after STOPOUT0, and PD2 needs about 0.3 ns more, so the last points of the window read PD2's previous state. The fine LSB at ss_cold was 24.6 ps that way; with every read timed from the slow chain's backstop, 12 stages on, plus 0.8 ns, and a point whose PD2 clock comes less than 0.4 ns before its read counted as having no code, it is 19.7 ps (signoff sim of this revision). A residue beyond the amplifier's range, which reaches neither a detector nor the backstop in time, now stops the bench with its reason instead of a missing-crossing error.
+- **The sweep's residues miss part of the window at ss_cold and ff_hot.** Each point places STOP for a planned residue from the armed edge of the setup run, but the residues that SYNC and STOPOUT0 then give lie 26 to 31 ps under the plan at ss_cold, 3 to 6 ps under at tt and 10 to 13 ps over at ff_hot (signoff sim runs of this revision at each corner). So at ss_cold the sweep stops at 1.33 phase steps against the window's 1.5, and at ff_hot it starts at 0.62 against 0.5, and the fine LSB, the stages and alpha there come from the stairs inside the part covered. Not fixed yet: the offset is to be measured at each corner by a short run of two points before the sweep and taken off the plan.
 
 ## Bias
 

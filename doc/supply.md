@@ -9,13 +9,15 @@ which runs, one after the other,
     signoff sim signoff/orata.toml tda_fine --corner ss_cold --samples 0 --at vdd=1.9 --out build/supply/ss_cold_1v9
     signoff sim signoff/orata.toml tda_fine --corner ff_hot --samples 0 --at vdd=1.7 --out build/supply/ff_hot_1v7
 
-The limit is the fine LSB's, 10 to 30 ps, with the residue range and alpha printed beside it.
+The limit is the fine LSB's, 10 to 30 ps. Both points stand in signoff/pending as fine_lsb_supply.
 
-| Point | Fine LSB | Range | G = ts/(ts - tf) | Stages used | alpha | PD1 aperture | Run |
-|---|---|---|---|---|---|---|---|
-| ss_cold, 1.9 V | 26.7 ps, met | 2.37 steps | 7.09 | 3 to 6 | 1.038 | -21.2 ps | first line, on the amplifier bench of this revision before each sweep point's read was timed from the backstop (about 0.5 ns later at ss_cold) |
-| ff_hot, 1.7 V | no value | 1.26 steps | 9.41 | | | 49.8 ps | second line, on the same bench |
+| Point | Fine LSB | Range | G = ts/(ts - tf) | Stages used | PD1 aperture | Run |
+|---|---|---|---|---|---|---|
+| ss_cold, 1.9 V | no value: codes of 22 ps against 7.6 ps between points | 2.37 steps | 7.09 | 3 to 6 | -21.2 ps | first line, on commit 0338fc3 |
+| ss_cold, 1.9 V | 26.7 ps | 2.37 steps | 7.09 | 3 to 6 | -21.2 ps | first line, on the bench before each sweep point's read was timed from the backstop, so that the window's last points read PD2 before it had decided |
+| ff_hot, 1.7 V | no value: no crossover for residues above 1.26 steps | 1.26 steps | 9.41 | | 49.8 ps | second line, on commit 0338fc3 |
 
-At ff_hot and 1.7 V the bench stops with "a residue inside 0.5 to 1.5 phase steps crossed over at no detecting stage": the amplifier's range is 1.26 phase steps, so residues from 1.26 to 1.5 steps reach the backstop with no decision. PD1's aperture there is 49.8 ps, 0.61 phase step, against 32.1 ps at ff_hot and 1.9 V, which moves the channel's residues up by 0.2 step. The row stands in signoff/pending as fine_lsb_supply.
+At ss_cold and 1.9 V the sweep's points lie 7.6 ps apart on average inside the window, and the codes come out 22 ps wide, under the three points a code that the bench's LSB needs, so the bench gives no value; its points are set 6.3 ps apart (4.5 a ts - tf of 28.5 ps), and the residues that SYNC and STOPOUT0 give lie unevenly, 3.8 to 8.2 ps apart at the start of the sweep. G from the stage delays there is 7.09, against 7.6 to 8.4 at the corners' own supplies.
 
-At ss_cold and 1.9 V the LSB is met, but G is 7.09 against 7.6 to 8.4 and alpha 1.038 against 0.98 to 1.02; the gain and alpha rows are held at the corners' own supplies only.
+At ff_hot and 1.7 V the bench stops with "a residue inside 0.5 to 1.5 phase steps crossed over at no detecting stage": the amplifier's range is 1.26 phase steps, so residues from 1.26 to 1.5 steps reach the backstop with no decision. PD1's aperture there is 49.8 ps, 0.61 phase step, against 32.1 ps at ff_hot and 1.9 V, which moves the channel's residues up by 0.2 step.
+
