@@ -67,27 +67,7 @@ xpdclk1 stopgn 0 0 vdd vdd pdclk1 sky130_fd_sc_hd__clkinv_4
 varmen armen0 0 pwl({armen})
 xarmen armen0 0 0 vdd vdd armen sky130_fd_sc_hd__buf_2
 xph0 vdd 0 rstn hi ph0 hi armen lo nc0 syncbus orata_ctrl_phase
-xcount1 ph1 lo 0 0 vdd vdd nc1 sky130_fd_sc_hd__and2_1
-xarm1 ph1 lo armen 0 0 vdd vdd ncl1 sky130_fd_sc_hd__and3_1
-xdrive1 hi lo 0 0 vdd vdd syncbus sky130_fd_sc_hd__einvp_1
-xcount2 ph2 lo 0 0 vdd vdd nc2 sky130_fd_sc_hd__and2_1
-xarm2 ph2 lo armen 0 0 vdd vdd ncl2 sky130_fd_sc_hd__and3_1
-xdrive2 hi lo 0 0 vdd vdd syncbus sky130_fd_sc_hd__einvp_1
-xcount3 ph3 lo 0 0 vdd vdd nc3 sky130_fd_sc_hd__and2_1
-xarm3 ph3 lo armen 0 0 vdd vdd ncl3 sky130_fd_sc_hd__and3_1
-xdrive3 hi lo 0 0 vdd vdd syncbus sky130_fd_sc_hd__einvp_1
-xcount4 ph4 lo 0 0 vdd vdd nc4 sky130_fd_sc_hd__and2_1
-xarm4 ph4 lo armen 0 0 vdd vdd ncl4 sky130_fd_sc_hd__and3_1
-xdrive4 hi lo 0 0 vdd vdd syncbus sky130_fd_sc_hd__einvp_1
-xcount5 ph5 lo 0 0 vdd vdd nc5 sky130_fd_sc_hd__and2_1
-xarm5 ph5 lo armen 0 0 vdd vdd ncl5 sky130_fd_sc_hd__and3_1
-xdrive5 hi lo 0 0 vdd vdd syncbus sky130_fd_sc_hd__einvp_1
-xcount6 ph6 lo 0 0 vdd vdd nc6 sky130_fd_sc_hd__and2_1
-xarm6 ph6 lo armen 0 0 vdd vdd ncl6 sky130_fd_sc_hd__and3_1
-xdrive6 hi lo 0 0 vdd vdd syncbus sky130_fd_sc_hd__einvp_1
-xcount7 ph7 lo 0 0 vdd vdd nc7 sky130_fd_sc_hd__and2_1
-xarm7 ph7 lo armen 0 0 vdd vdd ncl7 sky130_fd_sc_hd__and3_1
-xdrive7 hi lo 0 0 vdd vdd syncbus sky130_fd_sc_hd__einvp_1
+{unarmed}
 xsync syncbus 0 0 vdd vdd inf sky130_fd_sc_hd__clkinv_2
 xsynckeep inf rst 0 0 vdd vdd syncbus sky130_fd_sc_hd__einvn_0
 xsyncpre lo rstn 0 0 vdd vdd syncbus sky130_fd_sc_hd__einvn_2
@@ -108,6 +88,11 @@ xfrz syncd lo 0 0 vdd vdd frz1 sky130_fd_sc_hd__or2_2
 cw_sync inf 0 6f
 cw_stopout0 ins 0 6f
 """
+
+
+UNARMED = "\n".join(f"xcount{j} ph{j} lo 0 0 vdd vdd nc{j} sky130_fd_sc_hd__and2_1\n"
+                     f"xarm{j} ph{j} lo armen 0 0 vdd vdd ncl{j} sky130_fd_sc_hd__and3_1\n"
+                     f"xdrive{j} hi lo 0 0 vdd vdd syncbus sky130_fd_sc_hd__einvp_1" for j in range(1, 8))
 
 
 def detectors(coarse, slices=False):
@@ -165,7 +150,7 @@ def surrounded(mode, events, stop):
         stops += [(t_stop, 1), (start + high, 0)]
         armen += [(t_armen, 1), (start + high, 0)]
         clr += [(start + high, 1), (start + high + CLR_WIDTH, 0)]
-    drive = SURROUNDINGS.format(run=pwl(run, volts), stop=pwl(stops, volts), armen=pwl(armen, volts))
+    drive = SURROUNDINGS.format(run=pwl(run, volts), stop=pwl(stops, volts), armen=pwl(armen, volts), unarmed=UNARMED)
     return FIXTURE.format(vdd="{vdd}", range_volts="{vdd}" if mode == "wide" else 0,
                           detectors=detectors(True, slices=True), clr=pwl(clr, volts), drive=drive), stop
 
