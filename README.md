@@ -57,9 +57,9 @@ The sign-off command `signoff` (installed on the machine) is a tool this project
 | Convert one interval at the typical corner, print the raw outputs and the code | `make convert INTERVAL=2.5n` |
 | Unit tests, `signoff run` on every configuration, then the pending list | `make test` |
 
-RANGE selects fine (low) or wide (high) mode and is a static setting: hold it for the whole shot. Switched 6.5 ns before a conversion, the amplifier's mirror had not settled and the slow stage came 18 % late in wide mode (Design failures, Simulation).
+RANGE selects fine (low) or wide (high) mode and is a static setting: hold it for the whole shot. Switched 6.5 ns before an edge pair into the amplifier, its mirror had not settled and the slow stage came 18 % late in wide mode (Design failures, Simulation).
 
-`make convert` runs the whole channel in ngspice through `signoff sim` and prints the measured interval, the raw outputs and the assembled code with the nominal trim. `make review` runs the arming bench at the three corners, which is too long for CI.
+`make convert` runs the whole channel in ngspice through `signoff sim` and prints the measured interval, the raw outputs and the assembled code with the nominal trim. `make review` runs the arming bench at the three corners, and `make supply` the fine amplifier bench at ss_cold with 1.9 V and ff_hot with 1.7 V (doc/supply.md); both are too long for CI.
 
 ## Layout of the repository
 
