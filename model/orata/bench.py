@@ -191,7 +191,7 @@ def tda(mode):
     # the STOPOUT replica stands for, the aperture of PD1 measured at this corner and the
     # copy of the STOP-to-PDCLK1 path, so the channel puts it in [0.5, 1.5) Tphi.
     aperture = pd_aperture("nbv")[0]
-    clock = sim.first(waves["xtda.sclk"], half, True, 7.5e-9) - sim.first(waves["ins"], half, True, 7.5e-9)
+    clock = sim.first(waves["xtda.sclk"], half, True, 7.5e-9) - t_ins
     replica = REPLICA_STEPS * tphi + clock + aperture
 
     def residue(ins, inf):
@@ -241,13 +241,14 @@ def tda(mode):
     for start, _, _, high in events:
         t_ins = sim.first(waves["ins"], half, True, start)
         t_inf = sim.first(waves["inf"], half, True, start)
-        residues_all.append(residue(t_ins, t_inf))
+        found_residue = residue(t_ins, t_inf)
+        residues_all.append(found_residue)
         launch = sim.first(waves["start2"], half, True, start)
         clocks = sim.crossings(waves["pdclk2"], half, True, start, start + high - PD2_DECIDE)
         if not clocks:
             # PD2 was not clocked in time to decide before the read: the point has no code.
             stages.append(None)
-            print(f"point residue_ps={residue(t_ins, t_inf) * 1e12:.3f} no PD2 decision before the read")
+            print(f"point residue_ps={found_residue * 1e12:.3f} no PD2 decision before the read")
             continue
         sample = clocks[0]
         # The fine banks count up to their gate, which closes about when PD2 samples.
@@ -255,7 +256,7 @@ def tda(mode):
         bank_b = len(sim.crossings(waves["ph24"], half, True, launch - 0.2e-9, sample))
         bits = [int(sim.value(waves[f"p2{j}"], start + high) > half) for j in range(4)]
         reading = phase(bits)
-        found.append(residue(t_ins, t_inf))
+        found.append(found_residue)
         codes.append(steps(bank_a, bank_b, reading, FINE_OFS))
         # VCO2's step from its steady edges, VCO2_SETTLE after its start
         edges = [edge for j in range(8) for edge in sim.crossings(waves[f"ph2{j}"], half, True, launch + VCO2_SETTLE, sample)]
