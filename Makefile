@@ -4,13 +4,17 @@ INTERVAL ?= 2.5n
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all convert unit signoff pending test review supply clean
+.PHONY: all layout convert unit signoff pending test review supply clean
 
-all: $(CORNERS:%=build/corners/%.spice)
+all: $(CORNERS:%=build/corners/%.spice) layout
 
 build/corners/%.spice: char/corner.py signoff/orata.limits.toml
 	@mkdir -p $(@D)
 	$(PYTHON) char/corner.py $* > $@
+
+# Drawn amplifier cells, one GDS each (doc/layout.md)
+layout:
+	$(PYTHON) layout/tda_core.py build/layout
 
 convert:
 	ORATA_INTERVAL=$(INTERVAL) signoff sim signoff/orata.toml convert --corner tt --samples 0

@@ -67,6 +67,7 @@ RANGE selects fine (low) or wide (high) mode and is a static setting: hold it fo
 |---|---|
 | cir/ | one SPICE subcircuit a block: orata_bias, orata_dcell (with orata_probe), orata_vco, orata_pd, orata_tda_core, orata_ctrl, orata_channel |
 | char/ | gm/ID and delay extraction decks behind the device sizes |
+| layout/ | the gdstk script that draws the amplifier core's cells (doc/layout.md) |
 | model/orata/ | code assembly, bench drivers and measurements (the behavioural model is not written yet) |
 | bench/ | plain ngspice decks run by signoff |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
