@@ -89,13 +89,19 @@ def mirrored(strip, axis, netmap):
 
 
 class Builder:
-    def __init__(self, name, strips, jumps, ports, track_order, width):
+    """Draws one row of strips between a VSS and a VDD rail, wired through met1 tracks in
+    the channel between the n and p rows. rows lists the nets of each track from the n side;
+    a net in edges runs to the cell's left or right side, and links add a contact on a
+    further net where a vertical wire already crosses its track."""
+
+    def __init__(self, name, strips, jumps, rows, width, edges=None, links=()):
         self.name = name
         self.strips = strips
         self.jumps = jumps
-        self.ports = ports
-        self.track_order = track_order
+        self.row_nets = rows
         self.width = width
+        self.edges = edges or {}
+        self.links = list(links)
         self.cell = gdstk.Cell(name)
 
     def box(self, layer, x0, y0, x1, y1):
@@ -136,30 +142,29 @@ class Builder:
         self.y_n = round_up(tap_top + reach["n"], 10)
         first = self.y_n + PAD_FAR + 220
         self.track_y = {net: first + row * TRACK_PITCH for net, row in tracks.items()}
-        rows = max(tracks.values(), default=0) + 1
-        self.y_p = first + (rows - 1) * TRACK_PITCH + 220 + PAD_FAR
+        self.y_p = first + (self.row_count - 1) * TRACK_PITCH + 220 + PAD_FAR
         self.height = round_up(self.y_p + reach["p"] + TAP_HEIGHT + (RAIL - TAP_HEIGHT) // 2, 10)
         self.top_tap = self.height - (RAIL - TAP_HEIGHT) // 2 - TAP_HEIGHT
 
     def assign_tracks(self):
         spans = {}
-        for strip in self.strips:
-            for index, (x, net) in enumerate(zip(strip.columns(), strip.nets)):
-                if self.route(strip, index) == "channel":
-                    low, high = spans.get(net, (x, x))
-                    spans[net] = (min(low, x), max(high, x))
+        points = [(x, net) for strip in self.strips
+                  for index, (x, net) in enumerate(zip(strip.columns(), strip.nets))
+                  if self.route(strip, index) == "channel"]
+        for x, net in points + self.links:
+            low, high = spans.get(net, (x, x))
+            spans[net] = (min(low, x), max(high, x))
         self.spans = spans
-        rows = {}
-        occupied = []
-        for net in self.track_order + sorted(set(spans) - set(self.track_order)):
-            if net not in spans:
-                continue
-            low, high = self.track_extent(net)
-            row = 0
-            while any(r == row and not (high + 140 <= a or b + 140 <= low) for r, a, b in occupied):
-                row += 1
-            occupied.append((row, low, high))
-            rows[net] = row
+        rows = {net: row for row, nets in enumerate(self.row_nets) for net in nets if net in spans}
+        missing = set(spans) - set(rows)
+        if missing:
+            raise SystemExit(f"{self.name}: no track for {sorted(missing)}")
+        for row, nets in enumerate(self.row_nets):
+            extents = sorted(self.track_extent(net) for net in nets if net in spans)
+            for (_, high), (low, _) in zip(extents, extents[1:]):
+                if low - high < 140:
+                    raise SystemExit(f"{self.name}: tracks overlap on row {row}")
+        self.row_count = len(self.row_nets)
         return rows
 
     def track_extent(self, net):
@@ -168,6 +173,11 @@ class Builder:
         if high - low < TRACK_SHORT:
             middle = (low + high) // 2
             low, high = middle - TRACK_SHORT // 2, middle + TRACK_SHORT // 2
+        side = self.edges.get(net, "")
+        if "left" in side:
+            low = 0
+        if "right" in side:
+            high = self.width
         return low, high
 
     def route(self, strip, index):
@@ -262,12 +272,13 @@ class Builder:
         for net, y in self.track_y.items():
             low, high = self.track_extent(net)
             self.box(MET1, low, y - TRACK_WIDTH // 2, high, y + TRACK_WIDTH // 2)
-        placed = set()
+        placed = set(self.links)
         for strip in self.strips:
             for index, (x, net) in enumerate(zip(strip.columns(), strip.nets)):
-                if self.route(strip, index) == "channel" and (x, net) not in placed:
+                if self.route(strip, index) == "channel":
                     placed.add((x, net))
-                    self.cut(MCON, x, self.track_y[net])
+        for x, net in placed:
+            self.cut(MCON, x, self.track_y[net])
 
     def check_columns(self):
         wires = []
@@ -283,16 +294,17 @@ class Builder:
                     if y - y2 < CUT + LI_WIDTH:
                         raise SystemExit(f"{self.name}: {net} and {net2} cross at x = {x} nm")
 
-    def labels(self):
+    def place(self, net):
         rails = {"VDD": self.top_tap + TAP_HEIGHT // 2, "VSS": self.bottom_tap + TAP_HEIGHT // 2}
-        for port in self.ports:
-            if port in rails:
-                x, y = self.width // 2, rails[port]
-            else:
-                low, high = self.track_extent(port)
-                x, y = (low + high) // 2, self.track_y[port]
-            self.cell.add(gdstk.Label(port, (x / 1000, y / 1000), layer=MET1_LABEL[0],
-                                      texttype=MET1_LABEL[1]))
+        if net in rails:
+            return self.width // 2, rails[net]
+        low, high = self.track_extent(net)
+        return (low + high) // 2, self.track_y[net]
+
+    def label(self, cell, text, net, offset=0):
+        x, y = self.place(net)
+        cell.add(gdstk.Label(text, ((x + offset) / 1000, y / 1000), layer=MET1_LABEL[0],
+                             texttype=MET1_LABEL[1]))
 
     def build(self):
         self.rows()
@@ -302,7 +314,6 @@ class Builder:
             self.strip(strip)
         self.jumpers()
         self.tracks()
-        self.labels()
         self.box(BOUNDARY, 0, 0, self.width, self.height)
         return self.cell
 
@@ -312,26 +323,36 @@ def round_up(value, step):
 
 
 # CELLS
+# Tracks of the delay cell from the n side. Each output leaves on the row where the next
+# cell's input enters, so slices abut into a chain. OUTN crosses to its exit row at the
+# gate of its probe.
+CELL_ROWS = [["INP", "OUTP"], ["INN", "OUTN_exit"], ["OUTN"], ["QP", "QN"], ["NB"], ["HOLD"], ["holdb"]]
+CELL_EDGES = {"INP": "left", "INN": "left", "OUTP": "right", "OUTN_exit": "right",
+              "NB": "left right", "HOLD": "left right"}
+CHAIN_STAGES = 3
+
+
+def probe_strips(x, net_in, net_out):
+    return [Strip("p", x, 420, ["VDD", net_in, net_out], [150], ["xp"]),
+            Strip("n", x, 420, ["VSS", net_in, net_out], [150], ["xn"])]
+
+
 def probe():
-    strips = [Strip("p", EDGE, 420, ["VDD", "A", "Y"], [150], ["xp"]),
-              Strip("n", EDGE, 420, ["VSS", "A", "Y"], [150], ["xn"])]
-    width = strips[0].right() + EDGE
-    return Builder("orata_probe", strips, [], ["VDD", "VSS", "A", "Y"], ["A", "Y"], width)
+    strips = probe_strips(EDGE, "A", "Y")
+    builder = Builder("orata_probe", strips, [], [["A"], ["Y"]], strips[0].right() + EDGE)
+    return builder, ["VDD", "VSS", "A", "Y"]
 
 
-def dcell():
+def delay_strips():
     # Side A from the left edge; the hold inverter sits on the centre line.
-    tail = Strip("n", 0, 3000, ["sa", "NB", "ta"], [500], ["xt_a"])
-    switch = Strip("n", 0, 2000, ["VSS", "holdb", "sa"], [150], ["xsn_a"])
-    switch.x = EDGE
-    tail.x = switch.right() + STRIP_GAP
+    switch = Strip("n", EDGE, 2000, ["VSS", "holdb", "sa"], [150], ["xsn_a"])
+    tail = Strip("n", switch.right() + STRIP_GAP, 3000, ["sa", "NB", "ta"], [500], ["xt_a"])
     inverter_n = Strip("n", tail.right() + STRIP_GAP, 1000, ["ta", "INP", "OUTN"], [150], ["xn_a"])
     dummy = Strip("n", inverter_n.right() + STRIP_GAP, 420, ["OUTN", "VSS", "VSS"], [150], ["xd_a"])
     inverter_p = Strip("p", inverter_n.x, 1000, ["upa", "INP", "OUTN"], [150], ["xp_a"])
     pull_up = Strip("p", dummy.x, 420, ["OUTN", "holdb", "VDD", "OUTP", "OUTN"], [150, 150],
                     ["xf_a", "xk_a"])
-    series = Strip("p", 0, 2000, ["VDD", "HOLD", "upa"], [150], ["xsp_a"])
-    series.x = tail.columns()[1] - COLUMN - 2 * COLUMN
+    series = Strip("p", tail.columns()[1] - 3 * COLUMN, 2000, ["VDD", "HOLD", "upa"], [150], ["xsp_a"])
     side_a = [switch, tail, inverter_n, dummy, series, inverter_p, pull_up]
     jumps_a = [("n", switch.right(), tail.x), ("n", tail.right(), inverter_n.x),
                ("p", series.right(), inverter_p.x)]
@@ -341,6 +362,7 @@ def dcell():
             Strip("n", hold_x, 420, ["VSS", "HOLD", "holdb"], [150], ["xih_n"])]
     axis = 2 * hold[0].columns()[1]
 
+    # Side B is side A mirrored, but for the gates of its hold pull-down and of its dummy.
     netmap = {"INP": "INN", "OUTN": "OUTP", "OUTP": "OUTN", "upa": "upb", "ta": "tb", "sa": "sb"}
     side_b = []
     for strip in side_a:
@@ -352,21 +374,72 @@ def dcell():
             other.nets[3] = "VDD"
         side_b.append(other)
     jumps_b = [(kind, axis - right, axis - left) for kind, left, right in jumps_a]
+    return side_a + hold + side_b, jumps_a + jumps_b, axis
 
-    ports = ["VDD", "VSS", "NB", "INP", "INN", "OUTP", "OUTN", "HOLD"]
-    order = ["INP", "INN", "OUTP", "OUTN", "NB", "HOLD", "holdb"]
-    return Builder("orata_dcell", side_a + hold + side_b, jumps_a + jumps_b, ports, order, axis)
+
+def dcell():
+    strips, jumps, width = delay_strips()
+    builder = Builder("orata_dcell", strips, jumps, CELL_ROWS, width, CELL_EDGES)
+    return builder, ["VDD", "VSS", "NB", "INP", "INN", "OUTP", "OUTN", "HOLD"]
+
+
+def slice_body():
+    strips, jumps, width = delay_strips()
+    probe_p = probe_strips(width - EDGE + STRIP_GAP, "OUTP", "QP")
+    probe_n = probe_strips(probe_p[0].right() + STRIP_GAP, "OUTN", "QN")
+    links = [(probe_n[0].columns()[1], "OUTN_exit")]
+    return Builder("tda_slice_body", strips + probe_p + probe_n, jumps, CELL_ROWS,
+                   probe_n[0].right() + EDGE, CELL_EDGES, links)
+
+
+def write(out, name, cells):
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    for cell in cells:
+        library.add(cell)
+    library.write_gds(out / f"{name}.gds")
 
 
 def main():
     out = Path(sys.argv[1] if len(sys.argv) > 1 else "build/layout")
     out.mkdir(parents=True, exist_ok=True)
+    sizes = {}
+
     for make in (probe, dcell):
-        builder = make()
-        library = gdstk.Library(unit=1e-6, precision=1e-9)
-        library.add(builder.build())
-        library.write_gds(out / f"{builder.name}.gds")
-        print(f"{builder.name}: {builder.width / 1000:.2f} x {builder.height / 1000:.2f} um")
+        builder, ports = make()
+        cell = builder.build()
+        for port in ports:
+            builder.label(cell, port, port)
+        write(out, builder.name, [cell])
+        sizes[builder.name] = builder
+
+    # SLICE AND CHAIN
+    body = slice_body()
+    body_cell = body.build()
+    ports = {"VDD": "VDD", "VSS": "VSS", "NB": "NB", "HOLD": "HOLD", "INP": "INP", "INN": "INN",
+             "OUTP": "OUTP", "OUTN": "OUTN", "QP": "QP", "QN": "QN"}
+    top = gdstk.Cell("orata_tda_slice")
+    top.add(gdstk.Reference(body_cell))
+    for text, net in ports.items():
+        body.label(top, text, net)
+    write(out, top.name, [top, body_cell])
+    sizes[top.name] = body
+
+    chain = gdstk.Cell("orata_tda_chain")
+    for stage in range(CHAIN_STAGES):
+        offset = stage * body.width
+        chain.add(gdstk.Reference(body_cell, (offset / 1000, 0)))
+        body.label(chain, f"QP{stage + 1}", "QP", offset)
+        body.label(chain, f"QN{stage + 1}", "QN", offset)
+    last = (CHAIN_STAGES - 1) * body.width
+    for text, net, offset in (("VDD", "VDD", 0), ("VSS", "VSS", 0), ("NB", "NB", 0),
+                              ("HOLD", "HOLD", 0), ("INP", "INP", 0), ("INN", "INN", 0),
+                              ("OUTP", "OUTP", last), ("OUTN", "OUTN_exit", last)):
+        body.label(chain, text, net, offset)
+    write(out, chain.name, [chain, body_cell])
+
+    for name, builder in sizes.items():
+        print(f"{name}: {builder.width / 1000:.2f} x {builder.height / 1000:.2f} um")
+    print(f"orata_tda_chain: {CHAIN_STAGES * body.width / 1000:.2f} x {body.height / 1000:.2f} um")
 
 
 if __name__ == "__main__":
