@@ -91,10 +91,10 @@ def mirrored(strip, axis, netmap):
 class Builder:
     """Draws one row of strips between a VSS and a VDD rail, wired through met1 tracks in
     the channel between the n and p rows. rows lists the nets of each track from the n side;
-    a net in edges runs to the cell's left or right side, and links add a contact on a
-    further net where a vertical wire already crosses its track."""
+    a net in edges runs to the cell's left or right side, links add a contact on a further
+    net where a vertical wire already crosses its track, and stretch lengthens a track."""
 
-    def __init__(self, name, strips, jumps, rows, width, edges=None, links=()):
+    def __init__(self, name, strips, jumps, rows, width, edges=None, links=(), stretch=()):
         self.name = name
         self.strips = strips
         self.jumps = jumps
@@ -102,6 +102,7 @@ class Builder:
         self.width = width
         self.edges = edges or {}
         self.links = list(links)
+        self.stretch = list(stretch)
         self.cell = gdstk.Cell(name)
 
     def box(self, layer, x0, y0, x1, y1):
@@ -151,7 +152,7 @@ class Builder:
         points = [(x, net) for strip in self.strips
                   for index, (x, net) in enumerate(zip(strip.columns(), strip.nets))
                   if self.route(strip, index) == "channel"]
-        for x, net in points + self.links:
+        for x, net in points + self.links + self.stretch:
             low, high = spans.get(net, (x, x))
             spans[net] = (min(low, x), max(high, x))
         self.spans = spans
@@ -324,11 +325,16 @@ def round_up(value, step):
 
 # CELLS
 # Tracks of the delay cell from the n side. Each output leaves on the row where the next
-# cell's input enters, so slices abut into a chain. OUTN crosses to its exit row at the
-# gate of its probe.
-CELL_ROWS = [["INP", "OUTP"], ["INN", "OUTN_exit"], ["OUTN"], ["QP", "QN"], ["NB"], ["HOLD"], ["holdb"]]
-CELL_EDGES = {"INP": "left", "INN": "left", "OUTP": "right", "OUTN_exit": "right",
-              "NB": "left right", "HOLD": "left right"}
+# cell's input enters, so slices abut into a chain, and it crosses to that row at the gate
+# of its probe. The two rails of a stage carry wires of equal length: the input consumed
+# on the near side and the output that starts further right are stretched to match.
+# HOLD keeps the switching rows off NB, and holdb keeps the two rails apart; both are
+# static while the chains run. A second HOLD track above OUTN gives it the shield that
+# OUTP has below.
+CELL_ROWS = [["NB"], ["HOLD"], ["OUTP"], ["INP", "OUTP_exit"], ["holdb", "QP", "QN"],
+             ["INN", "OUTN_exit"], ["OUTN"], ["HOLD_top"]]
+CELL_EDGES = {"INP": "left", "INN": "left", "OUTP_exit": "right", "OUTN_exit": "right",
+              "NB": "left right", "HOLD": "left right", "HOLD_top": "left right"}
 CHAIN_STAGES = 3
 
 
@@ -374,22 +380,29 @@ def delay_strips():
             other.nets[3] = "VDD"
         side_b.append(other)
     jumps_b = [(kind, axis - right, axis - left) for kind, left, right in jumps_a]
-    return side_a + hold + side_b, jumps_a + jumps_b, axis
+    strips = side_a + hold + side_b
+    stretch = [(min(columns(strips, "INN")), "INP"), (min(columns(strips, "OUTN")), "OUTP")]
+    shield = [(x, "HOLD_top") for x in columns([s for s in strips if s.kind == "p"], "HOLD")]
+    return strips, jumps_a + jumps_b, axis, stretch, shield
+
+
+def columns(strips, net):
+    return [x for strip in strips for x, name in zip(strip.columns(), strip.nets) if name == net]
 
 
 def dcell():
-    strips, jumps, width = delay_strips()
-    builder = Builder("orata_dcell", strips, jumps, CELL_ROWS, width, CELL_EDGES)
+    strips, jumps, width, stretch, shield = delay_strips()
+    builder = Builder("orata_dcell", strips, jumps, CELL_ROWS, width, CELL_EDGES, shield, stretch)
     return builder, ["VDD", "VSS", "NB", "INP", "INN", "OUTP", "OUTN", "HOLD"]
 
 
 def slice_body():
-    strips, jumps, width = delay_strips()
+    strips, jumps, width, stretch, shield = delay_strips()
     probe_p = probe_strips(width - EDGE + STRIP_GAP, "OUTP", "QP")
     probe_n = probe_strips(probe_p[0].right() + STRIP_GAP, "OUTN", "QN")
-    links = [(probe_n[0].columns()[1], "OUTN_exit")]
+    links = shield + [(probe_p[0].columns()[1], "OUTP_exit"), (probe_n[0].columns()[1], "OUTN_exit")]
     return Builder("tda_slice_body", strips + probe_p + probe_n, jumps, CELL_ROWS,
-                   probe_n[0].right() + EDGE, CELL_EDGES, links)
+                   probe_n[0].right() + EDGE, CELL_EDGES, links, stretch)
 
 
 def write(out, name, cells):
@@ -433,7 +446,7 @@ def main():
     last = (CHAIN_STAGES - 1) * body.width
     for text, net, offset in (("VDD", "VDD", 0), ("VSS", "VSS", 0), ("NB", "NB", 0),
                               ("HOLD", "HOLD", 0), ("INP", "INP", 0), ("INN", "INN", 0),
-                              ("OUTP", "OUTP", last), ("OUTN", "OUTN_exit", last)):
+                              ("OUTP", "OUTP_exit", last), ("OUTN", "OUTN_exit", last)):
         body.label(chain, text, net, offset)
     write(out, chain.name, [chain, body_cell])
 
