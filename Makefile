@@ -4,7 +4,7 @@ INTERVAL ?= 2.5n
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all layout convert unit signoff pending test review supply clean
+.PHONY: all layout layout-delay convert unit signoff pending test review supply clean
 
 all: $(CORNERS:%=build/corners/%.spice) layout
 
@@ -15,6 +15,12 @@ build/corners/%.spice: char/corner.py signoff/orata.limits.toml
 # Drawn amplifier cells, one GDS each (doc/layout.md)
 layout:
 	$(PYTHON) layout/tda_core.py build/layout
+
+# Stage delay of the drawn chain against its schematic at tt, one ngspice run
+layout-delay: layout build/corners/tt.spice
+	signoff extract signoff/orata_tda_core.toml orata_tda_chain
+	sed 's/orata_tda_chain/orata_tda_chain_drawn/' build/extracted/orata_tda_chain.spice > build/layout/orata_tda_chain_drawn.spice
+	ngspice -b layout/chain_delay.sp
 
 convert:
 	ORATA_INTERVAL=$(INTERVAL) signoff sim signoff/orata.toml convert --corner tt --samples 0
