@@ -18,12 +18,12 @@ LI = (67, 20)
 MCON = (67, 44)
 MET1 = (68, 20)
 MET1_LABEL = (68, 5)
-MET1_PIN = (68, 16)
+VIA1 = (68, 44)
+MET2 = (69, 20)
 BOUNDARY = (235, 4)
 
 # RULES, in nm, as the kit's Magic deck names them
 CUT = 170  # licon.1, mcon.1
-CUT_SPACE = 170  # licon.2
 DIFF_CUT_SIDE = 60  # licon.5c
 TAP_CUT_END = 120  # licon.7
 POLY_CUT = 50  # licon.8
@@ -33,6 +33,9 @@ LI_WIDTH = 170  # li.1, li.3
 MCON_PITCH = 360  # mcon.1 + mcon.2
 MET1_CUT = 30  # m1.4
 MET1_CUT_END = 60  # m1.5
+VIA = 150  # via.1a
+VIA_MET = 55  # via.4a, m2.4
+VIA_MET_END = 85  # via.5a, m2.5
 GATE_CUT = 105  # licon.11 is 55: the gap below keeps a diffusion contact off the gate
 POLY_OVERHANG = 130  # poly.8
 PAD_GAP = 250  # licon.9 with psdm.5a asks 235 from a poly contact to p diffusion
@@ -81,22 +84,17 @@ class Strip:
         return self.columns()[-1]
 
 
-def mirrored(strip, axis, netmap):
-    xs = strip.columns()
-    return Strip(strip.kind, axis - xs[-1], strip.width,
-                 [netmap.get(net, net) for net in reversed(strip.nets)],
-                 list(reversed(strip.lengths)), list(reversed(strip.names)))
-
-
 class Builder:
     """Draws one row of strips between a VSS and a VDD rail, wired through met1 tracks in
     the channel between the n and p rows. rows lists the nets of each track from the n side;
     a net in edges runs to the cell's left or right side, links add a contact on a further
     net where a vertical wire already crosses its track, and stretch lengthens a track."""
 
-    def __init__(self, name, strips, jumps, rows, width, edges=None, links=(), stretch=()):
+    def __init__(self, name, strips, jumps, rows, width, edges=None, links=(), stretch=(),
+                 frame=()):
         self.name = name
         self.strips = strips
+        self.frame = list(frame)  # further strips that size the rows, for a twin cell
         self.jumps = jumps
         self.row_nets = rows
         self.width = width
@@ -125,9 +123,10 @@ class Builder:
 
     # ROWS AND RAILS
     def rows(self):
-        wide = {k: max([s.width for s in self.strips if s.kind == k], default=0) for k in "pn"}
+        sizing = self.strips + self.frame
+        wide = {k: max([s.width for s in sizing if s.kind == k], default=0) for k in "pn"}
         reach = {k: wide[k] + POLY_OVERHANG for k in "pn"}
-        for strip in self.strips:
+        for strip in sizing:
             rail = "VDD" if strip.kind == "p" else "VSS"
             gates = strip.nets[1::2]
             if rail in gates:
@@ -136,7 +135,6 @@ class Builder:
             strip_widths = [s.width for s in self.strips if s.kind == kind]
             reach[kind] = max(reach[kind], max(strip_widths) + 2 * LI_WIDTH + LI_WIDTH)
         reach = {k: max(reach[k], wide[k] + DIFF_SPACE + 30) for k in "pn"}
-        self.far = reach
         tracks = self.assign_tracks()
         self.bottom_tap = (RAIL - TAP_HEIGHT) // 2
         tap_top = self.bottom_tap + TAP_HEIGHT
@@ -324,17 +322,14 @@ def round_up(value, step):
 
 
 # CELLS
-# Tracks of the delay cell from the n side. Each output leaves on the row where the next
-# cell's input enters, so slices abut into a chain, and it crosses to that row at the gate
-# of its probe. The two rails of a stage carry wires of equal length: the input consumed
-# on the near side and the output that starts further right are stretched to match.
-# HOLD keeps the switching rows off NB, and holdb keeps the two rails apart; both are
-# static while the chains run. A second HOLD track above OUTN gives it the shield that
-# OUTP has below.
-CELL_ROWS = [["NB"], ["HOLD"], ["OUTP"], ["INP", "OUTP_exit"], ["holdb", "QP", "QN"],
-             ["INN", "OUTN_exit"], ["OUTN"], ["HOLD_top"]]
-CELL_EDGES = {"INP": "left", "INN": "left", "OUTP_exit": "right", "OUTN_exit": "right",
-              "NB": "left right", "HOLD": "left right", "HOLD_top": "left right"}
+# Tracks of one side of the delay cell, from the n side. The input enters from the left and
+# the output leaves to the right on one row, so a flipped slice takes it straight on. Side B
+# is side A mirrored about the VDD rail between them.
+SIDE_ROWS = [["NB"], ["holdb", "QN"], ["INP", "OUTN_exit"], ["OUTN"], ["OUTP"], ["HOLD"]]
+SIDE_EDGES = {"INP": "left", "OUTN_exit": "right", "NB": "left right", "HOLD": "left right"}
+SIDE_B = {"INP": "INN", "OUTN": "OUTP", "OUTP": "OUTN", "OUTN_exit": "OUTP_exit", "QN": "QP",
+          "upa": "upb", "ta": "tb", "sa": "sb"}
+STRAP_STEP = 460  # between met2 straps
 CHAIN_STAGES = 3
 
 
@@ -349,60 +344,110 @@ def probe():
     return builder, ["VDD", "VSS", "A", "Y"]
 
 
-def delay_strips():
-    # Side A from the left edge; the hold inverter sits on the centre line.
-    switch = Strip("n", EDGE, 2000, ["VSS", "holdb", "sa"], [150], ["xsn_a"])
+def side_a(with_probe):
+    hold = [Strip("p", EDGE, 420, ["VDD", "HOLD", "holdb"], [150], ["xih_p"]),
+            Strip("n", EDGE, 420, ["VSS", "HOLD", "holdb"], [150], ["xih_n"])]
+    switch = Strip("n", hold[1].right() + STRIP_GAP, 2000, ["VSS", "holdb", "sa"], [150], ["xsn_a"])
     tail = Strip("n", switch.right() + STRIP_GAP, 3000, ["sa", "NB", "ta"], [500], ["xt_a"])
     inverter_n = Strip("n", tail.right() + STRIP_GAP, 1000, ["ta", "INP", "OUTN"], [150], ["xn_a"])
     dummy = Strip("n", inverter_n.right() + STRIP_GAP, 420, ["OUTN", "VSS", "VSS"], [150], ["xd_a"])
     inverter_p = Strip("p", inverter_n.x, 1000, ["upa", "INP", "OUTN"], [150], ["xp_a"])
+    series = Strip("p", inverter_p.x - STRIP_GAP - 2 * COLUMN, 2000, ["VDD", "HOLD", "upa"], [150],
+                   ["xsp_a"])
     pull_up = Strip("p", dummy.x, 420, ["OUTN", "holdb", "VDD", "OUTP", "OUTN"], [150, 150],
                     ["xf_a", "xk_a"])
-    series = Strip("p", tail.columns()[1] - 3 * COLUMN, 2000, ["VDD", "HOLD", "upa"], [150], ["xsp_a"])
-    side_a = [switch, tail, inverter_n, dummy, series, inverter_p, pull_up]
-    jumps_a = [("n", switch.right(), tail.x), ("n", tail.right(), inverter_n.x),
-               ("p", series.right(), inverter_p.x)]
-
-    hold_x = pull_up.right() + STRIP_GAP
-    hold = [Strip("p", hold_x, 420, ["VDD", "HOLD", "holdb"], [150], ["xih_p"]),
-            Strip("n", hold_x, 420, ["VSS", "HOLD", "holdb"], [150], ["xih_n"])]
-    axis = 2 * hold[0].columns()[1]
-
-    # Side B is side A mirrored, but for the gates of its hold pull-down and of its dummy.
-    netmap = {"INP": "INN", "OUTN": "OUTP", "OUTP": "OUTN", "upa": "upb", "ta": "tb", "sa": "sb"}
-    side_b = []
-    for strip in side_a:
-        other = mirrored(strip, axis, netmap)
-        other.names = [name.replace("_a", "_b") for name in other.names]
-        if strip is dummy:
-            other.nets[1] = "HOLD"
-        if strip is pull_up:
-            other.nets[3] = "VDD"
-        side_b.append(other)
-    jumps_b = [(kind, axis - right, axis - left) for kind, left, right in jumps_a]
-    strips = side_a + hold + side_b
-    stretch = [(min(columns(strips, "INN")), "INP"), (min(columns(strips, "OUTN")), "OUTP")]
-    shield = [(x, "HOLD_top") for x in columns([s for s in strips if s.kind == "p"], "HOLD")]
-    return strips, jumps_a + jumps_b, axis, stretch, shield
+    strips = [switch, tail, inverter_n, dummy, series, inverter_p, pull_up]
+    jumps = [("n", switch.right(), tail.x), ("n", tail.right(), inverter_n.x),
+             ("p", series.right(), inverter_p.x)]
+    width = pull_up.right() + EDGE
+    if with_probe:
+        strips += probe_strips(pull_up.right() + STRIP_GAP, "OUTN", "QN")
+        width = strips[-1].right() + EDGE
+    keeper = pull_up.columns()[3]
+    straps = {"NB": tail.columns()[1], "HOLD": tail.columns()[1] + STRAP_STEP,
+              "holdb": switch.columns()[1] + STRAP_STEP, "OUTN": keeper - 2 * STRAP_STEP,
+              "OUTP": keeper + STRAP_STEP // 2, "VSS": EDGE}
+    return hold, strips, jumps, width, (dummy.x, "OUTN_exit"), straps
 
 
-def columns(strips, net):
-    return [x for strip in strips for x, name in zip(strip.columns(), strip.nets) if name == net]
+def side_builders(name, with_probe):
+    """The two sides of a delay cell, each wired in its own channel; the hold inverter is on
+    side A alone, and side B is sized as if it were there too."""
+    hold, strips, jumps, width, exit_link, straps = side_a(with_probe)
+    # A strap lands on the same net on both sides, so both tracks reach its place.
+    landings = [(x, net) for net, x in straps.items() if net != "VSS"]
+    side = Builder(f"{name}_a", hold + strips, jumps, SIDE_ROWS, width, SIDE_EDGES,
+                   [exit_link], landings)
+
+    def other(net):
+        return SIDE_B.get(net, net)
+
+    strips_b = []
+    for strip in strips:
+        nets = [other(net) for net in strip.nets]
+        if strip.names == ["xd_a"]:
+            nets[1] = "HOLD"
+        if strip.names == ["xf_a", "xk_a"]:
+            nets[1] = "VDD"
+        strips_b.append(Strip(strip.kind, strip.x, strip.width, nets, strip.lengths,
+                              [name.replace("_a", "_b") for name in strip.names]))
+    rows_b = [[other(net) for net in row] for row in SIDE_ROWS]
+    edges_b = {other(net): side for net, side in SIDE_EDGES.items()}
+    mirror = Builder(f"{name}_b", strips_b, jumps, rows_b, width, edges_b,
+                     [(exit_link[0], other(exit_link[1]))], landings, hold)
+    return side, mirror, straps
 
 
-def dcell():
-    strips, jumps, width, stretch, shield = delay_strips()
-    builder = Builder("orata_dcell", strips, jumps, CELL_ROWS, width, CELL_EDGES, shield, stretch)
-    return builder, ["VDD", "VSS", "NB", "INP", "INN", "OUTP", "OUTN", "HOLD"]
+def strap(cell, x, low, high):
+    for y in (low, high):
+        cell.add(gdstk.rectangle(((x - VIA // 2 - VIA_MET_END) / 1000, (y - VIA // 2 - VIA_MET) / 1000),
+                                 ((x + VIA // 2 + VIA_MET_END) / 1000, (y + VIA // 2 + VIA_MET) / 1000),
+                                 layer=MET1[0], datatype=MET1[1]))
+        cell.add(gdstk.rectangle(((x - VIA // 2) / 1000, (y - VIA // 2) / 1000),
+                                 ((x + VIA // 2) / 1000, (y + VIA // 2) / 1000),
+                                 layer=VIA1[0], datatype=VIA1[1]))
+    cell.add(gdstk.rectangle(((x - VIA // 2 - VIA_MET) / 1000, (low - VIA // 2 - VIA_MET_END) / 1000),
+                             ((x + VIA // 2 + VIA_MET) / 1000, (high + VIA // 2 + VIA_MET_END) / 1000),
+                             layer=MET2[0], datatype=MET2[1]))
 
 
-def slice_body():
-    strips, jumps, width, stretch, shield = delay_strips()
-    probe_p = probe_strips(width - EDGE + STRIP_GAP, "OUTP", "QP")
-    probe_n = probe_strips(probe_p[0].right() + STRIP_GAP, "OUTN", "QN")
-    links = shield + [(probe_p[0].columns()[1], "OUTP_exit"), (probe_n[0].columns()[1], "OUTN_exit")]
-    return Builder("tda_slice_body", strips + probe_p + probe_n, jumps, CELL_ROWS,
-                   probe_n[0].right() + EDGE, CELL_EDGES, links, stretch)
+class DelayCell:
+    """Side A below the shared VDD rail, side B mirrored above it, and the met2 straps that
+    join the nets of both sides."""
+
+    def __init__(self, name, with_probe):
+        self.side, self.mirror, straps = side_builders(name, with_probe)
+        cell_a, cell_b = self.side.build(), self.mirror.build()
+        self.axis = self.side.height - RAIL // 2
+        self.width = self.side.width
+        self.height = 2 * self.axis
+        self.cell = gdstk.Cell(name)
+        self.cells = [self.cell, cell_a, cell_b]
+        self.cell.add(gdstk.Reference(cell_a))
+        self.cell.add(gdstk.Reference(cell_b, (0, self.height / 1000), x_reflection=True))
+        for net, x in straps.items():
+            if net == "VSS":
+                low, high = RAIL // 2, self.height - RAIL // 2
+            else:
+                low, high = self.side.track_y[net], self.height - self.mirror.track_y[net]
+            strap(self.cell, x, low, high)
+
+    def place(self, net, flipped=False):
+        if net in ("VDD",):
+            x, y = self.width // 2, self.axis
+        elif net in ("VSS",):
+            x, y = self.width // 2, RAIL // 2
+        elif net in self.side.track_y:
+            x, y = self.side.place(net)
+        else:
+            x, y = self.mirror.place(net)
+            y = self.height - y
+        return x, (self.height - y if flipped else y)
+
+    def label(self, cell, text, net, offset=0, flipped=False):
+        x, y = self.place(net, flipped)
+        cell.add(gdstk.Label(text, ((x + offset) / 1000, y / 1000), layer=MET1_LABEL[0],
+                             texttype=MET1_LABEL[1]))
 
 
 def write(out, name, cells):
@@ -417,42 +462,50 @@ def main():
     out.mkdir(parents=True, exist_ok=True)
     sizes = {}
 
-    for make in (probe, dcell):
-        builder, ports = make()
-        cell = builder.build()
-        for port in ports:
-            builder.label(cell, port, port)
-        write(out, builder.name, [cell])
-        sizes[builder.name] = builder
+    builder, ports = probe()
+    cell = builder.build()
+    for port in ports:
+        builder.label(cell, port, port)
+    write(out, builder.name, [cell])
+    sizes[builder.name] = (builder.width, builder.height)
+
+    dcell = DelayCell("orata_dcell", False)
+    for port in ("VDD", "VSS", "NB", "HOLD", "INP", "INN", "OUTP", "OUTN"):
+        dcell.label(dcell.cell, port, port)
+    write(out, "orata_dcell", dcell.cells)
+    sizes["orata_dcell"] = (dcell.width, dcell.height)
 
     # SLICE AND CHAIN
-    body = slice_body()
-    body_cell = body.build()
-    ports = {"VDD": "VDD", "VSS": "VSS", "NB": "NB", "HOLD": "HOLD", "INP": "INP", "INN": "INN",
-             "OUTP": "OUTP", "OUTN": "OUTN", "QP": "QP", "QN": "QN"}
+    # Every other slice is flipped about its VDD rail, so each side's output runs straight
+    # into the input of the same side of the next slice.
+    body = DelayCell("tda_slice_body", True)
+    ports = ("VDD", "VSS", "NB", "HOLD", "INP", "INN", "OUTP", "OUTN", "QP", "QN")
     top = gdstk.Cell("orata_tda_slice")
-    top.add(gdstk.Reference(body_cell))
-    for text, net in ports.items():
-        body.label(top, text, net)
-    write(out, top.name, [top, body_cell])
-    sizes[top.name] = body
+    top.add(gdstk.Reference(body.cell))
+    for port in ports:
+        body.label(top, port, port)
+    write(out, top.name, [top] + body.cells)
+    sizes[top.name] = (body.width, body.height)
 
     chain = gdstk.Cell("orata_tda_chain")
     for stage in range(CHAIN_STAGES):
-        offset = stage * body.width
-        chain.add(gdstk.Reference(body_cell, (offset / 1000, 0)))
-        body.label(chain, f"QP{stage + 1}", "QP", offset)
-        body.label(chain, f"QN{stage + 1}", "QN", offset)
+        offset, flipped = stage * body.width, stage % 2 == 1
+        if flipped:
+            chain.add(gdstk.Reference(body.cell, (offset / 1000, body.height / 1000), x_reflection=True))
+        else:
+            chain.add(gdstk.Reference(body.cell, (offset / 1000, 0)))
+        body.label(chain, f"QP{stage + 1}", "QP", offset, flipped)
+        body.label(chain, f"QN{stage + 1}", "QN", offset, flipped)
     last = (CHAIN_STAGES - 1) * body.width
     for text, net, offset in (("VDD", "VDD", 0), ("VSS", "VSS", 0), ("NB", "NB", 0),
                               ("HOLD", "HOLD", 0), ("INP", "INP", 0), ("INN", "INN", 0),
                               ("OUTP", "OUTP_exit", last), ("OUTN", "OUTN_exit", last)):
-        body.label(chain, text, net, offset)
-    write(out, chain.name, [chain, body_cell])
+        body.label(chain, text, net, offset, (CHAIN_STAGES - 1) % 2 == 1 and offset == last)
+    write(out, chain.name, [chain] + body.cells)
+    sizes[chain.name] = (CHAIN_STAGES * body.width, body.height)
 
-    for name, builder in sizes.items():
-        print(f"{name}: {builder.width / 1000:.2f} x {builder.height / 1000:.2f} um")
-    print(f"orata_tda_chain: {CHAIN_STAGES * body.width / 1000:.2f} x {body.height / 1000:.2f} um")
+    for name, (width, height) in sizes.items():
+        print(f"{name}: {width / 1000:.2f} x {height / 1000:.2f} um")
 
 
 if __name__ == "__main__":
