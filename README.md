@@ -14,7 +14,7 @@ raw C1A C1B P1 C2A C2B P2 DONE HIT OVF ─► code assembly: CODE = K·E1 + (N_M
 
 ## Results
 
-All figures are from the transistor schematics (no layout is drawn yet), simulated in ngspice at the corners of the specification: tt (1.8 V, 25 C), ss_cold (ss, 1.7 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 105 C, low). Rows marked *CI 0338fc3* come from the clean-clone `.ci/run` of commit 0338fc3; the others name their run. Rows still open stand in `signoff/pending` with their reason.
+All figures are from the transistor schematics (only the amplifier chain's leaf cells are drawn so far, doc/layout.md), simulated in ngspice at the corners of the specification: tt (1.8 V, 25 C), ss_cold (ss, 1.7 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 105 C, low). Rows marked *CI 0338fc3* come from the clean-clone `.ci/run` of commit 0338fc3; the others name their run. Rows still open stand in `signoff/pending` with their reason.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|
@@ -56,6 +56,8 @@ The sign-off command `signoff` (installed on the machine) is a tool this project
 |---|---|
 | Convert one interval at the typical corner, print the raw outputs and the code | `make convert INTERVAL=2.5n` |
 | Unit tests, `signoff run` on every configuration, then the pending list | `make test` |
+| Draw the amplifier core's cells into build/layout | `make layout` |
+| Stage delay of the drawn chain against its schematic at tt | `make layout-delay` |
 
 RANGE selects fine (low) or wide (high) mode and is a static setting: hold it for the whole shot. Switched 6.5 ns before an edge pair into the amplifier, its mirror had not settled and the slow stage came 18 % late in wide mode (Design failures, Simulation).
 

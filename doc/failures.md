@@ -81,3 +81,8 @@ Each entry is a failure met while designing, its cause and the fix. Figures are 
 - **800 nA of leakage at ff_hot.** Minimum-length PMOS leaks about 83 nA/um there. Fix: high-threshold PMOS on every device that blocks the full supply while CLK is low (2.3 nA). The high-threshold keeper at 0.42 x 0.5 um still leaked 47 nA at ss_cold in the kit's models, so it is 0.35 um long.
 - **Dropping the precharge of the input-pair drains** was faster, but 1 mV decisions at ss_cold then followed the previous one. Fix: that precharge is kept.
 - **A wide tail looked faster only because it slowed the clock.** With 20 um tails the CLK edge took 450 ps, which timing from CLK at 50 % hid. Fix: a 5 um low-threshold tail.
+
+## Layout
+
+- **Chain nodes carried more wiring than device load.** The first slice drew both sides of the delay cell side by side on one channel, so each output ran across the cell and on into the next input, and the li1 wires crossed a channel of eight tracks. Each chain node carried 8.1 to 8.4 fF of wiring, and a stage took 350 ps against 138 ps on the schematic (make layout-delay on commit 99d92c7). Fix, in part: side B mirrored above side A, every other slice flipped so that each output runs straight into the next input, and the OUTN and OUTP straps 0.92 um apart, which gives 5.8 fF and 309 ps (commit 4ce9b67). Open: a dense cell (Amplifier core layout, Not drawn yet).
+- **First DRC run.** Magic found the nwell short of 0.18 um around the n tap where both met the cell's side, and KLayout found mcons half off li1 where a wire stopped at the contact's centre. Fix: the nwell reaches past the sides, and each wire runs through its contact.
