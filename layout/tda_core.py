@@ -49,6 +49,7 @@ COLUMN = 2 * LI_WIDTH  # pitch of the vertical li1 wires
 DIFF_SIDE = CUT // 2 + DIFF_CUT_SIDE
 STRIP_GAP = 2 * DIFF_SIDE + DIFF_SPACE  # between the outer columns of two strips
 TRACK_PITCH = 460
+CHANNEL_EDGE = 0  # gate pad to the centre of the nearest track
 TRACK_WIDTH = CUT + 2 * MET1_CUT
 TRACK_SHORT = 400  # a track that holds one contact, long enough for m1.6
 RAIL = 480
@@ -139,9 +140,9 @@ class Builder:
         self.bottom_tap = (RAIL - TAP_HEIGHT) // 2
         tap_top = self.bottom_tap + TAP_HEIGHT
         self.y_n = round_up(tap_top + reach["n"], 10)
-        first = self.y_n + PAD_FAR + 220
+        first = self.y_n + PAD_FAR + CHANNEL_EDGE
         self.track_y = {net: first + row * TRACK_PITCH for net, row in tracks.items()}
-        self.y_p = first + (self.row_count - 1) * TRACK_PITCH + 220 + PAD_FAR
+        self.y_p = first + (self.row_count - 1) * TRACK_PITCH + CHANNEL_EDGE + PAD_FAR
         self.height = round_up(self.y_p + reach["p"] + TAP_HEIGHT + (RAIL - TAP_HEIGHT) // 2, 10)
         self.top_tap = self.height - (RAIL - TAP_HEIGHT) // 2 - TAP_HEIGHT
 
