@@ -34,16 +34,16 @@ Each side's input enters from the left and its output leaves to the right on the
 
 | Cell | Contents | Size (um) | Schematic |
 |---|---|---|---|
-| orata_probe | xp and xn, 0.42/0.15 | 1.28 x 4.24 | cir/orata_dcell.sp |
-| orata_dcell | the 18 transistors of the delay cell | 7.12 x 20.84 | cir/orata_dcell.sp |
-| orata_tda_slice | orata_dcell with an orata_probe on each output | 8.36 x 20.84 | layout/orata_tda_slice.sp |
-| orata_tda_chain | three slices, the middle one flipped | 25.08 x 20.84 | layout/orata_tda_slice.sp |
+| orata_probe | xp and xn, 0.42/0.15 | 1.28 x 3.80 | cir/orata_dcell.sp |
+| orata_dcell | the 18 transistors of the delay cell | 7.12 x 19.96 | cir/orata_dcell.sp |
+| orata_tda_slice | orata_dcell with an orata_probe on each output | 8.36 x 19.96 | layout/orata_tda_slice.sp |
+| orata_tda_chain | three slices, the middle one flipped | 25.08 x 19.96 | layout/orata_tda_slice.sp |
 
 Ports are labelled on met1 in each top cell. VDD is the middle rail and VSS the lower one. In the chain, INP and INN belong to the first slice, OUTP and OUTN to the last, and QP1 to QN3 are the probe outputs of the three slices.
 
 ## Results
 
-All from commit 4ce9b67.
+All from commit f663471.
 
 | Check | Command | Result |
 |---|---|---|
@@ -55,12 +55,12 @@ All from commit 4ce9b67.
 
 | Cell | Area (um2) | Wiring (fF) |
 |---|---|---|
-| orata_probe | 7.3 | 1.3 |
-| orata_dcell | 157.2 | 24.3 |
-| orata_tda_slice | 183.3 | 27.8 |
-| orata_tda_chain | 534.7 | 82.3 |
+| orata_probe | 6.6 | 1.2 |
+| orata_dcell | 150.7 | 23.7 |
+| orata_tda_slice | 175.6 | 27.1 |
+| orata_tda_chain | 512.4 | 80.2 |
 
-The area counts the nwell beyond the sides. In the extracted chain (`signoff extract signoff/orata_tda_core.toml orata_tda_chain`) each node between slices carries 5.8 fF of wiring (5.84 fF on s1n and 5.88 fF on s1p).
+The area counts the nwell beyond the sides. In the extracted chain (`signoff extract signoff/orata_tda_core.toml orata_tda_chain`) each node between slices carries 5.6 fF of wiring (5.56 fF on s1n and 5.59 fF on s1p).
 
 The stage delay of the drawn chain is compared with its schematic by
 
@@ -71,14 +71,14 @@ which extracts the chain and runs layout/chain_delay.sp once at tt: both chains 
 | Netlist | Stage delay at tt |
 |---|---|
 | schematic | 137.6 ps |
-| drawn, extracted | 308.8 ps |
+| drawn, extracted | 299.4 ps |
 | drawn, the same deck with the extracted wiring capacitors deleted | 144.2 ps |
 
-The junctions of the drawn cell add 5 %, since each contacted diffusion is 0.41 um long against the schematic's 0.29 um (ad of 0.172 against 0.12 um2 on the 0.42 um devices). The wiring more than doubles the delay. The chain cells were sized with no wiring on their nodes, whose device load is about as small as this wiring, so the chain can't be used as drawn: ts is planned at 140 ps at tt.
+The junctions of the drawn cell add 5 %, since each contacted diffusion is 0.41 um long against the schematic's 0.29 um (ad of 0.172 against 0.12 um2 on the 0.42 um devices). The wiring more than doubles the delay, so the device load of a chain node is of the same order as its 5.6 fF of wiring. The chain cells were sized with no wiring on their nodes, and ts is planned at 140 ps at tt, so the chain can't be used as drawn.
 
 ## Not drawn yet
 
-- A dense delay cell. Of the 5.84 fF on s1n, 1.26 fF is to VSS, 0.94 fF to HOLD, 0.86 fF to s1p and 0.51 fF to NB, and four of its li1 wires cross the whole channel, about 4 um each. The next cut should share poly between the p and n gates of each input, put the gate contacts between the rows and run met1 over the devices, as standard cells do, or the chain's currents must be set again on the extracted cells.
+- A dense delay cell. Of the 5.56 fF on s1n, 1.19 fF is to VSS, 0.92 fF to HOLD, 0.79 fF to s1p and 0.50 fF to NB, and four of its li1 wires cross the whole channel, about 4 um each. The next cut should share poly between the p and n gates of each input, put the gate contacts between the rows and run met1 over the devices, as standard cells do, or the chain's currents must be set again on the extracted cells.
 - The two chains with their detectors, the stage-0 replica, the SYNC-side cell, the input inverters, the hold driver and the RANGE inverter, and a dummy cell at each chain end.
 - The mirror: the Is, If and VCO2 legs and the line diodes as one common-centroid array with end dummies.
 - The core bench, so core_lsb stands in signoff/pending.
