@@ -364,6 +364,7 @@ def side_a(with_probe):
     if with_probe:
         strips += probe_strips(pull_up.right() + STRIP_GAP, "OUTN", "QN")
         width = strips[-1].right() + EDGE
+    # OUTN and OUTP switch in opposite directions, so their straps stand 1.15 um apart.
     keeper = pull_up.columns()[3]
     straps = {"NB": tail.columns()[1], "HOLD": tail.columns()[1] + STRAP_STEP,
               "holdb": switch.columns()[1] + STRAP_STEP, "OUTN": keeper - 2 * STRAP_STEP,

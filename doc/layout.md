@@ -15,7 +15,7 @@ One side of a cell is a row of n strips on a VSS rail and a row of p strips unde
 - An n tap runs under the VDD rail and a p tap under each VSS rail, over the cell's whole width. The nwell reaches 0.18 um beyond the cell's sides.
 - A column of the p row and one of the n row may share an x only where both carry the same net or their wires can't meet; the script stops otherwise.
 
-In orata_dcell, side A lies below the shared VDD rail and side B is its mirror image above it. The sides differ only at xf and xd: xf_a (hold pull-up, holdb) and xd_b (dummy, VDD) take the same place, as do xd_a (dummy, VSS) and xf_b (hold pull-down, HOLD). The hold inverter sits at the left of side A, and its place on side B stays empty. Met2 straps join NB, HOLD, holdb, OUTN and OUTP across the VDD rail, and a sixth joins the two VSS rails. The OUTN and OUTP straps are 0.92 um apart, since they switch in opposite directions.
+In orata_dcell, side A lies below the shared VDD rail and side B is its mirror image above it. The sides differ only at xf and xd: xf_a (hold pull-up, holdb) and xd_b (dummy, VDD) take the same place, as do xd_a (dummy, VSS) and xf_b (hold pull-down, HOLD). The hold inverter sits at the left of side A, and its place on side B stays empty. Met2 straps join NB, HOLD, holdb, OUTN and OUTP across the VDD rail, and a sixth joins the two VSS rails. The OUTN and OUTP straps are 1.15 um apart, since they switch in opposite directions.
 
 Tracks of side A, from the n row (side B holds the mirrored nets in the same order):
 
