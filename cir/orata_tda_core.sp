@@ -4,7 +4,7 @@
 * MIRROR
 xref pb NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ one NB unit, 10 uA into the PMOS diode
 xpdio pb pb VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58  $ 8 units, 1.25 uA a unit
-xpslow nbs pb VDD VDD sky130_fd_pr__pfet_01v8 w=13.3 l=1 as=3.86 ad=3.86 ps=27.18 pd=27.18  $ Is/3 = 15.6 uA, VCO2 at the slow-chain current
+xpslow nbs pb VDD VDD sky130_fd_pr__pfet_01v8 w=13.5 l=1 as=3.92 ad=3.92 ps=27.58 pd=27.58  $ Is/3 plus 1.5 %, alpha 1.001 at tt against 1.014 at Is/3
 xnslow00 nbs nbs nslow01 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ five strings of four units: the area of 20 units, offset tracks the tails over corners
 xnslow01 nslow01 nbs nslow02 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xnslow02 nslow02 nbs nslow03 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -370,11 +370,9 @@ xlstopb stopq clrb VSS VSS VDD VDD stopb sky130_fd_sc_hd__nand2_1
 xostop stopq VSS VSS VDD VDD STOP2 sky130_fd_sc_hd__buf_2
 xlstarta setstartm startb VSS VSS VDD VDD startq sky130_fd_sc_hd__nand2_1
 xlstartb startq clrb VSS VSS VDD VDD startb sky130_fd_sc_hd__nand2_1
-* START2 is held back by two inverters, about 0.45 VCO2 step, so that PD2 decides half a
-* step away from the crossings of VCO2's phase pairs on every flat stair.
-xdstart1 startq VSS VSS VDD VDD startd1 sky130_fd_sc_hd__inv_1
-xdstart2 startd1 VSS VSS VDD VDD startd2 sky130_fd_sc_hd__inv_1
-xostart startd2 VSS VSS VDD VDD START2 sky130_fd_sc_hd__buf_2
+* START2 goes straight to its buffer. With two inverters more, about half a VCO2 step,
+* PD2 sampled next to one of its flip points at ss_cold once VCO2 ran at the stairs' step.
+xostart startq VSS VSS VDD VDD START2 sky130_fd_sc_hd__buf_2
 xend ps14 VSS VSS VDD VDD END sky130_fd_sc_hd__inv_2
 
 .ends orata_tda_core

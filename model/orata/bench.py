@@ -228,12 +228,26 @@ def tda(mode):
     # slice delay of the armed edge.
     high = armed + backstop + 0.8e-9
     period = high + 1.9e-9
-    # The first point is run twice and its first run dropped: the buses, VCO1 and the
-    # amplifier then start every measured point from the state that a conversion leaves.
-    events = [(1e-9 + i * period, 1e-9 + i * period + armed - r - replica, 1e-9 + i * period + armed - 2 * tphi, high)
-              for i, r in enumerate(residues[:1] + residues)]
-    body, stop = surrounded(mode, events, events[-1][0] + period)
-    events = events[1:]
+
+    def place(planned):
+        # The first point is run twice and its first run dropped: the buses, VCO1 and the
+        # amplifier then start every measured point from the state that a conversion leaves.
+        events = [(1e-9 + i * period, 1e-9 + i * period + armed - r - replica, 1e-9 + i * period + armed - 2 * tphi, high)
+                  for i, r in enumerate(planned[:1] + planned)]
+        body, stop = surrounded(mode, events, events[-1][0] + period)
+        return body, stop, events[1:]
+
+    # Placement: the slices' delays from the armed edge to SYNC and from STOP to STOPOUT0
+    # differ by a few tens of ps over the corners, so two points at the window's ends
+    # measure that offset first and the sweep is placed with it.
+    ends = [low * tphi, high_end * tphi]
+    body, stop, events = place(ends)
+    waves = sim.run("tda_place", body, ["ins", "inf"], stop)
+    offsets = [residue(sim.first(waves["ins"], half, True, start), sim.first(waves["inf"], half, True, start)) - r
+               for (start, _, _, _), r in zip(events, ends)]
+    offset = sum(offsets) / len(offsets)
+    print(f"sweep_offset_ps = {offset * 1e12:.3f}")
+    body, stop, events = place([r - offset for r in residues])
     nodes = (["ins", "inf", "start2", "stop2", "pdclk2", "p20", "p21", "p22", "p23"] + [f"ph2{j}" for j in range(8)]
              + [f"xtda.e{k}" for k in range(1, 13)])
     waves = sim.run("tda_sweep", body, nodes, stop)
