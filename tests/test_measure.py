@@ -1,7 +1,7 @@
 import pytest
 
 from orata import measure
-from orata.measure import MeasureError, covered, fit_error, lsb, min_step, period_error, records
+from orata.measure import MeasureError, covered, fit_error, lsb, min_step, records
 
 
 def staircase(width, start, stop, points_per_code, offset=0.3, falling=False):
@@ -85,13 +85,6 @@ def test_min_step_picks_the_worst_in_either_order():
     assert min_step([(5, 10, 6, 11), (0, 0, 1, 3)]) == 1
     assert min_step([(1, 3, 0, 0)]) == 3
     assert min_step([(0, 5, 1, 4)]) == -1
-
-
-def test_period_error_sign():
-    edges = [0.0, 1.1, 2.1, 3.1, 4.1]
-    assert period_error(edges) == pytest.approx(10, rel=1e-6)
-    with pytest.raises(MeasureError):
-        period_error([0.0, 2.0, 1.0, 3.0])
 
 
 def test_flip_point_known_answer():

@@ -326,8 +326,8 @@ xdut vchannel 0 en start stop range clr {outputs} orata_channel
 """
 
 
-def channel(conversions, en=None, mode="fine"):
-    """Deck body for conversions (start, interval, read time); CLR follows each read. en: EN steps, else high."""
+def channel(conversions, mode="fine"):
+    """Deck body for conversions (start, interval, read time), with EN high; CLR follows each read."""
     volts = sim.vdd()
     start, stop, clr = [], [], [(0.1e-9, 1), (1.3e-9, 0)]
     for begin, interval, read in conversions:
@@ -336,7 +336,7 @@ def channel(conversions, en=None, mode="fine"):
         clr += [(read, 1), (read + CLR_WIDTH, 0)]
     loads = "\n".join(f"xl{name} {name} 0 0 vdd vdd nc{name} sky130_fd_sc_hd__inv_1" for name in OUTPUTS)
     return CHANNEL.format(vdd="{vdd}", start=pwl(start, volts, 100e-12), stop=pwl(stop, volts), clr=pwl(clr, volts),
-                          en=pwl(en, volts) if en else f"0 {volts}", range_volts="{vdd}" if mode == "wide" else 0,
+                          en=f"0 {volts}", range_volts="{vdd}" if mode == "wide" else 0,
                           outputs=" ".join(OUTPUTS), loads=loads)
 
 
@@ -348,11 +348,11 @@ def raw_at(waves, time, half):
                done=bit["done"], hit=bit["hit"], ovf=bit["ovf"])
 
 
-def convert(conversions, name, mode="fine", en=None, extra=(), stop=None, step="20p"):
+def convert(conversions, name, mode="fine", extra=(), step="20p"):
     """Run the channel and return (measured interval, raw outputs, DONE time) of each conversion."""
     half = sim.vdd() / 2
     nodes = OUTPUTS + ["start", "stop"] + list(extra)
-    waves = sim.run(name, channel(conversions, en, mode), nodes, stop or conversions[-1][2] + 0.6e-9, step)
+    waves = sim.run(name, channel(conversions, mode), nodes, conversions[-1][2] + 0.6e-9, step)
     found = []
     for begin, interval, read in conversions:
         t_start = sim.first(waves["start"], half, True, begin - 0.05e-9)
@@ -630,72 +630,6 @@ def main(argv=None):
         sys.exit(f"bench {args.bench}: {error}")
 
 
-# WAKE-UP, ENERGY AND EN-LOW CURRENT
-def wake(mode):
-    """EN from sleep, a 20 ns conversion as soon as the bias allows, and the same interval settled."""
-    half = sim.vdd() / 2
-    en_at, first_start, interval = 1e-9, 56e-9, 20e-9
-    conversion = READ_AFTER_STOP
-    runs = [(first_start, interval, first_start + interval + conversion)]
-    runs.append((runs[0][2] + 20e-9, interval, runs[0][2] + 20e-9 + interval + conversion))
-    found, waves = convert(runs, "wake", mode, en=[(en_at, 1)], extra=["en", "xdut.nb", "xdut.ph1"])
-    (first, raw_first, done_first), (settled, raw_settled, _) = found
-    if done_first is None:
-        raise sim.SimError("the first conversion after EN gave no DONE")
-    t_en = sim.first(waves["en"], half, True, 0.5e-9)
-    codes = [assemble(raw, NOMINAL)[0] for raw in (raw_first, raw_settled)]
-    # Both intervals are measured at the pins, so the settled code is moved to the first interval.
-    lsb = NOMINAL_LSB[mode]
-    difference = codes[0] - codes[1] - (first - settled) / lsb
-    times, volts = waves["xdut.nb"]
-    final = sim.value(waves["xdut.nb"], first_start - 1e-9)
-    outside = [time for time, level in zip(times, volts) if time < first_start and abs(level - final) > NB_PERCENT]
-    edges = sim.crossings(waves["xdut.ph1"], half, True, first_start, first_start + 6e-9)
-    print(f"code_first = {codes[0]}")
-    print(f"code_settled = {codes[1]}")
-    print(f"code_difference_lsb = {difference:.3f}")
-    print(f"valid = {int(abs(difference) <= 2)}")
-    if abs(difference) <= 2:
-        print(f"valid_ns = {(done_first - t_en) * 1e9:.3f}")
-    print(f"first_period_err_pct = {measure.period_error(edges[:5]):.3f}")
-    print(f"bias_settle_ns = {((outside[-1] if outside else t_en) - t_en) * 1e9:.3f}")
-
-
-
-def energy(mode):
-    """Supply energy of one shot: EN up, a 50 ns conversion, and EN down three 10 ns clocks after DONE."""
-    half = sim.vdd() / 2
-    en_at, start, interval = 1e-9, 56e-9, 50e-9
-    read = start + interval + 7e-9
-    off = read + 30e-9
-    found, waves = convert([(start, interval, read)], "energy", mode, en=[(en_at, 1), (off, 0)],
-                           extra=["en", "i(vchannel)"], stop=off + 2e-9)
-    _, raw, done = found[0]
-    if done is None or not raw.hit:
-        raise sim.SimError("the 50 ns conversion gave no DONE or no HIT")
-    t_on = sim.first(waves["en"], half, True, 0.5e-9)
-    t_off = sim.first(waves["en"], half, False, t_on)
-    t_start = sim.first(waves["start"], half, True, start - 0.1e-9)
-    volts = sim.vdd()
-    shot = -volts * sim.integral(waves["i(vchannel)"], t_on, t_off + 1e-9)
-    conversion = -volts * sim.integral(waves["i(vchannel)"], t_start, done)
-    idle = -volts * sim.integral(waves["i(vchannel)"], t_on + 40e-9, t_start - 0.2e-9) / (t_start - 0.2e-9 - t_on - 40e-9)
-    print(f"e_conv_pj = {shot * 1e12:.3f}")
-    print(f"e_start_done_pj = {conversion * 1e12:.3f}")
-    print(f"p_waiting_uw = {idle * 1e6:.3f}")
-
-
-def leak(mode):
-    """Supply current with EN low for 1 us, averaged from a transient."""
-    found_nodes = ["i(vchannel)", "en"]
-    body = channel([(2e-6, 1e-9, 2e-6)], [(3e-6, 1)], mode)
-    waves = sim.run("leak", body, found_nodes, 1e-6, "1n")
-    current = -sim.integral(waves["i(vchannel)"], 0.1e-6, 1e-6) / 0.9e-6
-    if sim.value(waves["en"], 0.5e-6) > 0.1:
-        raise sim.SimError("EN was not low")
-    print(f"i_en_low_ua = {current * 1e6:.5f}")
-
-
 def arming(mode):
     """STOP stepped through +-10 ps of a detector's flip in 1 ps steps: the armed edge, late and early SYNCs."""
     t_start, edges, sample, tphi, _, skew = timing(mode)
@@ -775,9 +709,7 @@ POINTS_PER_CODE = {"fine": 4.5, "wide": 4.5}  # codes come out up to 20 % under 
 PD2_DECIDE = 0.4e-9  # PD2's outputs are valid 197 ps after its clock at tt and 312 ps at ss_cold
 VCO2_SETTLE = 0.7e-9  # VCO2 gives its first steady edge about 0.5 ns after RUN
 NOMINAL = Trim(n_min=7, n_max=13, n_th=15, pd_ofs=1)  # the linearity bench's trim at tt
-NOMINAL_LSB = {"fine": 17.4e-12, "wide": 71e-12}  # fine: the channel LSB at tt (linearity lsb_fit_ps); wide: no linearity run in wide mode yet
-NB_PERCENT = 0.7e-3  # 1 % of the unit current at gm/ID 15
-BENCHES = {"tda": tda, "linearity": linearity, "convert": convert_one, "wake": wake, "energy": energy, "leak": leak, "arming": arming}
+BENCHES = {"tda": tda, "linearity": linearity, "convert": convert_one, "arming": arming}
 
 if __name__ == "__main__":
     main()

@@ -213,12 +213,3 @@ def phase_step(edges):
         raise MeasureError(f"the phase edges are not evenly spaced: steps from {min(steps):.3g} to {max(steps):.3g}")
     return (merged[-1] - merged[0]) / len(steps)
 
-
-def period_error(edges):
-    """First period against the steady one, in percent, from successive rising edges of one phase."""
-    if len(edges) < 4:
-        raise MeasureError("four or more edges are needed")
-    if any(b <= a for a, b in zip(edges, edges[1:])):
-        raise MeasureError("edges are not in rising time order")
-    steady = (edges[-1] - edges[-3]) / 2
-    return 100 * ((edges[1] - edges[0]) - steady) / steady

@@ -106,13 +106,3 @@ def value(wave, time):
     t0, t1 = times[i - 1], times[i]
     return values[i - 1] + (values[i] - values[i - 1]) * (time - t0) / (t1 - t0 or 1)
 
-
-def integral(wave, start, stop):
-    """Trapezoidal integral of the wave over [start, stop]."""
-    times, values = wave
-    total = 0.0
-    for i in range(1, len(times)):
-        a, b = max(times[i - 1], start), min(times[i], stop)
-        if b > a:
-            total += (b - a) * (value(wave, a) + value(wave, b)) / 2
-    return total

@@ -1,0 +1,76 @@
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASE = ROOT / "tests" / "cases" / "wake"
+
+
+def load():
+    spec = importlib.util.spec_from_file_location("wake_post", ROOT / "bench" / "wake_post.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+wake_post = load()
+
+
+def run(monkeypatch, capsys, folder):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    wake_post.main()
+    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+
+
+# The case: EN at 1.03 ns, NB last outside its band at 20 ns, first DONE at 61.05 ns,
+# intervals of 20.02 and 20.00 ns reading codes 110 and 109 with the nominal trim.
+def test_known_answer(monkeypatch, capsys):
+    found = run(monkeypatch, capsys, CASE)
+    assert found == {"code_first": "110", "code_settled": "109", "code_difference_lsb": "-0.149", "valid": "1",
+                     "valid_ns": "60.020", "bias_settle_ns": "18.970"}
+
+
+def test_difference_follows_the_interval_in_lsb():
+    # A first interval 3 LSB longer that reads 3 codes higher agrees with the settled code;
+    # a swapped sign gives 6 LSB and a doubled LSB 1.5.
+    assert wake_post.code_difference(20e-9 + 3 * wake_post.LSB, 20e-9, (112, 109)) == pytest.approx(0, abs=1e-9)
+    assert wake_post.code_difference(20e-9, 20e-9 + 3 * wake_post.LSB, (112, 109)) == pytest.approx(6)
+
+
+def test_invalid_first_code_prints_no_valid_ns(monkeypatch, capsys, tmp_path):
+    text = (CASE / "wake.data").read_text()
+    # STOP of the settled conversion 100 ps later, so the two codes lie 5.6 LSB apart
+    (tmp_path / "wake.data").write_text(text.replace("1.26020000e-07", "1.26120000e-07").replace("1.26080000e-07", "1.26180000e-07"))
+    found = run(monkeypatch, capsys, tmp_path)
+    assert found["valid"] == "0"
+    assert float(found["code_difference_lsb"]) == pytest.approx(1 + 0.08e-9 / wake_post.LSB, abs=1e-3)
+    assert "valid_ns" not in found
+
+
+def test_bias_settle_known_answer_and_a_bias_that_never_slept():
+    times = [0, 1e-9, 5e-9, 10e-9, 54e-9, 55e-9, 56e-9]
+    assert wake_post.bias_settle((times, [0, 0, 0.59, 0.6, 0.6, 0.6, 0.6]), 56e-9, 1e-9) == pytest.approx(4e-9)
+    with pytest.raises(wake_post.sim.SimError):
+        wake_post.bias_settle((times, [0.6] * 7), 56e-9, 1e-9)
+
+
+@pytest.mark.parametrize("damage", ["missing", "truncated", "no_column", "garbled", "no_done"])
+def test_bad_input_fails_and_prints_nothing(monkeypatch, capsys, tmp_path, damage):
+    lines = (CASE / "wake.data").read_text().splitlines()
+    if damage == "truncated":
+        lines = lines[:5]
+    elif damage == "no_column":
+        lines = [line.replace("v(xdut.nb)", "v(nb)") for line in lines]
+    elif damage == "garbled":
+        lines[12] = lines[12].replace("e", "x", 3)
+    elif damage == "no_done":
+        column = lines[0].split().index("v(done)")
+        lines = lines[:1] + [" ".join(word if i != column else "0" for i, word in enumerate(line.split())) for line in lines[1:]]
+    if damage != "missing":
+        (tmp_path / "wake.data").write_text("\n".join(lines) + "\n")
+    with pytest.raises(SystemExit) as exit:
+        run(monkeypatch, capsys, tmp_path)
+    assert exit.value.code
+    assert capsys.readouterr().out == ""

@@ -68,7 +68,7 @@ RANGE selects fine (low) or wide (high) mode and is a static setting: hold it fo
 | cir/ | one SPICE subcircuit a block: orata_bias, orata_dcell (with orata_probe), orata_vco, orata_pd, orata_tda_core, orata_ctrl, orata_channel |
 | char/ | gm/ID and delay extraction decks behind the device sizes |
 | model/orata/ | code assembly, bench drivers and measurements (the behavioural model is not written yet) |
-| bench/ | plain ngspice decks run by signoff |
+| bench/ | plain ngspice decks run by signoff (tda_gain, jitter, wake, energy, leak), and wake_post.py, which assembles the wake bench's two codes from the waves its deck writes |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | design review and design failures |
 | tests/ | unit tests of the code assembly and the measurements |
