@@ -1,8 +1,11 @@
-ORATA single-shot jitter, an estimate from .noise of one delay cell
+ORATA single-shot jitter, an estimate from .noise of one delay cell and of the bias lines
 
 * The figure is an estimate from .noise: ngspice has no periodic noise analysis
 * and its devices are silent in a transient. The output noise of one cell held
 * at its switching point is divided by the edge slew, then summed over stages.
+* The noise of each gate line, from NB and its own mirror leg, moves every cell
+* on that line alike, so it is taken through the delay's sensitivity to the line
+* and accumulated over the time that the line's cells take in a conversion.
 
 .include ../cir/orata_dcell.sp
 .include ../cir/orata_bias.sp
@@ -16,10 +19,19 @@ xbias vdd 0 en nb orata_bias
 xtda vdd 0 nb 0 0 0 start2 stop2 end 0 nbs nbv orata_tda_core
 
 * GATE COPIES
-* Noiseless copies, so every .noise run sees one cell and no bias-line noise.
-egate_slow gate_slow 0 nbs 0 1
-egate_fast gate_fast 0 xtda.nbf 0 1
-egate_vco gate_vco 0 nbv 0 1
+* Noiseless copies, so that each cell's .noise run sees that cell alone. A source
+* in series with each copy moves it by 2 mV for the delays' sensitivity to the line.
+egate_slow gate_slow shift_slow nbs 0 1
+vshift_slow shift_slow 0 0
+egate_fast gate_fast shift_fast xtda.nbf 0 1
+vshift_fast shift_fast 0 0
+egate_vco gate_vco shift_vco nbv 0 1
+vshift_vco shift_vco 0 0
+
+* LINE DIFFERENCE
+* The slow chain's line (nbc) and the fast one both carry NB's noise, so their
+* difference is taken too, for the correlation of the two.
+eline_difference line_difference 0 xtda.nbc xtda.nbf 1
 
 * CELLS AT THE SWITCHING POINT
 * A loop sets INP so that OUTN sits at vdd/2, the timing threshold, with INN low
@@ -183,14 +195,101 @@ let jitter_slow = $noise_slow / abs(slow_slew)
 let jitter_fast = $noise_fast / abs(fast_slew)
 let jitter_vco = $noise_vco / abs(vco_slew)
 
-* ACCUMULATION
+* ACCUMULATION OF THE CELLS' OWN NOISE
 * Chain noise moves the crossover stage, so it counts at the input at full size.
 * Only VCO2, which times the amplified interval, is divided by the gain.
 let vco1_steps = 50e-9 / tphi
 let vco1 = jitter_vco * sqrt(vco1_steps)
 let race = sqrt(12 * (jitter_slow^2 + jitter_fast^2))
 let vco2 = jitter_slow * sqrt(12) / gain
-let total = sqrt(vco1^2 + race^2 + vco2^2)
+set results = $curplot
+set ts_nominal = "$&ts"
+
+* SENSITIVITY OF THE DELAYS TO THEIR LINES
+alter vshift_slow dc = 2m
+alter vshift_fast dc = 2m
+alter vshift_vco dc = 2m
+tran 5p 4n
+meas tran slow_rise_2_up when v(s2p)=v(mid) rise=1
+meas tran slow_rise_6_up when v(s6p)=v(mid) rise=1
+meas tran slow_fall_2_up when v(s2n)=v(mid) fall=1
+meas tran slow_fall_6_up when v(s6n)=v(mid) fall=1
+meas tran fast_rise_2_up when v(f2p)=v(mid) rise=1
+meas tran fast_rise_6_up when v(f6p)=v(mid) rise=1
+meas tran fast_fall_2_up when v(f2n)=v(mid) fall=1
+meas tran fast_fall_6_up when v(f6n)=v(mid) fall=1
+meas tran vco_rise_2_up when v(v2p)=v(mid) rise=1
+meas tran vco_rise_6_up when v(v6p)=v(mid) rise=1
+meas tran vco_fall_2_up when v(v2n)=v(mid) fall=1
+meas tran vco_fall_6_up when v(v6n)=v(mid) fall=1
+let ts_up = (slow_rise_6_up - slow_rise_2_up + slow_fall_6_up - slow_fall_2_up) / 8
+let tf_up = (fast_rise_6_up - fast_rise_2_up + fast_fall_6_up - fast_fall_2_up) / 8
+let tphi_up = (vco_rise_6_up - vco_rise_2_up + vco_fall_6_up - vco_fall_2_up) / 8
+set ts_up = "$&ts_up"
+set tf_up = "$&tf_up"
+set tphi_up = "$&tphi_up"
+alter vshift_slow dc = 0
+alter vshift_fast dc = 0
+alter vshift_vco dc = 0
+
+* LINE NOISE OVER ITS WINDOW
+* A line's noise v(t) shifts the N cells that an edge passes on it within a
+* window T by S N/T times the integral of v over T, where S is a cell's delay
+* per volt of the line. The variance is (S N/T)^2 times the integral of the
+* line's spectrum weighted by (sin(pi f T)/(pi f))^2, which tends to T^2 for
+* noise slower than the window. The chains and VCO2 take up to 12 stages, so
+* T = 12 ts, and VCO1 the 50 ns conversion, over the cells' band of 20 MHz to 10 GHz.
+let window_chain = 12 * $ts_nominal
+set window_chain = "$&window_chain"
+noise v(nbv) vreference dec 20 20meg 10g
+let line_noise = onoise_total
+set line_noise_vco1 = "$&line_noise"
+setplot previous
+let windowed = integ(onoise_spectrum^2 * (sin(pi * frequency * 50e-9) / (pi * frequency))^2)
+let variance = windowed[length(windowed) - 1]
+set variance_vco1 = "$&variance"
+noise v(nbs) vreference dec 20 20meg 10g
+let line_noise = onoise_total
+set line_noise_vco2 = "$&line_noise"
+setplot previous
+let windowed = integ(onoise_spectrum^2 * (sin(pi * frequency * $window_chain) / (pi * frequency))^2)
+let variance = windowed[length(windowed) - 1]
+set variance_vco2 = "$&variance"
+noise v(xtda.nbc) vreference dec 20 20meg 10g
+let line_noise = onoise_total
+set line_noise_slow = "$&line_noise"
+setplot previous
+let windowed = integ(onoise_spectrum^2 * (sin(pi * frequency * $window_chain) / (pi * frequency))^2)
+let variance = windowed[length(windowed) - 1]
+set variance_slow = "$&variance"
+noise v(xtda.nbf) vreference dec 20 20meg 10g
+let line_noise = onoise_total
+set line_noise_fast = "$&line_noise"
+setplot previous
+let windowed = integ(onoise_spectrum^2 * (sin(pi * frequency * $window_chain) / (pi * frequency))^2)
+let variance = windowed[length(windowed) - 1]
+set variance_fast = "$&variance"
+noise v(line_difference) vreference dec 20 20meg 10g
+let line_noise = onoise_total
+set line_noise_difference = "$&line_noise"
+setplot previous
+let windowed = integ(onoise_spectrum^2 * (sin(pi * frequency * $window_chain) / (pi * frequency))^2)
+let variance = windowed[length(windowed) - 1]
+set variance_difference = "$&variance"
+setplot $results
+
+* ACCUMULATION OF THE LINE NOISE
+* NB's share of the slow and fast lines moves both chains, and partly cancels in the
+* race: the covariance of the two lines is half the sum of their variances less
+* that of their difference.
+let sens_slow = ($ts_up - ts) / 2m
+let sens_fast = ($tf_up - tf) / 2m
+let sens_vco = ($tphi_up - tphi) / 2m
+let covariance = ($variance_slow + $variance_fast - $variance_difference) / 2
+let line_vco1 = abs(sens_vco) / tphi * sqrt($variance_vco1)
+let line_race = sqrt(sens_slow^2 * $variance_slow + sens_fast^2 * $variance_fast - 2 * sens_slow * sens_fast * covariance) / ts
+let line_vco2 = abs(sens_slow) / ts * sqrt($variance_vco2) / gain
+let total = sqrt(vco1^2 + race^2 + vco2^2 + line_vco1^2 + line_race^2 + line_vco2^2)
 
 * RESULTS
 let ts_ps = ts * 1e12
@@ -206,19 +305,31 @@ let slew_vco_v_ns = abs(vco_slew) * 1e-9
 let cell_jitter_slow_fs = jitter_slow * 1e15
 let cell_jitter_fast_fs = jitter_fast * 1e15
 let cell_jitter_vco_fs = jitter_vco * 1e15
+let line_nbv_uv = $line_noise_vco1 * 1e6
+let line_nbs_uv = $line_noise_vco2 * 1e6
+let line_nbc_uv = $line_noise_slow * 1e6
+let line_nbf_uv = $line_noise_fast * 1e6
+let sens_slow_ps_mv = sens_slow * 1e9
+let sens_fast_ps_mv = sens_fast * 1e9
+let sens_vco_ps_mv = sens_vco * 1e9
 let vco1_ps = vco1 * 1e12
 let race_ps = race * 1e12
 let vco2_ps = vco2 * 1e12
+let line_vco1_ps = line_vco1 * 1e12
+let line_race_ps = line_race * 1e12
+let line_vco2_ps = line_vco2 * 1e12
 let total_ps = total * 1e12
 let rms_lsb = total / lsb
 let trip_slow_v = $trip_slow
 let trip_fast_v = $trip_fast
 let trip_vco_v = $trip_vco
+echo "jitter: an estimate from .noise, of each cell at its switching point and of the gate lines over their windows"
 print trip_slow_v trip_fast_v trip_vco_v
 print ts_ps tf_ps tphi_ps lsb_ps gain vco1_steps
 print noise_slow_mv noise_fast_mv noise_vco_mv slew_slow_v_ns slew_fast_v_ns slew_vco_v_ns
 print cell_jitter_slow_fs cell_jitter_fast_fs cell_jitter_vco_fs
-print vco1_ps race_ps vco2_ps total_ps rms_lsb
+print line_nbv_uv line_nbs_uv line_nbc_uv line_nbf_uv sens_slow_ps_mv sens_fast_ps_mv sens_vco_ps_mv
+print vco1_ps race_ps vco2_ps line_vco1_ps line_race_ps line_vco2_ps total_ps rms_lsb
 .endc
 
 .end

@@ -85,14 +85,25 @@ meas tran t_done when v(done)=v(half) rise=1 from=56n to=86n
 let first_done_ns = (t_done - t_en) * 1e9
 
 * FIRST VCO1 PERIOD AGAINST THE STEADY ONE
-meas tran ph1_1 when v(xdut.ph1)=v(half) rise=1 from=56n to=62n
-meas tran ph1_2 when v(xdut.ph1)=v(half) rise=2 from=56n to=62n
-meas tran ph1_3 when v(xdut.ph1)=v(half) rise=3 from=56n to=62n
-meas tran ph1_5 when v(xdut.ph1)=v(half) rise=5 from=56n to=62n
-let steady = (ph1_5 - ph1_3) / 2
-let first_period_err_pct = 100 * (ph1_2 - ph1_1 - steady) / steady
-
-print first_done_ns first_period_err_pct
+* The steady period comes from the third and fifth edges of phase 1 within 6 ns of
+* START, or from the second and fourth where only four come, as at ss_cold.
+meas tran ph1_1 when v(xdut.ph1)=v(half) rise=1 from=56n
+meas tran ph1_2 when v(xdut.ph1)=v(half) rise=2 from=56n
+meas tran ph1_3 when v(xdut.ph1)=v(half) rise=3 from=56n
+meas tran ph1_4 when v(xdut.ph1)=v(half) rise=4 from=56n
+meas tran ph1_5 when v(xdut.ph1)=v(half) rise=5 from=56n
+print first_done_ns
+if ph1_4 gt 62n
+  echo "Error: VCO1 gave fewer than four edges of phase 1 within 6 ns of START"
+else
+  if ph1_5 gt 62n
+    let steady = (ph1_4 - ph1_2) / 2
+  else
+    let steady = (ph1_5 - ph1_3) / 2
+  end
+  let first_period_err_pct = 100 * (ph1_2 - ph1_1 - steady) / steady
+  print first_period_err_pct
+end
 .endc
 
 .end
