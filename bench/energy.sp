@@ -13,7 +13,7 @@ vhalf half 0 {vdd/2}
 
 * EN, START, STOP, CLR AND RANGE
 * START comes from the SPAD front-end model, a 100 ps edge through 2 kohm. EN rises at
-* 1 ns and START at 56 ns, once READY would have risen. The conversion is read 7 ns
+* 1 ns and START at 56 ns, with the bias settled. The conversion is read 7 ns
 * after STOP, where CLR rises, and EN falls 30 ns later, three 10 ns clocks after DONE.
 vspad spad 0 pwl(0 0 56n 0 56.1n {vdd} 113n {vdd} 113.1n 0)
 rspad spad start 2k

@@ -1,4 +1,4 @@
-ORATA wake-up from sleep, a conversion at once and the same interval settled
+ORATA wake-up from sleep, the first conversion after EN against the same interval settled
 
 .include ../cir/orata_dcell.sp
 .include ../cir/orata_vco.sp
@@ -6,7 +6,6 @@ ORATA wake-up from sleep, a conversion at once and the same interval settled
 .include ../cir/orata_channel.sp
 
 * SUPPLIES
-* The channel has a supply of its own, so that its energy leaves out the drivers and loads.
 vdd vdd 0 {vdd}
 vchannel vchannel 0 {vdd}
 vhalf half 0 {vdd/2}

@@ -49,6 +49,7 @@ Each entry is a failure met while designing, its cause and the fix. Figures are 
 - **Arming bench counted every SYNC as late.** Its bounds of 5 and 6 phase steps were applied to SYNC - PDCLK1, which also holds the SYNC path's gate, flip-flop and bus, about 5.3 steps at tt. The bench also stopped when a SYNC came after its read, 1.4 ns after STOP. Fix: the armed edge is taken as SYNC - STOPOUT0, since both leave through the same cells, less the sample delay from STOP; the read comes 3 ns after STOP and a missing SYNC counts as late.
 - **The planted wide-switch fault gave no LSB.** With the fast chain at the wide-mode current in fine mode, fewer than two code edges fell in the fine window, and the bench stopped instead of printing a failing LSB. Fix: a window shorter than three codes is widened, and a window with fewer than two edges gives a lower bound of the code width. Widening about the window's centre took in a residue below the first stage at ss_cold, whose code was out of order, so the window is widened upwards only. At ss_cold a near tie at the end of a stair then made one point read the next code, and the bench stopped on that blip, as it did for the channel's own amplifier at 1.9 V. The bench now leaves a one-code blip out of the LSB and prints how many it left out; any larger step against the code's direction still stops it.
 - **EN-low current read 7 % high from meas integ.** Taken over to a plain deck, the leak bench's mean supply current from 100 ns to 1 us came out 0.0792 uA at tt with `meas integ`, against 0.0738 uA from the trapezoid of the same run's samples. The channel's supply current alternates by about 11 uA from one 1 ns time step to the next, the ringing of the trapezoidal integration, around a mean under 0.1 uA, so the partial step at 100 ns alone moves the mean by several percent, and `meas integ` takes that step otherwise. Fix: the deck takes the trapezoid of the samples with the current at 100 ns interpolated between its neighbours, as the earlier Python bench did. Open: where 100 ns falls within a time step still moves the figure by about 3 %.
+- **First VCO1 period not measured at ss_cold.** The wake deck took the steady period from the third and fifth rising edges of phase 1 within 6 ns of START, but at ss_cold, with a period of about 1.13 ns, only four come in that time, so the measure of the fifth failed and the whole run with it. Fix: where the fifth edge comes after 6 ns, the steady period is taken from the second and fourth edges, as the Python bench did.
 
 ## Simulation
 
