@@ -323,14 +323,6 @@ def round_up(value, step):
 
 
 # CELLS
-# Tracks of one side of the delay cell, from the n side. The input enters from the left and
-# the output leaves to the right on one row, so a flipped slice takes it straight on. Side B
-# is side A mirrored about the VDD rail between them.
-SIDE_ROWS = [["NB"], ["holdb", "QN"], ["INP", "OUTN_exit"], ["OUTN"], ["OUTP"], ["HOLD"]]
-SIDE_EDGES = {"INP": "left", "OUTN_exit": "right", "NB": "left right", "HOLD": "left right"}
-SIDE_B = {"INP": "INN", "OUTN": "OUTP", "OUTP": "OUTN", "OUTN_exit": "OUTP_exit", "QN": "QP",
-          "upa": "upb", "ta": "tb", "sa": "sb"}
-STRAP_STEP = 460  # between met2 straps
 CHAIN_STAGES = 3
 
 
@@ -345,63 +337,297 @@ def probe():
     return builder, ["VDD", "VSS", "A", "Y"]
 
 
-def side_a(with_probe):
-    hold = [Strip("p", EDGE, 420, ["VDD", "HOLD", "holdb"], [150], ["xih_p"]),
-            Strip("n", EDGE, 420, ["VSS", "HOLD", "holdb"], [150], ["xih_n"])]
-    switch = Strip("n", hold[1].right() + STRIP_GAP, 2000, ["VSS", "holdb", "sa"], [150], ["xsn_a"])
-    tail = Strip("n", switch.right() + STRIP_GAP, 3000, ["sa", "NB", "ta"], [500], ["xt_a"])
-    inverter_n = Strip("n", tail.right() + STRIP_GAP, 1000, ["ta", "INP", "OUTN"], [150], ["xn_a"])
-    dummy = Strip("n", inverter_n.right() + STRIP_GAP, 420, ["OUTN", "VSS", "VSS"], [150], ["xd_a"])
-    inverter_p = Strip("p", inverter_n.x, 1000, ["upa", "INP", "OUTN"], [150], ["xp_a"])
-    series = Strip("p", inverter_p.x - STRIP_GAP - 2 * COLUMN, 2000, ["VDD", "HOLD", "upa"], [150],
-                   ["xsp_a"])
-    pull_up = Strip("p", dummy.x, 420, ["OUTN", "holdb", "VDD", "OUTP", "OUTN"], [150, 150],
-                    ["xf_a", "xk_a"])
-    strips = [switch, tail, inverter_n, dummy, series, inverter_p, pull_up]
-    jumps = [("n", switch.right(), tail.x), ("n", tail.right(), inverter_n.x),
-             ("p", series.right(), inverter_p.x)]
-    width = pull_up.right() + EDGE
-    if with_probe:
-        strips += probe_strips(pull_up.right() + STRIP_GAP, "OUTN", "QN")
-        width = strips[-1].right() + EDGE
-    # OUTN and OUTP switch in opposite directions, so their straps stand 1.15 um apart.
-    keeper = pull_up.columns()[3]
-    straps = {"NB": tail.columns()[1], "HOLD": tail.columns()[1] + STRAP_STEP,
-              "holdb": switch.columns()[1] + STRAP_STEP, "OUTN": keeper - 2 * STRAP_STEP,
-              "OUTP": keeper + STRAP_STEP // 2, "VSS": EDGE}
-    return hold, strips, jumps, width, (dummy.x, "OUTN_exit"), straps
+# DELAY CELL
+# Heights in one side, from the VSS rail of side A; side B is its mirror about the VDD rail.
+N_EDGE = 3800  # channel edge of the n row
+P_EDGE = N_EDGE + 1150  # channel edge of the p row
+VDD_Y = 7455  # centre of the VDD rail
+SIDE_TOP = VDD_Y + RAIL // 2
+N_TAP = (RAIL - TAP_HEIGHT) // 2
+P_TAP = VDD_Y - TAP_HEIGHT // 2
+NB_Y = 2000
+HOLDB_N_Y = 2400
+HOLD_N_Y = 2800
+OUT_Y = N_EDGE + 290  # output track, on the probe pad
+IN_Y = OUT_Y + 400  # input track, on the input pad
+N_PAD_Y = N_EDGE + 275  # licon.14
+P_PAD_Y = P_EDGE - 335  # licon.9 with psdm.5a
+N_RAIL_PAD_Y = N_EDGE - 420 - 275  # pads of the 0.42 um devices on the rail side
+P_RAIL_PAD_Y = P_EDGE + 420 + 335
+UPPER_EDGE = P_EDGE + 420 + DIFF_SPACE  # keeper row above the probe
+UPPER_Y = UPPER_EDGE + 210
+Q_Y = P_EDGE + 210
+HOLD_P_Y = 6400
+TRACK = 260  # met1 track, wide enough for via.4a
+PAD_WIDTH = CUT + 2 * POLY_CUT
+PAD_HEIGHT = CUT + 2 * POLY_CUT_END
+NPC_SPACE = 270  # npc.2
+
+# Columns of side A. A contacted terminal whose li1 runs beside a gate pad stands COLUMN from
+# the gate; the shared output terminal is closer to the keeper gate, whose pad is on the rail side.
+SIDE_EDGE = 200
+HOLD_SOURCE = SIDE_EDGE + DIFF_SIDE
+HOLD_GATE = HOLD_SOURCE + COLUMN
+HOLD_DRAIN = HOLD_GATE + COLUMN
+TAIL_SOURCE = HOLD_DRAIN + 2 * DIFF_SIDE + DIFF_SPACE
+SWITCH_GATE = TAIL_SOURCE + COLUMN
+TAIL_GATE = SWITCH_GATE + 75 + COLUMN + 250
+INPUT_GATE = TAIL_GATE + 250 + COLUMN + 75
+SERIES_GATE = INPUT_GATE - 150 - COLUMN
+SERIES_SOURCE = SERIES_GATE - COLUMN
+OUTPUT = INPUT_GATE + COLUMN
+HOLD_PULL = OUTPUT + 310  # xf and xd, clear of the input's wider diffusion by licon.9
+RAIL_TERMINAL = HOLD_PULL + COLUMN
+PROBE_GATE = RAIL_TERMINAL + 425  # leaves the keeper row clear of the hold pad
+PROBE_OUT = PROBE_GATE + COLUMN
+KEEPER_SOURCE = PROBE_GATE - 75 - 60 - CUT // 2
+STRAP_OFFSET = 250
+CELL_WIDTH = PROBE_OUT + STRAP_OFFSET + VIA // 2 + VIA_MET_END + 40
+GLOBAL_STRAPS = {"VSS": 460, "NB": 920, "holdb": 1380, "HOLD": 1840}
+OVERHANG = 250  # poly.7
 
 
-def side_builders(name, with_probe):
-    """The two sides of a delay cell, each wired in its own channel; the hold inverter is on
-    side A alone, and side B is sized as if it were there too."""
-    hold, strips, jumps, width, exit_link, straps = side_a(with_probe)
-    # A strap lands on the same net on both sides, so both tracks reach its place.
-    landings = [(x, net) for net, x in straps.items() if net != "VSS"]
-    side = Builder(f"{name}_a", hold + strips, jumps, SIDE_ROWS, width, SIDE_EDGES,
-                   [exit_link], landings)
+class Side:
+    """One side of the delay cell as drawn below the VDD rail: side A holds the hold inverter
+    and the hold pull-up; side B holds the hold pull-down and the dummy in their places."""
 
-    def other(net):
-        return SIDE_B.get(net, net)
+    def __init__(self, name, side, with_probe):
+        self.side = side
+        self.with_probe = with_probe
+        self.cell = gdstk.Cell(name)
+        self.npc = []
 
-    strips_b = []
-    for strip in strips:
-        nets = [other(net) for net in strip.nets]
-        if strip.names == ["xd_a"]:
-            nets[1] = "HOLD"
-        if strip.names == ["xf_a", "xk_a"]:
-            nets[1] = "VDD"
-        strips_b.append(Strip(strip.kind, strip.x, strip.width, nets, strip.lengths,
-                              [name.replace("_a", "_b") for name in strip.names]))
-    rows_b = [[other(net) for net in row] for row in SIDE_ROWS]
-    edges_b = {other(net): side for net, side in SIDE_EDGES.items()}
-    mirror = Builder(f"{name}_b", strips_b, jumps, rows_b, width, edges_b,
-                     [(exit_link[0], other(exit_link[1]))], landings, hold)
-    return side, mirror, straps
+    def box(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((x0, x1))
+        y0, y1 = sorted((y0, y1))
+        self.cell.add(gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000),
+                                      layer=layer[0], datatype=layer[1]))
+
+    def cut(self, layer, x, y):
+        self.box(layer, x - CUT // 2, y - CUT // 2, x + CUT // 2, y + CUT // 2)
+
+    def li(self, x, y0, y1):
+        self.box(LI, x - LI_WIDTH // 2, y0, x + LI_WIDTH // 2, y1)
+
+    def mcon(self, x, y):
+        self.cut(MCON, x, y)
+
+    def track(self, x0, x1, y):
+        self.box(MET1, x0, y - TRACK // 2, x1, y + TRACK // 2)
+
+    # DEVICES
+    def row(self, kind, edge, gates, ends):
+        """Gates (x, length, width) in one diffusion between two end terminals. A wider gate
+        keeps poly.7 of diffusion on its far side, and the narrower one takes the rest."""
+        sign = 1 if kind == "p" else -1
+        for index, (x, length, width) in enumerate(gates):
+            left = ends[0] - DIFF_SIDE if index == 0 else None
+            right = ends[1] + DIFF_SIDE if index == len(gates) - 1 else None
+            if left is None:
+                before_x, before_length, before_width = gates[index - 1]
+                left = (before_x + before_length // 2 if width <= before_width
+                        else x - length // 2 - OVERHANG)
+            if right is None:
+                after_x, after_length, after_width = gates[index + 1]
+                right = (after_x - after_length // 2 if width <= after_width
+                         else x + length // 2 + OVERHANG)
+            self.box(DIFF, left, edge, right, edge + sign * width)
+
+    def contacts(self, x, low, high, count=None):
+        room = high - low - 2 * DIFF_CUT_SIDE
+        if count is None:
+            count = max(1, (room - CUT) // COLUMN + 1)
+        span = (count - 1) * COLUMN
+        middle = (low + high) // 2
+        ys = [middle - span // 2 + i * COLUMN for i in range(count)]
+        for y in ys:
+            self.cut(LICON, x, y)
+        return ys[0] - CUT // 2 - LI_CUT_END, ys[-1] + CUT // 2 + LI_CUT_END
+
+    def gate(self, x, length, low, high):
+        self.box(POLY, x - length // 2, low, x + length // 2, high)
+
+    def pad(self, x, y, length=150):
+        half = max(length, PAD_WIDTH) // 2
+        self.box(POLY, x - half, y - PAD_HEIGHT // 2, x + half, y + PAD_HEIGHT // 2)
+        self.cut(LICON, x, y)
+        self.npc.append([x - CUT // 2 - NPC_GROW, y - CUT // 2 - NPC_GROW,
+                         x + CUT // 2 + NPC_GROW, y + CUT // 2 + NPC_GROW])
+        self.li(x, y - PAD_HEIGHT // 2, y + PAD_HEIGHT // 2)
+
+    def npc_boxes(self):
+        boxes = [list(b) for b in self.npc]
+        merged = True
+        while merged:
+            merged = False
+            for i in range(len(boxes)):
+                for j in range(i + 1, len(boxes)):
+                    a, b = boxes[i], boxes[j]
+                    gap_x = max(a[0], b[0]) - min(a[2], b[2])
+                    gap_y = max(a[1], b[1]) - min(a[3], b[3])
+                    if gap_x < NPC_SPACE and gap_y < NPC_SPACE:
+                        boxes[i] = [min(a[0], b[0]), min(a[1], b[1]), max(a[2], b[2]), max(a[3], b[3])]
+                        del boxes[j]
+                        merged = True
+                        break
+                if merged:
+                    break
+        for b in boxes:
+            self.box(NPC, *b)
+
+    # RAILS AND WELLS
+    def rails(self):
+        vss, vdd = RAIL // 2, VDD_Y
+        for tap, middle, implant in ((N_TAP, vss, PSDM), (P_TAP, vdd, NSDM)):
+            self.box(TAP, 0, tap, CELL_WIDTH, tap + TAP_HEIGHT)
+            count = (CELL_WIDTH - 2 * TAP_CUT_END - CUT) // MCON_PITCH + 1
+            start = (CELL_WIDTH - (count - 1) * MCON_PITCH) // 2
+            for i in range(count):
+                self.cut(LICON, start + i * MCON_PITCH, middle)
+                self.mcon(start + i * MCON_PITCH, middle)
+            self.box(LI, 0, middle - CUT // 2, CELL_WIDTH, middle + CUT // 2)
+            self.box(MET1, 0, middle - RAIL // 2, CELL_WIDTH, middle + RAIL // 2)
+        self.box(PSDM, 0, N_TAP - IMPLANT, CELL_WIDTH, N_TAP + TAP_HEIGHT + IMPLANT)
+        self.box(NSDM, 0, N_EDGE - 3000 - IMPLANT, CELL_WIDTH, N_EDGE + IMPLANT)
+        self.box(PSDM, 0, P_EDGE - IMPLANT, CELL_WIDTH, P_TAP - IMPLANT)
+        self.box(NSDM, 0, P_TAP - IMPLANT, CELL_WIDTH, SIDE_TOP)
+        self.box(NWELL, -WELL_DIFF, P_EDGE - WELL_DIFF, CELL_WIDTH + WELL_DIFF, SIDE_TOP)
+
+    def build(self):
+        side_a = self.side == "a"
+        probe = self.with_probe
+        vss_li = RAIL // 2 - CUT // 2
+        vdd_li = VDD_Y + CUT // 2
+        self.rails()
+
+        # HOLD INVERTER (side A only)
+        if side_a:
+            for kind, edge in (("n", N_EDGE), ("p", P_EDGE)):
+                self.row(kind, edge, [(HOLD_GATE, 150, 420)], (HOLD_SOURCE, HOLD_DRAIN))
+            self.gate(HOLD_GATE, 150, N_EDGE - 420 - POLY_OVERHANG, P_EDGE + 420 + POLY_OVERHANG)
+            self.pad(HOLD_GATE, P_PAD_Y)
+            self.li(HOLD_GATE, P_PAD_Y, HOLD_P_Y + CUT // 2)
+            self.mcon(HOLD_GATE, HOLD_P_Y)
+            low, _ = self.contacts(HOLD_SOURCE, N_EDGE - 420, N_EDGE)
+            self.li(HOLD_SOURCE, vss_li, N_EDGE - 210 + CUT // 2 + LI_CUT_END)
+            _, high = self.contacts(HOLD_SOURCE, P_EDGE, P_EDGE + 420)
+            self.li(HOLD_SOURCE, P_EDGE + 210 - CUT // 2 - LI_CUT_END, vdd_li)
+            self.contacts(HOLD_DRAIN, N_EDGE - 420, N_EDGE)
+            self.contacts(HOLD_DRAIN, P_EDGE, P_EDGE + 420)
+            self.li(HOLD_DRAIN, HOLDB_N_Y - CUT // 2, P_RAIL_PAD_Y + CUT // 2)
+            self.mcon(HOLD_DRAIN, HOLDB_N_Y)
+            self.mcon(HOLD_DRAIN, P_RAIL_PAD_Y)
+
+        # N ROW
+        n_gates = [(SWITCH_GATE, 150, 2000), (TAIL_GATE, 500, 3000), (INPUT_GATE, 150, 1000),
+                   (HOLD_PULL, 150, 420)]
+        n_end = RAIL_TERMINAL
+        if probe:
+            n_gates.append((PROBE_GATE, 150, 420))
+            n_end = PROBE_OUT
+        self.row("n", N_EDGE, n_gates, (TAIL_SOURCE, n_end))
+        self.contacts(TAIL_SOURCE, N_EDGE - 2000, N_EDGE)
+        self.li(TAIL_SOURCE, vss_li, N_EDGE - DIFF_CUT_SIDE + LI_CUT_END)
+        self.gate(SWITCH_GATE, 150, N_EDGE - 2000 - POLY_OVERHANG, N_PAD_Y)
+        self.pad(SWITCH_GATE, N_PAD_Y)
+        self.li(SWITCH_GATE, HOLDB_N_Y - CUT // 2, N_PAD_Y)
+        self.mcon(SWITCH_GATE, HOLDB_N_Y)
+        self.gate(TAIL_GATE, 500, N_EDGE - 3000 - POLY_OVERHANG, N_PAD_Y + PAD_HEIGHT // 2)
+        self.pad(TAIL_GATE, N_PAD_Y, 500)
+        self.li(TAIL_GATE, NB_Y - CUT // 2, N_PAD_Y)
+        self.mcon(TAIL_GATE, NB_Y)
+        self.gate(HOLD_PULL, 150, N_RAIL_PAD_Y, N_EDGE + POLY_OVERHANG)
+        self.pad(HOLD_PULL, N_RAIL_PAD_Y)
+        if side_a:
+            self.li(HOLD_PULL, vss_li, N_RAIL_PAD_Y)
+        else:
+            self.li(HOLD_PULL, HOLD_N_Y - CUT // 2, N_RAIL_PAD_Y)
+            self.mcon(HOLD_PULL, HOLD_N_Y)
+        self.contacts(RAIL_TERMINAL, N_EDGE - 420, N_EDGE)
+        self.li(RAIL_TERMINAL, vss_li, N_EDGE - 210 + CUT // 2 + LI_CUT_END)
+
+        # P ROW
+        p_gates = [(SERIES_GATE, 150, 2000), (INPUT_GATE, 150, 1000), (HOLD_PULL, 150, 420)]
+        p_end = RAIL_TERMINAL
+        if probe:
+            p_gates.append((PROBE_GATE, 150, 420))
+            p_end = PROBE_OUT
+        self.row("p", P_EDGE, p_gates, (SERIES_SOURCE, p_end))
+        low, _ = self.contacts(SERIES_SOURCE, P_EDGE, P_EDGE + 2000)
+        self.li(SERIES_SOURCE, low, vdd_li)
+        self.gate(SERIES_GATE, 150, P_PAD_Y, P_EDGE + 2000 + POLY_OVERHANG)
+        self.pad(SERIES_GATE, P_PAD_Y)
+        self.li(SERIES_GATE, P_PAD_Y, HOLD_P_Y + CUT // 2)
+        self.mcon(SERIES_GATE, HOLD_P_Y)
+        self.gate(HOLD_PULL, 150, P_EDGE - POLY_OVERHANG, P_RAIL_PAD_Y)
+        self.pad(HOLD_PULL, P_RAIL_PAD_Y)
+        if side_a:
+            self.mcon(HOLD_PULL, P_RAIL_PAD_Y)
+        else:
+            self.li(HOLD_PULL, P_RAIL_PAD_Y, vdd_li)
+        self.contacts(RAIL_TERMINAL, P_EDGE, P_EDGE + 420)
+        self.li(RAIL_TERMINAL, P_EDGE + 210 - CUT // 2 - LI_CUT_END, vdd_li)
+
+        # INPUT AND OUTPUT
+        self.gate(INPUT_GATE, 150, N_EDGE - 1000 - POLY_OVERHANG, P_EDGE + 1000 + POLY_OVERHANG)
+        self.pad(INPUT_GATE, IN_Y)
+        self.mcon(INPUT_GATE, IN_Y)
+        self.track(0, INPUT_GATE + CUT // 2 + MET1_CUT_END, IN_Y)
+        self.cut(LICON, OUTPUT, N_EDGE - DIFF_CUT_SIDE - CUT // 2)
+        self.cut(LICON, OUTPUT, P_EDGE + DIFF_CUT_SIDE + CUT // 2)
+        self.li(OUTPUT, N_EDGE - DIFF_CUT_SIDE - CUT - LI_CUT_END, P_EDGE + DIFF_CUT_SIDE + CUT + LI_CUT_END)
+        self.mcon(OUTPUT, OUT_Y)
+        self.track(OUTPUT - CUT // 2 - MET1_CUT_END, CELL_WIDTH, OUT_Y)
+        # The output track climbs to the input row at the right side, so the next slice, flipped
+        # or not, takes it on its input track.
+        self.box(MET1, CELL_WIDTH - TRACK, OUT_Y - TRACK // 2, CELL_WIDTH, IN_Y + TRACK // 2)
+
+        # PROBE AND KEEPER
+        # The probe gate runs on into the keeper row above it: that keeper belongs to the other
+        # side, whose output its drain feeds through a met2 strap.
+        low = N_EDGE - 420 - POLY_OVERHANG if probe else OUT_Y - PAD_HEIGHT // 2
+        self.gate(PROBE_GATE, 150, low, UPPER_EDGE + 420 + POLY_OVERHANG)
+        self.pad(PROBE_GATE, OUT_Y)
+        self.mcon(PROBE_GATE, OUT_Y)
+        if probe:
+            self.contacts(PROBE_OUT, N_EDGE - 420, N_EDGE)
+            self.contacts(PROBE_OUT, P_EDGE, P_EDGE + 420)
+            self.li(PROBE_OUT, N_EDGE - 420 + DIFF_CUT_SIDE - LI_CUT_END, Q_Y + CUT // 2 + LI_CUT_END)
+            self.mcon(PROBE_OUT, Q_Y)
+            self.box(MET1, PROBE_OUT - 160, Q_Y - 140, PROBE_OUT + 160, Q_Y + 140)
+        self.row("p", UPPER_EDGE, [(PROBE_GATE, 150, 420)], (KEEPER_SOURCE, PROBE_OUT))
+        self.contacts(KEEPER_SOURCE, UPPER_EDGE, UPPER_EDGE + 420)
+        self.box(LI, RAIL_TERMINAL - LI_WIDTH // 2, UPPER_Y - CUT // 2 - LI_CUT_END,
+                 KEEPER_SOURCE + LI_WIDTH // 2, vdd_li)
+        self.contacts(PROBE_OUT, UPPER_EDGE, UPPER_EDGE + 420)
+        self.li(PROBE_OUT, UPPER_Y - CUT // 2 - LI_CUT_END, UPPER_Y + CUT // 2 + LI_CUT_END)
+        self.mcon(PROBE_OUT, UPPER_Y)
+        own, other = PROBE_OUT + STRAP_OFFSET, PROBE_OUT - STRAP_OFFSET
+        if not side_a:
+            own, other = other, own
+        self.via(own, OUT_Y)
+        self.via(other, UPPER_Y)
+        self.box(MET1, min(other, PROBE_OUT) - VIA // 2 - VIA_MET_END, UPPER_Y - TRACK // 2,
+                 max(other, PROBE_OUT) + VIA // 2 + VIA_MET_END, UPPER_Y + TRACK // 2)
+
+        # TRACKS
+        self.track(0, CELL_WIDTH, NB_Y)
+        self.track(0, CELL_WIDTH, HOLD_N_Y)
+        self.track(0, CELL_WIDTH, HOLD_P_Y)
+        self.track(HOLD_DRAIN - CUT // 2 - MET1_CUT_END, SWITCH_GATE + CUT // 2 + MET1_CUT_END, HOLDB_N_Y)
+        if side_a:
+            self.track(HOLD_DRAIN - CUT // 2 - MET1_CUT_END, HOLD_PULL + CUT // 2 + MET1_CUT_END,
+                       P_RAIL_PAD_Y)
+        self.npc_boxes()
+        return self.cell
+
+    def via(self, x, y):
+        self.box(VIA1, x - VIA // 2, y - VIA // 2, x + VIA // 2, y + VIA // 2)
 
 
-def strap(cell, x, low, high):
-    for y in (low, high):
+def strap(cell, x, ys):
+    low, high = min(ys), max(ys)
+    for y in ys:
         cell.add(gdstk.rectangle(((x - VIA // 2 - VIA_MET_END) / 1000, (y - VIA // 2 - VIA_MET) / 1000),
                                  ((x + VIA // 2 + VIA_MET_END) / 1000, (y + VIA // 2 + VIA_MET) / 1000),
                                  layer=MET1[0], datatype=MET1[1]))
@@ -413,37 +639,47 @@ def strap(cell, x, low, high):
                              layer=MET2[0], datatype=MET2[1]))
 
 
+def met2(cell, x, low, high):
+    cell.add(gdstk.rectangle(((x - VIA // 2 - VIA_MET) / 1000, (low - VIA // 2 - VIA_MET_END) / 1000),
+                             ((x + VIA // 2 + VIA_MET) / 1000, (high + VIA // 2 + VIA_MET_END) / 1000),
+                             layer=MET2[0], datatype=MET2[1]))
+
+
 class DelayCell:
     """Side A below the shared VDD rail, side B mirrored above it, and the met2 straps that
     join the nets of both sides."""
 
     def __init__(self, name, with_probe):
-        self.side, self.mirror, straps = side_builders(name, with_probe)
-        cell_a, cell_b = self.side.build(), self.mirror.build()
-        self.axis = self.side.height - RAIL // 2
-        self.width = self.side.width
-        self.height = 2 * self.axis
+        cell_a = Side(f"{name}_a", "a", with_probe).build()
+        cell_b = Side(f"{name}_b", "b", with_probe).build()
+        self.width = CELL_WIDTH
+        self.height = 2 * VDD_Y
         self.cell = gdstk.Cell(name)
         self.cells = [self.cell, cell_a, cell_b]
         self.cell.add(gdstk.Reference(cell_a))
         self.cell.add(gdstk.Reference(cell_b, (0, self.height / 1000), x_reflection=True))
-        for net, x in straps.items():
-            if net == "VSS":
-                low, high = RAIL // 2, self.height - RAIL // 2
-            else:
-                low, high = self.side.track_y[net], self.height - self.mirror.track_y[net]
-            strap(self.cell, x, low, high)
+
+        def both(y):
+            return [y, self.height - y]
+
+        strap(self.cell, GLOBAL_STRAPS["VSS"], both(RAIL // 2))
+        strap(self.cell, GLOBAL_STRAPS["NB"], both(NB_Y))
+        strap(self.cell, GLOBAL_STRAPS["holdb"], both(HOLDB_N_Y))
+        strap(self.cell, GLOBAL_STRAPS["HOLD"], both(HOLD_N_Y) + both(HOLD_P_Y))
+        met2(self.cell, PROBE_OUT + STRAP_OFFSET, OUT_Y, self.height - UPPER_Y)
+        met2(self.cell, PROBE_OUT - STRAP_OFFSET, UPPER_Y, self.height - OUT_Y)
+        self.cell.add(gdstk.rectangle((0, 0), (self.width / 1000, self.height / 1000),
+                                      layer=BOUNDARY[0], datatype=BOUNDARY[1]))
+        self.places = {"VDD": (self.width // 2, VDD_Y), "VSS": (self.width // 2, RAIL // 2),
+                       "NB": (self.width // 2, NB_Y), "HOLD": (self.width // 2, HOLD_N_Y),
+                       "INP": (INPUT_GATE // 2, IN_Y), "OUTN": ((OUTPUT + PROBE_GATE) // 2, OUT_Y),
+                       "QN": (PROBE_OUT, Q_Y)}
+        for a, b in (("INP", "INN"), ("OUTN", "OUTP"), ("QN", "QP")):
+            x, y = self.places[a]
+            self.places[b] = (x, self.height - y)
 
     def place(self, net, flipped=False):
-        if net in ("VDD",):
-            x, y = self.width // 2, self.axis
-        elif net in ("VSS",):
-            x, y = self.width // 2, RAIL // 2
-        elif net in self.side.track_y:
-            x, y = self.side.place(net)
-        else:
-            x, y = self.mirror.place(net)
-            y = self.height - y
+        x, y = self.places[net]
         return x, (self.height - y if flipped else y)
 
     def label(self, cell, text, net, offset=0, flipped=False):
@@ -501,7 +737,7 @@ def main():
     last = (CHAIN_STAGES - 1) * body.width
     for text, net, offset in (("VDD", "VDD", 0), ("VSS", "VSS", 0), ("NB", "NB", 0),
                               ("HOLD", "HOLD", 0), ("INP", "INP", 0), ("INN", "INN", 0),
-                              ("OUTP", "OUTP_exit", last), ("OUTN", "OUTN_exit", last)):
+                              ("OUTP", "OUTP", last), ("OUTN", "OUTN", last)):
         body.label(chain, text, net, offset, (CHAIN_STAGES - 1) % 2 == 1 and offset == last)
     write(out, chain.name, [chain] + body.cells)
     sizes[chain.name] = (CHAIN_STAGES * body.width, body.height)
