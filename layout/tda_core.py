@@ -339,52 +339,58 @@ def probe():
 
 # DELAY CELL
 # Heights in one side, from the VSS rail of side A; side B is its mirror about the VDD rail.
-N_EDGE = 3800  # channel edge of the n row
-P_EDGE = N_EDGE + 1150  # channel edge of the p row
-VDD_Y = 7455  # centre of the VDD rail
+N_EDGE = 4100  # channel edge of the n row
+TRACK = 260  # met1 track, wide enough for via.4a
+CHANNEL = 825  # a pad on the track clear of the tail's poly end, and of the p row by licon.9
+P_EDGE = N_EDGE + CHANNEL
+TRACK_Y = N_EDGE + 505  # input and output tracks, on the gate pads
+SWITCH_PAD_Y = N_EDGE + 275  # licon.14
+N_RAIL_PAD_Y = N_EDGE - 420 - 275  # pads of the 0.42 um devices on the rail side
+P_RAIL_PAD_Y = P_EDGE + 420 + 335  # licon.9 with psdm.5a
+TAIL_PAD_Y = N_EDGE - 3000 - 275
+Q_Y = P_EDGE + 210
+HOLD_P_Y = P_RAIL_PAD_Y + 500
+VDD_Y = P_EDGE + 2000 + 300 + TAP_HEIGHT // 2  # centre of the VDD rail
 SIDE_TOP = VDD_Y + RAIL // 2
+# The keeper row and the probe gate's top pad sit as close to the VDD rail as m1.2 and
+# licon.9 allow, which keeps the output straps across the rail short.
+TOP_PAD_Y = VDD_Y - RAIL // 2 - 140 - TRACK // 2
+UPPER_EDGE = TOP_PAD_Y - 335 - 420
+UPPER_Y = UPPER_EDGE + 210
 N_TAP = (RAIL - TAP_HEIGHT) // 2
 P_TAP = VDD_Y - TAP_HEIGHT // 2
-NB_Y = 2000
-HOLDB_N_Y = 2400
-HOLD_N_Y = 2800
-OUT_Y = N_EDGE + 290  # output track, on the probe pad
-IN_Y = OUT_Y + 400  # input track, on the input pad
-N_PAD_Y = N_EDGE + 275  # licon.14
-P_PAD_Y = P_EDGE - 335  # licon.9 with psdm.5a
-N_RAIL_PAD_Y = N_EDGE - 420 - 275  # pads of the 0.42 um devices on the rail side
-P_RAIL_PAD_Y = P_EDGE + 420 + 335
-UPPER_EDGE = P_EDGE + 420 + DIFF_SPACE  # keeper row above the probe
-UPPER_Y = UPPER_EDGE + 210
-Q_Y = P_EDGE + 210
-HOLD_P_Y = 6400
-TRACK = 260  # met1 track, wide enough for via.4a
+NB_Y = TAIL_PAD_Y
+HOLDB_N_Y = N_EDGE - 1400
+HOLD_N_Y = N_RAIL_PAD_Y
 PAD_WIDTH = CUT + 2 * POLY_CUT
 PAD_HEIGHT = CUT + 2 * POLY_CUT_END
 NPC_SPACE = 270  # npc.2
+OVERHANG = 250  # poly.7
 
 # Columns of side A. A contacted terminal whose li1 runs beside a gate pad stands COLUMN from
-# the gate; the shared output terminal is closer to the keeper gate, whose pad is on the rail side.
+# the gate; the output terminal is closer to the hold gates, whose pads are on the rail side.
 SIDE_EDGE = 200
-HOLD_SOURCE = SIDE_EDGE + DIFF_SIDE
-HOLD_GATE = HOLD_SOURCE + COLUMN
-HOLD_DRAIN = HOLD_GATE + COLUMN
-TAIL_SOURCE = HOLD_DRAIN + 2 * DIFF_SIDE + DIFF_SPACE
+HOLD_DRAIN = SIDE_EDGE + DIFF_SIDE
+HOLD_GATE = HOLD_DRAIN + COLUMN
+TAIL_SOURCE = HOLD_GATE + COLUMN  # shared by the hold inverter and the series switch
 SWITCH_GATE = TAIL_SOURCE + COLUMN
 TAIL_GATE = SWITCH_GATE + 75 + COLUMN + 250
 INPUT_GATE = TAIL_GATE + 250 + COLUMN + 75
 SERIES_GATE = INPUT_GATE - 150 - COLUMN
 SERIES_SOURCE = SERIES_GATE - COLUMN
 OUTPUT = INPUT_GATE + COLUMN
+OUTPUT_MCON = INPUT_GATE + 2 * (CUT // 2 + MET1_CUT_END) + 140  # m1.2 from the input track
 HOLD_PULL = OUTPUT + 310  # xf and xd, clear of the input's wider diffusion by licon.9
 RAIL_TERMINAL = HOLD_PULL + COLUMN
 PROBE_GATE = RAIL_TERMINAL + 425  # leaves the keeper row clear of the hold pad
 PROBE_OUT = PROBE_GATE + COLUMN
 KEEPER_SOURCE = PROBE_GATE - 75 - 60 - CUT // 2
-STRAP_OFFSET = 250
-CELL_WIDTH = PROBE_OUT + STRAP_OFFSET + VIA // 2 + VIA_MET_END + 40
-GLOBAL_STRAPS = {"VSS": 460, "NB": 920, "holdb": 1380, "HOLD": 1840}
-OVERHANG = 250  # poly.7
+KEEPER_DRAIN = PROBE_GATE + 75 + 55 + CUT // 2  # licon.11
+OUTP_STRAP = PROBE_GATE - int(__import__('os').environ.get('DP', 250))
+OUTN_STRAP = PROBE_GATE + int(__import__('os').environ.get('DN', 465))
+CELL_WIDTH = OUTN_STRAP + VIA // 2 + VIA_MET_END + 70  # half of m1.2 to the next slice
+GLOBAL_STRAPS = {"holdb": 460, "VSS": 920, "NB": 1380, "HOLD": 1840}
+NARROW = 140  # m2.1
 
 
 class Side:
@@ -412,13 +418,18 @@ class Side:
     def mcon(self, x, y):
         self.cut(MCON, x, y)
 
+    def via(self, x, y):
+        self.box(VIA1, x - VIA // 2, y - VIA // 2, x + VIA // 2, y + VIA // 2)
+
     def track(self, x0, x1, y):
         self.box(MET1, x0, y - TRACK // 2, x1, y + TRACK // 2)
 
     # DEVICES
-    def row(self, kind, edge, gates, ends):
+    def row(self, kind, edge, gates, ends, reach=None):
         """Gates (x, length, width) in one diffusion between two end terminals. A wider gate
-        keeps poly.7 of diffusion on its far side, and the narrower one takes the rest."""
+        keeps poly.7 of diffusion on its near side, or reaches to reach[x] to take in a shared
+        terminal's contacts, and the narrower gate takes the rest of the terminal."""
+        reach = reach or {}
         sign = 1 if kind == "p" else -1
         for index, (x, length, width) in enumerate(gates):
             left = ends[0] - DIFF_SIDE if index == 0 else None
@@ -426,17 +437,16 @@ class Side:
             if left is None:
                 before_x, before_length, before_width = gates[index - 1]
                 left = (before_x + before_length // 2 if width <= before_width
-                        else x - length // 2 - OVERHANG)
+                        else reach.get(x, x - length // 2 - OVERHANG))
             if right is None:
                 after_x, after_length, after_width = gates[index + 1]
                 right = (after_x - after_length // 2 if width <= after_width
                          else x + length // 2 + OVERHANG)
             self.box(DIFF, left, edge, right, edge + sign * width)
 
-    def contacts(self, x, low, high, count=None):
+    def contacts(self, x, low, high):
         room = high - low - 2 * DIFF_CUT_SIDE
-        if count is None:
-            count = max(1, (room - CUT) // COLUMN + 1)
+        count = max(1, (room - CUT) // COLUMN + 1)
         span = (count - 1) * COLUMN
         middle = (low + high) // 2
         ys = [middle - span // 2 + i * COLUMN for i in range(count)]
@@ -477,11 +487,10 @@ class Side:
 
     # RAILS AND WELLS
     def rails(self):
-        vss, vdd = RAIL // 2, VDD_Y
-        for tap, middle, implant in ((N_TAP, vss, PSDM), (P_TAP, vdd, NSDM)):
+        for tap, middle in ((N_TAP, RAIL // 2), (P_TAP, VDD_Y)):
             self.box(TAP, 0, tap, CELL_WIDTH, tap + TAP_HEIGHT)
             count = (CELL_WIDTH - 2 * TAP_CUT_END - CUT) // MCON_PITCH + 1
-            start = (CELL_WIDTH - (count - 1) * MCON_PITCH) // 2
+            start = (CELL_WIDTH - (count - 1) * MCON_PITCH) // 2 // 5 * 5  # x.1b
             for i in range(count):
                 self.cut(LICON, start + i * MCON_PITCH, middle)
                 self.mcon(start + i * MCON_PITCH, middle)
@@ -500,120 +509,121 @@ class Side:
         vdd_li = VDD_Y + CUT // 2
         self.rails()
 
-        # HOLD INVERTER (side A only)
+        # ROWS
+        # The hold inverter shares the tail's VSS terminal and the series switch's VDD
+        # terminal; side B keeps its place empty.
+        hold = [(HOLD_GATE, 150, 420)] if side_a else []
+        n_gates = hold + [(SWITCH_GATE, 150, 2000), (TAIL_GATE, 500, 3000), (INPUT_GATE, 150, 1000),
+                          (HOLD_PULL, 150, 420)]
+        p_gates = hold + [(SERIES_GATE, 150, 2000), (INPUT_GATE, 150, 1000), (HOLD_PULL, 150, 420)]
+        if probe:
+            n_gates.append((PROBE_GATE, 150, 420))
+            p_gates.append((PROBE_GATE, 150, 420))
+        end = PROBE_OUT if probe else RAIL_TERMINAL
+        self.row("n", N_EDGE, n_gates, (HOLD_DRAIN if side_a else TAIL_SOURCE, end),
+                 {SWITCH_GATE: TAIL_SOURCE - DIFF_SIDE})
+        self.row("p", P_EDGE, p_gates, (HOLD_DRAIN if side_a else SERIES_SOURCE, end),
+                 {SERIES_GATE: SERIES_SOURCE - DIFF_SIDE})
+
+        # HOLD INVERTER
         if side_a:
-            for kind, edge in (("n", N_EDGE), ("p", P_EDGE)):
-                self.row(kind, edge, [(HOLD_GATE, 150, 420)], (HOLD_SOURCE, HOLD_DRAIN))
             self.gate(HOLD_GATE, 150, N_EDGE - 420 - POLY_OVERHANG, P_EDGE + 420 + POLY_OVERHANG)
-            self.pad(HOLD_GATE, P_PAD_Y)
-            self.li(HOLD_GATE, P_PAD_Y, HOLD_P_Y + CUT // 2)
+            self.pad(HOLD_GATE, TRACK_Y)
+            self.li(HOLD_GATE, TRACK_Y, HOLD_P_Y + CUT // 2)
             self.mcon(HOLD_GATE, HOLD_P_Y)
-            low, _ = self.contacts(HOLD_SOURCE, N_EDGE - 420, N_EDGE)
-            self.li(HOLD_SOURCE, vss_li, N_EDGE - 210 + CUT // 2 + LI_CUT_END)
-            _, high = self.contacts(HOLD_SOURCE, P_EDGE, P_EDGE + 420)
-            self.li(HOLD_SOURCE, P_EDGE + 210 - CUT // 2 - LI_CUT_END, vdd_li)
             self.contacts(HOLD_DRAIN, N_EDGE - 420, N_EDGE)
             self.contacts(HOLD_DRAIN, P_EDGE, P_EDGE + 420)
             self.li(HOLD_DRAIN, HOLDB_N_Y - CUT // 2, P_RAIL_PAD_Y + CUT // 2)
             self.mcon(HOLD_DRAIN, HOLDB_N_Y)
             self.mcon(HOLD_DRAIN, P_RAIL_PAD_Y)
+            low, _ = self.contacts(TAIL_SOURCE, P_EDGE, P_EDGE + 420)
+            self.li(TAIL_SOURCE, low, vdd_li)
 
-        # N ROW
-        n_gates = [(SWITCH_GATE, 150, 2000), (TAIL_GATE, 500, 3000), (INPUT_GATE, 150, 1000),
-                   (HOLD_PULL, 150, 420)]
-        n_end = RAIL_TERMINAL
-        if probe:
-            n_gates.append((PROBE_GATE, 150, 420))
-            n_end = PROBE_OUT
-        self.row("n", N_EDGE, n_gates, (TAIL_SOURCE, n_end))
-        self.contacts(TAIL_SOURCE, N_EDGE - 2000, N_EDGE)
-        self.li(TAIL_SOURCE, vss_li, N_EDGE - DIFF_CUT_SIDE + LI_CUT_END)
-        self.gate(SWITCH_GATE, 150, N_EDGE - 2000 - POLY_OVERHANG, N_PAD_Y)
-        self.pad(SWITCH_GATE, N_PAD_Y)
-        self.li(SWITCH_GATE, HOLDB_N_Y - CUT // 2, N_PAD_Y)
+        # SWITCHES AND TAIL
+        _, high = self.contacts(TAIL_SOURCE, N_EDGE - 2000, N_EDGE)
+        self.li(TAIL_SOURCE, vss_li, high)
+        self.gate(SWITCH_GATE, 150, N_EDGE - 2000 - POLY_OVERHANG, SWITCH_PAD_Y)
+        self.pad(SWITCH_GATE, SWITCH_PAD_Y)
+        self.li(SWITCH_GATE, HOLDB_N_Y - CUT // 2, SWITCH_PAD_Y)
         self.mcon(SWITCH_GATE, HOLDB_N_Y)
-        self.gate(TAIL_GATE, 500, N_EDGE - 3000 - POLY_OVERHANG, N_PAD_Y + PAD_HEIGHT // 2)
-        self.pad(TAIL_GATE, N_PAD_Y, 500)
-        self.li(TAIL_GATE, NB_Y - CUT // 2, N_PAD_Y)
+        self.gate(TAIL_GATE, 500, TAIL_PAD_Y, N_EDGE + POLY_OVERHANG)
+        self.pad(TAIL_GATE, TAIL_PAD_Y, 500)
         self.mcon(TAIL_GATE, NB_Y)
+        low, _ = self.contacts(SERIES_SOURCE, P_EDGE, P_EDGE + 2000)
+        self.li(SERIES_SOURCE, low, vdd_li)
+        self.gate(SERIES_GATE, 150, TRACK_Y, P_EDGE + 2000 + POLY_OVERHANG)
+        self.pad(SERIES_GATE, TRACK_Y)
+        self.li(SERIES_GATE, TRACK_Y, HOLD_P_Y + CUT // 2)
+        self.mcon(SERIES_GATE, HOLD_P_Y)
+
+        # HOLD PULL-UP, PULL-DOWN AND DUMMIES
         self.gate(HOLD_PULL, 150, N_RAIL_PAD_Y, N_EDGE + POLY_OVERHANG)
         self.pad(HOLD_PULL, N_RAIL_PAD_Y)
         if side_a:
             self.li(HOLD_PULL, vss_li, N_RAIL_PAD_Y)
         else:
-            self.li(HOLD_PULL, HOLD_N_Y - CUT // 2, N_RAIL_PAD_Y)
             self.mcon(HOLD_PULL, HOLD_N_Y)
-        self.contacts(RAIL_TERMINAL, N_EDGE - 420, N_EDGE)
-        self.li(RAIL_TERMINAL, vss_li, N_EDGE - 210 + CUT // 2 + LI_CUT_END)
-
-        # P ROW
-        p_gates = [(SERIES_GATE, 150, 2000), (INPUT_GATE, 150, 1000), (HOLD_PULL, 150, 420)]
-        p_end = RAIL_TERMINAL
-        if probe:
-            p_gates.append((PROBE_GATE, 150, 420))
-            p_end = PROBE_OUT
-        self.row("p", P_EDGE, p_gates, (SERIES_SOURCE, p_end))
-        low, _ = self.contacts(SERIES_SOURCE, P_EDGE, P_EDGE + 2000)
-        self.li(SERIES_SOURCE, low, vdd_li)
-        self.gate(SERIES_GATE, 150, P_PAD_Y, P_EDGE + 2000 + POLY_OVERHANG)
-        self.pad(SERIES_GATE, P_PAD_Y)
-        self.li(SERIES_GATE, P_PAD_Y, HOLD_P_Y + CUT // 2)
-        self.mcon(SERIES_GATE, HOLD_P_Y)
         self.gate(HOLD_PULL, 150, P_EDGE - POLY_OVERHANG, P_RAIL_PAD_Y)
         self.pad(HOLD_PULL, P_RAIL_PAD_Y)
         if side_a:
             self.mcon(HOLD_PULL, P_RAIL_PAD_Y)
         else:
             self.li(HOLD_PULL, P_RAIL_PAD_Y, vdd_li)
+        self.contacts(RAIL_TERMINAL, N_EDGE - 420, N_EDGE)
+        self.li(RAIL_TERMINAL, vss_li, N_EDGE - 210 + CUT // 2 + LI_CUT_END)
         self.contacts(RAIL_TERMINAL, P_EDGE, P_EDGE + 420)
         self.li(RAIL_TERMINAL, P_EDGE + 210 - CUT // 2 - LI_CUT_END, vdd_li)
 
         # INPUT AND OUTPUT
+        # Both run on one track: the output's li1 steps right so that its track clears the
+        # end of the input track, and the next slice, flipped or not, takes it on.
         self.gate(INPUT_GATE, 150, N_EDGE - 1000 - POLY_OVERHANG, P_EDGE + 1000 + POLY_OVERHANG)
-        self.pad(INPUT_GATE, IN_Y)
-        self.mcon(INPUT_GATE, IN_Y)
-        self.track(0, INPUT_GATE + CUT // 2 + MET1_CUT_END, IN_Y)
+        self.pad(INPUT_GATE, TRACK_Y)
+        self.mcon(INPUT_GATE, TRACK_Y)
+        self.track(0, INPUT_GATE + CUT // 2 + MET1_CUT_END, TRACK_Y)
         self.cut(LICON, OUTPUT, N_EDGE - DIFF_CUT_SIDE - CUT // 2)
         self.cut(LICON, OUTPUT, P_EDGE + DIFF_CUT_SIDE + CUT // 2)
         self.li(OUTPUT, N_EDGE - DIFF_CUT_SIDE - CUT - LI_CUT_END, P_EDGE + DIFF_CUT_SIDE + CUT + LI_CUT_END)
-        self.mcon(OUTPUT, OUT_Y)
-        self.track(OUTPUT - CUT // 2 - MET1_CUT_END, CELL_WIDTH, OUT_Y)
-        # The output track climbs to the input row at the right side, so the next slice, flipped
-        # or not, takes it on its input track.
-        self.box(MET1, CELL_WIDTH - TRACK, OUT_Y - TRACK // 2, CELL_WIDTH, IN_Y + TRACK // 2)
+        self.box(LI, OUTPUT, TRACK_Y - CUT // 2, OUTPUT_MCON + CUT // 2, TRACK_Y + CUT // 2)
+        self.mcon(OUTPUT_MCON, TRACK_Y)
+        self.track(OUTPUT_MCON - CUT // 2 - MET1_CUT_END, CELL_WIDTH, TRACK_Y)
 
         # PROBE AND KEEPER
-        # The probe gate runs on into the keeper row above it: that keeper belongs to the other
-        # side, whose output its drain feeds through a met2 strap.
-        low = N_EDGE - 420 - POLY_OVERHANG if probe else OUT_Y - PAD_HEIGHT // 2
-        self.gate(PROBE_GATE, 150, low, UPPER_EDGE + 420 + POLY_OVERHANG)
-        self.pad(PROBE_GATE, OUT_Y)
-        self.mcon(PROBE_GATE, OUT_Y)
+        # The probe gate runs on through the keeper row above it: that keeper belongs to the
+        # other side, whose output its drain feeds through a met2 strap, and the gate's top pad
+        # takes the other side's keeper drain through the second strap.
+        low = N_EDGE - 420 - POLY_OVERHANG if probe else TRACK_Y - PAD_HEIGHT // 2
+        self.gate(PROBE_GATE, 150, low, TOP_PAD_Y)
+        self.pad(PROBE_GATE, TRACK_Y)
+        self.mcon(PROBE_GATE, TRACK_Y)
+        self.pad(PROBE_GATE, TOP_PAD_Y)
+        self.mcon(PROBE_GATE, TOP_PAD_Y)
         if probe:
             self.contacts(PROBE_OUT, N_EDGE - 420, N_EDGE)
             self.contacts(PROBE_OUT, P_EDGE, P_EDGE + 420)
-            self.li(PROBE_OUT, N_EDGE - 420 + DIFF_CUT_SIDE - LI_CUT_END, Q_Y + CUT // 2 + LI_CUT_END)
+            self.li(PROBE_OUT, N_EDGE - 210 - CUT // 2 - LI_CUT_END, Q_Y + CUT // 2 + LI_CUT_END)
             self.mcon(PROBE_OUT, Q_Y)
             self.box(MET1, PROBE_OUT - 160, Q_Y - 140, PROBE_OUT + 160, Q_Y + 140)
-        self.row("p", UPPER_EDGE, [(PROBE_GATE, 150, 420)], (KEEPER_SOURCE, PROBE_OUT))
+        self.row("p", UPPER_EDGE, [(PROBE_GATE, 150, 420)], (KEEPER_SOURCE, KEEPER_DRAIN))
         self.contacts(KEEPER_SOURCE, UPPER_EDGE, UPPER_EDGE + 420)
         self.box(LI, RAIL_TERMINAL - LI_WIDTH // 2, UPPER_Y - CUT // 2 - LI_CUT_END,
-                 KEEPER_SOURCE + LI_WIDTH // 2, vdd_li)
-        self.contacts(PROBE_OUT, UPPER_EDGE, UPPER_EDGE + 420)
-        self.li(PROBE_OUT, UPPER_Y - CUT // 2 - LI_CUT_END, UPPER_Y + CUT // 2 + LI_CUT_END)
-        self.mcon(PROBE_OUT, UPPER_Y)
-        own, other = PROBE_OUT + STRAP_OFFSET, PROBE_OUT - STRAP_OFFSET
-        if not side_a:
-            own, other = other, own
-        self.via(own, OUT_Y)
-        self.via(other, UPPER_Y)
-        self.box(MET1, min(other, PROBE_OUT) - VIA // 2 - VIA_MET_END, UPPER_Y - TRACK // 2,
-                 max(other, PROBE_OUT) + VIA // 2 + VIA_MET_END, UPPER_Y + TRACK // 2)
+                 KEEPER_SOURCE + LI_WIDTH // 2, UPPER_Y + CUT // 2 + LI_CUT_END)
+        self.contacts(KEEPER_DRAIN, UPPER_EDGE, UPPER_EDGE + 420)
+        self.li(KEEPER_DRAIN, UPPER_Y - CUT // 2 - LI_CUT_END, UPPER_Y + CUT // 2 + LI_CUT_END)
+        self.mcon(KEEPER_DRAIN, UPPER_Y)
+
+        # Side A sends its keeper drain left to the OUTP strap and its top pad right to the
+        # OUTN strap; side B does the same the other way round, so both outputs carry equal stubs.
+        drain_to, pad_to = (OUTP_STRAP, OUTN_STRAP) if side_a else (OUTN_STRAP, OUTP_STRAP)
+        for x, y, to in ((KEEPER_DRAIN, UPPER_Y, drain_to), (PROBE_GATE, TOP_PAD_Y, pad_to)):
+            self.via(to, y)
+            self.box(MET1, min(x, to) - VIA // 2 - VIA_MET_END, y - TRACK // 2,
+                     max(x, to) + VIA // 2 + VIA_MET_END, y + TRACK // 2)
 
         # TRACKS
         self.track(0, CELL_WIDTH, NB_Y)
         self.track(0, CELL_WIDTH, HOLD_N_Y)
-        self.track(0, CELL_WIDTH, HOLD_P_Y)
+        self.track(HOLD_GATE - CUT // 2 - MET1_CUT_END, SERIES_GATE + CUT // 2 + MET1_CUT_END, HOLD_P_Y)
         self.track(HOLD_DRAIN - CUT // 2 - MET1_CUT_END, SWITCH_GATE + CUT // 2 + MET1_CUT_END, HOLDB_N_Y)
         if side_a:
             self.track(HOLD_DRAIN - CUT // 2 - MET1_CUT_END, HOLD_PULL + CUT // 2 + MET1_CUT_END,
@@ -621,28 +631,21 @@ class Side:
         self.npc_boxes()
         return self.cell
 
-    def via(self, x, y):
-        self.box(VIA1, x - VIA // 2, y - VIA // 2, x + VIA // 2, y + VIA // 2)
 
+def strap(cell, x, ys, landings=True, body=VIA + 2 * VIA_MET):
+    """A met2 strap with a via at each of ys; a narrow body widens to its landings."""
+    def add(layer, x0, y0, x1, y1):
+        cell.add(gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000),
+                                 layer=layer[0], datatype=layer[1]))
 
-def strap(cell, x, ys):
-    low, high = min(ys), max(ys)
     for y in ys:
-        cell.add(gdstk.rectangle(((x - VIA // 2 - VIA_MET_END) / 1000, (y - VIA // 2 - VIA_MET) / 1000),
-                                 ((x + VIA // 2 + VIA_MET_END) / 1000, (y + VIA // 2 + VIA_MET) / 1000),
-                                 layer=MET1[0], datatype=MET1[1]))
-        cell.add(gdstk.rectangle(((x - VIA // 2) / 1000, (y - VIA // 2) / 1000),
-                                 ((x + VIA // 2) / 1000, (y + VIA // 2) / 1000),
-                                 layer=VIA1[0], datatype=VIA1[1]))
-    cell.add(gdstk.rectangle(((x - VIA // 2 - VIA_MET) / 1000, (low - VIA // 2 - VIA_MET_END) / 1000),
-                             ((x + VIA // 2 + VIA_MET) / 1000, (high + VIA // 2 + VIA_MET_END) / 1000),
-                             layer=MET2[0], datatype=MET2[1]))
-
-
-def met2(cell, x, low, high):
-    cell.add(gdstk.rectangle(((x - VIA // 2 - VIA_MET) / 1000, (low - VIA // 2 - VIA_MET_END) / 1000),
-                             ((x + VIA // 2 + VIA_MET) / 1000, (high + VIA // 2 + VIA_MET_END) / 1000),
-                             layer=MET2[0], datatype=MET2[1]))
+        if landings:
+            add(MET1, x - VIA // 2 - VIA_MET_END, y - VIA // 2 - VIA_MET,
+                x + VIA // 2 + VIA_MET_END, y + VIA // 2 + VIA_MET)
+            add(VIA1, x - VIA // 2, y - VIA // 2, x + VIA // 2, y + VIA // 2)
+        add(MET2, x - VIA // 2 - VIA_MET, y - VIA // 2 - VIA_MET_END,
+            x + VIA // 2 + VIA_MET, y + VIA // 2 + VIA_MET_END)
+    add(MET2, x - body // 2, min(ys), x + body // 2, max(ys))
 
 
 class DelayCell:
@@ -666,14 +669,16 @@ class DelayCell:
         strap(self.cell, GLOBAL_STRAPS["NB"], both(NB_Y))
         strap(self.cell, GLOBAL_STRAPS["holdb"], both(HOLDB_N_Y))
         strap(self.cell, GLOBAL_STRAPS["HOLD"], both(HOLD_N_Y) + both(HOLD_P_Y))
-        met2(self.cell, PROBE_OUT + STRAP_OFFSET, OUT_Y, self.height - UPPER_Y)
-        met2(self.cell, PROBE_OUT - STRAP_OFFSET, UPPER_Y, self.height - OUT_Y)
+        # The output straps run side by side and switch in opposite directions, so they are
+        # narrow between their landings.
+        strap(self.cell, OUTN_STRAP, [TOP_PAD_Y, self.height - UPPER_Y], False, NARROW)
+        strap(self.cell, OUTP_STRAP, [UPPER_Y, self.height - TOP_PAD_Y], False, NARROW)
         self.cell.add(gdstk.rectangle((0, 0), (self.width / 1000, self.height / 1000),
                                       layer=BOUNDARY[0], datatype=BOUNDARY[1]))
         self.places = {"VDD": (self.width // 2, VDD_Y), "VSS": (self.width // 2, RAIL // 2),
                        "NB": (self.width // 2, NB_Y), "HOLD": (self.width // 2, HOLD_N_Y),
-                       "INP": (INPUT_GATE // 2, IN_Y), "OUTN": ((OUTPUT + PROBE_GATE) // 2, OUT_Y),
-                       "QN": (PROBE_OUT, Q_Y)}
+                       "INP": (INPUT_GATE // 2, TRACK_Y),
+                       "OUTN": ((OUTPUT_MCON + PROBE_GATE) // 2, TRACK_Y), "QN": (PROBE_OUT, Q_Y)}
         for a, b in (("INP", "INN"), ("OUTN", "OUTP"), ("QN", "QP")):
             x, y = self.places[a]
             self.places[b] = (x, self.height - y)
