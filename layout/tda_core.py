@@ -363,6 +363,7 @@ NB_Y = TAIL_PAD_Y
 HOLDB_N_Y = N_EDGE - 1400
 HOLD_N_Y = N_RAIL_PAD_Y
 PAD_WIDTH = CUT + 2 * POLY_CUT
+NARROW = 140  # m1.1, m2.1
 PAD_HEIGHT = CUT + 2 * POLY_CUT_END
 NPC_SPACE = 270  # npc.2
 OVERHANG = 250  # poly.7
@@ -382,7 +383,7 @@ OUTPUT = INPUT_GATE + COLUMN
 OUTPUT_MCON = INPUT_GATE + 2 * (CUT // 2 + MET1_CUT_END) + 140  # m1.2 from the input track
 HOLD_PULL = OUTPUT + 310  # xf and xd, clear of the input's wider diffusion by licon.9
 RAIL_TERMINAL = HOLD_PULL + COLUMN
-PROBE_GATE = RAIL_TERMINAL + 425  # leaves the keeper row clear of the hold pad
+PROBE_GATE = RAIL_TERMINAL + COLUMN
 PROBE_OUT = PROBE_GATE + COLUMN
 KEEPER_SOURCE = PROBE_GATE - 75 - 60 - CUT // 2
 KEEPER_DRAIN = PROBE_GATE + 75 + 55 + CUT // 2  # licon.11
@@ -390,7 +391,6 @@ OUTP_STRAP = PROBE_GATE - int(__import__('os').environ.get('DP', 250))
 OUTN_STRAP = PROBE_GATE + int(__import__('os').environ.get('DN', 465))
 CELL_WIDTH = OUTN_STRAP + VIA // 2 + VIA_MET_END + 70  # half of m1.2 to the next slice
 GLOBAL_STRAPS = {"holdb": 460, "VSS": 920, "NB": 1380, "HOLD": 1840}
-NARROW = 140  # m2.1
 
 
 class Side:
@@ -423,6 +423,13 @@ class Side:
 
     def track(self, x0, x1, y):
         self.box(MET1, x0, y - TRACK // 2, x1, y + TRACK // 2)
+
+    def node_track(self, x0, x1, y, mcons):
+        """A chain node's track: m1.1 wide, and wide enough for m1.4 only at its contacts."""
+        self.box(MET1, x0, y - NARROW // 2, x1, y + NARROW // 2)
+        for x in mcons:
+            self.box(MET1, x - CUT // 2 - MET1_CUT_END, y - CUT // 2 - MET1_CUT,
+                     x + CUT // 2 + MET1_CUT_END, y + CUT // 2 + MET1_CUT)
 
     # DEVICES
     def row(self, kind, edge, gates, ends, reach=None):
@@ -580,13 +587,13 @@ class Side:
         self.gate(INPUT_GATE, 150, N_EDGE - 1000 - POLY_OVERHANG, P_EDGE + 1000 + POLY_OVERHANG)
         self.pad(INPUT_GATE, TRACK_Y)
         self.mcon(INPUT_GATE, TRACK_Y)
-        self.track(0, INPUT_GATE + CUT // 2 + MET1_CUT_END, TRACK_Y)
+        self.node_track(0, INPUT_GATE + CUT // 2 + MET1_CUT_END, TRACK_Y, [INPUT_GATE])
         self.cut(LICON, OUTPUT, N_EDGE - DIFF_CUT_SIDE - CUT // 2)
         self.cut(LICON, OUTPUT, P_EDGE + DIFF_CUT_SIDE + CUT // 2)
         self.li(OUTPUT, N_EDGE - DIFF_CUT_SIDE - CUT - LI_CUT_END, P_EDGE + DIFF_CUT_SIDE + CUT + LI_CUT_END)
         self.box(LI, OUTPUT, TRACK_Y - CUT // 2, OUTPUT_MCON + CUT // 2, TRACK_Y + CUT // 2)
         self.mcon(OUTPUT_MCON, TRACK_Y)
-        self.track(OUTPUT_MCON - CUT // 2 - MET1_CUT_END, CELL_WIDTH, TRACK_Y)
+        self.node_track(OUTPUT_MCON - CUT // 2 - MET1_CUT_END, CELL_WIDTH, TRACK_Y, [OUTPUT_MCON, PROBE_GATE])
 
         # PROBE AND KEEPER
         # The probe gate runs on through the keeper row above it: that keeper belongs to the
