@@ -390,7 +390,9 @@ KEEPER_DRAIN = PROBE_GATE + 75 + 55 + CUT // 2  # licon.11
 OUTP_STRAP = PROBE_GATE - int(__import__('os').environ.get('DP', 250))
 OUTN_STRAP = PROBE_GATE + int(__import__('os').environ.get('DN', 465))
 CELL_WIDTH = OUTN_STRAP + VIA // 2 + VIA_MET_END + 70  # half of m1.2 to the next slice
-GLOBAL_STRAPS = {"holdb": 460, "VSS": 920, "NB": 1380, "HOLD": 1840}
+# The bias strap keeps a VSS strap between itself and the hold straps, whose edges would
+# otherwise kick NB off its line.
+GLOBAL_STRAPS = {"holdb": 460, "HOLD": 920, "VSS": 1380, "NB": 1840}
 
 
 class Side:
