@@ -363,8 +363,8 @@ NB_Y = TAIL_PAD_Y
 HOLDB_N_Y = N_EDGE - 1400
 HOLD_N_Y = N_RAIL_PAD_Y
 PAD_WIDTH = CUT + 2 * POLY_CUT
-NARROW = 140  # m1.1, m2.1
 PAD_HEIGHT = CUT + 2 * POLY_CUT_END
+NARROW = 140  # m1.1, m2.1
 NPC_SPACE = 270  # npc.2
 OVERHANG = 250  # poly.7
 
@@ -387,8 +387,9 @@ PROBE_GATE = RAIL_TERMINAL + COLUMN
 PROBE_OUT = PROBE_GATE + COLUMN
 KEEPER_SOURCE = PROBE_GATE - 75 - 60 - CUT // 2
 KEEPER_DRAIN = PROBE_GATE + 75 + 55 + CUT // 2  # licon.11
-OUTP_STRAP = PROBE_GATE - int(__import__('os').environ.get('DP', 250))
-OUTN_STRAP = PROBE_GATE + int(__import__('os').environ.get('DN', 465))
+STUB = 250  # keeper drain or top pad to its strap, whichever is shorter
+OUTP_STRAP = PROBE_GATE - STUB
+OUTN_STRAP = KEEPER_DRAIN + STUB
 CELL_WIDTH = OUTN_STRAP + VIA // 2 + VIA_MET_END + 70  # half of m1.2 to the next slice
 # The bias strap keeps a VSS strap between itself and the hold straps, whose edges would
 # otherwise kick NB off its line.
