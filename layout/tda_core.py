@@ -360,8 +360,8 @@ UPPER_Y = UPPER_EDGE + 210
 N_TAP = (RAIL - TAP_HEIGHT) // 2
 P_TAP = VDD_Y - TAP_HEIGHT // 2
 NB_Y = TAIL_PAD_Y
-HOLDB_N_Y = N_EDGE - 1400
-HOLD_N_Y = N_RAIL_PAD_Y
+HOLDB_N_Y = N_EDGE - 1800
+HOLD_N_Y = N_EDGE - 1400  # clear of the input gate's poly end
 PAD_WIDTH = CUT + 2 * POLY_CUT
 PAD_HEIGHT = CUT + 2 * POLY_CUT_END
 NARROW = 140  # m1.1, m2.1
@@ -572,6 +572,7 @@ class Side:
         if side_a:
             self.li(HOLD_PULL, vss_li, N_RAIL_PAD_Y)
         else:
+            self.li(HOLD_PULL, HOLD_N_Y - CUT // 2, N_RAIL_PAD_Y)
             self.mcon(HOLD_PULL, HOLD_N_Y)
         self.gate(HOLD_PULL, 150, P_EDGE - POLY_OVERHANG, P_RAIL_PAD_Y)
         self.pad(HOLD_PULL, P_RAIL_PAD_Y)
