@@ -341,6 +341,8 @@ def probe():
 # Heights in one side, from the VSS rail of side A; side B is its mirror about the VDD rail.
 N_EDGE = 4100  # channel edge of the n row
 TRACK = 260  # met1 track, wide enough for via.4a
+PAD_WIDTH = CUT + 2 * POLY_CUT
+PAD_HEIGHT = CUT + 2 * POLY_CUT_END
 CHANNEL = 825  # a pad on the track clear of the tail's poly end, and of the p row by licon.9
 P_EDGE = N_EDGE + CHANNEL
 TRACK_Y = N_EDGE + 505  # input and output tracks, on the gate pads
@@ -352,18 +354,19 @@ Q_Y = P_EDGE + 210
 HOLD_P_Y = P_RAIL_PAD_Y + 500
 VDD_Y = P_EDGE + 2000 + 300 + TAP_HEIGHT // 2  # centre of the VDD rail
 SIDE_TOP = VDD_Y + RAIL // 2
-# The keeper row and the probe gate's top pad sit as close to the VDD rail as m1.2 and
-# licon.9 allow, which keeps the output straps across the rail short.
-TOP_PAD_Y = VDD_Y - RAIL // 2 - 140 - TRACK // 2
-UPPER_EDGE = TOP_PAD_Y - 335 - 420
-UPPER_Y = UPPER_EDGE + 210
+# The two keepers share one p diffusion under the VDD rail, where the n tap stops: each probe
+# gate runs up to it as one keeper's gate, and each drain drops to the probe pad of its side.
+KEEPER_OFFSET = 75 + 55 + CUT // 2  # gate from the shared VDD terminal, licon.11
+KEEPER_DRAIN = KEEPER_OFFSET + 75 + 55 + CUT // 2  # drain from the VDD terminal
+KEEPER_END = KEEPER_DRAIN + DIFF_SIDE
+KEEPER_DRAIN_Y = VDD_Y - 210 + DIFF_CUT_SIDE + CUT // 2
+KEEPER_PAD_Y = VDD_Y - 210 - POLY_OVERHANG - 210 - PAD_HEIGHT // 2  # poly.2 to the other gate's end
+RISER_TOP = KEEPER_PAD_Y - CUT // 2 - LI_CUT_END - LI_WIDTH
 N_TAP = (RAIL - TAP_HEIGHT) // 2
 P_TAP = VDD_Y - TAP_HEIGHT // 2
 NB_Y = TAIL_PAD_Y
 HOLDB_N_Y = N_EDGE - 1800
 HOLD_N_Y = N_EDGE - 1400  # clear of the input gate's poly end
-PAD_WIDTH = CUT + 2 * POLY_CUT
-PAD_HEIGHT = CUT + 2 * POLY_CUT_END
 NARROW = 140  # m1.1, m2.1
 NPC_SPACE = 270  # npc.2
 OVERHANG = 250  # poly.7
@@ -385,12 +388,9 @@ HOLD_PULL = OUTPUT + 310  # xf and xd, clear of the input's wider diffusion by l
 RAIL_TERMINAL = HOLD_PULL + COLUMN
 PROBE_GATE = RAIL_TERMINAL + COLUMN
 PROBE_OUT = PROBE_GATE + COLUMN
-KEEPER_SOURCE = PROBE_GATE - 75 - 60 - CUT // 2
-KEEPER_DRAIN = PROBE_GATE + 75 + 55 + CUT // 2  # licon.11
-STUB = 250  # keeper drain or top pad to its strap, whichever is shorter
-OUTP_STRAP = PROBE_GATE - STUB
-OUTN_STRAP = KEEPER_DRAIN + STUB
-CELL_WIDTH = OUTN_STRAP + VIA // 2 + VIA_MET_END + 70  # half of m1.2 to the next slice
+CELL_WIDTH = PROBE_GATE + KEEPER_END + DIFF_SPACE // 2
+TAP_START = DIFF_SPACE // 2
+TAP_END = PROBE_GATE - KEEPER_END - DIFF_SPACE
 # The bias strap keeps a VSS strap between itself and the hold straps, whose edges would
 # otherwise kick NB off its line.
 GLOBAL_STRAPS = {"holdb": 460, "HOLD": 920, "VSS": 1380, "NB": 1840}
@@ -497,19 +497,20 @@ class Side:
 
     # RAILS AND WELLS
     def rails(self):
-        for tap, middle in ((N_TAP, RAIL // 2), (P_TAP, VDD_Y)):
-            self.box(TAP, 0, tap, CELL_WIDTH, tap + TAP_HEIGHT)
-            count = (CELL_WIDTH - 2 * TAP_CUT_END - CUT) // MCON_PITCH + 1
-            start = (CELL_WIDTH - (count - 1) * MCON_PITCH) // 2 // 5 * 5  # x.1b
+        for tap, middle, low, high in ((N_TAP, RAIL // 2, 0, CELL_WIDTH), (P_TAP, VDD_Y, TAP_START, TAP_END)):
+            self.box(TAP, low, tap, high, tap + TAP_HEIGHT)
+            count = (high - low - 2 * TAP_CUT_END - CUT) // MCON_PITCH + 1
+            start = (low + high - (count - 1) * MCON_PITCH) // 2 // 5 * 5  # x.1b
             for i in range(count):
                 self.cut(LICON, start + i * MCON_PITCH, middle)
                 self.mcon(start + i * MCON_PITCH, middle)
-            self.box(LI, 0, middle - CUT // 2, CELL_WIDTH, middle + CUT // 2)
+            self.box(LI, low, middle - CUT // 2, high, middle + CUT // 2)
             self.box(MET1, 0, middle - RAIL // 2, CELL_WIDTH, middle + RAIL // 2)
         self.box(PSDM, 0, N_TAP - IMPLANT, CELL_WIDTH, N_TAP + TAP_HEIGHT + IMPLANT)
         self.box(NSDM, 0, N_EDGE - 3000 - IMPLANT, CELL_WIDTH, N_EDGE + IMPLANT)
         self.box(PSDM, 0, P_EDGE - IMPLANT, CELL_WIDTH, P_TAP - IMPLANT)
-        self.box(NSDM, 0, P_TAP - IMPLANT, CELL_WIDTH, SIDE_TOP)
+        self.box(NSDM, 0, P_TAP - IMPLANT, TAP_END + IMPLANT, SIDE_TOP)
+        self.box(PSDM, TAP_END + IMPLANT, P_TAP - IMPLANT, CELL_WIDTH, SIDE_TOP)
         self.box(NWELL, -WELL_DIFF, P_EDGE - WELL_DIFF, CELL_WIDTH + WELL_DIFF, SIDE_TOP)
 
     def build(self):
@@ -579,11 +580,17 @@ class Side:
         if side_a:
             self.mcon(HOLD_PULL, P_RAIL_PAD_Y)
         else:
-            self.li(HOLD_PULL, P_RAIL_PAD_Y, vdd_li)
+            self.box(LI, HOLD_PULL, P_RAIL_PAD_Y - CUT // 2, RAIL_TERMINAL, P_RAIL_PAD_Y + CUT // 2)
         self.contacts(RAIL_TERMINAL, N_EDGE - 420, N_EDGE)
         self.li(RAIL_TERMINAL, vss_li, N_EDGE - 210 + CUT // 2 + LI_CUT_END)
+
+        # The rail terminal's li1 stops short of the keeper drain's li1 and climbs to the VDD
+        # rail in met1.
         self.contacts(RAIL_TERMINAL, P_EDGE, P_EDGE + 420)
-        self.li(RAIL_TERMINAL, P_EDGE + 210 - CUT // 2 - LI_CUT_END, vdd_li)
+        self.li(RAIL_TERMINAL, P_EDGE + 210 - CUT // 2 - LI_CUT_END, RISER_TOP)
+        self.mcon(RAIL_TERMINAL, RISER_TOP - CUT // 2)
+        self.box(MET1, RAIL_TERMINAL - CUT // 2 - MET1_CUT, RISER_TOP - CUT - MET1_CUT_END,
+                 RAIL_TERMINAL + CUT // 2 + MET1_CUT, VDD_Y)
 
         # INPUT AND OUTPUT
         # Both run on one track: the output's li1 steps right so that its track clears the
@@ -599,37 +606,33 @@ class Side:
         self.mcon(OUTPUT_MCON, TRACK_Y)
         self.node_track(OUTPUT_MCON - CUT // 2 - MET1_CUT_END, CELL_WIDTH, TRACK_Y, [OUTPUT_MCON, PROBE_GATE])
 
-        # PROBE AND KEEPER
-        # The probe gate runs on through the keeper row above it: that keeper belongs to the
-        # other side, whose output its drain feeds through a met2 strap, and the gate's top pad
-        # takes the other side's keeper drain through the second strap.
+        # PROBE AND KEEPERS
+        # The probe gate runs on to the shared keeper diffusion as the gate of the keeper
+        # whose drain is the other output. Side A's gate steps left and side B's right, and each
+        # keeper drain lies beyond the other gate, so the two outputs meet only in the keepers.
+        step = -1 if side_a else 1
+        gate_x = PROBE_GATE + step * KEEPER_OFFSET
+        drain_x = PROBE_GATE - step * KEEPER_DRAIN
         low = N_EDGE - 420 - POLY_OVERHANG if probe else TRACK_Y - PAD_HEIGHT // 2
-        self.gate(PROBE_GATE, 150, low, TOP_PAD_Y)
+        self.gate(PROBE_GATE, 150, low, KEEPER_PAD_Y)
         self.pad(PROBE_GATE, TRACK_Y)
         self.mcon(PROBE_GATE, TRACK_Y)
-        self.pad(PROBE_GATE, TOP_PAD_Y)
-        self.mcon(PROBE_GATE, TOP_PAD_Y)
+        self.pad(PROBE_GATE, KEEPER_PAD_Y)
+        self.box(POLY, PROBE_GATE, KEEPER_PAD_Y - PAD_HEIGHT // 2, gate_x, KEEPER_PAD_Y + PAD_HEIGHT // 2)
+        self.gate(gate_x, 150, KEEPER_PAD_Y - PAD_HEIGHT // 2, VDD_Y + 210 + POLY_OVERHANG)
         if probe:
             self.contacts(PROBE_OUT, N_EDGE - 420, N_EDGE)
             self.contacts(PROBE_OUT, P_EDGE, P_EDGE + 420)
             self.li(PROBE_OUT, N_EDGE - 210 - CUT // 2 - LI_CUT_END, Q_Y + CUT // 2 + LI_CUT_END)
             self.mcon(PROBE_OUT, Q_Y)
             self.box(MET1, PROBE_OUT - 160, Q_Y - 140, PROBE_OUT + 160, Q_Y + 140)
-        self.row("p", UPPER_EDGE, [(PROBE_GATE, 150, 420)], (KEEPER_SOURCE, KEEPER_DRAIN))
-        self.contacts(KEEPER_SOURCE, UPPER_EDGE, UPPER_EDGE + 420)
-        self.box(LI, RAIL_TERMINAL - LI_WIDTH // 2, UPPER_Y - CUT // 2 - LI_CUT_END,
-                 KEEPER_SOURCE + LI_WIDTH // 2, UPPER_Y + CUT // 2 + LI_CUT_END)
-        self.contacts(KEEPER_DRAIN, UPPER_EDGE, UPPER_EDGE + 420)
-        self.li(KEEPER_DRAIN, UPPER_Y - CUT // 2 - LI_CUT_END, UPPER_Y + CUT // 2 + LI_CUT_END)
-        self.mcon(KEEPER_DRAIN, UPPER_Y)
-
-        # Side A sends its keeper drain left to the OUTP strap and its top pad right to the
-        # OUTN strap; side B does the same the other way round, so both outputs carry equal stubs.
-        drain_to, pad_to = (OUTP_STRAP, OUTN_STRAP) if side_a else (OUTN_STRAP, OUTP_STRAP)
-        for x, y, to in ((KEEPER_DRAIN, UPPER_Y, drain_to), (PROBE_GATE, TOP_PAD_Y, pad_to)):
-            self.via(to, y)
-            self.box(MET1, min(x, to) - VIA // 2 - VIA_MET_END, y - TRACK // 2,
-                     max(x, to) + VIA // 2 + VIA_MET_END, y + TRACK // 2)
+        self.box(DIFF, PROBE_GATE - KEEPER_END, VDD_Y - 210, PROBE_GATE + KEEPER_END, VDD_Y + 210)
+        self.cut(LICON, PROBE_GATE, VDD_Y)
+        self.li(PROBE_GATE, VDD_Y - CUT // 2 - LI_CUT_END, VDD_Y + CUT // 2 + LI_CUT_END)
+        self.mcon(PROBE_GATE, VDD_Y)
+        self.cut(LICON, drain_x, KEEPER_DRAIN_Y)
+        self.li(drain_x, KEEPER_PAD_Y - CUT // 2, KEEPER_DRAIN_Y + CUT // 2 + LI_CUT_END)
+        self.box(LI, PROBE_GATE, KEEPER_PAD_Y - CUT // 2, drain_x, KEEPER_PAD_Y + CUT // 2)
 
         # TRACKS
         self.track(0, CELL_WIDTH, NB_Y)
@@ -680,10 +683,6 @@ class DelayCell:
         strap(self.cell, GLOBAL_STRAPS["NB"], both(NB_Y))
         strap(self.cell, GLOBAL_STRAPS["holdb"], both(HOLDB_N_Y))
         strap(self.cell, GLOBAL_STRAPS["HOLD"], both(HOLD_N_Y) + both(HOLD_P_Y))
-        # The output straps run side by side and switch in opposite directions, so they are
-        # narrow between their landings.
-        strap(self.cell, OUTN_STRAP, [TOP_PAD_Y, self.height - UPPER_Y], False, NARROW)
-        strap(self.cell, OUTP_STRAP, [UPPER_Y, self.height - TOP_PAD_Y], False, NARROW)
         self.cell.add(gdstk.rectangle((0, 0), (self.width / 1000, self.height / 1000),
                                       layer=BOUNDARY[0], datatype=BOUNDARY[1]))
         self.places = {"VDD": (self.width // 2, VDD_Y), "VSS": (self.width // 2, RAIL // 2),
