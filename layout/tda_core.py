@@ -544,11 +544,14 @@ class Side:
             self.mcon(HOLD_GATE, HOLD_P_Y)
             self.contacts(HOLD_DRAIN, N_EDGE - 420, N_EDGE)
             self.contacts(HOLD_DRAIN, P_EDGE, P_EDGE + 420)
-            self.li(HOLD_DRAIN, HOLDB_N_Y - CUT // 2, P_RAIL_PAD_Y + CUT // 2)
-            self.mcon(HOLD_DRAIN, HOLDB_N_Y)
-            self.mcon(HOLD_DRAIN, P_RAIL_PAD_Y)
             low, _ = self.contacts(TAIL_SOURCE, P_EDGE, P_EDGE + 420)
             self.li(TAIL_SOURCE, low, vdd_li)
+
+        # Side B copies the hold inverter's holdb wiring, which crosses the input track, so
+        # that both inputs carry the same load.
+        self.li(HOLD_DRAIN, HOLDB_N_Y - CUT // 2, P_RAIL_PAD_Y + CUT // 2)
+        self.mcon(HOLD_DRAIN, HOLDB_N_Y)
+        self.mcon(HOLD_DRAIN, P_RAIL_PAD_Y)
 
         # SWITCHES AND TAIL
         _, high = self.contacts(TAIL_SOURCE, N_EDGE - 2000, N_EDGE)
@@ -639,9 +642,7 @@ class Side:
         self.track(0, CELL_WIDTH, HOLD_N_Y)
         self.track(HOLD_GATE - CUT // 2 - MET1_CUT_END, SERIES_GATE + CUT // 2 + MET1_CUT_END, HOLD_P_Y)
         self.track(HOLD_DRAIN - CUT // 2 - MET1_CUT_END, SWITCH_GATE + CUT // 2 + MET1_CUT_END, HOLDB_N_Y)
-        if side_a:
-            self.track(HOLD_DRAIN - CUT // 2 - MET1_CUT_END, HOLD_PULL + CUT // 2 + MET1_CUT_END,
-                       P_RAIL_PAD_Y)
+        self.track(HOLD_DRAIN - CUT // 2 - MET1_CUT_END, HOLD_PULL + CUT // 2 + MET1_CUT_END, P_RAIL_PAD_Y)
         self.npc_boxes()
         return self.cell
 
