@@ -17,28 +17,28 @@ One side of the cell is an n row on its VSS rail and a p row under the VDD rail,
 
 The devices of a series stack share diffusion with no contact on upa, ta and sa. Where two neighbouring gates differ in width, the wider one keeps 0.25 um of diffusion beyond its gate (poly.7) and the narrower takes the rest of the shared terminal. The output terminal is one contacted diffusion for xn and xd_a and one for xp and xf_a, joined by a single li1 column across the channel.
 
-The input gate is one poly line through xn and xp, with its pad on the track in the channel. The probe gate is one poly line through the probe's n and p devices and on through a keeper row beside the VDD rail. That keeper is the other side's (xk_b on side A, gate OUTN, drain OUTP), so each output's keeper gate is the poly of its own probe. The probe gate has a second pad above the keeper row. Two narrow met2 straps cross the VDD rail, each from one side's keeper drain to the other side's top pad, and their met1 stubs are equal in length for both outputs.
+The input gate is one poly line through xn and xp, with its pad on the track in the channel. The probe gate is one poly line through the probe's n and p devices and on up to the VDD rail, with a pad on the track and a second pad 0.7 um below the rail.
 
-The tail's pad is on the rail side of xt, on the NB track. The pads of xd_a, xf_a and, in side B, xf_b and xd_b are on the rail side of their rows. Everything else has its pad in the channel.
+Both keepers share one p diffusion under the VDD rail, where the n tap stops. From the left it holds the drain of xk_b (OUTP), the gate of xk_b, the shared VDD terminal under the rail's mcon, the gate of xk_a and the drain of xk_a (OUTN). Side A's probe gate steps 0.215 um left at its second pad and runs on as the gate of xk_b, and side B's steps right as the gate of xk_a. Each keeper drain drops in li1 to the second pad of its own output's probe gate. So the cross-coupling needs no strap across the rail, and the two outputs meet only in the keepers themselves.
 
-In orata_dcell, side A lies below the shared VDD rail and side B is its mirror image above it. The sides differ only at xf and xd (xf_a and xd_b take the same place, as do xd_a and xf_b) and in the hold inverter, whose place on side B stays empty. Met2 straps join holdb, HOLD, VSS and NB across the cell, with the VSS strap between the bias strap and the hold straps.
+The tail's pad is on the rail side of xt, on the NB track. The pads of xd_a, xf_a and, in side B, xf_b and xd_b are on the rail side of their rows. The other pads, but for the probe gate's second one, are in the channel.
+
+In orata_dcell, side A lies below the shared VDD rail and side B is its mirror image above it. The sides differ only at xf and xd (xf_a and xd_b take the same place, as do xd_a and xf_b), in the step of the probe gate, and in the hold inverter, whose place on side B stays empty. Side B carries a copy of the hold inverter's holdb li1 and of its holdb track over the p row, which cross the input track, so that both inputs see the same load. Met2 straps join holdb, HOLD, VSS and NB across the cell, with the VSS strap between the bias strap and the hold straps.
 
 Tracks of side A, by height above the centre of its VSS rail (side B holds the mirrored tracks):
 
 | Track (met1) | Height (um) | Runs |
 |---|---|---|
 | NB | 0.825 | whole width, on the tail's pad |
-| holdb | 2.700 | hold inverter to xsn |
-| HOLD | 3.405 | whole width, on the pad of xf_b in side B |
+| holdb | 2.300 | hold inverter to xsn |
+| HOLD | 2.700 | whole width, and to the pad of xf_b in side B |
 | input and output | 4.605 | left side to the input pad, and output terminal to the right side |
-| holdb | 5.680 | hold inverter to xf_a, side A only |
+| holdb | 5.680 | hold inverter to xf_a (side B's copy is open at xd_b) |
 | HOLD | 6.180 | pads of the hold inverter and xsp |
-| keeper drain stub | 6.375 | keeper drain to its output strap |
-| top pad stub | 6.920 | probe gate's top pad to its output strap |
 
-The VDD rail is at 7.430 um. The straps stand at 0.460 (holdb), 0.920 (HOLD), 1.380 (VSS), 1.840 (NB), 3.775 (OUTP) and 4.490 um (OUTN) from the left side.
+The VDD rail is at 7.430 um. The straps stand at 0.460 (holdb), 0.920 (HOLD), 1.380 (VSS) and 1.840 um (NB) from the left side, and the keepers' diffusion runs from 3.450 to 4.600 um.
 
-The output track of a side reaches the right side at the height of the input track, so the chain alternates plain slices and slices flipped about their VDD rail at the slice's pitch of 4.72 um. Each chain node then runs on one track from the output terminal of one slice to the input pad of the next, about 4.6 um.
+The output track of a side reaches the right side at the height of the input track, so the chain alternates plain slices and slices flipped about their VDD rail at the slice's pitch of 4.735 um. Each chain node then runs on one track from the output terminal of one slice to the input pad of the next, about 4.6 um.
 
 The probe cell, orata_probe, is drawn by the older strip builder of the script, one strip a device with a channel of met1 tracks between the rows.
 
@@ -47,15 +47,15 @@ The probe cell, orata_probe, is drawn by the older strip builder of the script, 
 | Cell | Contents | Size (um) | Schematic |
 |---|---|---|---|
 | orata_probe | xp and xn, 0.42/0.15 | 1.28 x 3.80 | cir/orata_dcell.sp |
-| orata_dcell | the 18 transistors of the delay cell | 4.72 x 14.86 | cir/orata_dcell.sp |
-| orata_tda_slice | orata_dcell's layout with a probe on each output in its rows | 4.72 x 14.86 | layout/orata_tda_slice.sp |
-| orata_tda_chain | three slices, the middle one flipped | 14.16 x 14.86 | layout/orata_tda_slice.sp |
+| orata_dcell | the 18 transistors of the delay cell | 4.74 x 14.86 | cir/orata_dcell.sp |
+| orata_tda_slice | orata_dcell's layout with a probe on each output in its rows | 4.74 x 14.86 | layout/orata_tda_slice.sp |
+| orata_tda_chain | three slices, the middle one flipped | 14.21 x 14.86 | layout/orata_tda_slice.sp |
 
 Ports are labelled on met1 in each top cell. VDD is the middle rail and VSS the lower one. In the chain, INP and INN belong to the first slice, OUTP and OUTN to the last, and QP1 to QN3 are the probe outputs of the three slices.
 
 ## Results
 
-All from commit 0809258.
+All from commit a8118ca.
 
 | Check | Command | Result |
 |---|---|---|
@@ -68,9 +68,9 @@ All from commit 0809258.
 | Cell | Area (um2) | Wiring (fF) |
 |---|---|---|
 | orata_probe | 6.6 | 1.2 |
-| orata_dcell | 76.4 | 18.8 |
-| orata_tda_slice | 76.4 | 19.2 |
-| orata_tda_chain | 218.4 | 56.1 |
+| orata_dcell | 76.6 | 19.8 |
+| orata_tda_slice | 76.6 | 20.2 |
+| orata_tda_chain | 219.1 | 58.8 |
 
 The area counts the nwell beyond the sides. The stage delay of the drawn chain is compared with its schematic by
 
@@ -85,18 +85,21 @@ which extracts the chain and runs layout/chain_delay.sp once at tt: both chains 
 | ee28ca5 | hold inverter on the stack's rail terminals, keeper row beside the VDD rail | 2.48, 2.48 | 208.0 |
 | 0d8c298 | node tracks at m1.1 width between their contacts | 2.39, 2.39 | 205.8 |
 | d77bad4 | bias strap held off the hold straps by the VSS strap | 2.39, 2.38 | 198.5 |
+| 52598b9 | n-row HOLD track below the input gate's poly end | 2.36, 2.35 | 197.9 |
+| b650bdc | both keepers on one diffusion under the VDD rail, no output straps | 1.96, 2.02 | 185.6 |
+| a8118ca | side B with a copy of the hold inverter's holdb wiring | 2.00, 2.03 | 185.9 |
 
-The drawn stage is 198.5 ps, 44 % over the schematic's. The aim of 25 % (about 172 ps) is not reached. With the extracted wiring capacitors deleted from the same deck the drawn chain takes 135.2 ps, faster than the schematic, since the shared output terminals carry less junction than the schematic's ad and pd. So the 2.39 fF of wiring on each node costs about 63 ps.
+The drawn stage is 185.9 ps, 35 % over the schematic's. The aim of 25 % (about 172 ps) is not reached. With the extracted wiring capacitors deleted from the same deck the drawn chain takes 135.2 ps, faster than the schematic, since the shared output terminals carry less junction than the schematic's ad and pd. So the 2.0 fF of wiring on each node costs about 51 ps, 25 ps for each fF.
 
-- Of the wiring on s1n, 0.21 fF couples to s1p, which switches the other way. Moved to ground in the same deck, it would save 5.2 ps. Most of it lies at the keeper row and the two output straps, where each output's keeper drain meets the other output's keeper gate.
-- Taking the two output straps out of orata_dcell and extracting it again with Magic lowers OUTN by 0.36 fF and OUTP by 0.44 fF, so the straps and their stubs carry about 0.4 fF of each output.
-- The rest is the node track, the input gate's and the probe gate's poly across the channel and up to the keeper row, and the output terminal's li1.
+- Of the wiring on s1n, 0.04 fF couples to s1p, which switches the other way. Moved to ground in the same deck, it would save 1.0 ps. In commits ee28ca5 to 52598b9, with the keepers in a row of their own and joined across the rail by met2 straps, it was 0.21 fF and cost 5.2 ps, and taking the straps out of a Magic extraction of orata_dcell lowered each output by about 0.4 fF.
+- The largest part left is the probe gate's poly, about 2.9 um over field from the n row to the keepers with two pads. Then come the node track, the input gate's poly and pad in the channel, the output terminal's li1, and the keeper drain's li1 down to its pad.
+- The loads of the two outputs differ by 1.5 % (2.00 fF on s1n, 2.03 fF on s1p). The hold devices that stand beside each output tie to different nets on the two sides, and only the hold inverter's own wiring is copied.
 
 NB is a high-impedance line, so a coupling to HOLD or holdb kicks it at every hold edge. The deck releases HOLD at 1 ns and measures from 3 ns, and in commit 0d8c298 NB was still 6.6 mV under the schematic's there (874.4 mV against 881.0 mV), which made the stage about 7 ps slower. With the VSS strap between the bias strap and the hold straps it is 880.4 mV (commit d77bad4). The core bench must still time its first edge after HOLD against NB's settling.
 
 ## Not drawn yet
 
-- A cell whose chain nodes carry about 1.4 fF, which the aim of 172 ps needs at 26 ps for each fF. The keeper cross-coupling and its straps, the second probe pad and the input track's run across the hold inverter and the series stack are the places left, or the chain's currents must be set again on the extracted cells.
+- A cell whose chain nodes carry about 1.5 fF, which the aim of 172 ps needs at 25 ps for each fF. The next step is xsp in two fingers of 1 um, which brings the VDD rail 1 um nearer the channel and shortens each probe gate by as much. Otherwise the chain's currents must be set again on the extracted cells.
 - The two chains with their detectors, the stage-0 replica, the SYNC-side cell, the input inverters, the hold driver and the RANGE inverter, and a dummy cell at each chain end.
 - The mirror: the Is, If and VCO2 legs and the line diodes as one common-centroid array with end dummies.
 - The core bench, so core_lsb stands in signoff/pending.
