@@ -4,7 +4,7 @@ INTERVAL ?= 2.5n
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all layout layout-delay convert unit signoff pending test review supply clean
+.PHONY: all layout layout-plot layout-delay convert unit signoff pending test review supply clean
 
 all: $(CORNERS:%=build/corners/%.spice) layout
 
@@ -15,6 +15,10 @@ build/corners/%.spice: char/corner.py signoff/orata.limits.toml
 # Drawn amplifier cells, one GDS each (doc/layout.md)
 layout:
 	$(PYTHON) layout/tda_core.py build/layout
+
+# Picture of the drawn chain for the docs (doc/plots/tda_chain_layout.png)
+layout-plot: layout
+	$${PYTHON_EXE:-$(PYTHON)} layout/plot.py orata_tda_chain doc/plots/tda_chain_layout.png
 
 # Stage delay of the drawn chain against its schematic at tt, one ngspice run
 layout-delay: layout build/corners/tt.spice

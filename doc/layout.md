@@ -53,6 +53,8 @@ The probe cell, orata_probe, is drawn by the older strip builder of the script, 
 
 Ports are labelled on met1 in each top cell. VDD is the middle rail and VSS the lower one. In the chain, INP and INN belong to the first slice, OUTP and OUTN to the last, and QP1 to QN3 are the probe outputs of the three slices.
 
+![Three abutted chain slices, the middle one flipped (make layout-plot)](plots/tda_chain_layout.png)
+
 ## Results
 
 All from commit a8118ca.
