@@ -67,6 +67,8 @@ All from commit a8118ca.
 | core_lsb | same run | open, the core bench is not written (signoff/pending) |
 | Verdict | same run | SIGNOFF OPEN |
 
+The configuration plants one layout fault, tests/faults/tail_gate_on_vss.patch. Side B's tail pad loses its mcon to the NB track and drops in li1 to the VSS rail, so xt_b has its gate on VSS and side A is unchanged. After `make layout` on the patched copy, LVS fails on orata_dcell, orata_tda_slice and orata_tda_chain (VSS has one more nfet gate a cell and NB one fewer), and the faults check reports it caught.
+
 | Cell | Area (um2) | Wiring (fF) |
 |---|---|---|
 | orata_probe | 6.6 | 1.2 |
