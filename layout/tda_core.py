@@ -704,6 +704,156 @@ class DelayCell:
                              texttype=MET1_LABEL[1]))
 
 
+# LINE DIODES
+# With five strings a line, no line can have its centroid at the centre of a grid with an
+# even side, so the line strings fill three rows of seven places with a dummy in the middle.
+LINES = {"s": "NBS", "c": "NBC", "f": "NBF", "v": "NBV"}
+PLACEMENT = ["scvscvf",  # top row first
+             "fvf.fsc",
+             "csvfcvs"]
+UNIT_WIDTH = 1000
+UNIT_LENGTH = 500
+UNITS = 4  # in series in each string
+STRINGS = 5  # a line
+UNIT_PITCH = UNIT_LENGTH + 210  # poly.2
+END_GATE = CUT // 2 + GATE_CUT + UNIT_LENGTH // 2  # contact column to the nearest gate
+STRING_SPAN = 2 * END_GATE + (UNITS - 1) * UNIT_PITCH  # drain column to source column
+STRING_PITCH = STRING_SPAN + 2 * DIFF_SIDE + DIFF_SPACE
+DIFF_LOW = TAP_HEIGHT // 2 + DIFF_SPACE  # above the centre of the row's VSS rail
+DIFF_HIGH = DIFF_LOW + UNIT_WIDTH
+BAR_Y = DIFF_HIGH + 190 + CUT // 2  # licon.14
+LINE_TRACK = [BAR_Y + k * TRACK_PITCH for k in range(len(LINES))]
+LINE_ROW = round_up(LINE_TRACK[-1] + VIA // 2 + VIA_MET + NARROW + RAIL // 2, 10)
+DUMMY_ROW = round_up(BAR_Y + CUT // 2 + PAD_GAP + TAP_HEIGHT // 2, 10)
+STRAP_START = 500  # from the drain column of the left dummies
+STRAP_PITCH = 460
+
+
+class LineArray:
+    """The NMOS line diodes of nbs, nbc, nbf and nbv, a string of four units in one diffusion
+    for each place, with the drain at the left under the pad of the poly bar that joins the
+    four gates and the source at the right. Every row sits on a VSS rail of its own, the line rows carry a met1
+    track for each line, and the outer rows and columns are dummy strings on VSS."""
+
+    def __init__(self, name):
+        self.cell = gdstk.Cell(name)
+        self.columns = len(PLACEMENT[0]) + 2
+        self.rows = ["." * self.columns] + ["." + row + "." for row in reversed(PLACEMENT)] + \
+                    ["." * self.columns]
+        self.rail_y = [RAIL // 2]
+        for row in self.rows:
+            self.rail_y.append(self.rail_y[-1] + (DUMMY_ROW if set(row) == {"."} else LINE_ROW))
+        self.width = self.columns * STRING_PITCH
+        self.height = self.rail_y[-1] + RAIL // 2
+        self.drain_x = [DIFF_SPACE // 2 + DIFF_SIDE + column * STRING_PITCH
+                        for column in range(self.columns)]
+        self.strap_x = {line: self.drain_x[0] + STRAP_START + k * STRAP_PITCH
+                        for k, line in enumerate(LINES.values())}
+        self.check_centroid()
+
+    def box(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((x0, x1))
+        y0, y1 = sorted((y0, y1))
+        self.cell.add(gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000),
+                                      layer=layer[0], datatype=layer[1]))
+
+    def cut(self, layer, x, y):
+        self.box(layer, x - CUT // 2, y - CUT // 2, x + CUT // 2, y + CUT // 2)
+
+    def li(self, x, y0, y1):
+        self.box(LI, x - LI_WIDTH // 2, y0, x + LI_WIDTH // 2, y1)
+
+    def check_centroid(self):
+        for key in LINES:
+            places = [(row, column) for row, text in enumerate(PLACEMENT)
+                      for column, place in enumerate(text) if place == key]
+            middle = ((len(PLACEMENT) - 1) / 2, (len(PLACEMENT[0]) - 1) / 2)
+            if len(places) != STRINGS or any(sum(p[i] for p in places) != STRINGS * middle[i]
+                                             for i in (0, 1)):
+                raise SystemExit(f"orata_tda_lines: line {LINES[key]} is off the centre")
+
+    # RAILS
+    def rail(self, y):
+        self.box(TAP, 0, y - TAP_HEIGHT // 2, self.width, y + TAP_HEIGHT // 2)
+        self.box(PSDM, 0, y - TAP_HEIGHT // 2 - IMPLANT, self.width, y + TAP_HEIGHT // 2 + IMPLANT)
+        count = (self.width - 2 * TAP_CUT_END - CUT) // MCON_PITCH + 1
+        start = (self.width - (count - 1) * MCON_PITCH) // 2 // 5 * 5
+        for i in range(count):
+            self.cut(LICON, start + i * MCON_PITCH, y)
+            self.cut(MCON, start + i * MCON_PITCH, y)
+        self.box(LI, 0, y - CUT // 2, self.width, y + CUT // 2)
+        self.box(MET1, 0, y - RAIL // 2, self.width, y + RAIL // 2)
+
+    # STRINGS
+    def contacts(self, x, y):
+        room = UNIT_WIDTH - 2 * DIFF_CUT_SIDE
+        count = (room - CUT) // COLUMN + 1
+        first = y + DIFF_LOW + UNIT_WIDTH // 2 - (count - 1) * COLUMN // 2
+        ys = [first + i * COLUMN for i in range(count)]
+        for cut_y in ys:
+            self.cut(LICON, x, cut_y)
+        return ys[0] - CUT // 2 - LI_CUT_END, ys[-1] + CUT // 2 + LI_CUT_END
+
+    def string(self, x, y, track):
+        """One string with its drain column at x on the rail at y; track None makes a dummy."""
+        source = x + STRING_SPAN
+        self.box(DIFF, x - DIFF_SIDE, y + DIFF_LOW, source + DIFF_SIDE, y + DIFF_HIGH)
+        gates = [x + END_GATE + i * UNIT_PITCH for i in range(UNITS)]
+        for gate in gates:
+            self.box(POLY, gate - UNIT_LENGTH // 2, y + DIFF_LOW - POLY_OVERHANG,
+                     gate + UNIT_LENGTH // 2, y + BAR_Y)
+        self.box(POLY, x - PAD_WIDTH // 2, y + BAR_Y - PAD_HEIGHT // 2,
+                 gates[-1] + UNIT_LENGTH // 2, y + BAR_Y + PAD_HEIGHT // 2)
+        self.cut(LICON, x, y + BAR_Y)
+        self.box(NPC, x - CUT // 2 - NPC_GROW, y + BAR_Y - CUT // 2 - NPC_GROW,
+                 x + CUT // 2 + NPC_GROW, y + BAR_Y + CUT // 2 + NPC_GROW)
+        low, _ = self.contacts(x, y)
+        if track is None:
+            self.li(x, y, y + BAR_Y + CUT // 2 + LI_CUT_END)
+        else:
+            self.li(x, low, max(track + CUT // 2, y + BAR_Y + CUT // 2 + LI_CUT_END))
+            self.cut(MCON, x, track)
+        _, high = self.contacts(source, y)
+        self.li(source, y, high)
+
+    def build(self):
+        for y in self.rail_y:
+            self.rail(y)
+        spans = {}
+        for row, (y, text) in enumerate(zip(self.rail_y, self.rows)):
+            self.box(NSDM, 0, y + TAP_HEIGHT // 2 + IMPLANT, self.width,
+                     self.rail_y[row + 1] - TAP_HEIGHT // 2 - IMPLANT)
+            for column, place in enumerate(text):
+                x = self.drain_x[column]
+                if place == ".":
+                    self.string(x, y, None)
+                    continue
+                line = LINES[place]
+                track = y + LINE_TRACK[list(LINES).index(place)]
+                self.string(x, y, track)
+                spans[line, track] = max(spans.get((line, track), 0), x)
+
+        # TRACKS AND STRAPS
+        for (line, track), last in spans.items():
+            self.box(MET1, self.strap_x[line], track - TRACK_WIDTH // 2,
+                     last + CUT // 2 + MET1_CUT_END, track + TRACK_WIDTH // 2)
+        for line, x in self.strap_x.items():
+            strap(self.cell, x, sorted(track for name, track in spans if name == line))
+        strap(self.cell, self.drain_x[-1] + STRING_SPAN // 2, self.rail_y)
+        self.box(BOUNDARY, 0, 0, self.width, self.height)
+
+        # PORTS
+        middle = self.rail_y[len(self.rows) // 2]
+        for k, line in enumerate(LINES.values()):
+            self.label(line, self.strap_x[line], middle + LINE_TRACK[k])
+        self.label("VSS", self.width // 2, self.rail_y[0])
+        return self.cell
+
+    def label(self, text, x, y):
+        self.cell.add(gdstk.Label(text, (x / 1000, y / 1000), layer=MET1_LABEL[0],
+                                  texttype=MET1_LABEL[1]))
+
+
 def write(out, name, cells):
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     for cell in cells:
@@ -757,6 +907,10 @@ def main():
         body.label(chain, text, net, offset, (CHAIN_STAGES - 1) % 2 == 1 and offset == last)
     write(out, chain.name, [chain] + body.cells)
     sizes[chain.name] = (CHAIN_STAGES * body.width, body.height)
+
+    lines = LineArray("orata_tda_lines")
+    write(out, "orata_tda_lines", [lines.build()])
+    sizes["orata_tda_lines"] = (lines.width, lines.height)
 
     for name, (width, height) in sizes.items():
         print(f"{name}: {width / 1000:.2f} x {height / 1000:.2f} um")
