@@ -4,7 +4,7 @@ The amplifier core is drawn by one gdstk script, layout/tda_core.py, which write
 
     make layout
 
-So far it draws the leaf cells of the chains: the probe, the delay cell, a chain slice and a chain of three slices. Every transistor is one finger of the schematic's w and l, drawn directly from the kit's layers (diff, tap, poly, npc, licon, li1, mcon, met1, nsdm, psdm, nwell, and via1 and met2 for the straps). The rule values are those of the kit's Magic deck, sky130A.tech, and the script names the rule beside each constant. No GDS is committed.
+So far it draws the leaf cells of the chains (the probe, the delay cell, a chain slice and a chain of three slices) and the array of the mirror's NMOS line diodes. Every transistor is one finger of the schematic's w and l, drawn directly from the kit's layers (diff, tap, poly, npc, licon, li1, mcon, met1, nsdm, psdm, nwell, and via1 and met2 for the straps). The rule values are those of the kit's Magic deck, sky130A.tech, and the script names the rule beside each constant. No GDS is committed.
 
 ## Construction
 
@@ -42,6 +42,24 @@ The output track of a side reaches the right side at the height of the input tra
 
 The probe cell, orata_probe, is drawn by the older strip builder of the script, one strip a device with a channel of met1 tracks between the rows.
 
+### Line diodes
+
+The diodes of nbs, nbc, nbf and nbv are one array, orata_tda_lines, of 45 strings. Each string is the schematic's string of four units (w = 1, l = 0.5) in series on one diffusion, with no contact between the units. Its drain is at the left, under the pad of a poly bar that joins the four gates, and one li1 column ties the drain contacts to the pad, so the diode is closed inside the string. The source is at the right and drops in li1 to the row's VSS rail. Every string has the same orientation and the same neighbours at the same pitch of 3.57 um.
+
+The five strings of each line stand in three rows of seven places. With an odd number of strings a line, no line can have its centroid at the centre of a grid with an even side, so the middle place holds a dummy. Every line then has its centroid at the array's centre in both directions, and no two strings of one line are neighbours in a row or a column. A dummy string stands at both ends of every row, and a row of nine dummy strings above and below. A dummy is drawn as a line string is, with its gates, drain and source on VSS. Placement, top row first (S nbs, C nbc, F nbf, V nbv, - dummy):
+
+    -  -  -  -  -  -  -  -  -
+    -  S  C  V  S  C  V  F  -
+    -  F  V  F  -  F  S  C  -
+    -  C  S  V  F  C  V  S  -
+    -  -  -  -  -  -  -  -  -
+
+nbf has three strings in the middle row and one in each of the others, and the other lines two, one and two. The sums of the squared distances from the centre along the rows are therefore not equal: 26 for nbs, 24 for nbc, 20 for nbf and 14 for nbv (in places), so the array cancels linear gradients only.
+
+Each row stands on a VSS rail of its own (a p tap under li1 and met1). The rows with line strings carry four met1 tracks above the poly bars, from the bottom nbs, nbc, nbf and nbv at a pitch of 0.46 um, the lowest on the bars' pads. A string's drain column runs up in li1 to the track of its line. A met2 strap for each line over the left dummies joins its tracks in the three rows, and a VSS strap over the right dummies joins the six rails. The ports are labelled on met1, each line at its strap on the middle row's track and VSS on the lowest rail.
+
+The line array leaves out the diode of nby, whose 20 units are half-width (w = 0.5) and so are not the array's unit, and all PMOS legs, whose widths (from 2.3 to 34.05 um at l = 1) are not yet multiples of one unit. xref, the single NB unit that feeds the PMOS diode, is the array's unit as drawn but is not in the array either.
+
 ## Cells
 
 | Cell | Contents | Size (um) | Schematic |
@@ -50,24 +68,26 @@ The probe cell, orata_probe, is drawn by the older strip builder of the script, 
 | orata_dcell | the 18 transistors of the delay cell | 4.74 x 14.86 | cir/orata_dcell.sp |
 | orata_tda_slice | orata_dcell's layout with a probe on each output in its rows | 4.74 x 14.86 | layout/orata_tda_slice.sp |
 | orata_tda_chain | three slices, the middle one flipped | 14.21 x 14.86 | layout/orata_tda_slice.sp |
+| orata_tda_lines | the 80 units of the nbs, nbc, nbf and nbv diodes and 100 dummy units | 32.13 x 15.98 | layout/orata_tda_lines.sp |
 
-Ports are labelled on met1 in each top cell. VDD is the middle rail and VSS the lower one. In the chain, INP and INN belong to the first slice, OUTP and OUTN to the last, and QP1 to QN3 are the probe outputs of the three slices.
+Ports are labelled on met1 in each top cell. VDD is the middle rail of the delay cell and VSS the lower one. In the chain, INP and INN belong to the first slice, OUTP and OUTN to the last, and QP1 to QN3 are the probe outputs of the three slices.
 
 ![Three abutted chain slices, the middle one flipped (make layout-plot)](plots/tda_chain_layout.png)
 
 ## Results
 
-All from commit a8118ca.
+From the run of commit 3823513. The four chain cells give the same figures as in commit a8118ca, which the stage delays below come from.
 
 | Check | Command | Result |
 |---|---|---|
-| DRC, KLayout (sky130A_mr, one thread) and Magic (full rules) | `signoff run signoff/orata_tda_core.toml` | no violation in any of the four cells |
-| LVS, Magic and netgen | same run | all four match, sizes included |
-| Extraction, capacitance only | same run | done for all four |
+| DRC, KLayout (sky130A_mr, one thread) and Magic (full rules) | `signoff run signoff/orata_tda_core.toml` | no violation in any of the five cells |
+| LVS, Magic and netgen | same run | all five match, sizes included; orata_tda_lines matches 180 devices, its 100 dummy units among them |
+| Extraction, capacitance only | same run | done for all five |
+| Planted fault | same run | caught by LVS |
 | core_lsb | same run | open, the core bench is not written (signoff/pending) |
 | Verdict | same run | SIGNOFF OPEN |
 
-The configuration plants one layout fault, tests/faults/tail_gate_on_vss.patch. Side B's tail pad loses its mcon to the NB track and drops in li1 to the VSS rail, so xt_b has its gate on VSS and side A is unchanged. After `make layout` on the patched copy, LVS fails on orata_dcell, orata_tda_slice and orata_tda_chain (VSS has one more nfet gate a cell and NB one fewer), and the faults check reports it caught.
+The configuration plants one layout fault, tests/faults/tail_gate_on_vss.patch. Side B's tail pad loses its mcon to the NB track and drops in li1 to the VSS rail, so xt_b has its gate on VSS and side A is unchanged. After `make layout` on the patched copy, LVS fails on orata_dcell, orata_tda_slice and orata_tda_chain (VSS has one more nfet gate in each delay cell and NB one fewer), and the faults check reports it caught.
 
 | Cell | Area (um2) | Wiring (fF) |
 |---|---|---|
@@ -75,8 +95,11 @@ The configuration plants one layout fault, tests/faults/tail_gate_on_vss.patch. 
 | orata_dcell | 76.6 | 19.8 |
 | orata_tda_slice | 76.6 | 20.2 |
 | orata_tda_chain | 219.1 | 58.8 |
+| orata_tda_lines | 519.2 | 50.9 |
 
-The area counts the nwell beyond the sides. The stage delay of the drawn chain is compared with its schematic by
+The area counts the nwell beyond the sides of the chain cells and the p implant beyond the outer rails of the line array. Most of the line array's wiring couples neighbouring tracks: 6.2 fF between nbs and nbc, 5.4 fF between nbc and nbf and 4.7 fF between nbf and nbv. So a kick of the slow chain's tails on nbc reaches VCO2's line nbs through 6.2 fF.
+
+The stage delay of the drawn chain is compared with its schematic by
 
     make layout-delay
 
@@ -105,6 +128,6 @@ NB is a high-impedance line, so a coupling to HOLD or holdb kicks it at every ho
 
 - A cell whose chain nodes carry about 1.5 fF, which the aim of 172 ps needs at 25 ps for each fF. The next step is xsp in two fingers of 1 um, which brings the VDD rail 1 um nearer the channel and shortens each probe gate by as much. Otherwise the chain's currents must be set again on the extracted cells.
 - The two chains with their detectors, the stage-0 replica, the SYNC-side cell, the input inverters, the hold driver and the RANGE inverter, and a dummy cell at each chain end.
-- The mirror: the Is, If and VCO2 legs and the line diodes as one common-centroid array with end dummies.
+- The rest of the mirror: the PMOS diode and legs, nby's diode and xref. The legs join the line array once their widths are whole units. A VSS track between the nbs and nbc tracks would take out the largest coupling for 0.46 um more in each line row.
 - The core bench, so core_lsb stands in signoff/pending.
 - The project's configuration, signoff/orata.toml, still simulates orata_dcell from its schematic.
