@@ -14,7 +14,7 @@ raw C1A C1B P1 C2A C2B P2 DONE HIT OVF ─► code assembly: CODE = K·E1 + (N_M
 
 ## Results
 
-All figures are from the transistor schematics (only the amplifier chain's leaf cells are drawn so far, doc/layout.md), simulated in ngspice at the corners of the specification: tt (1.8 V, 25 C), ss_cold (ss, 1.7 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 105 C, low). Rows marked *CI 0338fc3* come from the clean-clone `.ci/run` of commit 0338fc3; the others name their run. Rows still open stand in `signoff/pending` with their reason.
+All figures are from the transistor schematics (only the amplifier chain's leaf cells and the mirror's NMOS line diodes are drawn so far, doc/layout.md), simulated in ngspice at the corners of the specification: tt (1.8 V, 25 C), ss_cold (ss, 1.7 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 105 C, low). Rows marked *CI 0338fc3* come from the clean-clone `.ci/run` of commit 0338fc3; the others name their run. Rows still open stand in `signoff/pending` with their reason.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|

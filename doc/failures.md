@@ -90,3 +90,4 @@ Each entry is a failure met while designing, its cause and the fix. Figures are 
 - **Chain nodes carried more wiring than device load.** The first slice drew both sides of the delay cell side by side on one channel, so each output ran across the cell and on into the next input, and the li1 wires crossed a channel of eight tracks. Each chain node carried 8.1 to 8.4 fF of wiring, and a stage took 350 ps against 138 ps on the schematic (make layout-delay on commit 99d92c7). Fix, in part: side B mirrored above side A, every other slice flipped so that each output runs straight into the next input, and the OUTN and OUTP straps 1.15 um apart (5.9 fF and 309 ps, commit 4ce9b67). With the nearest tracks moved onto the gate pads it is 5.6 fF and 299 ps (commit f663471). The dense cell, with both keepers on one diffusion under the VDD rail, brings it to 2.0 fF and 185.9 ps (commit a8118ca). Open: the aim of 172 ps (Amplifier core layout, Not drawn yet).
 - **Bias line kicked by the hold edge.** In the dense cell the NB strap ran 0.46 um beside the HOLD strap over most of the cell's height, 3.7 fF of NB to HOLD in the chain. The HOLD edge at 1 ns pulled NB down, and at 2.9 ns it was still 6.6 mV under the schematic's, so the stage took 205.8 ps (make layout-delay on commit 0d8c298). A trial with the HOLD track of the n row moved to 1.1 um from the NB track gave 211.6 ps the same way. Fix: the VSS strap stands between the NB strap and the hold straps, and the HOLD track stays at the hold pads (1.3 fF, NB within 0.6 mV and 198.5 ps, commit d77bad4).
 - **First DRC run.** Magic found the nwell short of 0.18 um around the n tap where both met the cell's side, and KLayout found mcons half off li1 where a wire stopped at the contact's centre. Fix: the nwell reaches past the sides, and each wire runs through its contact.
+- **First DRC run of the line array.** The drain column of a string on the lowest track stopped at the top of the pad's licon (li.5), the met2 strap's via landings on the highest track stood 0.13 um from the next VSS rail (m1.2), and in the dummy rows the pad's licon stood 0.23 um from the next row's p tap (licon.9 with psdm.5a). Fix: the drain column runs 0.08 um past the pad's licon, and the line rows and dummy rows are 10 and 20 nm taller (orata_tda_lines, commit 3823513).
