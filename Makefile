@@ -51,8 +51,10 @@ review:
 # The fine LSB at the supply crossings, ss_cold at 1.9 V and ff_hot at 1.7 V, too long
 # for CI beside the wide rows there (doc/supply.md)
 supply:
-	signoff sim signoff/orata.toml tda_fine --corner ss_cold --samples 0 --at vdd=1.9 --out build/supply/ss_cold_1v9
-	signoff sim signoff/orata.toml tda_fine --corner ff_hot --samples 0 --at vdd=1.7 --out build/supply/ff_hot_1v7
+	@status=0; \
+	signoff sim signoff/orata.toml tda_fine --corner ss_cold --samples 0 --at vdd=1.9 --out build/supply/ss_cold_1v9 || status=1; \
+	signoff sim signoff/orata.toml tda_fine --corner ff_hot --samples 0 --at vdd=1.7 --out build/supply/ff_hot_1v7 || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

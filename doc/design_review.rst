@@ -22,7 +22,7 @@ README.
      - serious
      - STOP2 is the crossover instant, the first stage where the fast edge leads. START2 is the
        leading edge through a stage-0 replica of the detector path.
-     - tda_fine: stair width ts/G and range. Met on the schematic: the fine LSB is 27.5, 19.7 and 15.5 ps at tt, ss_cold and ff_hot, and the range 2.00, 1.95 and 1.72 steps, with the amplifier in the channel's surroundings (clean-clone CI of commit 0338fc3). At ss_cold and ff_hot the sweep covers only part of the window (Design failures, Simulation). STOP2 - START2 is flat within each stair since the grant of stage k passes the slow edge of stage k + 2.
+     - tda_fine: stair width ts/G and range. Met on the schematic: the fine LSB is 16.9, 25.8 and 15.8 ps at tt, ss_cold and ff_hot, and the range 2.00, 1.95 and 1.72 steps, with the amplifier in the channel's surroundings and the sweep placed over the whole window from a measured offset (clean-clone CI of commit 6cb03cb). STOP2 - START2 is flat within each stair since the grant of stage k passes the slow edge of stage k + 2.
    * - R1
      - Arming the edge four steps after the reading leaves too little time for the latch, and
        SYNC comes a period late near a detector boundary.
@@ -36,18 +36,18 @@ README.
      - serious
      - VCO2 is the same cell, with the same probe load, on the slow chain's gate voltage, so its
        phase step is ts and each stair is one code.
-     - tda_fine prints widest and missing codes from a sweep of 3.7 points a code, and alpha, VCO2's step from its own edges over the slow stage delay. No missing code at the three corners. Alpha is 1.008, 1.020 and 0.997 at tt, ss_cold and ff_hot and 1.030 at ss_cold with 1.9 V, and in the mismatch samples it runs from 0.951 to 1.118, because VCO2's leg and the slow chain's leg are separate copies. Open at ss_cold with 1.9 V and in mismatch.
+     - tda_fine prints widest and missing codes from a sweep of 4.5 points a ts - tf, and alpha, VCO2's step from its own edges over the slow stage delay. No missing code at the three corners, and alpha is 1.0018, 1.0143 and 0.9843 at tt, ss_cold and ff_hot (clean-clone CI of commit 6cb03cb). At ss_cold with 1.9 V alpha is 1.023 and one code is missing (`make supply`), and in the four mismatch samples with a value alpha runs from 0.957 to 0.977, because VCO2's leg and the slow chain's leg are separate copies. Open at ss_cold with 1.9 V and in mismatch.
    * - R3
      - The range 12 ts/G falls short of the shifted residue window.
      - serious
      - The mirror ratio is set from simulated ts and tf (G = 8); Tphi = ts/1.5.
-     - tda_fine range_steps at every corner and in 10 mismatch samples. The range is 2.00, 1.95 and 1.72 steps at the three corners, and 1.07 to 2.70 steps in the ten mismatch samples at tt, under 1.5 in three of them; two samples give no value, as their PD1 aperture can't be measured (clean-clone CI of commit 0338fc3). Open in mismatch.
+     - tda_fine range_steps at every corner and in 10 mismatch samples. The range is 2.00, 1.95 and 1.72 steps at the three corners, and 1.09 to 2.66 steps in the ten mismatch samples at tt, under 1.5 in three of them; two samples give no value, as their PD1 aperture can't be measured (clean-clone CI of commit 6cb03cb). Open in mismatch.
    * - R4
      - A first conversion 30 ns after a slow bias start-up is 6.7 LSB off.
      - serious
      - A bias settling to 0.1 % in under 40 ns (tau under 5 ns); valid means within 2 LSB of a
        settled conversion of the same 20 ns interval.
-     - wake at every corner. The bias settles to 1 % in 24.1, 27.4 and 22.5 ns and the first VCO period is 0.10, 0.80 and -0.42 % long at tt, ss_cold and ff_hot. The first conversion, with START 55 ns after EN, is valid 80.4 and 79.3 ns after EN at tt and ff_hot. Open at ss_cold, where its code is 5 LSB from the settled one, also on this revision (wake at ss_cold through signoff sim: first period 0.41 % long, bias settled in 27.4 ns).
+     - wake at every corner, a plain deck with a post script that assembles its two codes. The bias settles to 1 % in 24.1, 27.4 and 22.4 ns and the first VCO period is -0.11, 0.41 and -0.61 % long at tt, ss_cold and ff_hot. The first conversion, with START 55 ns after EN, is valid 80.4 and 79.3 ns after EN at tt and ff_hot. Open at ss_cold, where its code is 6 LSB from the settled one (clean-clone CI of commit 6cb03cb).
    * - R5
      - A strong-inversion constant-gm reference spreads the delays 3.1 times over the corners.
      - serious
@@ -85,7 +85,7 @@ README.
        1.7 V, and no bench runs that combination.
      - serious
      - Rows of the project's own configuration run the fine and wide LSB at ss_cold with 1.9 V and at ff_hot with 1.7 V.
-     - The project's rows wide_lsb_cold_1v9 and wide_lsb_hot_1v7 run in CI; the fine LSB at the same two points is `make supply`, recorded with its commands in doc/supply.md. At ss_cold and 1.9 V the fine LSB is 26.7 ps, met; at ff_hot and 1.7 V the bench gives no value, as the amplifier's range there is 1.26 steps (listed as fine_lsb_supply). In the signoff sim runs of this revision the wide LSB is 120.2 ps at ss_cold and 1.9 V against 120 ps, open, and 42.8 ps at ff_hot and 1.7 V, met.
+     - The project's rows wide_lsb_cold_1v9 and wide_lsb_hot_1v7 run in CI, and are met: 110.6 ps at ss_cold and 1.9 V and 42.8 ps at ff_hot and 1.7 V (clean-clone CI of commit 6cb03cb). The fine LSB at the same two points is `make supply`, recorded with its commands in doc/supply.md: 50.6 ps with one code missing at ss_cold and 1.9 V, and no value at ff_hot and 1.7 V, as the amplifier's range there is 1.26 steps (listed as fine_lsb_supply).
    * - W2
      - A photon during wake-up gives a wrong code marked valid.
      - serious
@@ -96,7 +96,7 @@ README.
      - moderate
      - The energy bench integrates the channel's own supply from EN rising to EN falling 30 ns
        after DONE, and prints the START-to-DONE part beside it.
-     - energy e_conv_pj. The measurement is fixed. The row is open: 114.5 pJ at tt from EN rising to EN falling, 78.8 pJ from START to DONE.
+     - energy e_conv_pj. The measurement is fixed. The row is open: 118.7 pJ at tt from EN rising to EN falling, 79.2 pJ from START to DONE (clean-clone CI of commit 6cb03cb).
 
 Review of the first circuit
 ---------------------------
@@ -120,12 +120,12 @@ added P1 to P7. The status column gives the run that covers each case and what i
      - serious
      - The amplifier bench reproduces the channel around the amplifier and places its window
        from the measured aperture; a project row holds G within 8 +- 5 %.
-     - tda_fine now runs the amplifier in the channel's surroundings: VCO1 started and frozen by its own SYNC, SYNC and STOPOUT0 through slices of the control, PD1 sampling at STOP, and PD1's aperture measured at that corner from a vernier of VCO1 and PD1 clocked through the control's own STOP-to-PDCLK1 cells. It prints each stair, the first and last stage that the window uses and G = ts/(ts - tf); the rows gain_fine and gain_wide hold G at 8 +- 5 % and 2 +- 5 % from the gain deck tda_gain, one edge pair through an amplifier in each mode (7.97, 8.27 and 7.81 fine, 2.00, 2.07 and 2.03 wide at tt, ss_cold and ff_hot, signoff sim runs of this revision). The window uses stages 3 to 7, 3 to 7 and 4 to 8 at tt, ss_cold and ff_hot (clean-clone CI of commit 0338fc3). In the channel a phase step spans 5.64, 5.95 and 4.59 fine codes (linearity span_mean) against 3.73, 7.02 and 5.08 in the amplifier bench: 34 %, 18 % and 11 % apart. Open: at tt the amplifier bench misses one code, and at ss_cold and ff_hot its sweep covers only part of the window. The channel LSB is 17.4, 19.1 and 15.9 ps.
+     - tda_fine now runs the amplifier in the channel's surroundings: VCO1 started and frozen by its own SYNC, SYNC and STOPOUT0 through slices of the control, PD1 sampling at STOP, and PD1's aperture measured at that corner from a vernier of VCO1 and PD1 clocked through the control's own STOP-to-PDCLK1 cells. Two points at the window's ends measure the offset of the actual residues from the planned ones before the sweep, which is placed with it. The bench prints each stair, the first and last stage that the window uses and G = ts/(ts - tf); the rows gain_fine and gain_wide hold G at 8 +- 5 % and 2 +- 5 % from the gain deck tda_gain (7.98, 8.27 and 7.81 fine, 2.00, 2.07 and 2.03 wide at tt, ss_cold and ff_hot). The window uses stages 3 to 8 at the three corners. In the channel a phase step spans 5.52, 5.95 and 4.59 fine codes (linearity span_mean) against 6.04, 5.38 and 4.98 in the amplifier bench: 8.6 %, 10.7 % and 7.8 % apart (all clean-clone CI of commit 6cb03cb). The channel LSB is 17.4, 19.1 and 15.9 ps. Open: the two spans differ by more than 5 %, and the first stair in the window is about twice as wide as the rest (48 ps at ss_cold).
    * - C2
      - VCO2's step drifts against the stairs, so PD2 decides at VCO2 edges.
      - serious
      - alpha = tau2/ts within +-2 % at every corner and +-3 % in every mismatch sample.
-     - tda_fine prints alpha, widest and missing codes, and the rows alpha and alpha_mismatch hold them. Alpha is 1.0137, 1.0277 and 0.9980 at tt, ss_cold and ff_hot, and 0.950 to 0.989 in the four mismatch samples that give a value (clean-clone CI of commit 0338fc3). At tt one code is missing: PD2 samples VCO2 within about 12 ps of one of its edges at stage 4. Open at tt (missing code), at ss_cold and in mismatch.
+     - tda_fine prints alpha, widest and missing codes, and the rows alpha and alpha_mismatch hold them. With VCO2's leg at Is/3 plus 1.5 % and START2 straight to its buffer, alpha is 1.0018, 1.0143 and 0.9843 at tt, ss_cold and ff_hot and no code is missing; in the four mismatch samples that give a value it is 0.957 to 0.977 (clean-clone CI of commit 6cb03cb). PD2's sample is not set mid-step by construction, so at ss_cold with 1.9 V it lies next to a flip point and one code is missing (`make supply`). Open in mismatch and at the supply crossing.
    * - C3
      - A slow PD1 decision near a boundary can arm the previous conversion's phase.
      - serious
@@ -147,7 +147,7 @@ added P1 to P7. The status column gives the run that covers each case and what i
      - 117.5 pJ a shot against 100 pJ.
      - moderate
      - READY marks the earliest START, bias and mirror cut at DONE, lines at half current.
-     - energy. Open: 117.5 pJ at tt.
+     - energy. Open: 118.7 pJ at tt (clean-clone CI of commit 6cb03cb).
    * - C7
      - The trim comes from the judged conversions, and tt's trim and LSB judge other corners.
      - moderate
@@ -158,7 +158,7 @@ added P1 to P7. The status column gives the run that covers each case and what i
      - CI takes 70 minutes on 8 cores against an aim of 30.
      - moderate
      - CPU budgets for a conversion and a bench run; block runs for calibration.
-     - .ci/run's wall time: 5,101 s on a clean clone of commit 0338fc3, 4,821 s of it in the sign-off's rows and 278 s in the planted fault (3,271 s for commit 0d7fe03; the CI of commit b47ce86 stopped at 7,200 s). PD1's aperture now comes from a vernier of about 450 transistors rather than a train of STOPs through the 1,900-transistor amplifier deck, the fault runs a gain deck of a few minutes, and the fine LSB at the supply crossings is `make supply`. A tda_fine run takes about 23 minutes with eight ngspice runs side by side, and a mismatch sample with a short range up to 35. Open: the aim is 30 minutes.
+     - .ci/run's wall time: 5,730 s on a clean clone of commit 6cb03cb, 5,457 s of it in the sign-off's rows and 260 s in the planted circuit fault (5,101 s for commit 0338fc3; the CI of commit b47ce86 stopped at 7,200 s). PD1's aperture comes from a vernier of about 450 transistors, the fault runs a gain deck of a few minutes, and the fine LSB at the supply crossings is `make supply`. A tda_fine run takes about 23 minutes with eight ngspice runs side by side, and a mismatch sample with a short range up to 35. Open: the aim is 30 minutes.
    * - P1
      - A completion gate costs about 185 ps, so with m = 6 the armed edge can pass at ss_cold.
      - serious
@@ -190,7 +190,7 @@ added P1 to P7. The status column gives the run that covers each case and what i
      - Tphi/K cannot agree with the stair width within 5 %.
      - moderate
      - The channel is judged on span_mean against tda_fine's codes a phase step.
-     - linearity prints span_mean and tda_fine codes_per_step: 5.64 against 3.73 at tt, 5.95 against 7.02 at ss_cold and 4.59 against 5.08 at ff_hot (clean-clone CI of commit 0338fc3). Open at every corner, and not a row, since the two figures come from two benches.
+     - linearity prints span_mean and tda_fine codes_per_step: 5.52 against 6.04 at tt, 5.95 against 5.38 at ss_cold and 4.59 against 4.98 at ff_hot (clean-clone CI of commit 6cb03cb). Open at every corner, and not a row, since the two figures come from two benches.
    * - P7
      - alpha of 4 % in a sample drifts half a stair over 12 stairs; the range target did not
        follow from the tolerances.

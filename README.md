@@ -14,39 +14,41 @@ raw C1A C1B P1 C2A C2B P2 DONE HIT OVF ─► code assembly: CODE = K·E1 + (N_M
 
 ## Results
 
-All figures are from the transistor schematics (only the amplifier chain's leaf cells and the mirror's NMOS line diodes are drawn so far, doc/layout.md), simulated in ngspice at the corners of the specification: tt (1.8 V, 25 C), ss_cold (ss, 1.7 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 105 C, low). Rows marked *CI 0338fc3* come from the clean-clone `.ci/run` of commit 0338fc3; the others name their run. Rows still open stand in `signoff/pending` with their reason.
+All figures are from the transistor schematics (only the amplifier chain's leaf cells and the mirror's NMOS line diodes are drawn so far, doc/layout.md), simulated in ngspice at the corners of the specification: tt (1.8 V, 25 C), ss_cold (ss, 1.7 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 105 C, low). Rows marked *CI 6cb03cb* come from the clean-clone `.ci/run` of commit 6cb03cb; the others name their run. Rows still open stand in `signoff/pending` with their reason.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|
-| Fine LSB | 10 to 30 ps | 27.5 | 19.7 | 15.5 | tda_fine | CI 0338fc3 | met (schematic) |
-| Residue range, fine mode | at least 1.5 steps | 2.00 | 1.95 | 1.72 | tda_fine | CI 0338fc3 | met (schematic) |
-| Missing codes in the fine window | none | 1 | 0 | 0 | tda_fine | CI 0338fc3 | open at tt |
-| VCO2 step over stair (alpha) | 0.98 to 1.02 | 1.0137 | 1.0277 | 0.9980 | tda_fine | CI 0338fc3 | open at ss_cold |
-| Stages the channel's residues use | | 3 to 7 | 3 to 7 | 4 to 8 | tda_fine | CI 0338fc3 | |
-| Amplifier gain ts/(ts - tf), fine | 7.6 to 8.4 | 7.97 | 8.27 | 7.81 | tda_gain | CI 0338fc3 | met (schematic) |
-| Amplifier gain, wide | 1.9 to 2.1 | 2.00 | 2.07 | 2.03 | tda_gain | CI 0338fc3 | met (schematic) |
-| Wide LSB | 40 to 120 ps | 132.8 | 171.5 | 63.7 | tda_wide | CI 0338fc3 | open at tt and ss_cold |
-| Wide range | at least 1.5 steps | 7.58 | 7.31 | 7.26 | tda_wide | CI 0338fc3 | met (schematic) |
-| Channel LSB, phase step over the trimmed gain | 10 to 30 ps | 17.4 | 19.1 | 15.9 | linearity | CI 0338fc3 | met (schematic) |
-| Code error after trim | at most 2 LSB | 0.39 | 5.48 | 0.45 | linearity | CI 0338fc3 | open at ss_cold |
-| Smallest step across the eight wraps | at least 0.5 LSB | 2 | 3 | 2 | linearity | CI 0338fc3 | met (schematic) |
-| Fine codes a phase step, channel (span_mean) and amplifier bench (codes_per_step) | within 5 % | 5.64, 3.73 | 5.95, 7.02 | 4.59, 5.08 | linearity, tda_fine | CI 0338fc3 | open |
-| First VCO period against steady | at most 5 % | -0.11 | 0.41 | -0.61 | wake | CI 0338fc3 | met (schematic) |
-| Bias settled to 1 % from EN | at most 100 ns | 24.1 | 27.4 | 22.4 | wake | CI 0338fc3 | met (schematic) |
-| First valid conversion after EN | at most 100 ns | 80.4 | not valid: 5 codes off | not valid: 2 codes off | wake | CI 0338fc3 | open |
-| Energy of one 50 ns shot, EN up to EN down | at most 100 pJ | 118.6 | | | energy | CI 0338fc3 | open |
-| Current with EN low | at most 0.5 uA (tt, ss_cold), 5 uA (ff_hot) | 0.074 | 0.0015 | 1.59 | leak | CI 0338fc3 | met (schematic) |
-| Single-shot jitter, estimate from .noise | at most 0.7 LSB (stretch) | 0.46 | 0.32 | 0.56 | jitter | CI 0338fc3 | met (stretch) |
-| Fine LSB, 10 mismatch samples at tt | 10 to 30 ps | 18.4 to 41.0 in four samples, no value in six | | | tda_fine | CI 0338fc3 | open |
-| Residue range, 10 mismatch samples at tt | at least 1.5 steps | 1.07 to 2.70, no value in two | | | tda_fine | CI 0338fc3 | open |
-| Alpha, 10 mismatch samples at tt | 0.97 to 1.03 | 0.950 to 0.989 in four samples | | | tda_fine | CI 0338fc3 | open |
-| Wide LSB at ss_cold 1.9 V and ff_hot 1.7 V | 40 to 120 ps | | 120.6 | 42.8 | tda_wide | CI 0338fc3 | open at ss_cold 1.9 V |
-| Fine LSB at ss_cold 1.9 V and ff_hot 1.7 V | 10 to 30 ps | | no value: codes of 22 ps under three sweep points | no value: range 1.26 steps | tda_fine | `make supply` on 0338fc3 | open |
+| Fine LSB | 10 to 30 ps | 16.9 | 25.8 | 15.8 | tda_fine | CI 6cb03cb | met (schematic) |
+| Residue range, fine mode | at least 1.5 steps | 2.00 | 1.95 | 1.72 | tda_fine | CI 6cb03cb | met (schematic) |
+| Missing codes in the fine window | none | 0 | 0 | 0 | tda_fine | CI 6cb03cb | met (schematic) |
+| VCO2 step over stair (alpha) | 0.98 to 1.02 | 1.0018 | 1.0143 | 0.9843 | tda_fine | CI 6cb03cb | met (schematic) |
+| Stages the channel's residues use | | 3 to 8 | 3 to 8 | 3 to 8 | tda_fine | CI 6cb03cb | |
+| Amplifier gain ts/(ts - tf), fine | 7.6 to 8.4 | 7.98 | 8.27 | 7.81 | tda_gain | CI 6cb03cb | met (schematic) |
+| Amplifier gain, wide | 1.9 to 2.1 | 2.00 | 2.07 | 2.03 | tda_gain | CI 6cb03cb | met (schematic) |
+| Wide LSB | 40 to 120 ps | 88.5 | 114.0 | 63.7 | tda_wide | CI 6cb03cb | met (schematic) |
+| Wide range | at least 1.5 steps | 7.58 | 7.31 | 7.26 | tda_wide | CI 6cb03cb | met (schematic) |
+| Channel LSB, phase step over the trimmed gain | 10 to 30 ps | 17.4 | 19.1 | 15.9 | linearity | CI 6cb03cb | met (schematic) |
+| Code error after trim | at most 2 LSB | 0.39 | 5.48 | 0.45 | linearity | CI 6cb03cb | open at ss_cold |
+| Smallest step across the eight wraps | at least 0.5 LSB | 2 | 3 | 2 | linearity | CI 6cb03cb | met (schematic) |
+| Fine codes a phase step, channel (span_mean) and amplifier bench (codes_per_step) | within 5 % | 5.52, 6.04 | 5.95, 5.38 | 4.59, 4.98 | linearity, tda_fine | CI 6cb03cb | open: 8.6, 10.7 and 7.8 % apart |
+| First VCO period against steady | at most 5 % | -0.11 | 0.41 | -0.61 | wake | CI 6cb03cb | met (schematic) |
+| Bias settled to 1 % from EN | at most 100 ns | 24.1 | 27.4 | 22.4 | wake | CI 6cb03cb | met (schematic) |
+| First valid conversion after EN | at most 100 ns | 80.4 | not valid: 6 codes off | 79.3 | wake | CI 6cb03cb | open at ss_cold |
+| Energy of one 50 ns shot, EN up to EN down | at most 100 pJ | 118.7 | | | energy | CI 6cb03cb | open |
+| Current with EN low | at most 0.5 uA (tt, ss_cold), 5 uA (ff_hot) | 0.074 | 0.0016 | 1.59 | leak | CI 6cb03cb | met (schematic) |
+| Single-shot jitter, estimate from .noise with the bias and mirror lines | at most 0.7 LSB (stretch) | 0.63 | 0.49 | 0.74 | jitter | CI 6cb03cb | missed at ff_hot (stretch) |
+| Fine LSB, 10 mismatch samples at tt | 10 to 30 ps | 18.8 to 37.7 in four samples, no value in six | | | tda_fine | CI 6cb03cb | open |
+| Residue range, 10 mismatch samples at tt | at least 1.5 steps | 1.09 to 2.66, no value in two | | | tda_fine | CI 6cb03cb | open |
+| Alpha, 10 mismatch samples at tt | 0.97 to 1.03 | 0.957 to 0.977 in four samples | | | tda_fine | CI 6cb03cb | open |
+| Wide LSB at ss_cold 1.9 V and ff_hot 1.7 V | 40 to 120 ps | | 110.6 | 42.8 | tda_wide | CI 6cb03cb | met (schematic) |
+| Fine LSB at ss_cold 1.9 V and ff_hot 1.7 V | 10 to 30 ps | | 50.6, one code missing | no value: range 1.26 steps | tda_fine | `make supply` on 6cb03cb | open |
 | Late or early SYNCs, STOP within 10 ps of a PD1 boundary | none | 0, 0 | 4, 0 | 0, 0 | arming | `make review` on commit b47ce86's circuit | open at ss_cold |
+| Drawn delay cell, slice, chain and line-diode array: DRC and LVS | clean | | | | orata_tda_core | CI 6cb03cb | met |
+| Stage delay of the drawn chain, extracted, against the schematic | | 185.9 ps, 137.6 ps | | | layout-delay | `make layout-delay` on 8cb3f04 | open: chain currents not yet set on the extracted cells |
 
-The amplifier bench runs the amplifier as the channel holds it: VCO1 is started for each point and frozen by its own SYNC, SYNC and STOPOUT0 come through slices of the control and their buses, PD1 samples VCO1 at STOP, and the residue is SYNC - STOPOUT0 less 5.5 phase steps, the copy of the STOP-to-PDCLK1 path and PD1's aperture, measured at that corner on a vernier of VCO1 and PD1 clocked through the control's own cells. Each point is read after the slow chain's backstop plus 0.8 ns. The residues that SYNC and STOPOUT0 give lie about 28 ps under the planned ones at ss_cold and 12 ps over at ff_hot, so there the sweep covers the window from 0.5 to 1.33 phase steps and from 0.62 to 1.5 steps respectively (Design failures, Simulation). PD1's arm enable waits for all four comparators, and the edge armed is seven phase steps after the reading; at ss_cold, within 8 ps before a PD1 boundary, PD1 decides so slowly that a SYNC comes a phase step late, and one of linearity's judged intervals at ss_cold, 16 ps before a boundary, reads one phase step too many in the same way.
+The amplifier bench runs the amplifier as the channel holds it: VCO1 is started for each point and frozen by its own SYNC, SYNC and STOPOUT0 come through slices of the control and their buses, PD1 samples VCO1 at STOP, and the residue is SYNC - STOPOUT0 less 5.5 phase steps, the copy of the STOP-to-PDCLK1 path and PD1's aperture, measured at that corner on a vernier of VCO1 and PD1 clocked through the control's own cells. Each point is read after the slow chain's backstop plus 0.8 ns. Two points at the window's ends are run first, and the sweep is placed with the offset they measure between the planned and the actual residues (-1.4, -28.0 and 13.6 ps at tt, ss_cold and ff_hot). PD1's arm enable waits for all four comparators, and the edge armed is seven phase steps after the reading; at ss_cold, within 8 ps before a PD1 boundary, PD1 decides so slowly that a SYNC comes a phase step late, and one of linearity's judged intervals at ss_cold, 16 ps before a boundary, reads one phase step too many in the same way.
 
-The banks have ten bits, 644 ns of full scale at ff_hot. The clean-clone `.ci/run` of commit 0338fc3 took 5,101 s of wall time on 8 cores, 4,821 s of it in the sign-off's rows and 278 s in the planted fault, against an aim of 30 minutes. Its verdict was SIGNOFF FAIL, only because the missing code at tt was not yet listed in `signoff/pending`; it is listed now.
+The banks have ten bits, 644 ns of full scale at ff_hot. The clean-clone `.ci/run` of commit 6cb03cb took 5,730 s of wall time on 8 cores, 5,457 s of it in the sign-off's rows and 260 s in the planted circuit fault, against an aim of 30 minutes. Its verdicts were SIGNOFF OPEN for both configurations, orata and orata_tda_core: every row that failed stands in `signoff/pending`.
 
 ## Commands
 
@@ -58,6 +60,7 @@ The sign-off command `signoff` (installed on the machine) is a tool this project
 | Unit tests, `signoff run` on every configuration, then the pending list | `make test` |
 | Draw the amplifier core's cells into build/layout | `make layout` |
 | Stage delay of the drawn chain against its schematic at tt | `make layout-delay` |
+| Picture of the drawn chain (doc/plots/tda_chain_layout.png) | `make layout-plot` |
 
 RANGE selects fine (low) or wide (high) mode and is a static setting: hold it for the whole shot. Switched 6.5 ns before an edge pair into the amplifier, its mirror had not settled and the slow stage came 18 % late in wide mode (Design failures, Simulation).
 
