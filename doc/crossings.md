@@ -16,6 +16,8 @@ The specification's ranges allow supply and temperature to cross the process cor
 | tda_fine | fine LSB | no value | no value | 10 to 30 ps | 19.7, 15.5 ps (see doc/supply.md) |
 | tda_wide | wide LSB | 120.6 ps | 42.8 ps | 40 to 120 ps | 171.5, 63.7 ps (rows in CI) |
 
+On commit 6cb03cb, with VCO2 1.5 % faster, START2 straight to its buffer and the sweep placed from a measured offset, the wide LSB is 110.6 ps at ss_cold and 1.9 V and 42.8 ps at ff_hot and 1.7 V, both met, and the fine LSB is 50.6 ps with one code missing at ss_cold and 1.9 V and still has no value at ff_hot and 1.7 V (doc/supply.md). The other figures above were not run again.
+
 What fails there:
 
 - **The amplifier's gain moves with the supply.** ts and tf move by different fractions: from the corner's own supply to the crossing, ts rises 0.9 % and tf falls 1.4 % at ss_cold, and ts falls 4.5 % and tf 2.1 % at ff_hot. So ts - tf, the gain's denominator, is 18 % larger at ss_cold and 1.9 V and 21 % smaller at ff_hot and 1.7 V, and G leaves its 5 % band in both modes. The cause, the mirror's ratio If/Is or the cells' delay against their current, has not been traced. Not mended yet: listed as gain_supply in signoff/pending.

@@ -63,7 +63,7 @@ Each entry is a failure met while designing, its cause and the fix. Figures are 
 - **Mode switched during a run: the mirror had not settled.** A gain deck that switched RANGE 6.5 ns before its wide-mode edge pair, during CLR, gave a slow stage of 178.9 ps against 151.3 ps in fine mode, and G = 1.87 at tt; with RANGE static from the start the slow stage is 151.3 ps in both modes and G = 2.00. Fix: the gain deck holds two amplifiers, one a mode. RANGE is a static setting of the channel and is documented as such.
 - **Sweep points read before PD2 had decided at ss_cold.** Each point was read 0.7 ns plus 16 slow stages after its armed edge, but at ss_cold a crossover at stage 7 clocks PD2 only 4.27 ns after STOPOUT0, and PD2 needs about 0.3 ns more, so the last points of the window read PD2's previous state. The fine LSB at ss_cold was 24.6 ps that way; with every read timed from the slow chain's backstop, 12 stages on, plus 0.8 ns, and a point whose PD2 clock comes less than 0.4 ns before its read counted as having no code, it is 19.7 ps (signoff sim of this revision). A residue beyond the amplifier's range, which reaches neither a detector nor the backstop in time, now stops the bench with its reason instead of a missing-crossing error.
 - **The sweep's residues miss part of the window at ss_cold and ff_hot.** Each point places STOP for a planned residue from the armed edge of the setup run, but the residues that SYNC and STOPOUT0 then give lie 26 to 31 ps under the plan at ss_cold, 3 to 6 ps under at tt and 10 to 13 ps over at ff_hot (signoff sim runs of this revision at each corner). So at ss_cold the sweep stops at 1.33 phase steps against the window's 1.5, and at ff_hot it starts at 0.62 against 0.5, and the fine LSB, the stages and alpha there come from the stairs inside the part covered. Fix: a run of two points at the window's ends measures the offset at each corner before the sweep, and the sweep is placed with it. The offset is -1.4, -28.0 and 13.6 ps at tt, ss_cold and ff_hot, and the window now uses stages 3 to 8 at each (signoff sim of tda_fine at each corner, with the VCO2 change below).
-- **A fine code missing at tt.** In the clean-clone CI of commit 0338fc3, stages 3 and 4 of the amplifier both read code 7 and stage 5 read 9. The stairs themselves are regular (STOP2 - START2 steps by 142 to 169 ps), but at stage 4 PD2 samples VCO2 within about 12 ps of one of its edges: in a run whose points were 0.5 ns shorter, alpha was 1.0067 against 1.0137 and stage 4 read 8. Fix, in two steps. VCO2's leg was raised to Is/3 plus 1.5 %, which brought alpha to 1.001 at tt and 0.986 at ff_hot against 1.014 and 0.998, and the missing code at tt went. At ss_cold the same change put PD2's sample on a flip point: stage 4 read 7 and 8 in turn, codes of 11 ps stopped the bench, and stage 7 read the code of stage 6. PD2 flips about 30 ps after the mid-rail crossing of a VCO2 edge at its clock, and at ss_cold the window's stairs are about 4 % shorter than VCO2's step, so the sample drifts by 0.04 step a stair. The two inverters that held START2 back were then removed, which moves the sample about 0.4 step. No code is missing at the three corners, and alpha is 1.002, 1.014 and 0.984 (signoff sim of tda_fine at each corner).
+- **A fine code missing at tt.** In the clean-clone CI of commit 0338fc3, stages 3 and 4 of the amplifier both read code 7 and stage 5 read 9. The stairs themselves are regular (STOP2 - START2 steps by 142 to 169 ps), but at stage 4 PD2 samples VCO2 within about 12 ps of one of its edges: in a run whose points were 0.5 ns shorter, alpha was 1.0067 against 1.0137 and stage 4 read 8. Fix, in two steps. VCO2's leg was raised to Is/3 plus 1.5 %, which brought alpha to 1.001 at tt and 0.986 at ff_hot against 1.014 and 0.998, and the missing code at tt went. At ss_cold the same change put PD2's sample on a flip point: stage 4 read 7 and 8 in turn, codes of 11 ps stopped the bench, and stage 7 read the code of stage 6. PD2 flips about 30 ps after the mid-rail crossing of a VCO2 edge at its clock, and at ss_cold the window's stairs are about 4 % shorter than VCO2's step, so the sample drifts by 0.04 step a stair. The two inverters that held START2 back were then removed, which moves the sample about 0.4 step. No code is missing at the three corners, and alpha is 1.002, 1.014 and 0.984 (signoff sim of tda_fine at each corner). Open: at ss_cold with 1.9 V alpha is 1.023, and PD2 again samples next to its flip points, so one code is missing and the fine LSB is 50.6 ps (`make supply` on commit 6cb03cb). PD2's sample must be set half a VCO2 step from its flip points by a delay that tracks VCO2's step, not by standard cells.
 - **A wide third stair.** With the sweep placed on the whole window, the stair of stage 3 is 48 ps wide at ss_cold against 17 to 22 ps for stages 4 to 8, and at tt and ff_hot the first stair in the window is also wider than the rest (tda_fine at each corner). The first stages after the chains' input cells are still uneven. The fine LSB at ss_cold, the mean over the window, rose from 19.7 ps to 25.8 ps. Not fixed: moving the window one stage on costs about 0.17 phase step of range, which ff_hot does not have to spare.
 - **Wide mode uses stage 2 alone.** With G = 2 the channel's residues of 0.5 to 1.5 phase steps cross over on stage 2 at every corner, so a wide code spans 0.8 to 1.3 phase steps and the wide LSB was 132.8 ps at tt and 171.5 ps at ss_cold against 120 ps (CI of commit 0338fc3), with one code missing at tt. With START2 straight to its buffer and the sweep placed from its measured offset (above), no wide code is missing and the wide LSB is 88.5, 114.0 and 63.7 ps at tt, ss_cold and ff_hot, 110.6 ps at ss_cold with 1.9 V and 42.8 ps at ff_hot with 1.7 V (signoff sim of tda_wide). Those rows are met, but the channel's residues still cross over on stage 2 alone, and a wide residue offset of its own onto the regular stages is not in.
 - **The amplifier's gain moves with the supply.** G is 7.10 fine and 1.81 wide at ss_cold with 1.9 V and 9.44 and 2.47 at ff_hot with 1.7 V, since ts and tf move by different fractions with the supply (doc/crossings.md). Not fixed, cause not traced.
