@@ -23,4 +23,24 @@ What fails there:
 - **The amplifier's gain moves with the supply.** ts and tf move by different fractions: from the corner's own supply to the crossing, ts rises 0.9 % and tf falls 1.4 % at ss_cold, and ts falls 4.5 % and tf 2.1 % at ff_hot. So ts - tf, the gain's denominator, is 18 % larger at ss_cold and 1.9 V and 21 % smaller at ff_hot and 1.7 V, and G leaves its 5 % band in both modes. The cause, the mirror's ratio If/Is or the cells' delay against their current, has not been traced. Not mended yet: listed as gain_supply in signoff/pending.
 - **The first VCO period at ss_cold and 1.9 V** is 3.44 % from the steady one, inside the 5 % limit but against 0.41 % at 1.7 V.
 
-Not run yet: the passive crossings (resistors and capacitors high with ff, low with ss), which need corners that the locked configuration does not define, and the other benches (linearity, energy, leak) at the supply crossings.
+## Passive crossings
+
+The resistors and capacitors were also run at the end of their range that the locked corners do not pair with the process: low with ss at -40 C and 1.7 V, high with ff at 105 C and 1.9 V. The locked configuration has no such corners, so bench/crossings/passives.toml defines them beside tt, with the gain deck and the wake deck and their rows, and is run by hand on commit 9f66472:
+
+    signoff sim bench/crossings/passives.toml tda_gain wake --corner ss_cold_rc_low --samples 0 --out build/passives/ss_cold_rc_low
+    signoff sim bench/crossings/passives.toml tda_gain wake --corner ff_hot_rc_high --samples 0 --out build/passives/ff_hot_rc_high
+
+| Bench | Figure | ss, RC low | ff, RC high | Limit | ss_cold, ff_hot (CI of commit 6cb03cb) |
+|---|---|---|---|---|---|
+| tda_gain | G, fine mode | 9.90 | 6.92 | 7.6 to 8.4 | 8.27, 7.81 |
+| tda_gain | G, wide mode | 2.47 | 1.75 | 1.9 to 2.1 | 2.07, 2.03 |
+| tda_gain | ts, tf fine (ps) | 158.8, 142.8 | 154.0, 131.7 | | |
+| wake | first code after EN against settled | 3 codes off, not valid | 2 codes off, not valid | within 2 LSB | not valid (6 codes off), valid |
+| wake | first VCO period against steady | -0.84 % | 1.33 % | at most 5 % | 0.41 %, -0.61 % |
+| wake | bias settled to 1 % | 24.6 ns | 25.1 ns | at most 100 ns | 27.4, 22.4 ns |
+
+G leaves its band in both modes at both passive crossings, and this points to the cause of its supply dependence above. A stage delay is a part that does not depend on the current and a part that goes as 1/I, t = t0 + a/I, and the two chains differ only in their current. Then G = ts/(ts - tf) grows with t0 I/a, the share of the fixed part at the chain's current. With the resistors low at ss the bias current is higher than at ss_cold, ts falls from 200 to 159 ps and G rises to 9.9. With them high at ff the current is lower, ts rises from 118 to 154 ps and G falls to 6.9. The supply moves t0 and a by different fractions in the same way. The mirror ratio was set for G = 8 at the three locked corners alone, so G holds only where the bias current and the process move together. Not mended: listed with the supply crossings as gain_supply in signoff/pending.
+
+The wake deck's first code is 2 and 3 codes from the settled one at the passive crossings, so it is not valid there. It assembles both codes with tt's trim and LSB, as at ss_cold (C7).
+
+Not run yet: the other benches (linearity, energy, leak) at the supply crossings, and the amplifier and linearity benches at the passive crossings.
