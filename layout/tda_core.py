@@ -64,6 +64,22 @@ def column_step(length):
     return max(2 * COLUMN, length + CUT + 2 * GATE_CUT)
 
 
+class Drawing:
+    """Rectangles in nm on the kit's layers, into self.cell."""
+
+    def box(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((x0, x1))
+        y0, y1 = sorted((y0, y1))
+        self.cell.add(gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000),
+                                      layer=layer[0], datatype=layer[1]))
+
+    def cut(self, layer, x, y):
+        self.box(layer, x - CUT // 2, y - CUT // 2, x + CUT // 2, y + CUT // 2)
+
+    def li(self, x, y0, y1):
+        self.box(LI, x - LI_WIDTH // 2, y0, x + LI_WIDTH // 2, y1)
+
+
 @dataclass
 class Strip:
     """A row of gates on one diffusion: nets alternate terminal, gate, terminal."""
@@ -85,7 +101,7 @@ class Strip:
         return self.columns()[-1]
 
 
-class Builder:
+class Builder(Drawing):
     """Draws one row of strips between a VSS and a VDD rail, wired through met1 tracks in
     the channel between the n and p rows. rows lists the nets of each track from the n side;
     a net in edges runs to the cell's left or right side, links add a contact on a further
@@ -103,15 +119,6 @@ class Builder:
         self.links = list(links)
         self.stretch = list(stretch)
         self.cell = gdstk.Cell(name)
-
-    def box(self, layer, x0, y0, x1, y1):
-        x0, x1 = sorted((x0, x1))
-        y0, y1 = sorted((y0, y1))
-        self.cell.add(gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000),
-                                      layer=layer[0], datatype=layer[1]))
-
-    def cut(self, layer, x, y):
-        self.box(layer, x - CUT // 2, y - CUT // 2, x + CUT // 2, y + CUT // 2)
 
     def cut_column(self, x, low, high):
         count = max(1, (high - low - CUT) // COLUMN + 1)
@@ -396,7 +403,7 @@ TAP_END = PROBE_GATE - KEEPER_END - DIFF_SPACE
 GLOBAL_STRAPS = {"holdb": 460, "HOLD": 920, "VSS": 1380, "NB": 1840}
 
 
-class Side:
+class Side(Drawing):
     """One side of the delay cell as drawn below the VDD rail: side A holds the hold inverter
     and the hold pull-up; side B holds the hold pull-down and the dummy in their places."""
 
@@ -406,17 +413,6 @@ class Side:
         self.cell = gdstk.Cell(name)
         self.npc = []
 
-    def box(self, layer, x0, y0, x1, y1):
-        x0, x1 = sorted((x0, x1))
-        y0, y1 = sorted((y0, y1))
-        self.cell.add(gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000),
-                                      layer=layer[0], datatype=layer[1]))
-
-    def cut(self, layer, x, y):
-        self.box(layer, x - CUT // 2, y - CUT // 2, x + CUT // 2, y + CUT // 2)
-
-    def li(self, x, y0, y1):
-        self.box(LI, x - LI_WIDTH // 2, y0, x + LI_WIDTH // 2, y1)
 
     def mcon(self, x, y):
         self.cut(MCON, x, y)
@@ -729,7 +725,7 @@ STRAP_START = 500  # from the drain column of the left dummies
 STRAP_PITCH = 460
 
 
-class LineArray:
+class LineArray(Drawing):
     """The NMOS line diodes of nbs, nbc, nbf and nbv, a string of four units in one diffusion
     for each place, with the drain at the left under the pad of the poly bar that joins the
     four gates and the source at the right. Every row sits on a VSS rail of its own, the line rows carry a met1
@@ -751,17 +747,6 @@ class LineArray:
                         for k, line in enumerate(LINES.values())}
         self.check_centroid()
 
-    def box(self, layer, x0, y0, x1, y1):
-        x0, x1 = sorted((x0, x1))
-        y0, y1 = sorted((y0, y1))
-        self.cell.add(gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000),
-                                      layer=layer[0], datatype=layer[1]))
-
-    def cut(self, layer, x, y):
-        self.box(layer, x - CUT // 2, y - CUT // 2, x + CUT // 2, y + CUT // 2)
-
-    def li(self, x, y0, y1):
-        self.box(LI, x - LI_WIDTH // 2, y0, x + LI_WIDTH // 2, y1)
 
     def check_centroid(self):
         for key in LINES:
