@@ -39,7 +39,7 @@ The resistors and capacitors were also run at the end of their range that the lo
 | wake | first VCO period against steady | -0.84 % | 1.33 % | at most 5 % | 0.41 %, -0.61 % |
 | wake | bias settled to 1 % | 24.6 ns | 25.1 ns | at most 100 ns | 27.4, 22.4 ns |
 
-G leaves its band in both modes at both passive crossings, and this points to the cause of its supply dependence above. A stage delay is a part that does not depend on the current and a part that goes as 1/I, t = t0 + a/I, and the two chains differ only in their current. Then G = ts/(ts - tf) grows with t0 I/a, the share of the fixed part at the chain's current. With the resistors low at ss the bias current is higher than at ss_cold, ts falls from 200 to 159 ps and G rises to 9.9. With them high at ff the current is lower, ts rises from 118 to 154 ps and G falls to 6.9. The supply moves t0 and a by different fractions in the same way. The mirror ratio was set for G = 8 at the three locked corners alone, so G holds only where the bias current and the process move together. Not mended: listed with the supply crossings as gain_supply in signoff/pending.
+G leaves its band in both modes at both passive crossings. The figures fit one cause, which may also be that of its supply dependence above, though no run has split a stage delay into its two parts yet. A stage delay is a part that does not depend on the current and a part that goes as 1/I, t = t0 + a/I, and the two chains differ only in their current. Then G = ts/(ts - tf) grows with t0 I/a, the share of the fixed part at the chain's current. With the resistors low at ss the bias current is higher than at ss_cold, ts falls from 200 to 159 ps and G rises to 9.9. With them high at ff the current is lower, ts rises from 118 to 154 ps and G falls to 6.9. The supply moves t0 and a by different fractions in the same way. The mirror ratio was set for G = 8 at the three locked corners alone, so G holds only where the bias current and the process move together. Not mended: listed with the supply crossings as gain_supply in signoff/pending.
 
 The wake deck's first code is 2 and 3 codes from the settled one at the passive crossings, so it is not valid there. It assembles both codes with tt's trim and LSB, as at ss_cold (C7).
 

@@ -66,7 +66,7 @@ Each entry is a failure met while designing, its cause and the fix. Figures are 
 - **A fine code missing at tt.** In the clean-clone CI of commit 0338fc3, stages 3 and 4 of the amplifier both read code 7 and stage 5 read 9. The stairs themselves are regular (STOP2 - START2 steps by 142 to 169 ps), but at stage 4 PD2 samples VCO2 within about 12 ps of one of its edges: in a run whose points were 0.5 ns shorter, alpha was 1.0067 against 1.0137 and stage 4 read 8. Fix, in two steps. VCO2's leg was raised to Is/3 plus 1.5 %, which brought alpha to 1.001 at tt and 0.986 at ff_hot against 1.014 and 0.998, and the missing code at tt went. At ss_cold the same change put PD2's sample on a flip point: stage 4 read 7 and 8 in turn, codes of 11 ps stopped the bench, and stage 7 read the code of stage 6. PD2 flips about 30 ps after the mid-rail crossing of a VCO2 edge at its clock, and at ss_cold the window's stairs are about 4 % shorter than VCO2's step, so the sample drifts by 0.04 step a stair. The two inverters that held START2 back were then removed, which moves the sample about 0.4 step. No code is missing at the three corners, and alpha is 1.002, 1.014 and 0.984 (signoff sim of tda_fine at each corner). Open: at ss_cold with 1.9 V alpha is 1.023, and PD2 again samples next to its flip points, so one code is missing and the fine LSB is 50.6 ps (`make supply` on commit 6cb03cb). PD2's sample must be set half a VCO2 step from its flip points by a delay that tracks VCO2's step, not by standard cells.
 - **A wide third stair.** With the sweep placed on the whole window, the stair of stage 3 is 48 ps wide at ss_cold against 17 to 22 ps for stages 4 to 8, and at tt and ff_hot the first stair in the window is also wider than the rest (tda_fine at each corner). The first stages after the chains' input cells are still uneven. The fine LSB at ss_cold, the mean over the window, rose from 19.7 ps to 25.8 ps. Not fixed: moving the window one stage on costs about 0.17 phase step of range, which ff_hot does not have to spare.
 - **Wide mode uses stage 2 alone.** With G = 2 the channel's residues of 0.5 to 1.5 phase steps cross over on stage 2 at every corner, so a wide code spans 0.8 to 1.3 phase steps and the wide LSB was 132.8 ps at tt and 171.5 ps at ss_cold against 120 ps (CI of commit 0338fc3), with one code missing at tt. With START2 straight to its buffer and the sweep placed from its measured offset (above), no wide code is missing and the wide LSB is 88.5, 114.0 and 63.7 ps at tt, ss_cold and ff_hot, 110.6 ps at ss_cold with 1.9 V and 42.8 ps at ff_hot with 1.7 V (signoff sim of tda_wide). Those rows are met, but the channel's residues still cross over on stage 2 alone, and a wide residue offset of its own onto the regular stages is not in.
-- **The amplifier's gain moves with the supply.** G is 7.10 fine and 1.81 wide at ss_cold with 1.9 V and 9.44 and 2.47 at ff_hot with 1.7 V, since ts and tf move by different fractions with the supply (doc/crossings.md). With the resistors and capacitors crossed against the process, G is 9.90 and 2.47 at ss with them low and 6.92 and 1.75 at ff with them high (bench/crossings/passives.toml). A stage delay has a part that does not depend on the current, so G grows with the bias current against the process, and the mirror ratio set at the three locked corners holds G only where the current and the process move together. Not fixed.
+- **The amplifier's gain moves with the supply.** G is 7.10 fine and 1.81 wide at ss_cold with 1.9 V and 9.44 and 2.47 at ff_hot with 1.7 V, since ts and tf move by different fractions with the supply (doc/crossings.md). With the resistors and capacitors crossed against the process, G is 9.90 and 2.47 at ss with them low and 6.92 and 1.75 at ff with them high (bench/crossings/passives.toml). The figures fit a stage delay with a part that does not depend on the current, which makes G grow with the bias current against the process, so the mirror ratio set at the three locked corners holds G only where the current and the process move together; no run has split the delay into its two parts yet. Not fixed.
 
 ## Bias
 
