@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 from orata import sim
-from orata.bench import NOMINAL, OUTPUTS, raw_at
+from orata.bench import NOMINAL, OUTPUTS, measured
 from orata.code import CodeError, assemble
 
 # CONVERSIONS OF bench/wake.sp
@@ -12,20 +12,10 @@ from orata.code import CodeError, assemble
 FIRST = (56e-9, 20e-9, 86e-9)
 SETTLED = (106e-9, 20e-9, 136e-9)
 EN_AFTER = 0.5e-9  # EN rises at 1 ns
-READ_AHEAD = 0.05e-9  # the outputs are read just before CLR
 LSB = 17.4e-12  # the channel LSB at tt (linearity lsb_fit_ps)
 VALID_LSB = 2
 NB_BAND = 0.7e-3  # 1 % of the unit current at gm/ID 15
 NODES = ["start", "stop", "en", "xdut.nb"] + OUTPUTS
-
-
-def conversion(waves, schedule, half):
-    """(interval at the pins, raw outputs, first DONE or None) of one conversion."""
-    begin, interval, read = schedule
-    t_start = sim.first(waves["start"], half, True, begin - 0.05e-9)
-    t_stop = sim.first(waves["stop"], half, True, begin + interval - 0.05e-9)
-    done = sim.crossings(waves["done"], half, True, begin, read)
-    return t_stop - t_start, raw_at(waves, read - READ_AHEAD, half), done[0] if done else None
 
 
 def code_difference(first, settled, codes, lsb=LSB):
@@ -46,7 +36,7 @@ def bias_settle(nb, start, t_en):
 def figures(folder, volts):
     half = volts / 2
     waves = sim.read(Path(folder) / "wake.data", NODES)
-    (first, raw_first, done_first), (settled, raw_settled, _) = (conversion(waves, run, half) for run in (FIRST, SETTLED))
+    (first, raw_first, done_first), (settled, raw_settled, _) = measured(waves, [FIRST, SETTLED], half)
     if done_first is None:
         raise sim.SimError("the first conversion after EN gave no DONE")
     t_en = sim.first(waves["en"], half, True, EN_AFTER)

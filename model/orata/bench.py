@@ -367,6 +367,11 @@ def convert(conversions, name, mode="fine", extra=(), step="20p"):
     half = sim.vdd() / 2
     nodes = OUTPUTS + ["start", "stop"] + list(extra)
     waves = sim.run(name, channel(conversions, mode), nodes, conversions[-1][2] + 0.6e-9, step)
+    return measured(waves, conversions, half), waves
+
+
+def measured(waves, conversions, half):
+    """(interval at the pins, raw outputs just before the read, first DONE or None) of each conversion."""
     found = []
     for begin, interval, read in conversions:
         t_start = sim.first(waves["start"], half, True, begin - 0.05e-9)
@@ -374,7 +379,7 @@ def convert(conversions, name, mode="fine", extra=(), step="20p"):
         done = sim.crossings(waves["done"], half, True, begin, read)
         raw = raw_at(waves, read - 0.05e-9, half)
         found.append((t_stop - t_start, raw, done[0] if done else None))
-    return found, waves
+    return found
 
 
 def schedule(intervals, settle, conversion):
