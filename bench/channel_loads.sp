@@ -1,4 +1,4 @@
-xdut vchannel 0 en start stop range clr c1a0 c1a1 c1a2 c1a3 c1a4 c1a5 c1a6 c1a7 c1a8 c1a9 c1b0 c1b1 c1b2 c1b3 c1b4 c1b5 c1b6 c1b7 c1b8 c1b9 p10 p11 p12 p13 c2a0 c2a1 c2a2 c2b0 c2b1 c2b2 p20 p21 p22 p23 done hit ovf orata_channel
+xdut vchannel 0 en start stop range clr c1a0 c1a1 c1a2 c1a3 c1a4 c1a5 c1a6 c1a7 c1a8 c1a9 c1b0 c1b1 c1b2 c1b3 c1b4 c1b5 c1b6 c1b7 c1b8 c1b9 p10 p11 p12 p13 c2a0 c2a1 c2a2 c2b0 c2b1 c2b2 p20 p21 p22 p23 done hit ovf ready early late orata_channel
 xlc1a0 c1a0 0 0 vdd vdd ncc1a0 sky130_fd_sc_hd__inv_1
 xlc1a1 c1a1 0 0 vdd vdd ncc1a1 sky130_fd_sc_hd__inv_1
 xlc1a2 c1a2 0 0 vdd vdd ncc1a2 sky130_fd_sc_hd__inv_1
@@ -36,3 +36,6 @@ xlp23 p23 0 0 vdd vdd ncp23 sky130_fd_sc_hd__inv_1
 xldone done 0 0 vdd vdd ncdone sky130_fd_sc_hd__inv_1
 xlhit hit 0 0 vdd vdd nchit sky130_fd_sc_hd__inv_1
 xlovf ovf 0 0 vdd vdd ncovf sky130_fd_sc_hd__inv_1
+xlready ready 0 0 vdd vdd ncready sky130_fd_sc_hd__inv_1
+xlearly early 0 0 vdd vdd ncearly sky130_fd_sc_hd__inv_1
+xllate late 0 0 vdd vdd nclate sky130_fd_sc_hd__inv_1

@@ -1,7 +1,7 @@
-.subckt orata_bias VDD VSS EN NB
+.subckt orata_bias VDD VSS EN NB READY
 
 * ENABLE INVERTER
-xenb_p enb EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum, drives four switch gates
+xenb_p enb EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum, drives five switch gates
 xenb_n enb EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum
 
 * CORE
@@ -31,20 +31,24 @@ xp2_1 pgate pgate VDD VDD sky130_fd_pr__pfet_01v8 w=2.8 l=0.7 as=0.812 ad=0.812 
 xp2_2 pgate pgate VDD VDD sky130_fd_pr__pfet_01v8 w=2.8 l=0.7 as=0.812 ad=0.812 ps=6.18 pd=6.18 ; unit
 
 * OUTPUT
-* IOUT is set by the number of output units, 5 uA each at tt. Eight give
-* 40 uA. Use 5 to 12 units for 25 to 60 uA.
+* Two units, 10 uA at tt, into the one diode that sets NB for the amplifier's
+* reference unit.
 xout1 NB pgate VDD VDD sky130_fd_pr__pfet_01v8 w=2.8 l=0.7 as=0.812 ad=0.812 ps=6.18 pd=6.18 ; unit
 xout2 NB pgate VDD VDD sky130_fd_pr__pfet_01v8 w=2.8 l=0.7 as=0.812 ad=0.812 ps=6.18 pd=6.18 ; unit
-xout3 NB pgate VDD VDD sky130_fd_pr__pfet_01v8 w=2.8 l=0.7 as=0.812 ad=0.812 ps=6.18 pd=6.18 ; unit
-xout4 NB pgate VDD VDD sky130_fd_pr__pfet_01v8 w=2.8 l=0.7 as=0.812 ad=0.812 ps=6.18 pd=6.18 ; unit
-xout5 NB pgate VDD VDD sky130_fd_pr__pfet_01v8 w=2.8 l=0.7 as=0.812 ad=0.812 ps=6.18 pd=6.18 ; unit
-xout6 NB pgate VDD VDD sky130_fd_pr__pfet_01v8 w=2.8 l=0.7 as=0.812 ad=0.812 ps=6.18 pd=6.18 ; unit
-xout7 NB pgate VDD VDD sky130_fd_pr__pfet_01v8 w=2.8 l=0.7 as=0.812 ad=0.812 ps=6.18 pd=6.18 ; unit
-xout8 NB pgate VDD VDD sky130_fd_pr__pfet_01v8 w=2.8 l=0.7 as=0.812 ad=0.812 ps=6.18 pd=6.18 ; unit
-xnb1 NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; consumer unit, gm/ID 9 at 10 uA
-xnb2 NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; consumer unit
-xnb3 NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; consumer unit
-xnb4 NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; consumer unit
+xnb NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; reference diode, gm/ID 9 at 10 uA, same unit as the amplifier's
+
+* READY TIMER
+* One unit charges a MIM capacitor once the start-up kick has ended, so the delay goes as
+* C/I and follows the lines, whose settling time goes as C/gm. The switch waits for kick
+* to fall, because pgate is pulled near VSS during the kick and the unit then charged the
+* capacitor past the threshold within 4 ns. Once the capacitor reaches VDD the unit
+* carries no current.
+xready_p ready_src pgate VDD VDD sky130_fd_pr__pfet_01v8 w=2.8 l=0.7 as=0.812 ad=0.812 ps=6.18 pd=6.18 ; unit
+xready_s ramp kick ready_src VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum, off while kick is high
+xready_c ramp VSS sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 ; 150 fF: READY 23 ns after EN at tt and 36 ns at ss_cold
+xready_r ramp enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum, empties the capacitor while EN is low
+xready_i ramp VSS VSS VDD VDD readyb sky130_fd_sc_hd__inv_1 ; _1: the slow ramp crosses it once a shot
+xready_o readyb VSS VSS VDD VDD READY sky130_fd_sc_hd__inv_2 ; _2: the control's EARLY flop and the port
 
 * SHUTDOWN
 xoff_p pgate EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum, only holds the PMOS gates at VDD

@@ -1,8 +1,8 @@
 * orata_channel: one ORATA channel, analog blocks and control
-.subckt orata_channel VDD VSS EN START STOP RANGE CLR C1A0 C1A1 C1A2 C1A3 C1A4 C1A5 C1A6 C1A7 C1A8 C1A9 C1B0 C1B1 C1B2 C1B3 C1B4 C1B5 C1B6 C1B7 C1B8 C1B9 P10 P11 P12 P13 C2A0 C2A1 C2A2 C2B0 C2B1 C2B2 P20 P21 P22 P23 DONE HIT OVF
+.subckt orata_channel VDD VSS EN START STOP RANGE CLR C1A0 C1A1 C1A2 C1A3 C1A4 C1A5 C1A6 C1A7 C1A8 C1A9 C1B0 C1B1 C1B2 C1B3 C1B4 C1B5 C1B6 C1B7 C1B8 C1B9 P10 P11 P12 P13 C2A0 C2A1 C2A2 C2B0 C2B1 C2B2 P20 P21 P22 P23 DONE HIT OVF READY EARLY LATE
 
 * BIAS AND AMPLIFIER
-xbias VDD VSS EN nb orata_bias
+xbias VDD VSS EN nb READY orata_bias
 xtda VDD VSS nb RANGE stopout0 sync start2 stop2 end rst nbs nbv orata_tda_core
 
 * COARSE STAGE
@@ -13,7 +13,7 @@ xpd12 VDD VSS pdclk1 ph2 ph6 P12 p1b2 dec12 orata_pd
 xpd13 VDD VSS pdclk1 ph3 ph7 P13 p1b3 dec13 orata_pd
 
 * FINE STAGE
-xvco2 VDD VSS nbs start2 DONE ph20 ph21 ph22 ph23 ph24 ph25 ph26 ph27 orata_vco
+xvco2 VDD VSS nbs start2 frz2 ph20 ph21 ph22 ph23 ph24 ph25 ph26 ph27 orata_vco
 xpd20 VDD VSS pdclk2 ph20 ph24 P20 p2b0 dec20 orata_pd
 xpd21 VDD VSS pdclk2 ph21 ph25 P21 p2b1 dec21 orata_pd
 xpd22 VDD VSS pdclk2 ph22 ph26 P22 p2b2 dec22 orata_pd
@@ -27,7 +27,7 @@ xld6 ph26 VSS VSS VSS VDD VDD ld6 sky130_fd_sc_hd__and2_1
 xld7 ph27 VSS VSS VSS VDD VDD ld7 sky130_fd_sc_hd__and2_1
 
 * CONTROL AND COUNTERS
-xctrl VDD VSS EN CLR START STOP ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 P10 P11 P12 P13 dec10 dec11 dec12 dec13 stop2 end ph20 ph24 run1 frz1 pdclk1 sync stopout0 rst pdclk2 HIT OVF DONE C1A0 C1A1 C1A2 C1A3 C1A4 C1A5 C1A6 C1A7 C1A8 C1A9 C1B0 C1B1 C1B2 C1B3 C1B4 C1B5 C1B6 C1B7 C1B8 C1B9 C2A0 C2A1 C2A2 C2B0 C2B1 C2B2 orata_ctrl
+xctrl VDD VSS EN CLR START STOP ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 P10 P11 P12 P13 dec10 dec11 dec12 dec13 stop2 end ph20 ph24 run1 frz1 pdclk1 sync stopout0 rst pdclk2 HIT OVF DONE C1A0 C1A1 C1A2 C1A3 C1A4 C1A5 C1A6 C1A7 C1A8 C1A9 C1B0 C1B1 C1B2 C1B3 C1B4 C1B5 C1B6 C1B7 C1B8 C1B9 C2A0 C2A1 C2A2 C2B0 C2B1 C2B2 READY EARLY LATE frz2 orata_ctrl
 
 * ESTIMATED WIRE LOADS
 * Lengths from a floorplan of the blocks in a row: 0.1 fF/um on metal 2 and 3.
@@ -60,4 +60,5 @@ cw_nbs nbs VSS 15f
 cw_rst rst VSS 10f
 cw_run1 run1 VSS 5f
 cw_frz1 frz1 VSS 5f
+cw_frz2 frz2 VSS 5f
 .ends orata_channel

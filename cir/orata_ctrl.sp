@@ -1,12 +1,18 @@
 * orata_ctrl
 
 * PHASE SLICE
-* Every VCO1 phase, and STOP for the replica, loads one and2_1 pin A and one
-* and3_1 pin A, so the eight phases carry identical loads. The count gate is a
-* dummy (COUNT_EN tied low) except on PH0 and PH4.
+* Every VCO1 phase, and STOP for the replica, loads one and2_1 pin A twice, so the eight
+* phases carry identical loads. The count gate is a dummy (COUNT_EN tied low) except on
+* PH0 and PH4.
+* The flop's clock passes a clock-gate latch that is transparent only while the selected
+* phase is low, so an ARMEN that comes while the armed phase is high waits for its next
+* rising edge and never clocks the flop itself. Selecting the phase ahead of the latch
+* keeps the latch of the seven unarmed slices still, which saves about 8 pJ a 50 ns
+* conversion against a latch on every phase.
 .subckt orata_ctrl_phase VDD VSS RSTN HI PH ARM ARMEN COUNT_EN CK BUS
 xcount PH COUNT_EN VSS VSS VDD VDD CK sky130_fd_sc_hd__and2_1 $ _1: 1.3 fF clock pin, 0.70 fF on PH when closed
-xarm PH ARM ARMEN VSS VSS VDD VDD clock sky130_fd_sc_hd__and3_1 $ _1: PH on pin A (top of stack), 82 ps into the flop
+xselect PH ARM VSS VSS VDD VDD selected sky130_fd_sc_hd__and2_1 $ _1: PH on pin A as for the count gate, low in unarmed slices
+xgate selected ARMEN VSS VSS VDD VDD clock sky130_fd_sc_hd__dlclkp_1 $ _1: one clock pin
 xflop clock HI RSTN VSS VSS VDD VDD q sky130_fd_sc_hd__dfrtp_1 $ _1: clock to Q 179 ps into one gate
 xdrive HI q VSS VSS VDD VDD BUS sky130_fd_sc_hd__einvp_1 $ _1: two 0.65 um NMOS in series beat the keeper 4 to 1
 .ends
@@ -50,13 +56,18 @@ xo2 bit2 READ VSS VSS VDD VDD Q2 sky130_fd_sc_hd__and2_1 $ _1
 + Q0 Q1 Q2 Q3 DEC0 DEC1 DEC2 DEC3 STOP2 END PH20 PH24 RUN1 FRZ1 PDCLK1 SYNC STOPOUT0 RST PDCLK2
 + HIT OVF DONE C1A0 C1A1 C1A2 C1A3 C1A4 C1A5 C1A6 C1A7 C1A8 C1A9
 + C1B0 C1B1 C1B2 C1B3 C1B4 C1B5 C1B6 C1B7 C1B8 C1B9 C2A0 C2A1 C2A2 C2B0 C2B1 C2B2
++ READY EARLY LATE FRZ2
 
 * TIES
 xtie VSS VSS VDD VDD hi lo sky130_fd_sc_hd__conb_1 $ only tie cell
 
 * RESET
-xrst CLR EN VSS VSS VDD VDD rsti sky130_fd_sc_hd__nand2b_2 $ _2: 20 fF, sets the shortest CLR
+* Only CLR resets the control, so the raw outputs and DONE hold through EN low. The
+* amplifier's CLR is taken from CLR alone as well: cleared at EN low, START2 would fall
+* and VCO2's phases could clock the fine banks once more.
+xrst CLR VSS VSS VDD VDD rsti sky130_fd_sc_hd__buf_2 $ _2: 20 fF, sets the shortest CLR
 xrstport rsti VSS VSS VDD VDD RST sky130_fd_sc_hd__buf_2 $ _2: 10 fF wire plus one gate in 104 ps
+xenb EN VSS VSS VDD VDD enb sky130_fd_sc_hd__inv_1 $ _1: two gate pins
 xrstnl rsti VSS VSS VDD VDD rstnl sky130_fd_sc_hd__inv_2 $ _2: 14 control resets, 27 fF
 xrstnc rsti VSS VSS VDD VDD rstnc sky130_fd_sc_hd__inv_4 $ _4: 25 counter resets, 48 fF
 
@@ -83,7 +94,12 @@ xactive ovfq nostart hitq rstnl VSS VSS VDD VDD active sky130_fd_sc_hd__and4bb_1
 * HIT AND RUN1
 xhitok nostart hitq VSS VSS VDD VDD hitok sky130_fd_sc_hd__and2b_1 $ _1: two buffer inputs
 xhitport hitok VSS VSS VDD VDD HIT sky130_fd_sc_hd__buf_1 $ _1: static flag into 12 fF
-xrunport hitok VSS VSS VDD VDD RUN1 sky130_fd_sc_hd__buf_2 $ _2: 10 fF wire plus one gate in 104 ps
+xrunport hitok EN VSS VSS VDD VDD RUN1 sky130_fd_sc_hd__and2_2 $ _2: 10 fF wire plus one gate; EN low holds VCO1
+
+* START BEFORE READY
+xreadyn READY VSS VSS VDD VDD readyn sky130_fd_sc_hd__inv_1 $ _1: one D pin
+xearly startb readyn rstnl VSS VSS VDD VDD earlyq sky130_fd_sc_hd__dfrtp_1 $ _1: samples READY at the first START, as HIT does
+xearlyport earlyq VSS VSS VDD VDD EARLY sky130_fd_sc_hd__buf_1 $ _1: static flag into 12 fF
 
 * PD1 CLOCK
 xstopg STOP active VSS VSS VDD VDD stopgn sky130_fd_sc_hd__nand2_2 $ _2: 176 ps to PDCLK1 at tt, _1 gave 222 ps (ctrl_paths)
@@ -102,13 +118,11 @@ xcounten stopped ovfq VSS VSS VDD VDD counten sky130_fd_sc_hd__nor2_1 $ _1: two 
 * ARMEN waits for every PD1 comparator to decide (C3): UNDEC falls when all four DEC
 * outputs are high, and DEC is low through the precharge, which holds from CLR until
 * PDCLK1, so ARMEN can't act on the previous conversion's reading. The edge armed is
-* m = 7 phase steps after the reading (P1): the armed phase is low from about 3 to 6
-* steps after PD1 samples. DEC comes 165 to 225 ps after PDCLK1 at ff_hot and tt and
-* about 300 ps at ss_cold, and the two gates after it take 200 to 350 ps more, which
-* with m = 6 left about 40 ps before the earliest armed edge at ss_cold. STOPPEDN drops
-* ARMEN at once on reset.
+* m = 7 phase steps after the reading (P1), 6 to 7 steps after PD1 samples. An ARMEN
+* that comes after that edge gives a SYNC one VCO1 period late, which sets LATE.
+* STOPPEDN drops ARMEN at once on reset.
 xundec DEC0 DEC1 DEC2 DEC3 VSS VSS VDD VDD undec sky130_fd_sc_hd__nand4_2 $ _2: one nor2 pin, the four series NMOS fall fast
-xarmen undec stoppedn VSS VSS VDD VDD armen sky130_fd_sc_hd__nor2_2 $ _2: eight and3 pins
+xarmen undec stoppedn VSS VSS VDD VDD armen sky130_fd_sc_hd__nor2_2 $ _2: eight clock-gate pins
 
 * DECODE
 * Phase k is armed for the reading P = k - 7, modulo 8.
@@ -119,7 +133,7 @@ xq0n Q0 VSS VSS VDD VDD q0n sky130_fd_sc_hd__inv_1 $ _1: two gate pins
 xq1n Q1 VSS VSS VDD VDD q1n sky130_fd_sc_hd__inv_1 $ _1
 xq2n Q2 VSS VSS VDD VDD q2n sky130_fd_sc_hd__inv_1 $ _1
 xq3n Q3 VSS VSS VDD VDD q3n sky130_fd_sc_hd__inv_1 $ _1
-xarm0 rsti q1n Q2 VSS VSS VDD VDD arm0 sky130_fd_sc_hd__nor3_1 $ _1: P=1, 1100; one and3 pin
+xarm0 rsti q1n Q2 VSS VSS VDD VDD arm0 sky130_fd_sc_hd__nor3_1 $ _1: P=1, 1100; one and2 pin
 xarm1 rsti q2n Q3 VSS VSS VDD VDD arm1 sky130_fd_sc_hd__nor3_1 $ _1: P=2, 1110
 xarm2 rsti q3n q0n VSS VSS VDD VDD arm2 sky130_fd_sc_hd__nor3_1 $ _1: P=3, 1111
 xarm3 rsti Q0 q1n VSS VSS VDD VDD arm3 sky130_fd_sc_hd__nor3_1 $ _1: P=4, 0111
@@ -186,8 +200,20 @@ xread doneq VSS VSS VDD VDD read sky130_fd_sc_hd__buf_2 $ _2: 24 output gates, 2
 * DONE trails the counter outputs so that they are valid when it rises.
 xdoneport read VSS VSS VDD VDD DONE sky130_fd_sc_hd__dlygate4sd1_1 $ about 70 ps after the counts
 
+* VCO2 FREEZE
+* VCO2 stops at the internal DONE, or at once when EN falls.
+xfrz2 enb read VSS VSS VDD VDD FRZ2 sky130_fd_sc_hd__or2_1 $ _1: one inverter pin
+
+* LATE SYNC
+* STOP2 must have come by the time END, one delay gate later, clocks this flop. A
+* crossover in the window leads END by several stages, while STOP2 from the backstop or
+* no STOP2 at all, as a SYNC one VCO1 period late gives, sets LATE.
+xendd END VSS VSS VDD VDD endd sky130_fd_sc_hd__dlygate4sd1_1 $ one clock pin
+xlate endd stop2n rstnl VSS VSS VDD VDD lateq sky130_fd_sc_hd__dfrtp_1 $ _1: one buffer
+xlateport lateq VSS VSS VDD VDD LATE sky130_fd_sc_hd__buf_1 $ _1: static flag into 12 fF
+
 * STAGE 2
-xstop2n STOP2 VSS VSS VDD VDD stop2n sky130_fd_sc_hd__clkinv_1 $ _1: three gate pins
+xstop2n STOP2 VSS VSS VDD VDD stop2n sky130_fd_sc_hd__clkinv_1 $ _1: four gate pins
 xpdclk2 stop2n VSS VSS VDD VDD PDCLK2 sky130_fd_sc_hd__clkinv_4 $ _4: 50 fF in 90 ps
 xcount2a PH20 stop2n VSS VSS VDD VDD ck2a sky130_fd_sc_hd__and2_1 $ _1: same gate on PH20 and PH24
 xcount2b PH24 stop2n VSS VSS VDD VDD ck2b sky130_fd_sc_hd__and2_1 $ _1
