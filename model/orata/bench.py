@@ -321,7 +321,7 @@ def tda(mode):
 # has a supply of its own, so its energy leaves out the bench's drivers and loads.
 OUTPUTS = ([f"c1a{i}" for i in range(COARSE_BITS)] + [f"c1b{i}" for i in range(COARSE_BITS)] + [f"p1{i}" for i in range(4)]
            + [f"c2a{i}" for i in range(3)] + [f"c2b{i}" for i in range(3)] + [f"p2{i}" for i in range(4)]
-           + ["done", "hit", "ovf"])
+           + ["done", "hit", "ovf", "ready", "early", "late"])
 CHANNEL = """
 vdd vdd 0 {vdd}
 vchannel vchannel 0 {vdd}
@@ -650,74 +650,137 @@ def main(argv=None):
 
 
 def arming(mode):
-    """STOP stepped through +-10 ps of a detector's flip in 1 ps steps: the armed edge, late and early SYNCs."""
-    t_start, edges, sample, tphi, _, skew = timing(mode)
-    aperture = pd_aperture("nbv")[0]
-    predicted = first_wrap(edges[3], t_start, sample, aperture)
-
-    # A coarse pass finds the flip in the conversions' own history, which can move VCO1's
-    # edges by tens of ps against the timing run.
-    coarse = [predicted + step * 8e-12 for step in range(-5, 6)]
-    points = arming_points(coarse, skew, "arming_coarse", aperture)
-    flips = [(a[0] + b[0]) / 2 for a, b in zip(points, points[1:]) if a[2] != b[2]]
+    """STOP stepped through +-10 ps of a PD1 flip in 1 ps steps on the coarse stage: wrong, late and right SYNCs."""
+    # Any span of intervals longer than a phase step holds a flip of one of the four
+    # comparators, so a coarse pass over 144 ps, a step at ss_cold, always finds one.
+    coarse = [ARMING_FIRST + step * 18e-12 for step in range(9)]
+    points = arming_points(coarse, "arming_coarse")
+    flips = [(a["programmed"] + b["programmed"]) / 2 for a, b in zip(points, points[1:]) if a["p1"] != b["p1"]]
     if not flips:
-        raise sim.SimError(f"no reading changed within 40 ps of the predicted flip at {predicted * 1e12:.1f} ps")
-    wrap = flips[0]
-    points = arming_points([wrap + step * 1e-12 for step in range(-10, 11)], skew, "arming", aperture)
-    for interval, value, reading in points:
-        print(f"arming offset_ps={(interval - wrap) * 1e12:.1f} edge_after_sample_ps={value * 1e12:.2f} "
-              f"steps={value / tphi:.3f} p1={reading}")
-    if len({reading for _, _, reading in points}) < 2:
-        raise sim.SimError("the reading did not change inside the fine sweep")
+        raise sim.SimError("no PD1 reading changed over 144 ps of STOP")
+    points = arming_points([flips[0] + step * 1e-12 for step in range(-10, 11)], "arming")
+    # the flip at the pins, between the last conversion of the first reading and the next
+    changes = [(a["interval"] + b["interval"]) / 2 for a, b in zip(points, points[1:]) if a["p1"] != b["p1"]]
+    if not changes:
+        raise sim.SimError("the reading did not change inside the 1 ps sweep")
+    flip = changes[0]
 
-    # SYNC is the edge armed seven steps after the reading, so it comes (6, 7] steps after
-    # the sample; a period late is 8 steps more, and the previous conversion's arm is earlier.
-    late = sum(value > 7.5 * tphi for _, value, _ in points)
-    early = sum(value < 5.5 * tphi for _, value, _ in points)
-    # Away from the wrap the armed edge falls one for one with the interval.
-    errors = []
-    for reading in {p for _, _, p in points}:
-        side = [(t, v) for t, v, p in points if p == reading and v < 7.5 * tphi]
-        if len(side) >= 3:
-            errors.append(max(v + t for t, v in side) - min(v + t for t, v in side))
-    print(f"tphi_ps = {tphi * 1e12:.3f}")
-    print(f"aperture_ps = {aperture * 1e12:.3f}")
-    print(f"predicted_offset_ps = {(predicted - wrap) * 1e12:.3f}")
+    # SYNC must be the first edge of the armed phase 2 to 10 steps after PDCLK1 (6 to 7
+    # steps after the sample); a period late is 8 steps after it.
+    late = wrong = 0
+    for point in points:
+        lag = point["lag"]
+        verdict = measure.sync_verdict(lag, point["tphi"])
+        late += verdict == "late"
+        wrong += verdict == "wrong"
+        shown = {key: "none" if point[key] is None else f"{point[key] * 1e12:.1f}" for key in ("decide", "armen", "margin", "lag")}
+        print(f"arming offset_ps={(point['interval'] - flip) * 1e12:.1f} p1={point['p1']} decide_ps={shown['decide']} "
+              f"armen_ps={shown['armen']} margin_ps={shown['margin']} lag_ps={shown['lag']} {verdict}")
+    print(f"tphi_ps = {points[0]['tphi'] * 1e12:.3f}")
+    # A decision that never came counts as the read time, so the slowest is never understated.
+    slowest = lambda key, default: max(default if point[key] is None else point[key] for point in points)
+    print(f"decide_max_ps = {slowest('decide', ARMING_WAIT) * 1e12:.1f}")
+    print(f"armen_max_ps = {slowest('armen', ARMING_WAIT) * 1e12:.1f}")
+    margin = min(0.0 if point["margin"] is None else point["margin"] for point in points)
+    print(f"margin_min_ps = {margin * 1e12:.1f}")
     print(f"late_syncs = {late}")
-    print(f"early_syncs = {early}")
-    if errors:
-        print(f"slope_error_ps = {max(errors) * 1e12:.3f}")
+    print(f"wrong_syncs = {wrong}")
 
 
-def arming_points(intervals, skew, name, aperture):
-    """(interval at the pins, SYNC edge after the sample, reading) for conversions of the given intervals.
+# The coarse stage alone: bias, VCO1's leg of the amplifier's mirror, VCO1, PD1 and the
+# whole control with its counters. SYNC and STOPOUT0 each drive the input of a delay cell
+# on NBV, as the SYNC-side cell and the replica load them in the channel.
+COARSE_STAGE = """
+vdd vdd 0 {vdd}
+ven en0 0 {vdd}
+xen en0 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
+xbias vdd 0 en nb ready orata_bias
+cw_nb nb 0 20f
+{mirror}
+vspad spad 0 pwl({start})
+rspad spad start 2k
+vstop stop0 0 pwl({stop})
+xstop stop0 0 0 vdd vdd stop sky130_fd_sc_hd__buf_2
+vclr clr0 0 pwl({clr})
+xclr clr0 0 0 vdd vdd clr sky130_fd_sc_hd__buf_2
+xvco1 vdd 0 nbv run1 frz1 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 orata_vco
+xpd10 vdd 0 pdclk1 ph0 ph4 q0 qb0 dec0 orata_pd
+xpd11 vdd 0 pdclk1 ph1 ph5 q1 qb1 dec1 orata_pd
+xpd12 vdd 0 pdclk1 ph2 ph6 q2 qb2 dec2 orata_pd
+xpd13 vdd 0 pdclk1 ph3 ph7 q3 qb3 dec3 orata_pd
+xctrl vdd 0 en clr start stop ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 q0 q1 q2 q3 dec0 dec1 dec2 dec3 0 0 0 0 run1 frz1 pdclk1
++ sync stopout0 rst pdclk2 hit ovf done {counts} ready early late frz2 orata_ctrl
+xsyncside vdd 0 nbv sync 0 syncp syncn rst orata_dcell
+xreplica vdd 0 nbv stopout0 0 replp replc rst orata_dcell
+{wires}
+"""
 
-    SYNC and STOPOUT0 leave through the same gate, flip-flop and bus, so SYNC - STOPOUT0 is
-    the armed phase edge after STOP, and the sample comes at PDCLK1 plus the aperture. Each
-    conversion is read SYNC_WAIT after STOP; a SYNC that has not come by then counts as late.
+
+def arming_points(intervals, name):
+    """Conversions of the coarse stage at the given STOP intervals after START, after one that is not measured.
+
+    Returns, for each, the interval, the reading, the phase step, PD1's slowest decision and
+    ARMEN after PDCLK1, the time from ARMEN to the armed edge, and SYNC's lag behind the armed edge.
     """
-    half = sim.vdd() / 2
-    runs = schedule([intervals[0] - skew] + [interval - skew for interval in intervals], 2e-9, SYNC_WAIT)
-    found, waves = convert(runs, name, "fine", extra=["xdut.sync", "xdut.stopout0", "xdut.pdclk1", "xdut.xctrl.armen"])
+    volts = sim.vdd()
+    half = volts / 2
+    runs, begin = [], 2e-9
+    for interval in [intervals[0]] + list(intervals):
+        runs.append((begin, interval, begin + interval + ARMING_WAIT))
+        begin += interval + ARMING_WAIT + 2 * ARMING_CLR
+    start, stop, clr = [], [], [(0.1e-9, 1), (1.3e-9, 0)]
+    for begin, interval, read in runs:
+        start += [(begin, 1), (read, 0)]
+        stop += [(begin + interval, 1), (read, 0)]
+        clr += [(read, 1), (read + ARMING_CLR, 0)]
+    counts = " ".join(f"c1a{i}" for i in range(COARSE_BITS)) + " " + " ".join(f"c1b{i}" for i in range(COARSE_BITS))
+    counts += " c2a0 c2a1 c2a2 c2b0 c2b1 c2b2"
+    wires = [f"cw_ph{j} ph{j} 0 4f" for j in range(8)]
+    wires += ["cw_pdclk1 pdclk1 0 8f", "cw_sync sync 0 6f", "cw_stopout0 stopout0 0 6f", "cw_rst rst 0 10f",
+              "cw_run1 run1 0 5f", "cw_frz1 frz1 0 5f", "cw_nbv nbv 0 15f"]
+    body = COARSE_STAGE.format(vdd="{vdd}", mirror=mirror_leg("nbv"), start=pwl(start, volts, 100e-12),
+                               stop=pwl(stop, volts), clr=pwl(clr, volts), counts=counts, wires="\n".join(wires))
+    nodes = (["start", "stop", "pdclk1", "sync", "stopout0", "xctrl.armen"] + [f"ph{j}" for j in range(8)]
+             + [f"q{j}" for j in range(4)] + [f"dec{j}" for j in range(4)])
+    waves = sim.run(name, body, nodes, runs[-1][2] + 0.2e-9)
     points = []
-    for (begin, programmed, read), (interval, raw, _) in zip(runs[1:], found[1:]):
-        t_stop = sim.first(waves["stop"], half, True, begin + programmed - 0.1e-9)
-        clock = sim.first(waves["xdut.pdclk1"], half, True, t_stop, read)
-        sample = clock + aperture
-        # ARMEN waits for PD1's decision, so its delay after PDCLK1 grows near a boundary.
-        armen = sim.first(waves["xdut.xctrl.armen"], half, True, t_stop, read) - clock
-        print(f"armen interval_ps={interval * 1e12:.1f} after_pdclk1_ps={armen * 1e12:.1f}")
-        stopout = sim.first(waves["xdut.stopout0"], half, True, t_stop, read)
-        syncs = sim.crossings(waves["xdut.sync"], half, True, t_stop, read)
-        edge = syncs[0] - stopout + t_stop - sample if syncs else float("inf")
-        points.append((interval, edge, phase(raw.p1)))
-    return sorted(points)
+    for begin, interval, read in runs[1:]:
+        t_start = sim.first(waves["start"], half, True, begin - 0.05e-9)
+        t_stop = sim.first(waves["stop"], half, True, begin + interval - 0.05e-9)
+        clock = sim.first(waves["pdclk1"], half, True, t_stop, read)
+        rising = {j: sim.crossings(waves[f"ph{j}"], half, True, t_start, read) for j in range(8)}
+        before = sorted(edge for j in range(8) for edge in rising[j] if edge < t_stop)
+        if len(before) < 9:
+            raise sim.SimError(f"VCO1 gave fewer than nine phase edges before STOP at {t_stop * 1e9:.3f} ns")
+        tphi = (before[-1] - before[-9]) / 8
+        # A comparator still undecided at the read leaves DEC and ARMEN low: no time.
+        decided = [sim.crossings(waves[f"dec{j}"], half, True, clock, read) for j in range(4)]
+        decide = max(times[0] for times in decided) - clock if all(decided) else None
+        armen = sim.crossings(waves["xctrl.armen"], half, True, clock, read)
+        armen = armen[0] if armen else None
+        reading = phase(tuple(int(sim.value(waves[f"q{j}"], read - 0.05e-9) > half) for j in range(4)))
+        armed = (reading + 7) % 8
+        expected = [edge for edge in rising[armed] if clock + 2 * tphi <= edge < clock + 10 * tphi]
+        if len(expected) != 1:
+            raise sim.SimError(f"phase {armed} has {len(expected)} edges 2 to 10 steps after PDCLK1 at {clock * 1e9:.3f} ns")
+        stopout = sim.first(waves["stopout0"], half, True, t_stop, read)
+        syncs = sim.crossings(waves["sync"], half, True, t_stop, read)
+        # SYNC and STOPOUT0 leave through the same gate, flop and bus, so SYNC - STOPOUT0 + STOP
+        # is the time at the pins of the phase edge that clocked SYNC.
+        lag = syncs[0] - stopout + t_stop - expected[0] if syncs else None
+        points.append({"interval": t_stop - t_start, "programmed": interval, "p1": reading, "tphi": tphi, "decide": decide,
+                       "armen": None if armen is None else armen - clock,
+                       "margin": None if armen is None else expected[0] - armen, "lag": lag})
+    return sorted(points, key=lambda point: point["programmed"])
 
 
 REPLICA_STEPS = 5.5  # m - 1.5 phase steps, with the edge armed m = 7 steps after the reading
 CLR_WIDTH = 1.5e-9  # the amplifier's HOLD needs 1.5 ns at ss_cold
 CLR_RECOVERY = 1.0e-9  # the control's reset ends 0.5 ns after CLR falls at tt, and START must follow it
 SYNC_WAIT = 3e-9  # a SYNC a period late still comes within this at ss_cold
+ARMING_FIRST = 2.5e-9  # the coarse sweep starts with VCO1 steady
+ARMING_CLR = 1.0e-9  # the control resets in 0.5 ns at ss_cold, and START follows CLR by as much again
+ARMING_WAIT = 2.6e-9  # a SYNC a period late comes within 2.3 ns of STOP at ss_cold
 FIRST_WRAP = 1.6e-9  # VCO1 runs steadily from here on
 READ_STEPS = 64  # DONE comes 53 phase steps after STOP at tt and ss_cold and 56 at ff_hot
 READ_AFTER_STOP = 10e-9  # DONE comes 5.4 ns after STOP at tt and 7.4 ns at ss_cold

@@ -213,3 +213,25 @@ def phase_step(edges):
         raise MeasureError(f"the phase edges are not evenly spaced: steps from {min(steps):.3g} to {max(steps):.3g}")
     return (merged[-1] - merged[0]) / len(steps)
 
+
+
+# ARMING
+
+def sync_verdict(lag, tphi):
+    """'right', 'late' or 'wrong' for a SYNC that lags the armed phase edge by lag.
+
+    The armed edge itself is right within half a phase step. The same phase's next edge,
+    eight steps later, or no SYNC at all (lag None) is late: the amplifier's backstop then
+    sets LATE. Any other edge is wrong, since no flag marks it.
+    """
+    if not tphi > 0:
+        raise MeasureError(f"the phase step must be positive, not {tphi!r}")
+    if lag is None:
+        return "late"
+    if lag != lag:
+        raise MeasureError("the lag of SYNC is not a number")
+    if abs(lag) < 0.5 * tphi:
+        return "right"
+    if abs(lag - 8 * tphi) < 0.5 * tphi:
+        return "late"
+    return "wrong"
