@@ -1,4 +1,4 @@
-ORATA supply current with EN low, averaged from a transient
+ORATA supply current with EN low, from power-up and after a conversion, averaged from a transient
 
 .include ../cir/orata_dcell.sp
 .include ../cir/orata_vco.sp
@@ -9,16 +9,20 @@ ORATA supply current with EN low, averaged from a transient
 * The channel has a supply of its own, so that its current leaves out the drivers and loads.
 vdd vdd 0 {vdd}
 vchannel vchannel 0 {vdd}
+vhalf half 0 {vdd/2}
 
 * EN, START, STOP, CLR AND RANGE
-* EN, START and STOP stay low for the whole microsecond. The current is taken from a
-* transient, since an operating point that fails turns silently into a transient one.
-vspad spad 0 0
+* EN stays low for the first 600 ns. It then rises, a 5 ns conversion starts at READY, and
+* the bench's gate drops EN when DONE rises; EN stays low to the end. The currents are
+* taken from the transient, since an operating point that fails turns silently into a
+* transient one.
+ven en0 0 pwl(0 0 600n 0 600.06n {vdd})
+xen done en0 0 0 vdd vdd en sky130_fd_sc_hd__and2b_2
+xgo ready en0 0 0 vdd vdd spad sky130_fd_sc_hd__and2_2
 rspad spad start 2k
-ven en0 0 0
-xen en0 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
-vstop stop0 0 0
-xstop stop0 0 0 vdd vdd stop sky130_fd_sc_hd__buf_2
+tstop spad 0 stopline 0 z0=100k td=5n
+rstopline stopline 0 100k
+xstop stopline 0 0 vdd vdd stop sky130_fd_sc_hd__buf_2
 vclr clr0 0 pwl(0 0 0.1n 0 0.16n {vdd} 1.3n {vdd} 1.36n 0)
 xclr clr0 0 0 vdd vdd clr sky130_fd_sc_hd__buf_2
 vrange range0 0 0
@@ -30,30 +34,51 @@ xrange range0 0 0 vdd vdd range sky130_fd_sc_hd__buf_2
 .options klu
 
 .control
-save v(en) i(vchannel)
-tran 1n 1u
+save v(half) v(en) v(done) v(hit) i(vchannel)
+tran 1n 1.2u 0 1n
 
-* MEAN CURRENT FROM 100 NS TO THE END
-* The supply current rings from one time step to the next, by about 11 uA at tt
-* against a mean under 0.1 uA, so the mean hangs on how the first, partial step is
-* taken. It is the trapezoid of the samples, with the current at 100 ns interpolated
-* between its neighbours: meas integ takes that step otherwise and read 7 % higher.
-meas tran en_level find v(en) at=0.5u
+* MEAN CURRENTS
+* The supply current rings from one time step to the next, by about 11 uA at tt against
+* a mean under 0.1 uA, so each mean is the trapezoid of the samples over its window, with
+* the current at the window's start interpolated between its neighbours: meas integ
+* takes the first, partial step otherwise and read 7 % higher.
+meas tran en_level find v(en) at=500n
+meas tran t_done when v(done)=v(half) rise=1 from=600n
+meas tran t_off when v(en)=v(half) fall=1 from=600n
 let current = i(vchannel)
 let charge = integ(current)
-let last = length(time) - 1
-let first = floor(length(time) * (1 - mean(time ge 0.1u)) + 0.5)
-let i_before = current[first - 1]
-let i_first = current[first]
-let t_before = time[first - 1]
-let t_first = time[first]
-let i_start = i_before + (i_first - i_before) * (0.1u - t_before) / (t_first - t_before)
-let q_leak = charge[last] - charge[first] + (t_first - 0.1u) * (i_start + i_first) / 2
-let i_en_low_ua = -q_leak / (time[last] - 0.1u) * 1e6
+let windows = vector(4)
+let windows[0] = 0.1u
+let windows[1] = 0.59u
+let windows[2] = 0.8u
+let windows[3] = time[length(time) - 1]
+let means = vector(2)
+let k = 0
+while k lt 2
+  let w_from = windows[2 * k]
+  let w_to = windows[2 * k + 1]
+  let first = floor(length(time) * (1 - mean(time ge w_from)) + 0.5)
+  let final = length(time) - 1 - floor(length(time) * mean(time gt w_to) + 0.5)
+  let i_before = current[first - 1]
+  let i_first = current[first]
+  let t_before = time[first - 1]
+  let t_first = time[first]
+  let i_start = i_before + (i_first - i_before) * (w_from - t_before) / (t_first - t_before)
+  let q_leak = charge[final] - charge[first] + (t_first - w_from) * (i_start + i_first) / 2
+  let means[k] = -q_leak / (time[final] - w_from) * 1e6
+  let k = k + 1
+end
+let i_en_low_powerup_ua = means[0]
+let i_en_low_after_ua = means[1]
+let i_en_low_ua = vecmax(means)
 if en_level gt 0.1
   echo "Error: EN was not low"
 else
-  print i_en_low_ua
+  if t_off gt 0.65u
+    echo "Error: EN did not fall at DONE within 50 ns of EN rising"
+  else
+    print i_en_low_ua i_en_low_powerup_ua i_en_low_after_ua
+  end
 end
 .endc
 
