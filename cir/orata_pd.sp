@@ -10,6 +10,19 @@ xcross_nn out_n out_p drain_n VSS sky130_fd_pr__nfet_01v8_lvt w=1.7 l=0.15 as=0.
 xcross_pp out_p out_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ near minimum, wider slows the common-mode fall more than it speeds regeneration
 xcross_pn out_n out_p VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ matched to xcross_pp
 
+* DRAIN SHORT
+* The input pair samples phases that swing rail to rail. When a phase edge passes while
+* the latch regenerates, the input device on the side that was winning turns off, its
+* drain floats and both outputs stall part way down: at ss_cold a 4 ps band of offsets
+* gave no decision within 2 ns (char/pd_boundary.sp). The two drains are shorted once
+* the delayed clock rises, so the cross-coupled pair then regenerates through whichever
+* input device is on.
+xck1_p ckb CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum, two inverters delay the short by about 60 ps at ss_cold
+xck1_n ckb CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
+xck2_p ckd ckb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
+xck2_n ckd ckb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
+xshort drain_p ckd drain_n VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ worst decision 750 ps at 0.05 ps from the flip at ss_cold; with l = 0.35 clock inverters 725 ps at 1 ps against 654 ps
+
 * PRECHARGE
 * The input drains are precharged too. Without them at ss_cold a 1 mV decision follows the previous one.
 xpre_p out_p CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ restores out_p in under 100 ps, small CLK load
