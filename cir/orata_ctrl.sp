@@ -63,10 +63,11 @@ xtie VSS VSS VDD VDD hi lo sky130_fd_sc_hd__conb_1 $ only tie cell
 
 * RESET
 * Only CLR resets the control, so the raw outputs and DONE hold through EN low. The
-* amplifier's CLR is taken from CLR alone as well: cleared at EN low, START2 would fall
-* and VCO2's phases could clock the fine banks once more.
+* amplifier is cleared by EN low as well, which holds every chain node at a rail while
+* its lines are off.
 xrst CLR VSS VSS VDD VDD rsti sky130_fd_sc_hd__buf_2 $ _2: 20 fF, sets the shortest CLR
-xrstport rsti VSS VSS VDD VDD RST sky130_fd_sc_hd__buf_2 $ _2: 10 fF wire plus one gate in 104 ps
+xrstcore CLR EN VSS VSS VDD VDD rstcore sky130_fd_sc_hd__nand2b_2 $ _2: CLR or EN low
+xrstport rstcore VSS VSS VDD VDD RST sky130_fd_sc_hd__buf_2 $ _2: 10 fF wire plus one gate in 104 ps
 xenb EN VSS VSS VDD VDD enb sky130_fd_sc_hd__inv_1 $ _1: two gate pins
 xrstnl rsti VSS VSS VDD VDD rstnl sky130_fd_sc_hd__inv_2 $ _2: 14 control resets, 27 fF
 xrstnc rsti VSS VSS VDD VDD rstnc sky130_fd_sc_hd__inv_4 $ _4: 25 counter resets, 48 fF
@@ -195,7 +196,7 @@ xdoned0 trig VSS VSS VDD VDD doned0 sky130_fd_sc_hd__clkdlybuf4s50_1 $ 368 ps
 xdoned1 doned0 VSS VSS VDD VDD doned1 sky130_fd_sc_hd__clkdlybuf4s50_1 $ 368 ps
 xdoned2 doned1 VSS VSS VDD VDD doned2 sky130_fd_sc_hd__clkdlybuf4s50_1 $ 368 ps
 xdone doned2 hi rstnl VSS VSS VDD VDD doneq sky130_fd_sc_hd__dfrtp_1 $ _1: one buffer
-xread doneq VSS VSS VDD VDD read sky130_fd_sc_hd__buf_2 $ _2: 24 output gates, 26 fF
+xread doneq VSS VSS VDD VDD read sky130_fd_sc_hd__buf_2 $ _2: 24 output gates, 26 fF, and three gate pins
 
 * DONE trails the counter outputs so that they are valid when it rises.
 xdoneport read VSS VSS VDD VDD DONE sky130_fd_sc_hd__dlygate4sd1_1 $ about 70 ps after the counts
@@ -213,10 +214,14 @@ xlate endd stop2n rstnl VSS VSS VDD VDD lateq sky130_fd_sc_hd__dfrtp_1 $ _1: one
 xlateport lateq VSS VSS VDD VDD LATE sky130_fd_sc_hd__buf_1 $ _1: static flag into 12 fF
 
 * STAGE 2
-xstop2n STOP2 VSS VSS VDD VDD stop2n sky130_fd_sc_hd__clkinv_1 $ _1: four gate pins
+xstop2n STOP2 VSS VSS VDD VDD stop2n sky130_fd_sc_hd__clkinv_1 $ _1: two gate pins
 xpdclk2 stop2n VSS VSS VDD VDD PDCLK2 sky130_fd_sc_hd__clkinv_4 $ _4: 50 fF in 90 ps
-xcount2a PH20 stop2n VSS VSS VDD VDD ck2a sky130_fd_sc_hd__and2_1 $ _1: same gate on PH20 and PH24
-xcount2b PH24 stop2n VSS VSS VDD VDD ck2b sky130_fd_sc_hd__and2_1 $ _1
+
+* The fine count gates close at STOP2 and stay closed after DONE, since EN low clears
+* STOP2 while VCO2 rests with PH24 high.
+xcount2en STOP2 read VSS VSS VDD VDD count2en sky130_fd_sc_hd__nor2_1 $ _1: two gate pins
+xcount2a PH20 count2en VSS VSS VDD VDD ck2a sky130_fd_sc_hd__and2_1 $ _1: same gate on PH20 and PH24
+xcount2b PH24 count2en VSS VSS VDD VDD ck2b sky130_fd_sc_hd__and2_1 $ _1
 xbank2a VDD VSS rstnc ck2a read C2A0 C2A1 C2A2 orata_ctrl_bank3
 xbank2b VDD VSS rstnc ck2b read C2B0 C2B1 C2B2 orata_ctrl_bank3
 .ends
