@@ -38,6 +38,9 @@ Each entry is a failure met while designing, its cause and the fix. Figures are 
 - **Residue window of the amplifier bench not the channel's.** The amplifier bench took the residue as SYNC - STOPOUT0 less 4.95 phase steps, that is with PD1's aperture at 0.45 Tphi, but PD1's aperture measured at each corner is 2.5 ps at tt, 6.6 ps at ss_cold and 34.7 ps at ff_hot (vernier of VCO1 and PD1). With the aperture measured and the amplifier in the channel's surroundings (VCO1 started and frozen by its own SYNC, SYNC and STOPOUT0 through slices of the control), the channel's residues of 0.5 to 1.5 steps used stages 1 to 5 at tt, with a 41 ps stair on stage 3 (tda_fine). Fix: two of the seven inverters after the STOPOUT replica are dropped, which moves the window two stages on: stages 3 to 7 at tt, 3 to 8 at ss_cold and 5 to 10 at ff_hot.
 - **Slow PD1 decisions next to a boundary at ss_cold.** With the completion gate and m = 7, the arming bench at ss_cold gave four SYNCs of 21 that came 1.2 phase steps late, all within 8 ps before the boundary: ARMEN came 1127 to 1177 ps after PDCLK1 there, against 665 ps away from the boundary, so it clocked the flip-flop itself while the armed phase was high. At tt ARMEN slows only from 455 to 695 ps, at the one step next to the boundary. Open: PD1 regenerates too slowly at ss_cold for inputs this close to its boundary.
 - **Amplifier range short at ff_hot and 1.7 V.** PD1's aperture, measured in the amplifier bench's setup run, is -24 ps at ss_cold and 1.9 V, 2.5 ps at tt, 42 ps at ff_hot and 57 ps at ff_hot and 1.7 V, so the channel's residue window moves by 0.7 phase step over the supply and temperature range. With the window two stages on, the range at ff_hot and 1.7 V is 1.14 steps and residues above it cross over at no stage. Open: the STOPOUT replica must follow PD1's aperture, or the range must grow, before the window can be centred at every crossing.
+- **An arm enable while the armed phase was high clocked the flop.** The armed flop took its clock from the phase gated by its arm line and ARMEN, so an ARMEN that came while the phase was high fired SYNC at once, and no m kept ARMEN inside the phase's low half at every corner. Fix: the phase, selected by the arm line, passes a clock-gate latch (dlclkp_1) whose gate is ARMEN and which is transparent only while the phase is low. An early ARMEN now waits for the armed edge, and a late one gives a SYNC exactly one VCO1 period late (835 ps at tt, arming bench at tt on commit 3c0b30a, which then reached the amplifier's backstop). Selecting the phase ahead of the latch keeps the seven unarmed latches still.
+- **A late SYNC raised no flag.** Fix: a flop clocked by END through one delay gate samples STOP2. A crossover in the window sets STOP2 several stages before END, while the backstop, or no STOP2 at all, sets LATE, held until CLR.
+- **EN low cleared the raw outputs.** The control's reset was CLR or EN low. Fix: the control is reset by CLR alone, and only the amplifier is still cleared by EN low, so that its chain nodes sit at a rail while its lines are off. Cleared at EN low, STOP2 falls while VCO2 rests with PH24 high, so the fine count gates now close on STOP2 or the internal DONE (nor2) rather than on STOP2 alone. A first version that cleared the amplifier by CLR alone left its chain nodes at 1.45 V with EN low, drew 1.05 mA at the operating point of the leak deck and made that deck run for over 15 minutes at tt.
 - **VCO1's armed edge came late in the surrounded amplifier bench.** PD1's kickback at STOP delays VCO1's later edges, which the setup run did not have, so at ff_hot the sweep's residues came 25 ps above the planned ones and left the bottom of the window without points. Fix: PD1 samples once at a STOP in the setup run as well.
 
 ## Benches
@@ -76,6 +79,9 @@ Each entry is a failure met while designing, its cause and the fix. Figures are 
 - **Supply sensitivity of 23 to 26 %/V.** DIBL of the leg devices is multiplied by 1/(I R). Fix: a wide lvt cascode on the legs and 0.7 um output PMOS, giving 9.2 %/V. A narrow cascode starved the legs to 40 mV and IOUT fell by 40 %.
 - **Mismatch sigma of 10.7 %** from the two core PMOS. Fix: 10 uA a branch and l = 0.7 um, giving 4.7 % in 100 samples.
 - **About 1 uA for microseconds after EN fell.** The floating leg drains coupled to -0.17 V and opened the cascode. The first EN-low check measured only before the block had ever run. Fix: a clamp on the leg drains, and the check now also measures after a shutdown.
+- **NB diodes that fed nothing.** Four diode units took 32 uA on NB, of which the amplifier mirrors one unit. Fix: two output units (10 uA at tt) into one reference diode, so NB keeps its voltage and current density.
+- **READY timer charged by the start-up kick.** A unit on the PMOS gate line charging the timer capacitor passed its threshold 3.7 ns after EN at tt, because the kick pulls that line near VSS. Fix: a switch gated by the kick node holds the unit off until the kick has ended. With an 8.5 um square MIM capacitor READY comes 23.2 ns after EN at tt and 14.7 ns at ff_hot, and with a 9 um one 40.2 ns at ss_cold (char/bias_ready.sp).
+- **Lines not settled to 0.1 % by READY.** NB overshoots by 9.5 % 10 ns after EN and settles within 0.1 % about 55 ns after EN at tt. The currents of the amplifier's lines (nbv, nbs, nbc, nbf) stay 0.1 to 0.2 % above their final value until 80 to 124 ns after EN at tt and 111 to 116 ns at ss_cold (char/bias_ready.sp, schematic). Open: the bias's start-up overshoot and the lines' slow tail must both go before READY can mean 0.1 % within 40 ns.
 
 ## Phase detector
 
@@ -84,6 +90,7 @@ Each entry is a failure met while designing, its cause and the fix. Figures are 
 - **800 nA of leakage at ff_hot.** Minimum-length PMOS leaks about 83 nA/um there. Fix: high-threshold PMOS on every device that blocks the full supply while CLK is low (2.3 nA). The high-threshold keeper at 0.42 x 0.5 um still leaked 47 nA at ss_cold in the kit's models, so it is 0.35 um long.
 - **Dropping the precharge of the input-pair drains** was faster, but 1 mV decisions at ss_cold then followed the previous one. Fix: that precharge is kept.
 - **A wide tail looked faster only because it slowed the clock.** With 20 um tails the CLK edge took 450 ps, which timing from CLK at 50 % hid. Fix: a 5 um low-threshold tail.
+- **No decision at all within 4 ps of a boundary at ss_cold.** PD1 samples phases that swing rail to rail. When a phase edge passed while the latch regenerated, the input device of the winning side turned off, its drain floated at 0.65 V, and out_p and out_n stalled at 0.65 and 1.45 V: for offsets within a 4 ps band DEC had not risen 2 ns after the clock, and 2 ps either side it took over 1 ns (char/pd_boundary.sp at ss_cold). Wider cross-coupled PMOS (1.5 um) moved the band without narrowing it. Fix: an NMOS shorts the two input drains about 60 ps after the clock, so the latch regenerates through whichever input device is on. The slowest decision is now 654 ps at 1 ps from the flip and 750 ps at 0.05 ps at ss_cold, against 416 ps far from it, which is 70 ps slower than before.
 
 ## Layout
 
