@@ -7,12 +7,17 @@
 * The flop's clock passes a clock-gate latch that is transparent only while the selected
 * phase is low, so an ARMEN that comes while the armed phase is high waits for its next
 * rising edge and never clocks the flop itself. Selecting the phase ahead of the latch
-* keeps the latch of the seven unarmed slices still, which saves about 8 pJ a 50 ns
-* conversion against a latch on every phase.
+* keeps the latch of the seven unarmed slices still.
+* Two delay gates ahead of the latch give ARMEN that much more time after the armed edge.
+* SYNC and STOPOUT0 both pass them, so the residue does not change. Without them the
+* slowest PD1 decision at ss_cold brought ARMEN 29 ps after the armed edge and SYNC came
+* 44 ps late (arming bench).
 .subckt orata_ctrl_phase VDD VSS RSTN HI PH ARM ARMEN COUNT_EN CK BUS
 xcount PH COUNT_EN VSS VSS VDD VDD CK sky130_fd_sc_hd__and2_1 $ _1: 1.3 fF clock pin, 0.70 fF on PH when closed
 xselect PH ARM VSS VSS VDD VDD selected sky130_fd_sc_hd__and2_1 $ _1: PH on pin A as for the count gate, low in unarmed slices
-xgate selected ARMEN VSS VSS VDD VDD clock sky130_fd_sc_hd__dlclkp_1 $ _1: one clock pin
+xhold1 selected VSS VSS VDD VDD held1 sky130_fd_sc_hd__dlygate4sd1_1 $ one delay gate
+xhold2 held1 VSS VSS VDD VDD held2 sky130_fd_sc_hd__dlygate4sd1_1 $ one delay gate
+xgate held2 ARMEN VSS VSS VDD VDD clock sky130_fd_sc_hd__dlclkp_1 $ _1: one clock pin
 xflop clock HI RSTN VSS VSS VDD VDD q sky130_fd_sc_hd__dfrtp_1 $ _1: clock to Q 179 ps into one gate
 xdrive HI q VSS VSS VDD VDD BUS sky130_fd_sc_hd__einvp_1 $ _1: two 0.65 um NMOS in series beat the keeper 4 to 1
 .ends
@@ -108,7 +113,7 @@ xpdclk1 stopgn VSS VSS VDD VDD PDCLK1 sky130_fd_sc_hd__clkinv_4 $ _4: 50 fF with
 
 * STOPPED LATCH
 xstopped stopgn stoppedn VSS VSS VDD VDD stopped sky130_fd_sc_hd__nand2_1 $ _1: set in one gate delay
-xstoppedn stopped rstnl VSS VSS VDD VDD stoppedn sky130_fd_sc_hd__nand2_1 $ _1
+xstoppedn stopped rstnl VSS VSS VDD VDD stoppedn sky130_fd_sc_hd__nand2_2 $ _2: eight decode pins, the latch and ARMEN
 
 * COUNT ENABLE
 * The gates stand open from reset until STOP, so a phase that rests high (PH4) makes
@@ -128,20 +133,21 @@ xarmen undec stoppedn VSS VSS VDD VDD armen sky130_fd_sc_hd__nor2_2 $ _2: eight 
 * DECODE
 * Phase k is armed for the reading P = k - 7, modulo 8.
 * The decode settles one inverter and one gate after Q, ahead of ARMEN, which waits for
-* DEC through two gates. CLR clears every line, on pin A, the top of the PMOS stack, as it
-* stays put during a conversion.
+* DEC through two gates. Every line stays low from CLR until STOP, on pin A, the top of
+* the PMOS stack, so the slice of the previous reading does not clock its gates through
+* the whole conversion.
 xq0n Q0 VSS VSS VDD VDD q0n sky130_fd_sc_hd__inv_1 $ _1: two gate pins
 xq1n Q1 VSS VSS VDD VDD q1n sky130_fd_sc_hd__inv_1 $ _1
 xq2n Q2 VSS VSS VDD VDD q2n sky130_fd_sc_hd__inv_1 $ _1
 xq3n Q3 VSS VSS VDD VDD q3n sky130_fd_sc_hd__inv_1 $ _1
-xarm0 rsti q1n Q2 VSS VSS VDD VDD arm0 sky130_fd_sc_hd__nor3_1 $ _1: P=1, 1100; one and2 pin
-xarm1 rsti q2n Q3 VSS VSS VDD VDD arm1 sky130_fd_sc_hd__nor3_1 $ _1: P=2, 1110
-xarm2 rsti q3n q0n VSS VSS VDD VDD arm2 sky130_fd_sc_hd__nor3_1 $ _1: P=3, 1111
-xarm3 rsti Q0 q1n VSS VSS VDD VDD arm3 sky130_fd_sc_hd__nor3_1 $ _1: P=4, 0111
-xarm4 rsti Q1 q2n VSS VSS VDD VDD arm4 sky130_fd_sc_hd__nor3_1 $ _1: P=5, 0011
-xarm5 rsti Q2 q3n VSS VSS VDD VDD arm5 sky130_fd_sc_hd__nor3_1 $ _1: P=6, 0001
-xarm6 rsti Q3 Q0 VSS VSS VDD VDD arm6 sky130_fd_sc_hd__nor3_1 $ _1: P=7, 0000
-xarm7 rsti q0n Q1 VSS VSS VDD VDD arm7 sky130_fd_sc_hd__nor3_1 $ _1: P=0, 1000
+xarm0 stoppedn q1n Q2 VSS VSS VDD VDD arm0 sky130_fd_sc_hd__nor3_1 $ _1: P=1, 1100; one and2 pin
+xarm1 stoppedn q2n Q3 VSS VSS VDD VDD arm1 sky130_fd_sc_hd__nor3_1 $ _1: P=2, 1110
+xarm2 stoppedn q3n q0n VSS VSS VDD VDD arm2 sky130_fd_sc_hd__nor3_1 $ _1: P=3, 1111
+xarm3 stoppedn Q0 q1n VSS VSS VDD VDD arm3 sky130_fd_sc_hd__nor3_1 $ _1: P=4, 0111
+xarm4 stoppedn Q1 q2n VSS VSS VDD VDD arm4 sky130_fd_sc_hd__nor3_1 $ _1: P=5, 0011
+xarm5 stoppedn Q2 q3n VSS VSS VDD VDD arm5 sky130_fd_sc_hd__nor3_1 $ _1: P=6, 0001
+xarm6 stoppedn Q3 Q0 VSS VSS VDD VDD arm6 sky130_fd_sc_hd__nor3_1 $ _1: P=7, 0000
+xarm7 stoppedn q0n Q1 VSS VSS VDD VDD arm7 sky130_fd_sc_hd__nor3_1 $ _1: P=0, 1000
 
 * PHASE SLICES
 xph0 VDD VSS rstnl hi PH0 arm0 armen counten cka syncbus orata_ctrl_phase

@@ -39,6 +39,8 @@ Each entry is a failure met while designing, its cause and the fix. Figures are 
 - **Slow PD1 decisions next to a boundary at ss_cold.** With the completion gate and m = 7, the arming bench at ss_cold gave four SYNCs of 21 that came 1.2 phase steps late, all within 8 ps before the boundary: ARMEN came 1127 to 1177 ps after PDCLK1 there, against 665 ps away from the boundary, so it clocked the flip-flop itself while the armed phase was high. At tt ARMEN slows only from 455 to 695 ps, at the one step next to the boundary. Open: PD1 regenerates too slowly at ss_cold for inputs this close to its boundary.
 - **Amplifier range short at ff_hot and 1.7 V.** PD1's aperture, measured in the amplifier bench's setup run, is -24 ps at ss_cold and 1.9 V, 2.5 ps at tt, 42 ps at ff_hot and 57 ps at ff_hot and 1.7 V, so the channel's residue window moves by 0.7 phase step over the supply and temperature range. With the window two stages on, the range at ff_hot and 1.7 V is 1.14 steps and residues above it cross over at no stage. Open: the STOPOUT replica must follow PD1's aperture, or the range must grow, before the window can be centred at every crossing.
 - **An arm enable while the armed phase was high clocked the flop.** The armed flop took its clock from the phase gated by its arm line and ARMEN, so an ARMEN that came while the phase was high fired SYNC at once, and no m kept ARMEN inside the phase's low half at every corner. Fix: the phase, selected by the arm line, passes a clock-gate latch (dlclkp_1) whose gate is ARMEN and which is transparent only while the phase is low. An early ARMEN now waits for the armed edge, and a late one gives a SYNC exactly one VCO1 period late (835 ps at tt, arming bench at tt on commit 3c0b30a, which then reached the amplifier's backstop). Selecting the phase ahead of the latch keeps the seven unarmed latches still.
+- **ARMEN at the armed edge at ss_cold.** With the clock-gate latch and the faster PD1, the arming bench at ss_cold gave one SYNC of 21, 0.5 ps before a flip, that came 44 ps late with no flag: PD1 decided in 567 ps there and ARMEN came 897 ps after PDCLK1, 29 ps after the armed edge reached the pins, so the latch passed part of the edge. Away from the flip ARMEN came about 700 ps after PDCLK1, 330 ps after DEC. Fix: two delay gates (dlygate4sd1_1) in every slice between the phase select and the latch, the STOP slice included, so that SYNC and STOPOUT0 move together.
+- **The previous reading's slice clocked its gates through the conversion.** The arm decode held the previous conversion's reading from the end of CLR, so that slice's select gate and latch followed its phase for the whole conversion. Fix: the decode lines stay low from CLR until STOP.
 - **A late SYNC raised no flag.** Fix: a flop clocked by END through one delay gate samples STOP2. A crossover in the window sets STOP2 several stages before END, while the backstop, or no STOP2 at all, sets LATE, held until CLR.
 - **EN low cleared the raw outputs.** The control's reset was CLR or EN low. Fix: the control is reset by CLR alone, and only the amplifier is still cleared by EN low, so that its chain nodes sit at a rail while its lines are off. Cleared at EN low, STOP2 falls while VCO2 rests with PH24 high, so the fine count gates now close on STOP2 or the internal DONE (nor2) rather than on STOP2 alone. A first version that cleared the amplifier by CLR alone left its chain nodes at 1.45 V with EN low, drew 1.05 mA at the operating point of the leak deck and made that deck run for over 15 minutes at tt.
 - **VCO1's armed edge came late in the surrounded amplifier bench.** PD1's kickback at STOP delays VCO1's later edges, which the setup run did not have, so at ff_hot the sweep's residues came 25 ps above the planned ones and left the bottom of the window without points. Fix: PD1 samples once at a STOP in the setup run as well.
