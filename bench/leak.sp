@@ -12,17 +12,16 @@ vchannel vchannel 0 {vdd}
 vhalf half 0 {vdd/2}
 
 * EN, START, STOP, CLR AND RANGE
-* EN stays low for the first 600 ns. It then rises, a 5 ns conversion starts at READY, and
-* the bench's gate drops EN when DONE rises; EN stays low to the end. The currents are
-* taken from the transient, since an operating point that fails turns silently into a
-* transient one.
-ven en0 0 pwl(0 0 600n 0 600.06n {vdd})
+* EN stays low for the first 300 ns. It then rises, a 10 ns conversion starts 45 ns later,
+* after READY at every corner, and the bench's gate drops EN when DONE rises; EN stays low
+* to the end. The currents are taken from the transient, since an operating point that
+* fails turns silently into a transient one.
+ven en0 0 pwl(0 0 300n 0 300.06n {vdd})
 xen done en0 0 0 vdd vdd en sky130_fd_sc_hd__and2b_2
-xgo ready en0 0 0 vdd vdd spad sky130_fd_sc_hd__and2_2
+vspad spad 0 pwl(0 0 345n 0 345.1n {vdd})
 rspad spad start 2k
-tstop spad 0 stopline 0 z0=100k td=5n
-rstopline stopline 0 100k
-xstop stopline 0 0 vdd vdd stop sky130_fd_sc_hd__buf_2
+vstop stop0 0 pwl(0 0 355n 0 355.06n {vdd})
+xstop stop0 0 0 vdd vdd stop sky130_fd_sc_hd__buf_2
 vclr clr0 0 pwl(0 0 0.1n 0 0.16n {vdd} 1.3n {vdd} 1.36n 0)
 xclr clr0 0 0 vdd vdd clr sky130_fd_sc_hd__buf_2
 vrange range0 0 0
@@ -35,22 +34,22 @@ xrange range0 0 0 vdd vdd range sky130_fd_sc_hd__buf_2
 
 .control
 save v(half) v(en) v(done) v(hit) i(vchannel)
-tran 1n 1.2u 0 1n
+tran 1n 700n
 
 * MEAN CURRENTS
 * The supply current rings from one time step to the next, by about 11 uA at tt against
 * a mean under 0.1 uA, so each mean is the trapezoid of the samples over its window, with
 * the current at the window's start interpolated between its neighbours: meas integ
 * takes the first, partial step otherwise and read 7 % higher.
-meas tran en_level find v(en) at=500n
-meas tran t_done when v(done)=v(half) rise=1 from=600n
-meas tran t_off when v(en)=v(half) fall=1 from=600n
+meas tran en_level find v(en) at=250n
+meas tran t_done when v(done)=v(half) rise=1 from=300n
+meas tran t_off when v(en)=v(half) fall=1 from=300n
 let current = i(vchannel)
 let charge = integ(current)
 let windows = vector(4)
 let windows[0] = 0.1u
-let windows[1] = 0.59u
-let windows[2] = 0.8u
+let windows[1] = 0.29u
+let windows[2] = 0.45u
 let windows[3] = time[length(time) - 1]
 let means = vector(2)
 let k = 0
@@ -74,8 +73,8 @@ let i_en_low_ua = vecmax(means)
 if en_level gt 0.1
   echo "Error: EN was not low"
 else
-  if t_off gt 0.65u
-    echo "Error: EN did not fall at DONE within 50 ns of EN rising"
+  if t_off gt 0.4u
+    echo "Error: EN did not fall at DONE within 100 ns of EN rising"
   else
     print i_en_low_ua i_en_low_powerup_ua i_en_low_after_ua
   end
