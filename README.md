@@ -34,19 +34,20 @@ All figures are from the transistor schematics (only the amplifier chain's leaf 
 | First VCO period against steady | at most 5 % | -0.11 | 0.41 | -0.61 | wake | CI 6cb03cb | met (schematic) |
 | Bias settled to 1 % from EN | at most 100 ns | 24.1 | 27.4 | 22.4 | wake | CI 6cb03cb | met (schematic) |
 | First valid conversion after EN | at most 100 ns | 80.4 | not valid: 6 codes off | 79.3 | wake | CI 6cb03cb | open at ss_cold |
-| Energy of one 50 ns shot, EN up to EN down | at most 100 pJ | 118.7 | | | energy | CI 6cb03cb | open |
-| Current with EN low | at most 0.5 uA (tt, ss_cold), 5 uA (ff_hot) | 0.074 | 0.0016 | 1.59 | leak | CI 6cb03cb | met (schematic) |
+| Energy of one 50 ns shot, EN up to EN down, START at READY and EN low at DONE | at most 100 pJ | 90.3 (9.7 EN to READY, 77.1 START to DONE, 3.5 DONE to EN low) | | | energy | energy at tt on 7a29849 | met (schematic), over the plan's 85 pJ |
+| Current with EN low, from power-up and after a conversion with EN low at DONE | at most 0.5 uA (tt, ss_cold), 5 uA (ff_hot) | 0.081, 1.20 | | 1.66, 4.17 | leak | leak at tt and ff_hot on d4987f4 | open at tt after a conversion; ff_hot over the plan's 2.5 uA |
 | Single-shot jitter, estimate from .noise with the bias and mirror lines | at most 0.7 LSB (stretch) | 0.63 | 0.49 | 0.74 | jitter | CI 6cb03cb | missed at ff_hot (stretch) |
 | Fine LSB, 10 mismatch samples at tt | 10 to 30 ps | 18.8 to 37.7 in four samples, no value in six | | | tda_fine | CI 6cb03cb | open |
 | Residue range, 10 mismatch samples at tt | at least 1.5 steps | 1.09 to 2.66, no value in two | | | tda_fine | CI 6cb03cb | open |
 | Alpha, 10 mismatch samples at tt | 0.97 to 1.03 | 0.957 to 0.977 in four samples | | | tda_fine | CI 6cb03cb | open |
 | Wide LSB at ss_cold 1.9 V and ff_hot 1.7 V | 40 to 120 ps | | 110.6 | 42.8 | tda_wide | CI 6cb03cb | met (schematic) |
 | Fine LSB at ss_cold 1.9 V and ff_hot 1.7 V | 10 to 30 ps | | 50.6, one code missing | no value: range 1.26 steps | tda_fine | `make supply` on 6cb03cb | open |
-| Late or early SYNCs, STOP within 10 ps of a PD1 boundary | none | 0, 0 | 4, 0 | 0, 0 | arming | `make review` on commit b47ce86's circuit | open at ss_cold |
+| SYNCs a period late, and other wrong SYNCs, STOP within 10 ps of a PD1 flip in 1 ps steps | none | 0, 0 | 0, 0 | 0, 0 | arming | arming on 7a29849 | met (schematic) |
+| READY after EN | at most 40 ns | 23.2 | 40.2 with a 9 um timer capacitor | 14.7 | char/bias_ready.sp | 54f2e9b, ss_cold before the capacitor was cut to 8.5 um | lines not yet within 0.1 % at READY |
 | Drawn delay cell, slice, chain and line-diode array: DRC and LVS | clean | | | | orata_tda_core | CI 6cb03cb | met |
 | Stage delay of the drawn chain, extracted, against the schematic | | 185.9 ps, 137.6 ps | | | layout-delay | `make layout-delay` on 8cb3f04 | open: chain currents not yet set on the extracted cells |
 
-The amplifier bench runs the amplifier as the channel holds it: VCO1 is started for each point and frozen by its own SYNC, SYNC and STOPOUT0 come through slices of the control and their buses, PD1 samples VCO1 at STOP, and the residue is SYNC - STOPOUT0 less 5.5 phase steps, the copy of the STOP-to-PDCLK1 path and PD1's aperture, measured at that corner on a vernier of VCO1 and PD1 clocked through the control's own cells. Each point is read after the slow chain's backstop plus 0.8 ns. Two points at the window's ends are run first, and the sweep is placed with the offset they measure between the planned and the actual residues (-1.4, -28.0 and 13.6 ps at tt, ss_cold and ff_hot). PD1's arm enable waits for all four comparators, and the edge armed is seven phase steps after the reading; at ss_cold, within 8 ps before a PD1 boundary, PD1 decides so slowly that a SYNC comes a phase step late, and one of linearity's judged intervals at ss_cold, 16 ps before a boundary, reads one phase step too many in the same way.
+The amplifier bench runs the amplifier as the channel holds it: VCO1 is started for each point and frozen by its own SYNC, SYNC and STOPOUT0 come through slices of the control and their buses, PD1 samples VCO1 at STOP, and the residue is SYNC - STOPOUT0 less 5.5 phase steps, the copy of the STOP-to-PDCLK1 path and PD1's aperture, measured at that corner on a vernier of VCO1 and PD1 clocked through the control's own cells. Each point is read after the slow chain's backstop plus 0.8 ns. Two points at the window's ends are run first, and the sweep is placed with the offset they measure between the planned and the actual residues (-1.4, -28.0 and 13.6 ps at tt, ss_cold and ff_hot). PD1's arm enable waits for all four comparators, and the edge armed is seven phase steps after the reading. Each slice's flip-flop takes its clock through two delay gates and a clock-gate latch that passes only while the phase is low, so an arm enable that comes early waits for the armed edge and one that comes late gives a SYNC one VCO1 period late, which reaches the amplifier's backstop and raises LATE. The arming bench runs the coarse stage alone (bias, VCO1's mirror leg, VCO1, PD1 and the control, 2,357 transistors, 230 ns simulated, about 10 minutes of one core at tt) and steps STOP through a PD1 flip in 1 ps steps.
 
 The banks have ten bits, 644 ns of full scale at ff_hot. The clean-clone `.ci/run` of commit 6cb03cb took 5,730 s of wall time on 8 cores, 5,457 s of it in the sign-off's rows and 260 s in the planted circuit fault, against an aim of 30 minutes. Its verdicts were SIGNOFF OPEN for both configurations, orata and orata_tda_core: every row that failed stands in `signoff/pending`.
 
@@ -64,7 +65,7 @@ The sign-off command `signoff` (installed on the machine) is a tool this project
 
 RANGE selects fine (low) or wide (high) mode and is a static setting: hold it for the whole shot. Switched 6.5 ns before an edge pair into the amplifier, its mirror had not settled and the slow stage came 18 % late in wide mode (Design failures, Simulation).
 
-`make convert` runs the whole channel in ngspice through `signoff sim` and prints the measured interval, the raw outputs and the assembled code with the nominal trim. `make review` runs the arming bench at the three corners, and `make supply` the fine amplifier bench at ss_cold with 1.9 V and ff_hot with 1.7 V (doc/supply.md); both are too long for CI. bench/crossings/passives.toml runs the gain and wake decks with the resistors and capacitors crossed against the process, by hand (doc/crossings.md).
+`make convert` runs the whole channel in ngspice through `signoff sim` and prints the measured interval, the raw outputs and the assembled code with the nominal trim. `make review` runs the arming bench at the three corners, as the sign-off does. `make supply` runs the fine amplifier bench at ss_cold with 1.9 V and ff_hot with 1.7 V (doc/supply.md), which is too long for CI. bench/crossings/passives.toml runs the gain and wake decks with the resistors and capacitors crossed against the process, by hand (doc/crossings.md).
 
 ## Layout of the repository
 

@@ -30,6 +30,13 @@ Each entry is a failure met while designing, its cause and the fix. Figures are 
 - **STOP held high across CLR.** Its release made a false STOP edge and the next conversion was marked as having no START. Fix: the no-START flop samples EN-gated STOP edges, and a START while STOP is high is ignored.
 - **STOPPED set again after a short CLR at ss_cold.** Fix: the reset also forces the active signal low (and4bb), driven by a nand2b_2. With an einvn_0 precharge SYNC stayed high after a 1 ns CLR at ss_cold; the precharge is an einvn_2.
 - **Counter energy.** Live counter outputs cost 20.4 pJ in a 50 ns conversion at tt, 5 pJ of it charging the port wiring. Fix: the outputs are gated by DONE, which rises after them; 15.5 pJ is left, over the plan's 12 pJ, because the dfrbp_1 ripple bits alone take about 12.4 pJ.
+- **Leak deck past 20 minutes.** With a 5 ns line from START to STOP and 1.2 us in all, the leak deck at ff_hot had not finished after 20 minutes. Fix: fixed START and STOP 45 ns after EN, past READY at every corner, and 700 ns in all, which runs in 2 minutes.
+- **Current with EN low after a conversion.** With EN dropped at DONE the channel draws 1.20 uA at tt and 4.17 uA at ff_hot from 90 ns after EN falls, against 0.081 and 1.66 uA from power-up (leak deck on commit d4987f4). Open: the path is not found yet.
+- **Energy of a shot over the plan's 85 pJ.** The energy deck now starts its conversion at READY and drops EN at DONE through the bench's own gates. The steps, each from the energy deck at tt on the schematic:
+  - 118.7 pJ, START 55 ns after EN and EN low 30 ns after DONE (CI of commit 6cb03cb).
+  - 93.5 pJ with START at READY, EN low at DONE and one NB diode in place of four (32 uA less): 10.1 pJ from EN to READY, 82.8 from START to DONE and 0.5 from DONE to EN low (circuits of commit 98f45e5).
+  - 90.3 pJ with the decode held low until STOP, so that no slice follows its phase before the reading, and with the faster PD1 and the slices' delay gates: 9.7, 77.1 and 3.5 pJ (commit 7a29849). DONE to EN low rose by 3 pJ, because EN low now clears the amplifier.
+  Open: the counters (about 15.5 pJ), VCO1's eight phase buffers and the lines' static current are untouched, and 85 pJ is not reached.
 - **Net names clashing by case.** Internal nets q0 to q8 were the ports Q0 to Q8 to ngspice, which ignores case, and the contention drew 83 pJ. Fix: renamed.
 - **Bank B counted the resting phase.** The count gates opened at HIT while VCO1 was held with PH4 high, so bank B took one count that no PH4 edge made and read 8 steps high against bank A (linearity bench). Fix: the gates stand open from reset until STOP, so a phase that rests high makes no edge when counting starts.
 - **Residues past the amplifier's range.** STOPOUT0 leaves the control block at STOP, but PD1 samples at PDCLK1, 142 ps later, so SYNC - STOPOUT0 came out 7.2 Tphi instead of 5 to 6 and every conversion ran to the backstop. Fix: the STOPOUT replica starts with a copy of the STOP-to-PDCLK1 path and its load, and the replica stands for 4.95 steps.
