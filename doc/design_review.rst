@@ -89,26 +89,19 @@ README.
    * - W2
      - A photon during wake-up gives a wrong code marked valid.
      - serious
-     - Not built yet: a bias-ready signal and an error flag for a START before it.
-     - Open, listed as early_start_flag. The wake bench's first START comes 55 ns after EN, after the bias has settled.
+     - READY from a timer in the bias that follows its current, and EARLY for a START before
+       READY, held until CLR.
+     - wake: early_flag, early_at_ready and ready_ns rows. READY comes 23.2 ns after EN at tt
+       and 14.7 ns at ff_hot (char/bias_ready.sp). Open: the lines are not yet within 0.1 % at
+       READY (ready_settle).
    * - W3
      - The energy figure leaves out the wake-up that every shot needs.
      - moderate
-     - The energy bench integrates the channel's own supply from EN rising to EN falling 30 ns
-       after DONE, and prints the START-to-DONE part beside it.
-     - energy e_conv_pj. The measurement is fixed. The row is open: 118.7 pJ at tt from EN rising to EN falling, 79.2 pJ from START to DONE (clean-clone CI of commit 6cb03cb).
-
-Review of the first circuit
----------------------------
-
-The first circuit was read as a design review, with its netlists, benches and one clean-clone
-sign-off run, and the plan's second revision carries the fixes. A reading of that revision
-added P1 to P7. The status column gives the run that covers each case and what it shows now.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 5 35 8 27 25
-
+     - The energy bench integrates the channel's own supply from EN rising to EN falling, with
+       START at READY and EN low at DONE, and prints EN to READY, START to DONE and DONE to EN
+       low.
+     - energy: 90.3 pJ at tt, 9.7, 77.1 and 3.5 pJ in its three parts (commit 7a29849). Met
+       against 100 pJ, over the plan's 85 pJ.
    * - Case
      - Failing case
      - Severity
@@ -146,8 +139,9 @@ added P1 to P7. The status column gives the run that covers each case and what i
    * - C6
      - 117.5 pJ a shot against 100 pJ.
      - moderate
-     - READY marks the earliest START, bias and mirror cut at DONE, lines at half current.
-     - energy. Open: 118.7 pJ at tt (clean-clone CI of commit 6cb03cb).
+     - READY marks the earliest START, EN low at DONE, one NB diode, no slice clocked before
+       the reading.
+     - energy: 90.3 pJ at tt (commit 7a29849). Met.
    * - C7
      - The trim comes from the judged conversions, and tt's trim and LSB judge other corners.
      - moderate
@@ -197,3 +191,34 @@ added P1 to P7. The status column gives the run that covers each case and what i
      - moderate
      - alpha within +-3 % in every sample; range at least 1.75 steps at every corner.
      - tda_fine prints alpha. Open in mismatch.
+   * - D3
+     - PD1 decided so slowly near a boundary at ss_cold that ARMEN came after the armed edge.
+     - serious
+     - The input drains of the phase detector are shorted shortly after the clock, so a phase
+       edge passing during regeneration no longer stalls it; two delay gates in every slice
+       ahead of the clock-gate latch; LATE for a SYNC a period late.
+     - arming rows arming_wrong and arming_late: no wrong or late SYNC at tt, ss_cold and
+       ff_hot; PD1's slowest decision 316, 536 and 251 ps (commit 7a29849).
+   * - D5
+     - 163 uA of static current, 32 uA of it in NB diodes that feed nothing.
+     - serious
+     - One NB diode; START at READY and EN low at DONE.
+     - energy at tt, 90.3 pJ (commit 7a29849). The lines' static current and the counters are
+       unchanged.
+   * - Q1
+     - An ARMEN that comes while the armed phase is high fires SYNC at once.
+     - serious
+     - A clock-gate latch (dlclkp) in every slice, transparent while the selected phase is low.
+     - arming at every corner: a late ARMEN gave a SYNC exactly one period late at tt before
+       the decision was made faster; none since (commit 7a29849).
+   * - Q4
+     - The energy budget did not close.
+     - serious
+     - The budget in three parts from the measured figures.
+     - energy prints the three parts. Open: 90.3 pJ against the plan's 85 pJ.
+   * - Q5
+     - Cutting the bias at DONE makes every chained conversion wait for READY.
+     - serious
+     - The bias stays on while EN is high; EN low cuts it while the raw outputs hold until CLR.
+     - energy and leak drop EN at DONE. The control is reset by CLR alone. Open: 1.20 uA at tt
+       with EN low after a conversion (no_bias_path).
