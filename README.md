@@ -33,7 +33,7 @@ All figures are from the transistor schematics (only the amplifier chain's leaf 
 | Fine codes a phase step, channel (span_mean) and amplifier bench (codes_per_step) | within 5 % | 5.52, 6.04 | 5.95, 5.38 | 4.59, 4.98 | linearity, tda_fine | CI 6cb03cb | open: 8.6, 10.7 and 7.8 % apart |
 | First VCO period against steady | at most 5 % | -0.11 | 0.41 | -0.61 | wake | CI 6cb03cb | met (schematic) |
 | Bias settled to 1 % from EN | at most 100 ns | 24.1 | 27.4 | 22.4 | wake | CI 6cb03cb | met (schematic) |
-| First valid conversion after EN | at most 100 ns | 80.4 | not valid: 6 codes off | 79.3 | wake | CI 6cb03cb | open at ss_cold |
+| First valid conversion after EN | at most 100 ns | not valid: 9 codes off (wake on d4987f4) | not valid: 6 codes off | 79.3 | wake | CI 6cb03cb, tt on d4987f4 | open at tt and ss_cold |
 | Energy of one 50 ns shot, EN up to EN down, START at READY and EN low at DONE | at most 100 pJ | 90.3 (9.7 EN to READY, 77.1 START to DONE, 3.5 DONE to EN low) | | | energy | energy at tt on 7a29849 | met (schematic), over the plan's 85 pJ |
 | Current with EN low, from power-up and after a conversion with EN low at DONE | at most 0.5 uA (tt, ss_cold), 5 uA (ff_hot) | 0.081, 1.20 | | 1.66, 4.17 | leak | leak at tt and ff_hot on d4987f4 | open at tt after a conversion; ff_hot over the plan's 2.5 uA |
 | Single-shot jitter, estimate from .noise with the bias and mirror lines | at most 0.7 LSB (stretch) | 0.63 | 0.49 | 0.74 | jitter | CI 6cb03cb | missed at ff_hot (stretch) |
@@ -43,7 +43,9 @@ All figures are from the transistor schematics (only the amplifier chain's leaf 
 | Wide LSB at ss_cold 1.9 V and ff_hot 1.7 V | 40 to 120 ps | | 110.6 | 42.8 | tda_wide | CI 6cb03cb | met (schematic) |
 | Fine LSB at ss_cold 1.9 V and ff_hot 1.7 V | 10 to 30 ps | | 50.6, one code missing | no value: range 1.26 steps | tda_fine | `make supply` on 6cb03cb | open |
 | SYNCs a period late, and other wrong SYNCs, STOP within 10 ps of a PD1 flip in 1 ps steps | none | 0, 0 | 0, 0 | 0, 0 | arming | arming on 7a29849 | met (schematic) |
-| READY after EN | at most 40 ns | 23.2 | 40.2 with a 9 um timer capacitor | 14.7 | char/bias_ready.sp | 54f2e9b, ss_cold before the capacitor was cut to 8.5 um | lines not yet within 0.1 % at READY |
+| READY after EN | at most 40 ns | 23.3 | 40.2 with a 9 um timer capacitor | 14.7 | wake, char/bias_ready.sp | wake at tt on d4987f4; ss_cold and ff_hot from char/bias_ready.sp on 54f2e9b, ss_cold before the capacitor was cut to 8.5 um | lines not yet within 0.1 % at READY |
+| READY after a 100 ns supply ramp with EN high, from the ramp's end | at most 40 ns | 30.5, conversion at READY clean | | | wake_ramp | wake_ramp at tt on d4987f4 | met at tt (schematic) |
+| EARLY for a START 10 ns after EN, and none at READY | 1, 0 | 1, 0 | | | wake | wake at tt on d4987f4 | met at tt (schematic) |
 | Drawn delay cell, slice, chain and line-diode array: DRC and LVS | clean | | | | orata_tda_core | CI 6cb03cb | met |
 | Stage delay of the drawn chain, extracted, against the schematic | | 185.9 ps, 137.6 ps | | | layout-delay | `make layout-delay` on 8cb3f04 | open: chain currents not yet set on the extracted cells |
 
