@@ -45,7 +45,7 @@ xnb NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2
 * carries no current.
 xready_p ready_src pgate VDD VDD sky130_fd_pr__pfet_01v8 w=2.8 l=0.7 as=0.812 ad=0.812 ps=6.18 pd=6.18 ; unit
 xready_s ramp kick ready_src VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum, off while kick is high
-xready_c ramp VSS sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 ; READY 23 ns after EN at tt and 15 ns at ff_hot
+xready_c ramp VSS sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 ; READY 23 ns after EN at tt, 36 ns at ss_cold and 15 ns at ff_hot
 xready_r ramp enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; minimum, empties the capacitor while EN is low
 xready_i ramp VSS VSS VDD VDD readyb sky130_fd_sc_hd__inv_1 ; _1: the slow ramp crosses it once a shot
 xready_o readyb VSS VSS VDD VDD READY sky130_fd_sc_hd__inv_2 ; _2: the control's EARLY flop and the port

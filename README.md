@@ -43,7 +43,7 @@ All figures are from the transistor schematics (only the amplifier chain's leaf 
 | Wide LSB at ss_cold 1.9 V and ff_hot 1.7 V | 40 to 120 ps | | 110.6 | 42.8 | tda_wide | CI 6cb03cb | met (schematic) |
 | Fine LSB at ss_cold 1.9 V and ff_hot 1.7 V | 10 to 30 ps | | 50.6, one code missing | no value: range 1.26 steps | tda_fine | `make supply` on 6cb03cb | open |
 | SYNCs a period late, and other wrong SYNCs, STOP within 10 ps of a PD1 flip in 1 ps steps | none | 0, 0 | 0, 0 | 0, 0 | arming | arming on 7a29849 | met (schematic) |
-| READY after EN | at most 40 ns | 23.3 | 40.2 with a 9 um timer capacitor | 14.7 | wake, char/bias_ready.sp | wake at tt on d4987f4; ss_cold and ff_hot from char/bias_ready.sp on 54f2e9b, ss_cold before the capacitor was cut to 8.5 um | lines not yet within 0.1 % at READY |
+| READY after EN | at most 40 ns | 23.3 | 36.0 | 14.7 | wake, char/bias_ready.sp | wake at tt on d4987f4; ss_cold and ff_hot from char/bias_ready.sp | lines not yet within 0.1 % at READY |
 | READY after a 100 ns supply ramp with EN high, from the ramp's end | at most 40 ns | 30.5, conversion at READY clean | | | wake_ramp | wake_ramp at tt on d4987f4 | met at tt (schematic) |
 | EARLY for a START 10 ns after EN, and none at READY | 1, 0 | 1, 0 | | | wake | wake at tt on d4987f4 | met at tt (schematic) |
 | Drawn delay cell, slice, chain and line-diode array: DRC and LVS | clean | | | | orata_tda_core | CI 6cb03cb | met |

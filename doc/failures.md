@@ -89,7 +89,7 @@ Each entry is a failure met while designing, its cause and the fix. Figures are 
 - **Mismatch sigma of 10.7 %** from the two core PMOS. Fix: 10 uA a branch and l = 0.7 um, giving 4.7 % in 100 samples.
 - **About 1 uA for microseconds after EN fell.** The floating leg drains coupled to -0.17 V and opened the cascode. The first EN-low check measured only before the block had ever run. Fix: a clamp on the leg drains, and the check now also measures after a shutdown.
 - **NB diodes that fed nothing.** Four diode units took 32 uA on NB, of which the amplifier mirrors one unit. Fix: two output units (10 uA at tt) into one reference diode, so NB keeps its voltage and current density.
-- **READY timer charged by the start-up kick.** A unit on the PMOS gate line charging the timer capacitor passed its threshold 3.7 ns after EN at tt, because the kick pulls that line near VSS. Fix: a switch gated by the kick node holds the unit off until the kick has ended. With an 8.5 um square MIM capacitor READY comes 23.2 ns after EN at tt and 14.7 ns at ff_hot, and with a 9 um one 40.2 ns at ss_cold (char/bias_ready.sp).
+- **READY timer charged by the start-up kick.** A unit on the PMOS gate line charging the timer capacitor passed its threshold 3.7 ns after EN at tt, because the kick pulls that line near VSS. Fix: a switch gated by the kick node holds the unit off until the kick has ended. With an 8.5 um square MIM capacitor READY comes 23.2 ns after EN at tt, 36.0 ns at ss_cold and 14.7 ns at ff_hot (char/bias_ready.sp); with a 9 um one it was 40.2 ns at ss_cold.
 - **Lines not settled to 0.1 % by READY.** NB overshoots by 9.5 % 10 ns after EN and settles within 0.1 % about 55 ns after EN at tt. The currents of the amplifier's lines (nbv, nbs, nbc, nbf) stay 0.1 to 0.2 % above their final value until 80 to 124 ns after EN at tt and 111 to 116 ns at ss_cold (char/bias_ready.sp, schematic). Open: the bias's start-up overshoot and the lines' slow tail must both go before READY can mean 0.1 % within 40 ns.
 - **First conversion after EN 9 codes off at tt.** The wake deck at tt on commit d4987f4 (START 10 ns after EN for EARLY, one NB diode) gives READY at 23.3 ns, EARLY for the early START and none at READY, but the first code at 56 ns is 9 codes below the settled one, and NB reaches its 1 % band 47.1 ns after EN against 24.1 ns before. Open: not yet separated between the early conversion, which runs VCO1 while the lines start, and the single NB diode.
 
