@@ -33,7 +33,7 @@ xrange 0 0 0 vdd vdd range sky130_fd_sc_hd__buf_2
 
 .control
 save v(half) v(vdd) v(start) v(ready) v(done) v(hit) v(early) v(late) v(ovf)
-tran 20p 160n 0 100p uic
+tran 20p 175n 0 100p uic
 
 * READY FROM THE END OF THE RAMP
 meas tran t_ready when v(ready)=v(half) rise=1 from=100n
