@@ -701,16 +701,23 @@ class DelayCell:
 
 
 # LINE DIODES
-# With five strings a line, no line can have its centroid at the centre of a grid with an
-# even side, so the line strings fill three rows of seven places with a dummy in the middle.
-LINES = {"s": "NBS", "c": "NBC", "f": "NBF", "v": "NBV"}
-PLACEMENT = ["scvscvf",  # top row first
-             "fvf.fsc",
-             "csvfcvs"]
+# Every place holds one string, and each line's places are symmetric about the centre
+# place, so every line has its centroid at the array's centre. The line with an odd
+# number of strings takes the centre. No two strings of one line are neighbours, and the
+# slow, fast and VCO2 lines have their mean squared distances from the centre within 3 %
+# of one another along the rows and 10 % along the columns.
+# The tracks run in this order from the bar, so that the quiet lines of VCO1 and the
+# SYNC-side cell stand between the slow chain's, VCO2's and the fast chain's.
+LINES = {"c": "NBC", "v": "NBV", "s": "NBS", "y": "NBY", "f": "NBF"}
+STRINGS = {"s": 10, "c": 10, "f": 9, "v": 10, "y": 6}
+PLACEMENT = ["fscvsvcfv",  # top row first
+             "vysfycscs",
+             "cvfyfyfvc",
+             "scscyfsyv",
+             "vfcvsvcsf"]
 UNIT_WIDTH = 1000
 UNIT_LENGTH = 500
-UNITS = 4  # in series in each string
-STRINGS = 5  # a line
+UNITS = 8  # in series in each string
 UNIT_PITCH = UNIT_LENGTH + 210  # poly.2
 END_GATE = CUT // 2 + GATE_CUT + UNIT_LENGTH // 2  # contact column to the nearest gate
 STRING_SPAN = 2 * END_GATE + (UNITS - 1) * UNIT_PITCH  # drain column to source column
@@ -726,10 +733,11 @@ STRAP_PITCH = 460
 
 
 class LineArray(Drawing):
-    """The NMOS line diodes of nbs, nbc, nbf and nbv, a string of four units in one diffusion
-    for each place, with the drain at the left under the pad of the poly bar that joins the
-    four gates and the source at the right. Every row sits on a VSS rail of its own, the line rows carry a met1
-    track for each line, and the outer rows and columns are dummy strings on VSS."""
+    """The NMOS line diodes of nbc, nbv, nbs, nby and nbf, a string of eight units in one
+    diffusion for each place, with the drain at the left under the pad of the poly bar that
+    joins the eight gates and the source at the right. Every row sits on a VSS rail of its
+    own, the line rows carry a met1 track for each line, and the outer rows and columns are
+    dummy strings on VSS."""
 
     def __init__(self, name):
         self.cell = gdstk.Cell(name)
@@ -753,8 +761,8 @@ class LineArray(Drawing):
             places = [(row, column) for row, text in enumerate(PLACEMENT)
                       for column, place in enumerate(text) if place == key]
             middle = ((len(PLACEMENT) - 1) / 2, (len(PLACEMENT[0]) - 1) / 2)
-            if len(places) != STRINGS or any(sum(p[i] for p in places) != STRINGS * middle[i]
-                                             for i in (0, 1)):
+            if len(places) != STRINGS[key] or any(sum(p[i] for p in places) != STRINGS[key] * middle[i]
+                                                  for i in (0, 1)):
                 raise SystemExit(f"orata_tda_lines: line {LINES[key]} is off the centre")
 
     # RAILS
@@ -828,9 +836,9 @@ class LineArray(Drawing):
         self.box(BOUNDARY, 0, 0, self.width, self.height)
 
         # PORTS
-        middle = self.rail_y[len(self.rows) // 2]
-        for k, line in enumerate(LINES.values()):
-            self.label(line, self.strap_x[line], middle + LINE_TRACK[k])
+        # Each line is labelled at its strap on its lowest track, since not every row holds every line.
+        for line in LINES.values():
+            self.label(line, self.strap_x[line], min(track for name, track in spans if name == line))
         self.label("VSS", self.width // 2, self.rail_y[0])
         return self.cell
 
