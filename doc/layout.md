@@ -44,21 +44,21 @@ The probe cell, orata_probe, is drawn by the older strip builder of the script, 
 
 ### Line diodes
 
-The diodes of nbs, nbc, nbf and nbv are one array, orata_tda_lines, of 45 strings. Each string is the schematic's string of four units (w = 1, l = 0.5) in series on one diffusion, with no contact between the units. Its drain is at the left, under the pad of a poly bar that joins the four gates, and one li1 column ties the drain contacts to the pad, so the diode is closed inside the string. The source is at the right and drops in li1 to the row's VSS rail. Every string has the same orientation and the same neighbours at the same pitch of 3.57 um.
+The diodes of nbc, nbf, nbs, nbv and nby are one array, orata_tda_lines, of 45 strings. Each string is the schematic's string of eight units (w = 1, l = 0.5) in series on one diffusion, with no contact between the units. Its drain is at the left, under the pad of a poly bar that joins the eight gates, and one li1 column ties the drain contacts to the pad, so the diode is closed inside the string. The source is at the right and drops in li1 to the row's VSS rail. Every string has the same orientation and the same neighbours at the same pitch.
 
-The five strings of each line stand in three rows of seven places. With an odd number of strings a line, no line can have its centroid at the centre of a grid with an even side, so the middle place holds a dummy. Every line then has its centroid at the array's centre in both directions, and no two strings of one line are neighbours in a row or a column. A dummy string stands at both ends of every row, and a row of nine dummy strings above and below. A dummy is drawn as a line string is, with its gates, drain and source on VSS. Placement, top row first (S nbs, C nbc, F nbf, V nbv, - dummy):
+The lines have 10 strings each (nbc, nbs and nbv), 9 (nbf) and 6 (nby), in five rows of nine places. Each line's places are symmetric about the centre place, which nbf, the one line with an odd number of strings, takes. Every line then has its centroid at the array's centre in both directions, and no two strings of one line are neighbours in a row or a column. The placement was also chosen so that the slow chain's, the fast chain's and VCO2's lines have nearly the same mean squared distance from the centre: 6.6, 6.7 and 6.8 places along the rows and 2.0 to 2.2 along the columns, so a quadratic gradient moves their currents together. A dummy string stands at both ends of every row, and a row of eleven dummy strings above and below. A dummy is drawn as a line string is, with its gates, drain and source on VSS. Placement, top row first (C nbc, F nbf, S nbs, V nbv, Y nby, - dummy):
 
-    -  -  -  -  -  -  -  -  -
-    -  S  C  V  S  C  V  F  -
-    -  F  V  F  -  F  S  C  -
-    -  C  S  V  F  C  V  S  -
-    -  -  -  -  -  -  -  -  -
+    -  -  -  -  -  -  -  -  -  -  -
+    -  F  S  C  V  S  V  C  F  V  -
+    -  V  Y  S  F  Y  C  S  C  S  -
+    -  C  V  F  Y  F  Y  F  V  C  -
+    -  S  C  S  C  Y  F  S  Y  V  -
+    -  V  F  C  V  S  V  C  S  F  -
+    -  -  -  -  -  -  -  -  -  -  -
 
-nbf has three strings in the middle row and one in each of the others, and the other lines two, one and two. The sums of the squared distances from the centre along the rows are therefore not equal: 26 for nbs, 24 for nbc, 20 for nbf and 14 for nbv (in places), so the array cancels linear gradients only.
+Each row stands on a VSS rail of its own (a p tap under li1 and met1). The rows with line strings carry five met1 tracks above the poly bars at a pitch of 0.46 um, the lowest on the bars' pads. From the bottom they are nbc, nbv, nbs, nby and nbf, so that the lines of VCO1 and the SYNC-side cell, which are quiet while the chains run, stand between the lines of the slow chain, VCO2 and the fast chain. A string's drain column runs up in li1 to the track of its line. A met2 strap for each line over the left dummies joins its tracks in the five rows, and a VSS strap over the right dummies joins the eight rails. The ports are labelled on met1, each line at its strap on its lowest track (not every row holds every line) and VSS on the lowest rail.
 
-Each row stands on a VSS rail of its own (a p tap under li1 and met1). The rows with line strings carry four met1 tracks above the poly bars, from the bottom nbs, nbc, nbf and nbv at a pitch of 0.46 um, the lowest on the bars' pads. A string's drain column runs up in li1 to the track of its line. A met2 strap for each line over the left dummies joins its tracks in the three rows, and a VSS strap over the right dummies joins the six rails. The ports are labelled on met1, each line at its strap on the middle row's track and VSS on the lowest rail.
-
-The line array leaves out the diode of nby, whose 20 units are half-width (w = 0.5) and so are not the array's unit, and all PMOS legs, whose widths (from 2.3 to 34.05 um at l = 1) are not yet multiples of one unit. xref, the single NB unit that feeds the PMOS diode, is the array's unit as drawn but is not in the array either.
+The line array leaves out all PMOS legs and diodes, which are whole units of w = 0.5, l = 2.5 in the schematic but are not drawn yet, and the NB units that feed the two PMOS diodes.
 
 ## Cells
 
@@ -68,7 +68,7 @@ The line array leaves out the diode of nby, whose 20 units are half-width (w = 0
 | orata_dcell | the 18 transistors of the delay cell | 4.74 x 14.86 | cir/orata_dcell.sp |
 | orata_tda_slice | orata_dcell's layout with a probe on each output in its rows | 4.74 x 14.86 | layout/orata_tda_slice.sp |
 | orata_tda_chain | three slices, the middle one flipped | 14.21 x 14.86 | layout/orata_tda_slice.sp |
-| orata_tda_lines | the 80 units of the nbs, nbc, nbf and nbv diodes and 100 dummy units | 32.13 x 15.98 | layout/orata_tda_lines.sp |
+| orata_tda_lines | the 360 units of the nbc, nbf, nbs, nbv and nby diodes and 256 dummy units | 70.51 x 25.56 | layout/orata_tda_lines.sp |
 
 Ports are labelled on met1 in each top cell. VDD is the middle rail of the delay cell and VSS the lower one. In the chain, INP and INN belong to the first slice, OUTP and OUTN to the last, and QP1 to QN3 are the probe outputs of the three slices.
 
@@ -76,12 +76,12 @@ Ports are labelled on met1 in each top cell. VDD is the middle rail of the delay
 
 ## Results
 
-From the run of commit 3823513. The four chain cells give the same figures as in commit a8118ca, which the stage delays below come from.
+From the run of commit 3823513, and for orata_tda_lines from the run of commit 7f822a1. The four chain cells give the same figures as in commit a8118ca, which the stage delays below come from.
 
 | Check | Command | Result |
 |---|---|---|
 | DRC, KLayout (sky130A_mr, one thread) and Magic (full rules) | `signoff run signoff/orata_tda_core.toml` | no violation in any of the five cells |
-| LVS, Magic and netgen | same run | all five match, sizes included; orata_tda_lines matches 180 devices, its 100 dummy units among them |
+| LVS, Magic and netgen | same run | all five match, sizes included; orata_tda_lines matches 616 devices, its 256 dummy units among them |
 | Extraction, capacitance only | same run | done for all five |
 | Planted fault | same run | caught by LVS |
 | core_lsb | same run | open, the core bench is not written (signoff/pending) |
@@ -95,9 +95,9 @@ The configuration plants one layout fault, tests/faults/tail_gate_on_vss.patch. 
 | orata_dcell | 76.6 | 19.8 |
 | orata_tda_slice | 76.6 | 20.2 |
 | orata_tda_chain | 219.1 | 58.8 |
-| orata_tda_lines | 519.2 | 50.9 |
+| orata_tda_lines | 1814.9 | 192.5 |
 
-The area counts the nwell beyond the sides of the chain cells and the p implant beyond the outer rails of the line array. Most of the line array's wiring couples neighbouring tracks: 6.2 fF between nbs and nbc, 5.4 fF between nbc and nbf and 4.7 fF between nbf and nbv. So a kick of the slow chain's tails on nbc reaches VCO2's line nbs through 6.2 fF.
+The area counts the nwell beyond the sides of the chain cells and the p implant beyond the outer rails of the line array. Most of the line array's wiring couples neighbouring tracks and goes to VSS. Between the lines that switch while the chains run it is 4.6 fF from nbc to nbs, 4.7 fF from nbs to nbf and 1.6 fF from nbc to nbf. With the tracks in the order nbs, nbc, nbf, nbv, nby of the first drawing of this array it was 18.9 fF from nbs to nbc and 16.2 fF from nbc to nbf.
 
 The stage delay of the drawn chain is compared with its schematic by
 
@@ -126,8 +126,8 @@ NB is a high-impedance line, so a coupling to HOLD or holdb kicks it at every ho
 
 ## Not drawn yet
 
-- A cell whose chain nodes carry about 1.5 fF, which the aim of 172 ps needs at 25 ps for each fF. The next step is xsp in two fingers of 1 um, which brings the VDD rail 1 um nearer the channel and shortens each probe gate by as much. Otherwise the chain's currents must be set again on the extracted cells.
+- A cell whose chain nodes carry about 1.5 fF, which the aim of 172 ps needs at 25 ps for each fF. The next step is xsp in two fingers of 1 um, which brings the VDD rail 1 um nearer the channel and shortens each probe gate by as much. Until then the schematics carry the drawn slice's 2.0 fF on every delay-cell output as an estimated wire load, and the currents are set with it.
 - The two chains with their detectors, the stage-0 replica, the SYNC-side cell, the input inverters, the hold driver and the RANGE inverter, and a dummy cell at each chain end.
-- The rest of the mirror: the PMOS diode and legs, nby's diode and xref. The legs join the line array once their widths are whole units. A VSS track between the nbs and nbc tracks would take out the largest coupling for 0.46 um more in each line row.
+- The rest of the mirror: the two PMOS diodes and their legs (whole units of w = 0.5, l = 2.5, 342 of them in the schematic), the NB units that feed the diodes, and the switches of the wide mode and of the SYNC-side leg. The slow, fast and VCO2 legs and pa's diode are to be one common-centroid array of their own, interleaved as the line diodes are.
 - The core bench, so core_lsb stands in signoff/pending.
 - The project's configuration, signoff/orata.toml, still simulates orata_dcell from its schematic.
