@@ -31,4 +31,16 @@ xo4 b4 VSS VSS VDD VDD PH4 sky130_fd_sc_hd__inv_2
 xo5 b5 VSS VSS VDD VDD PH5 sky130_fd_sc_hd__inv_2
 xo6 b6 VSS VSS VDD VDD PH6 sky130_fd_sc_hd__inv_2
 xo7 b7 VSS VSS VDD VDD PH7 sky130_fd_sc_hd__inv_2
+
+* ESTIMATED WIRE LOADS
+* Wiring of a drawn chain node, 2.0 fF on each output of the extracted chain slice
+* (make layout-delay, commit a8118ca), so that the ring cells see what a chain stage sees.
+cw_p0 p0 VSS 2f
+cw_n0 n0 VSS 2f
+cw_p1 p1 VSS 2f
+cw_n1 n1 VSS 2f
+cw_p2 p2 VSS 2f
+cw_n2 n2 VSS 2f
+cw_p3 p3 VSS 2f
+cw_n3 n3 VSS 2f
 .ends orata_vco
