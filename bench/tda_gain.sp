@@ -2,11 +2,12 @@ ORATA amplifier gain from its stage delays, fine and wide mode
 
 * One edge pair into each of two amplifiers, one in fine mode and one in wide
 * mode, the fast input 0.6 ns behind the slow one, so that neither chain's edge
-* catches the other and both run to stage 12. ts and tf are the mean stage delays
-* from stage 0 to stage 12, and G = ts/(ts - tf) is the factor by which the
+* catches the other and both run to stage 9. ts and tf are the mean stage delays
+* from stage 0 to stage 9, and G = ts/(ts - tf) is the factor by which the
 * amplifier stretches a residue. Each amplifier sits between its own bias and
 * VCO2 with PD2 and the bank loads, as in the channel; INS and INF come from
-* standard-cell drivers. RANGE is static: switched 6.5 ns before an edge pair,
+* standard-cell drivers. VCO1 runs on NBV for 2.7 ns before the pair, with PD1 and
+* the control's gates on its phases, for its phase step. RANGE is static: switched 6.5 ns before an edge pair,
 * the mirror had not settled, and the slow stage came 18 % late in wide mode.
 
 .include ../cir/orata_dcell.sp
@@ -15,7 +16,7 @@ ORATA amplifier gain from its stage delays, fine and wide mode
 .include ../cir/orata_tda_core.sp
 
 * ONE AMPLIFIER WITH ITS BIAS, VCO2, PD2 AND THE BANK LOADS
-.subckt orata_gain_fixture vdd range0 ins0 inf0 clr0
+.subckt orata_gain_fixture vdd range0 ins0 inf0 clr0 run0
 vhigh high 0 {vdd}
 xen high 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
 xbias vdd 0 en nb orata_bias
@@ -46,36 +47,70 @@ cw24 ph24 0 3f
 cw25 ph25 0 3f
 cw26 ph26 0 3f
 cw27 ph27 0 3f
+xrun run0 0 0 vdd vdd run1 sky130_fd_sc_hd__buf_2
+xvco1 vdd 0 nbv run1 0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 orata_vco
+xpd10 vdd 0 0 ph0 ph4 p10 pb10 d10 orata_pd
+xpd11 vdd 0 0 ph1 ph5 p11 pb11 d11 orata_pd
+xpd12 vdd 0 0 ph2 ph6 p12 pb12 d12 orata_pd
+xpd13 vdd 0 0 ph3 ph7 p13 pb13 d13 orata_pd
+xla0 ph0 0 0 0 vdd vdd la0 sky130_fd_sc_hd__and2_1
+xla1 ph1 0 0 0 vdd vdd la1 sky130_fd_sc_hd__and2_1
+xla2 ph2 0 0 0 vdd vdd la2 sky130_fd_sc_hd__and2_1
+xla3 ph3 0 0 0 vdd vdd la3 sky130_fd_sc_hd__and2_1
+xla4 ph4 0 0 0 vdd vdd la4 sky130_fd_sc_hd__and2_1
+xla5 ph5 0 0 0 vdd vdd la5 sky130_fd_sc_hd__and2_1
+xla6 ph6 0 0 0 vdd vdd la6 sky130_fd_sc_hd__and2_1
+xla7 ph7 0 0 0 vdd vdd la7 sky130_fd_sc_hd__and2_1
+xlb0 ph0 0 0 0 0 vdd vdd lb0 sky130_fd_sc_hd__and3_1
+xlb1 ph1 0 0 0 0 vdd vdd lb1 sky130_fd_sc_hd__and3_1
+xlb2 ph2 0 0 0 0 vdd vdd lb2 sky130_fd_sc_hd__and3_1
+xlb3 ph3 0 0 0 0 vdd vdd lb3 sky130_fd_sc_hd__and3_1
+xlb4 ph4 0 0 0 0 vdd vdd lb4 sky130_fd_sc_hd__and3_1
+xlb5 ph5 0 0 0 0 vdd vdd lb5 sky130_fd_sc_hd__and3_1
+xlb6 ph6 0 0 0 0 vdd vdd lb6 sky130_fd_sc_hd__and3_1
+xlb7 ph7 0 0 0 0 vdd vdd lb7 sky130_fd_sc_hd__and3_1
+cw10 ph0 0 4f
+cw11 ph1 0 4f
+cw12 ph2 0 4f
+cw13 ph3 0 4f
+cw14 ph4 0 4f
+cw15 ph5 0 4f
+cw16 ph6 0 4f
+cw17 ph7 0 4f
 .ends
 
 * SUPPLY AND MODES
 vdd vdd 0 {vdd}
 vhalf half 0 {vdd/2}
 vhigh high 0 {vdd}
-xfine vdd 0 ins0 inf0 clr0 orata_gain_fixture
-xwide vdd high ins0 inf0 clr0 orata_gain_fixture
+xfine vdd 0 ins0 inf0 clr0 run0 orata_gain_fixture
+xwide vdd high ins0 inf0 clr0 run0 orata_gain_fixture
 
 * EDGES AND CLR
 * The pair at 3 ns, then CLR 1.5 ns long, as the HOLD driver needs at ss_cold.
 vins ins0 0 pwl(0 0 3n 0 3.06n {vdd} 8n {vdd} 8.06n 0)
 vinf inf0 0 pwl(0 0 3.6n 0 3.66n {vdd} 8n {vdd} 8.06n 0)
+vrun run0 0 pwl(0 0 0.2n 0 0.26n {vdd} 2.9n {vdd} 2.96n 0)
 vclr clr0 0 pwl(0 0 0.1n 0 0.16n {vdd} 0.5n {vdd} 0.56n 0 8n 0 8.06n {vdd} 9.5n {vdd} 9.56n 0)
 
 .control
 set num_threads=1
 tran 20p 10n
 meas tran s0_fine when v(xfine.xtda.s0p)=v(half) rise=1 from=2.5n to=8n
-meas tran s12_fine when v(xfine.xtda.s12p)=v(half) rise=1 from=2.5n to=8n
+meas tran s9_fine when v(xfine.xtda.s9p)=v(half) rise=1 from=2.5n to=8n
 meas tran f0_fine when v(xfine.xtda.f0p)=v(half) rise=1 from=2.5n to=8n
-meas tran f12_fine when v(xfine.xtda.f12p)=v(half) rise=1 from=2.5n to=8n
-let ts_fine = (s12_fine - s0_fine) / 12
-let tf_fine = (f12_fine - f0_fine) / 12
+meas tran f9_fine when v(xfine.xtda.f9p)=v(half) rise=1 from=2.5n to=8n
+let ts_fine = (s9_fine - s0_fine) / 9
+let tf_fine = (f9_fine - f0_fine) / 9
 meas tran s0_wide when v(xwide.xtda.s0p)=v(half) rise=1 from=2.5n to=8n
-meas tran s12_wide when v(xwide.xtda.s12p)=v(half) rise=1 from=2.5n to=8n
+meas tran s9_wide when v(xwide.xtda.s9p)=v(half) rise=1 from=2.5n to=8n
 meas tran f0_wide when v(xwide.xtda.f0p)=v(half) rise=1 from=2.5n to=8n
-meas tran f12_wide when v(xwide.xtda.f12p)=v(half) rise=1 from=2.5n to=8n
-let ts_wide = (s12_wide - s0_wide) / 12
-let tf_wide = (f12_wide - f0_wide) / 12
+meas tran f9_wide when v(xwide.xtda.f9p)=v(half) rise=1 from=2.5n to=8n
+let ts_wide = (s9_wide - s0_wide) / 9
+let tf_wide = (f9_wide - f0_wide) / 9
+meas tran v1_first when v(xfine.ph1)=v(half) rise=1 from=0.2n to=2.9n
+meas tran v1_second when v(xfine.ph1)=v(half) rise=2 from=0.2n to=2.9n
+let tphi = (v1_second - v1_first) / 8
 
 * RESULTS
 let ts_fine_ps = ts_fine * 1e12
@@ -84,7 +119,10 @@ let ts_wide_ps = ts_wide * 1e12
 let tf_wide_ps = tf_wide * 1e12
 let g_fine = ts_fine / (ts_fine - tf_fine)
 let g_wide = ts_wide / (ts_wide - tf_wide)
+let tphi_ps = tphi * 1e12
+let ts_over_tphi = ts_fine / tphi
 print ts_fine_ps tf_fine_ps g_fine
+print tphi_ps ts_over_tphi
 print ts_wide_ps tf_wide_ps g_wide
 .endc
 
