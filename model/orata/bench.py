@@ -157,8 +157,8 @@ def surrounded(mode, events, stop):
 
 def stage_times(waves, start, volts):
     half = volts / 2
-    slow = [sim.first(waves[f"xtda.s{k}p"], half, True, start) for k in (0, 12)]
-    fast = [sim.first(waves[f"xtda.f{k}p"], half, True, start) for k in (0, 12)]
+    slow = [sim.first(waves[f"xtda.s{k}p"], half, True, start) for k in (0, STAGES)]
+    fast = [sim.first(waves[f"xtda.f{k}p"], half, True, start) for k in (0, STAGES)]
     return slow, fast
 
 
@@ -169,7 +169,7 @@ def tda(mode):
     probe = [(8e-9, 0.6e-9, 5e-9)]
     body, stop = deck(mode, probe, 1e-9, 14e-9)
     nodes = ([f"ph{j}" for j in range(8)] + [f"q1{j}" for j in range(4)]
-             + ["run1", "pdclk1", "ins", "inf", "xtda.s0p", "xtda.s12p", "xtda.f0p", "xtda.f12p", "start2", "stop2",
+             + ["run1", "pdclk1", "ins", "inf", "xtda.s0p", f"xtda.s{STAGES}p", "xtda.f0p", f"xtda.f{STAGES}p", "start2", "stop2",
                 "pdclk2", "xtda.sclk"])
     waves = sim.run("tda_setup", body, nodes, stop)
     edges = sim.crossings(waves["ph1"], half, True, 1e-9, 8e-9)
@@ -179,11 +179,11 @@ def tda(mode):
     # The phase-0 edge that the sweep arms, the first after FIRST_WRAP from RUN1
     t_run = sim.first(waves["run1"], half, True, 0.5e-9)
     armed = sim.first(waves["ph0"], half, True, t_run + FIRST_WRAP) - t_run
-    (s0, s12), (f0, f12) = stage_times(waves, 7.5e-9, volts)
+    (s0, s_last), (f0, f_last) = stage_times(waves, 7.5e-9, volts)
     t_ins = sim.first(waves["ins"], half, True, 7.5e-9)
     t_inf = sim.first(waves["inf"], half, True, 7.5e-9)
-    ts, tf = (s12 - s0) / 12, (f12 - f0) / 12
-    backstop = s12 - t_ins
+    ts, tf = (s_last - s0) / STAGES, (f_last - f0) / STAGES
+    backstop = s_last - t_ins
     if ts <= tf:
         raise sim.SimError(f"the fast chain is not faster: ts {ts * 1e12:.1f} ps, tf {tf * 1e12:.1f} ps")
 
@@ -197,8 +197,8 @@ def tda(mode):
     def residue(ins, inf):
         return inf - ins - replica
 
-    # A residue crosses over by stage 12 while the fast edge gains on the slow one enough.
-    reach = (s12 - t_ins) - (f12 - t_inf) - replica
+    # A residue crosses over by the last stage while the fast edge gains on the slow one enough.
+    reach = (s_last - t_ins) - (f_last - t_inf) - replica
 
     print(f"tphi_ps = {tphi * 1e12:.3f}")
     print(f"aperture_ps = {aperture * 1e12:.3f}")
@@ -223,7 +223,7 @@ def tda(mode):
     # Each point starts VCO1, arms its phase-0 edge two steps ahead and places STOP so that
     # SYNC - STOPOUT0 gives the residue; SYNC comes a slice delay after the armed edge, as
     # STOPOUT0 after STOP. The residue is then taken from SYNC and STOPOUT0 as they came.
-    # Each point is read after its slowest case: the slow edge at the backstop, 12 stages
+    # Each point is read after its slowest case: the slow edge at the backstop, nine stages
     # on, with PD2's clock and decision after it. SYNC, and so STOPOUT0, comes within a
     # slice delay of the armed edge.
     high = armed + backstop + 0.8e-9
@@ -249,7 +249,7 @@ def tda(mode):
     print(f"sweep_offset_ps = {offset * 1e12:.3f}")
     body, stop, events = place([r - offset for r in residues])
     nodes = (["ins", "inf", "start2", "stop2", "pdclk2", "p20", "p21", "p22", "p23"] + [f"ph2{j}" for j in range(8)]
-             + [f"xtda.e{k}" for k in range(1, 13)])
+             + [f"xtda.e{k}" for k in range(1, STAGES + 1)])
     waves = sim.run("tda_sweep", body, nodes, stop)
     found, codes, vco2_steps, stages, residues_all = [], [], [], [], []
     for start, _, _, high in events:
@@ -276,8 +276,8 @@ def tda(mode):
         edges = [edge for j in range(8) for edge in sim.crossings(waves[f"ph2{j}"], half, True, launch + VCO2_SETTLE, sample)]
         if len(edges) >= 4:
             vco2_steps.append(measure.phase_step(edges))
-        # The stage whose grant ends the stair: the first of e1 to e12 to rise
-        grants = {k: sim.crossings(waves[f"xtda.e{k}"], half, True, start, start + high) for k in range(1, 13)}
+        # The stage whose grant ends the stair: the first grant to rise
+        grants = {k: sim.crossings(waves[f"xtda.e{k}"], half, True, start, start + high) for k in range(1, STAGES + 1)}
         fired = [(times[0], k) for k, times in grants.items() if times]
         stages.append(min(fired)[1] if fired else None)
         print(f"point residue_ps={found[-1] * 1e12:.3f} out_ps={(sample - launch) * 1e12:.3f} "
@@ -445,7 +445,7 @@ CYCLES = 50  # clocks of the aperture run: with 25 the amplifier bench's apertur
 
 def mirror_leg(line):
     """The devices of the amplifier's mirror that set one gate line, as top-level instances."""
-    prefixes = {"nbv": ("xref ", "xpdio ", "xpvco ", "xnvco"), "nbs": ("xref ", "xpdio ", "xpslow ", "xnslow")}[line]
+    prefixes = {"nbv": ("xrefb", "xpdiob", "xpvco", "xnvco"), "nbs": ("xrefa", "xpdioa", "xpslow", "xnslow")}[line]
     text = (sim.ROOT / "cir" / "orata_tda_core.sp").read_text()
     found = [" ".join("0" if word == "VSS" else word for word in row.split("$")[0].split())
              for row in text.splitlines() if row.startswith(prefixes)]
@@ -714,6 +714,7 @@ def arming_points(intervals, skew, name, aperture):
     return sorted(points)
 
 
+STAGES = 9  # detecting stages of each chain
 REPLICA_STEPS = 5.5  # m - 1.5 phase steps, with the edge armed m = 7 steps after the reading
 CLR_WIDTH = 1.5e-9  # the amplifier's HOLD needs 1.5 ns at ss_cold
 CLR_RECOVERY = 1.0e-9  # the control's reset ends 0.5 ns after CLR falls at tt, and START must follow it
