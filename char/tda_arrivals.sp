@@ -43,9 +43,7 @@ meas tran f9 when v(xdut.f9n)=0.9 fall=1
 meas tran s10 when v(xdut.s10p)=0.9 rise=1
 meas tran f10 when v(xdut.f10n)=0.9 fall=1
 meas tran s11 when v(xdut.s11p)=0.9 rise=1
-meas tran f11 when v(xdut.f11n)=0.9 fall=1
 meas tran s12 when v(xdut.s12p)=0.9 rise=1
-meas tran f12 when v(xdut.f12n)=0.9 fall=1
 echo "range=$rg"
 print nbs nbv xdut.nbf
 end
