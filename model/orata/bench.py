@@ -183,7 +183,8 @@ def tda(mode):
     t_ins = sim.first(waves["ins"], half, True, 7.5e-9)
     t_inf = sim.first(waves["inf"], half, True, 7.5e-9)
     ts, tf = (s_last - s0) / STAGES, (f_last - f0) / STAGES
-    backstop = s_last - t_ins
+    # The backstop and the last grant come two slow stages after the last detecting stage.
+    backstop = s_last - t_ins + 2 * ts
     if ts <= tf:
         raise sim.SimError(f"the fast chain is not faster: ts {ts * 1e12:.1f} ps, tf {tf * 1e12:.1f} ps")
 
@@ -223,7 +224,7 @@ def tda(mode):
     # Each point starts VCO1, arms its phase-0 edge two steps ahead and places STOP so that
     # SYNC - STOPOUT0 gives the residue; SYNC comes a slice delay after the armed edge, as
     # STOPOUT0 after STOP. The residue is then taken from SYNC and STOPOUT0 as they came.
-    # Each point is read after its slowest case: the slow edge at the backstop, nine stages
+    # Each point is read after its slowest case: the slow edge at the backstop, eleven stages
     # on, with PD2's clock and decision after it. SYNC, and so STOPOUT0, comes within a
     # slice delay of the armed edge.
     high = armed + backstop + 0.8e-9
