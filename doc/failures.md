@@ -20,6 +20,18 @@ Each entry is a failure met while designing, its cause and the fix. Figures are 
 - **VCO2 sampled at its own edges.** With START2 held back by two inverters the code error of the channel was 2.02 LSB, and without them 3.52 LSB, with fine codes changing inside stairs (linearity bench). The tda_fine bench now prints where PD2 decides within each stair, which showed two causes. First, the stairs were not flat: a grant near a tie resolved after the slow edge of the next stage and moved STOP2 by up to 90 ps at the end of each stair. Second, the sample had been placed from the mid-rail rising edges of VCO2 as if PD2 decided at its clock, but it decides 44 ps before its clock's mid-rail point relative to those edges, so samples that looked 0.35 step clear sat within 0.1 step of an edge. Fix: the grant of stage k passes the slow edge of stage k + 2, which gives a grant 2 ts to resolve, and START2 is held back by two inverters again. PD2 now decides 0.47 to 0.68 step after an edge at tt. Open: at ss_cold VCO2's step is about 5 % longer than the stairs, so the decision drifts by 0.1 step a stair and reaches an edge at 1.9 V.
 - **Mismatch of the chain lines.** Each of the gate lines of the slow and fast chains was set by one unit diode (w = 1, l = 0.5). In the ten mismatch samples at tt one sample ran its slow chain 17 % slow and gave a fine LSB of 68.5 ps, and another made the fast chain slower than the slow one. Fix: every line diode is five strings of four units in series, the area of 20 units with the threshold of the tails' own length, so its offset tracks the tails over corners. The legs were widened by 6.4 % to keep each line within 2 mV of its former voltage at three corners. In 20 seeded operating points with mismatch at tt the standard deviation of the voltage between the fast and slow lines fell from 11.0 to 3.9 mV, against a mean of 22 mV.
 - **Wide mode crossed over in the first stages.** At gain 2 a residue of 0.5 to 1.5 steps crosses over within the first two stages, where the stairs are uneven, so at ff_hot every residue below 1.1 steps read one code and at ss_cold the code was not monotonic (tda_wide bench). Fix: in wide mode five sixths of the SYNC-side cell's leg are switched off, which delays the fast chain's input. Cutting two thirds moved the stairs by only one wide stair at ss_cold, which left the lowest residues of the sweep on the first stage.
+- **Chains longer than twelve cells.** The slow chain passed its edge through 15 cells (input cell, 12 stages, two grant-timing cells) and the fast chain through 14 (SYNC-side cell, input cell, 12 stages). Fix: 9 detecting stages, so the slow chain is the input cell, stages 1 to 9 and the two cells that time the grants of stages 8 and 9 (12 cells), and the fast chain is the SYNC-side cell, the input cell and stages 1 to 9 (11 cells). The end dummies carry no edge that is used.
+- **Wiring loads slowed every stage.** With the drawn slice's 2.0 fF on every delay-cell output and the legs at about their former currents (18 slow and 21 fast units), the slow stage took 158.6 ps and G was 9.83 fine and 2.09 wide at tt (tda_gain, schematic). Fitting two leg sizes to td0 + k/I gives a current-independent part of about 50 ps in the slow chain and 55 to 60 ps in the fast chain, about twice the 30 ps of the unloaded cell. Fix: the currents set again with the loads (below).
+- **G out of reach in whole units.** With the mirror as units, one PMOS unit of the fast leg at 27 units moves G by about 15 %: 22 slow and 27 fast units gave G = 8.70 at tt (tda_gain), and the fit puts 28 units at 7.55, while G must hold 8 +- 5 % and moves by +4 % from tt to both ss_cold and ff_hot. Fix: the fast line's diode has 9 strings against 10 on the slow line, which raises If by about 11 % for the same leg, and the fast leg is 25 units. G is 7.64 at tt, 7.86 at ss_cold and 7.96 at ff_hot (tda_gain on commit a0b469f, schematic). G moves by tenths with the input cells' edges: the replica of six cells took it from 7.72 to 7.62 at tt.
+- **G = 2 needs a large wide leg.** With the fast chain's current-independent delay at about 60 ps of a 139 ps slow stage, G = 2 leaves about 10 ps of current-dependent delay in the fast stage, so the wide leg grows steeply: 96 units gave 2.109 and 110 units (about 137 uA) 2.085 at tt (tda_gain). The wide gain also rises by 11 % from tt to ff_hot against -3 % to ss_cold, more than the +- 5 % window holds. With the wide-mode switches widened (71 mV at w = 4 and 140 uA) G wide is 2.00 at tt, 1.93 at ss_cold and 2.26 at ff_hot (tda_gain on commit a0b469f, schematic). Not fixed at ff_hot. In wide mode the fast line sits at 1.35 V at tt, so the PMOS legs into it have about 0.45 V of headroom, and less at ss_cold.
+- **Mirror gate too slow with the matched legs.** With each PMOS unit at 1.25 uA (gm/ID 4.6), the settling time constant of a PMOS line is about 1.2 ns times the ratio of the line's whole current to its diode's. pa with two NB units (20 uA) would have been about 6.4 ns, and pb with three (30 uA) was 6.2 ns at tt (char/mirror_settle.sp), against the 5.8 ns that READY within 40 ns allows. Fix: three NB units on pa (4.4 ns at tt, 4.8 ns at ss_cold) and four on pb (5.0 and 5.5 ns), and pb's diode doubles in wide mode with the wide leg (4.2 ns at tt).
+- **Amplifier range short with nine stages.** With the former replica of five cells and five inverters a side, the amplifier bench's setup at tt gave a range of 0.89 phase steps, so residues above it crossed over at no stage. PD1's aperture at tt had moved to 54.6 ps with the wired rings, against 2 to 5 ps before, and three stages fewer give about 0.6 step less. A replica of four cells gave -0.14 step, and six cells with four inverters a side 1.50. Fix: six replica cells and five inverters a side, which give 1.91 phase steps at tt (tda_fine setup, schematic).
+- **Window on the first stages.** With the replica of six cells and five inverters a side, the channel's residues of 0.5 to 1.5 phase steps crossed over on stages 1 to 5 at tt, and the stair of stage 3 was 36.8 ps against 16.1 and 16.4 ps for its neighbours, so the mean code was 23.1 ps and a phase step held 4.07 codes (tda_fine, schematic). The slow probes of stages 1 and 2 drove one NAND each and those of stages 3 to 9 a NAND and a grant AND, so the detectors of stages 1 and 2 saw the slow edge earlier. Fix: a twin AND on the probes of stages 1 and 2, and a twin NAND on those of stages 10 and 11. The stairs in the window are then 20.5, 16.1 and 16.2 ps and the mean code 17.6 ps, 5.34 codes a phase step, still on stages 1 to 5 (tda_fine at tt, schematic).
+- **VCO2's step 2 % long.** With VCO2's leg as many units as the slow chain's (22), alpha was 1.0203 at tt (tda_fine, schematic), against 0.98 to 1.02. Fix: VCO2's leg is 23 units, which gives alpha = 0.994 at tt, its steps 0.974 to 1.001 of the stair height (tda_fine, schematic). Not fixed: at ss_cold alpha is then 0.959, so alpha moves by about 3.5 % from tt to ss_cold, and one unit of VCO2's leg moves it by about 2.7 %. With 22 units alpha would be about 0.985 at ss_cold and is 1.020 at tt.
+- **Window on stage 1 at ss_cold.** With the window on stages 1 to 5 at tt, PD1's aperture of 73.1 ps at ss_cold against 54.6 ps at tt and the slower stages put every residue from 0.5 to 0.88 phase steps on stage 1 at ss_cold, and points that crossed over on stage 5 and later gave no PD2 decision before the bench read them (tda_fine, schematic). Nine stages cannot hold the window at both corners while it moves this far with PD1's aperture: moving it off stage 1 at ss_cold takes about 45 ps at tt, which leaves a range of about 1.4 phase steps there. A SYNC-side leg of 13 units in fine mode against 18, which slows the SYNC-side cell, moved the window about one stage later: stages 1 to 6 at tt with stairs of 20.9, 16.7, 16.5 and 16.5 ps, and at ss_cold stage 1 then held the residues up to 0.72 phase steps, the stairs inside were 27.5, 15.8, 27.4 and 10.8 ps and the mean code 20.4 ps with none missing (tda_fine, schematic). It also changed the fast chain's input edge and so G, to 7.48 at tt (tda_gain), below 7.6, so the 18 units are kept. Not fixed: a replica that follows PD1's sampling instant is needed to hold the window still.
+- **SYNC-side inverters taken across the pair changed the fast chain.** To hold the lowest residues off stage 1, a second inverter a side was added after the SYNC-side cell, each side taking its inverters from the other side's probe to keep the polarity. The fast chain's input then came from the other edge of the pseudo-differential pair, its stage 0 came 40 ps earlier and its mean stage over stages 0 to 9 rose from 121.3 to 127.5 ps at tt, which reads as G = 11.6 (tda_fine setup). Fix: none kept; both chains take their inputs from the same side of their last cell, as before.
+- **Strong coupling between line tracks.** The first drawing of the array of strings of eight kept the tracks in the order nbs, nbc, nbf, nbv, nby, which coupled nbs to nbc by 18.9 fF and nbc to nbf by 16.2 fF (extraction of orata_tda_lines). Fix: the tracks run nbc, nbv, nbs, nby, nbf, so the quiet lines stand between the switching ones: 4.6 fF and 1.6 fF.
+- **Line port labelled on a missing track.** The array's ports were labelled on the middle row's track, and that row holds no nbs string, so LVS found nbs's 80 gates on a net without the port. Fix: each line is labelled at its strap on its lowest track.
 
 ## Control and channel
 
@@ -50,6 +62,7 @@ Each entry is a failure met while designing, its cause and the fix. Figures are 
 - **The planted wide-switch fault gave no LSB.** With the fast chain at the wide-mode current in fine mode, fewer than two code edges fell in the fine window, and the bench stopped instead of printing a failing LSB. Fix: a window shorter than three codes is widened, and a window with fewer than two edges gives a lower bound of the code width. Widening about the window's centre took in a residue below the first stage at ss_cold, whose code was out of order, so the window is widened upwards only. At ss_cold a near tie at the end of a stair then made one point read the next code, and the bench stopped on that blip, as it did for the channel's own amplifier at 1.9 V. The bench now leaves a one-code blip out of the LSB and prints how many it left out; any larger step against the code's direction still stops it.
 - **EN-low current read 7 % high from meas integ.** Taken over to a plain deck, the leak bench's mean supply current from 100 ns to 1 us came out 0.0792 uA at tt with `meas integ`, against 0.0738 uA from the trapezoid of the same run's samples. The channel's supply current alternates by about 11 uA from one 1 ns time step to the next, the ringing of the trapezoidal integration, around a mean under 0.1 uA, so the partial step at 100 ns alone moves the mean by several percent, and `meas integ` takes that step otherwise. Fix: the deck takes the trapezoid of the samples with the current at 100 ns interpolated between its neighbours, as the earlier Python bench did. Open: where 100 ns falls within a time step still moves the figure by about 3 %.
 - **First VCO1 period not measured at ss_cold.** The wake deck took the steady period from the third and fifth rising edges of phase 1 within 6 ns of START, but at ss_cold, with a period of about 1.13 ns, only four come in that time, so the measure of the fifth failed and the whole run with it. Fix: where the fifth edge comes after 6 ns, the steady period is taken from the second and fourth edges, as the Python bench did.
+- **Late crossings read before PD2 had decided.** The amplifier bench read each point a fixed margin after the slow edge reached the last detecting stage, but the last grants and the backstop come two slow stages later. Once the window reached stage 6, the points that crossed over on stage 6 and later gave no PD2 decision before the read, at tt and at ss_cold (tda_fine, schematic). Fix: the read time counts the backstop from stage 11.
 
 ## Simulation
 
