@@ -27,8 +27,8 @@ Each entry is a failure met while designing, its cause and the fix. Figures are 
 - **Mirror gate too slow with the matched legs.** With each PMOS unit at 1.25 uA (gm/ID 4.6), the settling time constant of a PMOS line is about 1.2 ns times the ratio of the line's whole current to its diode's. pa with two NB units (20 uA) would have been about 6.4 ns, and pb with three (30 uA) was 6.2 ns at tt (char/mirror_settle.sp), against the 5.8 ns that READY within 40 ns allows. Fix: three NB units on pa (4.4 ns at tt, 4.8 ns at ss_cold) and four on pb (5.0 and 5.5 ns), and pb's diode doubles in wide mode with the wide leg (4.2 ns at tt).
 - **Amplifier range short with nine stages.** With the former replica of five cells and five inverters a side, the amplifier bench's setup at tt gave a range of 0.89 phase steps, so residues above it crossed over at no stage. PD1's aperture at tt had moved to 54.6 ps with the wired rings, against 2 to 5 ps before, and three stages fewer give about 0.6 step less. A replica of four cells gave -0.14 step, and six cells with four inverters a side 1.50. Fix: six replica cells and five inverters a side, which give 1.91 phase steps at tt (tda_fine setup, schematic).
 - **Window on the first stages.** With the replica of six cells and five inverters a side, the channel's residues of 0.5 to 1.5 phase steps crossed over on stages 1 to 5 at tt, and the stair of stage 3 was 36.8 ps against 16.1 and 16.4 ps for its neighbours, so the mean code was 23.1 ps and a phase step held 4.07 codes (tda_fine, schematic). The slow probes of stages 1 and 2 drove one NAND each and those of stages 3 to 9 a NAND and a grant AND, so the detectors of stages 1 and 2 saw the slow edge earlier. Fix: a twin AND on the probes of stages 1 and 2, and a twin NAND on those of stages 10 and 11. The stairs in the window are then 20.5, 16.1 and 16.2 ps and the mean code 17.6 ps, 5.34 codes a phase step, still on stages 1 to 5 (tda_fine at tt, schematic).
-- **VCO2's step 2 % long.** With VCO2's leg as many units as the slow chain's (22), alpha was 1.0203 at tt (tda_fine, schematic), against 0.98 to 1.02. Fix: VCO2's leg is 23 units, which gives alpha = 0.994 at tt, its steps 0.974 to 1.001 of the stair height (tda_fine, schematic). Not fixed: at ss_cold alpha is then 0.959, so alpha moves by about 3.5 % from tt to ss_cold, and one unit of VCO2's leg moves it by about 2.7 %. With 22 units alpha would be about 0.985 at ss_cold and is 1.020 at tt.
-- **Window on stage 1 at ss_cold.** With the window on stages 1 to 5 at tt, PD1's aperture of 73.1 ps at ss_cold against 54.6 ps at tt and the slower stages put every residue from 0.5 to 0.88 phase steps on stage 1 at ss_cold, and points that crossed over on stage 5 and later gave no PD2 decision before the bench read them (tda_fine, schematic). Nine stages cannot hold the window at both corners while it moves this far with PD1's aperture: moving it off stage 1 at ss_cold takes about 45 ps at tt, which leaves a range of about 1.4 phase steps there. A SYNC-side leg of 13 units in fine mode against 18, which slows the SYNC-side cell, moved the window about one stage later: stages 1 to 6 at tt with stairs of 20.9, 16.7, 16.5 and 16.5 ps, and at ss_cold stage 1 then held the residues up to 0.72 phase steps, the stairs inside were 27.5, 15.8, 27.4 and 10.8 ps and the mean code 20.4 ps with none missing (tda_fine, schematic). It also changed the fast chain's input edge and so G, to 7.48 at tt (tda_gain), below 7.6, so the 18 units are kept. Not fixed: a replica that follows PD1's sampling instant is needed to hold the window still.
+- **VCO2's step 2 % long.** With VCO2's leg as many units as the slow chain's (22), alpha was 1.0203 at tt (tda_fine, schematic), against 0.98 to 1.02. Fix: VCO2's leg is 23 units, which gives alpha = 0.994 at tt, its steps 0.974 to 1.001 of the stair height (tda_fine, schematic). Not fixed: at ss_cold alpha is then 0.957 (0.947 to 0.966), so alpha moves by about 3.5 % from tt to ss_cold, and one unit of VCO2's leg moves it by about 2.7 %. With 22 units alpha would be about 0.985 at ss_cold and is 1.020 at tt.
+- **Window on stage 1 at ss_cold.** With the window on stages 1 to 5 at tt, PD1's aperture of 73.1 ps at ss_cold against 54.6 ps at tt and the slower stages put every residue from 0.5 to 0.88 phase steps on stage 1 at ss_cold, and points that crossed over on stage 5 and later gave no PD2 decision before the bench read them (tda_fine, schematic). Nine stages cannot hold the window at both corners while it moves this far with PD1's aperture: moving it off stage 1 at ss_cold takes about 45 ps at tt, which leaves a range of about 1.4 phase steps there. A SYNC-side leg of 13 units in fine mode against 18, which slows the SYNC-side cell, moved the window about one stage later: stages 1 to 6 at tt with stairs of 20.9, 16.7, 16.5 and 16.5 ps, and at ss_cold stage 1 then held the residues up to 0.72 phase steps, the stairs inside were 27.5, 15.8, 27.4 and 10.8 ps and the mean code 20.4 ps with none missing (tda_fine, schematic). It also changed the fast chain's input edge and so G, to 7.48 at tt (tda_gain), below 7.6, so the 18 units are kept. On the final netlist (commit a0b469f) stage 1 still holds the residues from 0.5 to 0.88 phase steps at ss_cold, so the window's first code is about 48 ps wide, which the bench's mean and widest code leave out as the window's partial end; inside, the stairs are 20.7, 21.2 and 21.6 ps, the mean code 21.2 ps with none missing and the range 1.86 steps (tda_fine, schematic). Not fixed: a replica that follows PD1's sampling instant is needed to hold the window still.
 - **SYNC-side inverters taken across the pair changed the fast chain.** To hold the lowest residues off stage 1, a second inverter a side was added after the SYNC-side cell, each side taking its inverters from the other side's probe to keep the polarity. The fast chain's input then came from the other edge of the pseudo-differential pair, its stage 0 came 40 ps earlier and its mean stage over stages 0 to 9 rose from 121.3 to 127.5 ps at tt, which reads as G = 11.6 (tda_fine setup). Fix: none kept; both chains take their inputs from the same side of their last cell, as before.
 - **Strong coupling between line tracks.** The first drawing of the array of strings of eight kept the tracks in the order nbs, nbc, nbf, nbv, nby, which coupled nbs to nbc by 18.9 fF and nbc to nbf by 16.2 fF (extraction of orata_tda_lines). Fix: the tracks run nbc, nbv, nbs, nby, nbf, so the quiet lines stand between the switching ones: 4.6 fF and 1.6 fF.
 - **Line port labelled on a missing track.** The array's ports were labelled on the middle row's track, and that row holds no nbs string, so LVS found nbs's 80 gates on a net without the port. Fix: each line is labelled at its strap on its lowest track.
