@@ -1,0 +1,59 @@
+import shutil
+from pathlib import Path
+
+import pytest
+
+from orata import cpu
+
+CASE = Path(__file__).resolve().parent / "cases" / "cpu"
+
+
+def test_known_answer():
+    # quad holds two pairs of two transistors; the second pair definition is ignored as
+    # ngspice ignores it; the resistor and capacitor count nothing.
+    transistors, ns = cpu.deck_cost(CASE / "bench" / "tt" / "run.sp")
+    assert transistors == 4 + 2 + 1
+    assert ns == pytest.approx(12.5)
+    assert cpu.job_cost(CASE / "bench" / "tt") == [("run.sp", 7, pytest.approx(12.5))]
+
+
+def test_total_printed(capsys):
+    cpu.main([str(CASE)])
+    out = capsys.readouterr().out
+    assert "bench/tt: 0.000 M transistor.ns" in out
+    assert "total = 0.000 M" in out
+
+
+@pytest.mark.parametrize("unit, factor", [("p", 1e-3), ("n", 1), ("u", 1e3)])
+def test_time_units(unit, factor):
+    assert cpu.seconds(f"2.5{unit}") * 1e9 == pytest.approx(2.5 * factor)
+
+
+@pytest.mark.parametrize("damage", ["log", "tran", "cell", "missing"])
+def test_garbled_job_fails(tmp_path, damage):
+    job = tmp_path / "bench" / "tt"
+    shutil.copytree(CASE / "bench" / "tt", job)
+    if damage == "log":
+        (job / "run.log").write_text("Circuit: run at tt\nError: no such vector\n")
+    elif damage == "tran":
+        deck = job / "run.sp"
+        deck.write_text(deck.read_text().replace("tran 10p 2.5n", "tran 10p 2.5q"))
+    elif damage == "cell":
+        deck = job / "run.sp"
+        deck.write_text(deck.read_text().replace("+ pair", "+ nosuch"))
+    else:
+        (job / "cells.spice").unlink()
+    with pytest.raises(SystemExit) as exit:
+        cpu.main([str(tmp_path)])
+    assert exit.value.code
+
+
+def test_empty_folder_fails(tmp_path):
+    with pytest.raises(SystemExit):
+        cpu.main([str(tmp_path)])
+
+
+def test_over_budget_fails(monkeypatch):
+    monkeypatch.setattr(cpu, "BUDGET", 50)
+    with pytest.raises(SystemExit):
+        cpu.main([str(CASE)])
