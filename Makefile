@@ -1,10 +1,12 @@
 # ORATA: build, main job and tests
 PYTHON ?= python3
 INTERVAL ?= 2.5n
+CORNER ?= tt
+STEP ?= 30p
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all layout layout-plot layout-delay convert unit signoff pending test review supply clean
+.PHONY: all layout layout-plot layout-delay convert unit signoff pending test review supply cpu stepcap clean
 
 all: $(CORNERS:%=build/corners/%.spice) layout
 
@@ -26,8 +28,9 @@ layout-delay: layout build/corners/tt.spice
 	sed 's/orata_tda_chain/orata_tda_chain_drawn/' build/extracted/orata_tda_chain.spice > build/layout/orata_tda_chain_drawn.spice
 	ngspice -b layout/chain_delay.sp
 
+# One conversion at one corner, with the trim and LSB of that corner's calibration
 convert:
-	ORATA_INTERVAL=$(INTERVAL) signoff sim signoff/orata.toml convert --corner tt --samples 0
+	ORATA_INTERVAL=$(INTERVAL) signoff sim signoff/orata.toml convert --corner $(CORNER) --samples 0 --out build/convert/$(CORNER)
 
 unit:
 	PYTHONPATH=model $(PYTHON) -m pytest -q tests
@@ -55,6 +58,16 @@ supply:
 	signoff sim signoff/orata.toml tda_fine --corner ss_cold --samples 0 --at vdd=1.9 --out build/supply/ss_cold_1v9 || status=1; \
 	signoff sim signoff/orata.toml tda_fine --corner ff_hot --samples 0 --at vdd=1.7 --out build/supply/ff_hot_1v7 || status=1; \
 	exit $$status
+
+# Transistor-ns of each job of the last sign-off (or of the runs under SIGNOFF_OUT)
+SIGNOFF_OUT ?= build/signoff
+cpu:
+	PYTHONPATH=model $(PYTHON) -m orata.cpu $(SIGNOFF_OUT)
+
+# Every figure of tda_fine, tda_gain and linearity at tt at the 20 ps step cap and at STEP,
+# too long for CI (doc/stepcap.md)
+stepcap: build/corners/tt.spice
+	PYTHONPATH=model $(PYTHON) -m orata.stepcap $(STEP)
 
 clean:
 	rm -rf build
