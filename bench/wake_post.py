@@ -4,21 +4,20 @@ import sys
 from pathlib import Path
 
 from orata import sim
-from orata.bench import NOMINAL, OUTPUTS, measured
+from orata.bench import OUTPUTS, calibration, measured
 from orata.code import CodeError, assemble
 
 # CONVERSIONS OF bench/wake.sp
-# (START, interval, read) of the first conversion after EN and of the settled one
+# (START, interval, bound) of the first conversion after EN and of the settled one
 FIRST = (56e-9, 20e-9, 86e-9)
 SETTLED = (106e-9, 20e-9, 136e-9)
 EN_AFTER = 0.5e-9  # EN rises at 1 ns
-LSB = 17.4e-12  # the channel LSB at tt (linearity lsb_fit_ps)
 VALID_LSB = 2
 NB_BAND = 0.7e-3  # 1 % of the unit current at gm/ID 15
 NODES = ["start", "stop", "en", "xdut.nb"] + OUTPUTS
 
 
-def code_difference(first, settled, codes, lsb=LSB):
+def code_difference(first, settled, codes, lsb):
     """First code less the settled one in LSB, the settled code moved to the first interval."""
     return codes[0] - codes[1] - (first - settled) / lsb
 
@@ -33,32 +32,60 @@ def bias_settle(nb, start, t_en):
     return outside[-1] - t_en
 
 
-def figures(folder, volts):
+def conversions(folder, volts):
+    """The two conversions of the wake run in folder, with EN's rise and NB's settling."""
     half = volts / 2
     waves = sim.read(Path(folder) / "wake.data", NODES)
-    (first, raw_first, done_first), (settled, raw_settled, _) = measured(waves, [FIRST, SETTLED], half)
-    if done_first is None:
-        raise sim.SimError("the first conversion after EN gave no DONE")
+    found = measured(waves, [FIRST, SETTLED], half)
+    if any(done is None for _, _, done in found):
+        raise sim.SimError("a conversion of the wake run gave no DONE by its bound")
     t_en = sim.first(waves["en"], half, True, EN_AFTER)
-    codes = [assemble(raw, NOMINAL)[0] for raw in (raw_first, raw_settled)]
-    difference = code_difference(first, settled, codes)
+    return found, t_en, bias_settle(waves["xdut.nb"], FIRST[0], t_en)
+
+
+def figures(runs, cal):
+    """Figures of the wake run's conversions, assembled and judged with the corner's calibration cal."""
+    ((first, raw_first, done_first), (settled, raw_settled, _)), t_en, settle = runs
+    codes = [assemble(raw, cal.trim)[0] for raw in (raw_first, raw_settled)]
+    difference = code_difference(first, settled, codes, cal.lsb)
     found = {"code_first": f"{codes[0]}", "code_settled": f"{codes[1]}", "code_difference_lsb": f"{difference:.3f}",
              "valid": f"{int(abs(difference) <= VALID_LSB)}"}
     if abs(difference) <= VALID_LSB:
         found["valid_ns"] = f"{(done_first - t_en) * 1e9:.3f}"
-    found["bias_settle_ns"] = f"{bias_settle(waves['xdut.nb'], FIRST[0], t_en) * 1e9:.3f}"
+    found["bias_settle_ns"] = f"{settle * 1e9:.3f}"
     return found
+
+
+def corner_calibration(folder):
+    """Calibration from block runs at the wake run's own corner and sample.
+
+    signoff writes no model header for a deck's post script, so the header is taken from
+    the deck that it ran (run.sp), between its title and its cells.
+    """
+    folder = Path(folder)
+    deck = (folder / "run.sp").read_text().splitlines()
+    if ".include cells.spice" not in deck:
+        raise sim.SimError(f"{folder / 'run.sp'} holds no cells line, so its model header can't be found")
+    header = folder / "header.spice"
+    header.write_text("\n".join(deck[1:deck.index(".include cells.spice")]) + "\n")
+    os.environ["SIGNOFF_HEADER"] = str(header)
+    os.environ["SIGNOFF_NETLIST"] = str(folder / "cells.spice")
+    return calibration("fine")[0]
 
 
 def main():
     if not os.environ.get("SIGNOFF_DIR"):
         sys.exit("wake_post: SIGNOFF_DIR not set: run the wake bench through 'signoff sim' or 'signoff run'")
+    folder = os.environ["SIGNOFF_DIR"]
     try:
-        found = figures(os.environ["SIGNOFF_DIR"], sim.vdd())
+        runs = conversions(folder, sim.vdd())
+        cal = corner_calibration(folder)
+        found = figures(runs, cal)
     except (OSError, ValueError, sim.SimError, CodeError) as error:
         sys.exit(f"wake_post: {error}")
     for name, value in found.items():
         print(f"{name} = {value}")
+    print(f"lsb_ps = {cal.lsb * 1e12:.3f}")
 
 
 if __name__ == "__main__":

@@ -3,6 +3,9 @@ from pathlib import Path
 
 import pytest
 
+from orata.calibrate import Calibration
+from orata.code import Trim
+
 ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests" / "cases" / "wake"
 
@@ -15,28 +18,54 @@ def load():
 
 
 wake_post = load()
+LSB = 17.4e-12
+# The trim and LSB that the linearity bench found at tt on commit 6cb03cb
+TT = Calibration(trim=Trim(n_min=7, n_max=13, n_th=15, pd_ofs=1), lsb=LSB, tphi=6 * LSB, spans=(6,) * 8, stair=LSB)
 
 
-def run(monkeypatch, capsys, folder):
+def run(monkeypatch, capsys, folder, cal=TT):
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setattr(wake_post, "corner_calibration", lambda folder: cal)
     wake_post.main()
     return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
 
 
 # The case: EN at 1.03 ns, NB last outside its band at 20 ns, first DONE at 61.05 ns,
-# intervals of 20.02 and 20.00 ns reading codes 110 and 109 with the nominal trim.
+# intervals of 20.02 and 20.00 ns reading codes 110 and 109 with tt's trim.
 def test_known_answer(monkeypatch, capsys):
     found = run(monkeypatch, capsys, CASE)
     assert found == {"code_first": "110", "code_settled": "109", "code_difference_lsb": "-0.149", "valid": "1",
-                     "valid_ns": "60.020", "bias_settle_ns": "18.970"}
+                     "valid_ns": "60.020", "bias_settle_ns": "18.970", "lsb_ps": "17.400"}
+
+
+def test_corner_lsb_and_gain_judge_the_codes(monkeypatch, capsys):
+    # A gain of 5 turns the codes to 92 and 91 (18 phase steps), and an LSB twice as wide halves the
+    # interval's share of the difference.
+    wide = Calibration(trim=Trim(n_min=8, n_max=13, n_th=15, pd_ofs=1), lsb=2 * LSB, tphi=10 * LSB, spans=(5,) * 8,
+                       stair=2 * LSB)
+    found = run(monkeypatch, capsys, CASE, wide)
+    assert (found["code_first"], found["code_settled"]) == ("92", "91")
+    difference = 1 - (20.0201e-9 - 20.0001e-9) / (2 * LSB)
+    assert float(found["code_difference_lsb"]) == pytest.approx(difference, abs=0.05)
+
+
+def test_header_from_the_deck(tmp_path, monkeypatch):
+    (tmp_path / "run.sp").write_text("* run at tt\n.lib models\n.temp 25\n.include cells.spice\nvdd vdd 0 1.8\n")
+    monkeypatch.setattr(wake_post, "calibration", lambda mode: (TT, None))
+    assert wake_post.corner_calibration(tmp_path) is TT
+    assert (tmp_path / "header.spice").read_text() == ".lib models\n.temp 25\n"
+    (tmp_path / "run.sp").write_text("* run at tt\n.lib models\nvdd vdd 0 1.8\n")
+    with pytest.raises(wake_post.sim.SimError):
+        wake_post.corner_calibration(tmp_path)
 
 
 def test_difference_follows_the_interval_in_lsb():
     # A first interval 3 LSB longer that reads 3 codes higher agrees with the settled code;
     # a swapped sign gives 6 LSB and a doubled LSB 1.5.
-    assert wake_post.code_difference(20e-9 + 3 * wake_post.LSB, 20e-9, (112, 109)) == pytest.approx(0, abs=1e-9)
-    assert wake_post.code_difference(20e-9, 20e-9 + 3 * wake_post.LSB, (112, 109)) == pytest.approx(6)
+    assert wake_post.code_difference(20e-9 + 3 * LSB, 20e-9, (112, 109), LSB) == pytest.approx(0, abs=1e-9)
+    assert wake_post.code_difference(20e-9, 20e-9 + 3 * LSB, (112, 109), LSB) == pytest.approx(6)
+    assert wake_post.code_difference(20e-9 + 3 * LSB, 20e-9, (112, 109), 2 * LSB) == pytest.approx(1.5)
 
 
 def test_invalid_first_code_prints_no_valid_ns(monkeypatch, capsys, tmp_path):
@@ -45,7 +74,7 @@ def test_invalid_first_code_prints_no_valid_ns(monkeypatch, capsys, tmp_path):
     (tmp_path / "wake.data").write_text(text.replace("1.26020000e-07", "1.26120000e-07").replace("1.26080000e-07", "1.26180000e-07"))
     found = run(monkeypatch, capsys, tmp_path)
     assert found["valid"] == "0"
-    assert float(found["code_difference_lsb"]) == pytest.approx(1 + 0.08e-9 / wake_post.LSB, abs=1e-3)
+    assert float(found["code_difference_lsb"]) == pytest.approx(1 + 0.08e-9 / LSB, abs=1e-3)
     assert "valid_ns" not in found
 
 

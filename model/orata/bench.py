@@ -1,10 +1,13 @@
 """Command benches of the channel: the amplifier and fine stage swept over the residue."""
 
 import argparse
+import math
+import os
 import sys
+from dataclasses import dataclass
 
-from . import measure, sim
-from .code import Raw, Trim, assemble, phase, steps, COARSE_BITS, FINE_OFS
+from . import calibrate, measure, sim
+from .code import CodeError, Raw, assemble, phase, steps, COARSE_BITS, FINE_OFS
 
 # AMPLIFIER AND FINE STAGE
 # The deck holds what the channel holds around the amplifier: bias, VCO1 with its phase
@@ -155,157 +158,288 @@ def surrounded(mode, events, stop):
                           detectors=detectors(True, slices=True), clr=pwl(clr, volts), drive=drive), stop
 
 
-def stage_times(waves, start, volts):
-    half = volts / 2
-    slow = [sim.first(waves[f"xtda.s{k}p"], half, True, start) for k in (0, 12)]
-    fast = [sim.first(waves[f"xtda.f{k}p"], half, True, start) for k in (0, 12)]
-    return slow, fast
+def slow(k, side="p"):
+    return f"xtda.s{k}{side}"
 
 
-def tda(mode):
+def fast(k, side="p"):
+    return f"xtda.f{k}{side}"
+
+
+def grant(k):
+    return f"xtda.e{k}"
+
+
+FINE_NODES = ["start2", "pdclk2"] + [f"p2{j}" for j in range(4)] + [f"ph2{j}" for j in range(8)]
+
+
+def fine_count(waves, start, high, half):
+    """(code, VCO2 launch, PD2 sample, bank A, bank B, reading) of the conversion begun at start, or None
+    if PD2 was not clocked in time to decide before the read at start + high."""
+    launch = sim.first(waves["start2"], half, True, start)
+    clocks = sim.crossings(waves["pdclk2"], half, True, start, start + high - PD2_DECIDE)
+    if not clocks:
+        return None
+    sample = clocks[0]
+    # The fine banks count up to their gate, which closes about when PD2 samples.
+    bank_a = len(sim.crossings(waves["ph20"], half, True, launch - 0.2e-9, sample))
+    bank_b = len(sim.crossings(waves["ph24"], half, True, launch - 0.2e-9, sample))
+    reading = phase([int(sim.value(waves[f"p2{j}"], start + high) > half) for j in range(4)])
+    return steps(bank_a, bank_b, reading, FINE_OFS), launch, sample, bank_a, bank_b, reading
+
+
+def fired_stage(waves, start, stop, half):
+    """The stage whose grant ends the stair: the first of the detecting stages to rise, or None."""
+    fired = [(times[0], k) for k in range(1, STAGES + 1)
+             if (times := sim.crossings(waves[grant(k)], half, True, start, stop))]
+    return min(fired)[1] if fired else None
+
+
+@dataclass
+class Setup:
+    tphi: float
+    armed: float  # the phase-0 edge that a conversion arms, after RUN1
+    ts: float
+    tf: float
+    replica: float  # what SYNC - STOPOUT0 holds beyond the residue
+    edges: list  # residue at which the crossover moves from stage k to k + 1, k = 1 .. STAGES
+    backstop: float  # from INS to the backstop stage's edge
+    reach: float  # largest residue that crosses over, from the rising outputs of the last stage
+    anchors: list  # (stage, fine code) of the probe pairs
+
+
+def setup(mode, aperture):
+    """Phase step, stage edge times and two anchored fine codes from one run of the amplifier with VCO1."""
     volts, half = sim.vdd(), sim.vdd() / 2
-
-    # Phase step, stage delays and the amplifier's range, from one edge pair
-    probe = [(8e-9, 0.6e-9, 5e-9)]
-    body, stop = deck(mode, probe, 1e-9, 14e-9)
-    nodes = ([f"ph{j}" for j in range(8)] + [f"q1{j}" for j in range(4)]
-             + ["run1", "pdclk1", "ins", "inf", "xtda.s0p", "xtda.s12p", "xtda.f0p", "xtda.f12p", "start2", "stop2",
-                "pdclk2", "xtda.sclk"])
+    probes = [(8e-9 + i * PROBE_PERIOD, delay, PROBE_HIGH) for i, delay in enumerate(PROBE_DELAYS)]
+    body, stop = deck(mode, probes, 1e-9, probes[-1][0] + PROBE_HIGH + 1e-9)
+    stages = range(STAGES + 1)
+    nodes = ([f"ph{j}" for j in range(8)] + ["run1", "ins", "inf", "xtda.sclk"] + [slow(BACKSTOP)]
+             + [name(k, side) for name in (slow, fast) for k in stages for side in "pn"]
+             + [grant(k) for k in range(1, STAGES + 1)] + FINE_NODES)
     waves = sim.run("tda_setup", body, nodes, stop)
     edges = sim.crossings(waves["ph1"], half, True, 1e-9, 8e-9)
     if len(edges) < 5:
         raise sim.SimError(f"VCO1 gave {len(edges)} edges of phase 1 in 7 ns")
     tphi = (edges[-1] - edges[-3]) / 16
-    # The phase-0 edge that the sweep arms, the first after FIRST_WRAP from RUN1
     t_run = sim.first(waves["run1"], half, True, 0.5e-9)
     armed = sim.first(waves["ph0"], half, True, t_run + FIRST_WRAP) - t_run
-    (s0, s12), (f0, f12) = stage_times(waves, 7.5e-9, volts)
-    t_ins = sim.first(waves["ins"], half, True, 7.5e-9)
-    t_inf = sim.first(waves["inf"], half, True, 7.5e-9)
-    ts, tf = (s12 - s0) / 12, (f12 - f0) / 12
-    backstop = s12 - t_ins
+
+    # Stage edge times from the first pair, which no crossover disturbs before stage 1
+    begin = probes[0][0] - 0.5e-9
+    t_ins = sim.first(waves["ins"], half, True, begin)
+    t_inf = sim.first(waves["inf"], half, True, begin)
+    s = [sim.first(waves[slow(k)], half, True, begin) - t_ins for k in stages]
+    f = [sim.first(waves[fast(k)], half, True, begin) - t_inf for k in stages]
+    ts, tf = (s[-1] - s[0]) / STAGES, (f[-1] - f[0]) / STAGES
     if ts <= tf:
         raise sim.SimError(f"the fast chain is not faster: ts {ts * 1e12:.1f} ps, tf {tf * 1e12:.1f} ps")
+    backstop = sim.first(waves[slow(BACKSTOP)], half, True, begin) - t_ins
 
     # The residue is SYNC - STOPOUT0 at the amplifier's pins less the 5.5 phase steps that
     # the STOPOUT replica stands for, the aperture of PD1 measured at this corner and the
     # copy of the STOP-to-PDCLK1 path, so the channel puts it in [0.5, 1.5) Tphi.
-    aperture = pd_aperture("nbv")[0]
-    clock = sim.first(waves["xtda.sclk"], half, True, 7.5e-9) - t_ins
+    clock = sim.first(waves["xtda.sclk"], half, True, begin) - t_ins
     replica = REPLICA_STEPS * tphi + clock + aperture
+    # The detectors compare the falling outputs of the two chains, so the fast edge leads
+    # at stage k while INF - INS is under the gap between those.
+    fall = lambda name, k, t: sim.first(waves[name(k, "n")], half, False, begin) - t
+    crossings = [fall(slow, k, t_ins) - fall(fast, k, t_inf) - replica for k in range(1, STAGES + 1)]
 
-    def residue(ins, inf):
-        return inf - ins - replica
+    # A pair beyond the amplifier's range reaches the backstop and anchors nothing.
+    anchors = []
+    for start, delay, high in probes:
+        stage = fired_stage(waves, start - 0.5e-9, start + high, half)
+        found = fine_count(waves, start - 0.5e-9, high, half)
+        if stage is not None and found is not None:
+            anchors.append((stage, found[0]))
+    if not anchors:
+        raise sim.SimError("no probe pair of the setup run crossed over with a PD2 decision")
+    return Setup(tphi, armed, ts, tf, replica, crossings, backstop, s[-1] - f[-1] - replica, anchors)
 
-    # A residue crosses over by stage 12 while the fast edge gains on the slow one enough.
-    reach = (s12 - t_ins) - (f12 - t_inf) - replica
+
+def stair_shift(edges, fired):
+    """The shift of the stage edges that puts each (residue, stage) of fired on its stage's stair.
+
+    Each point allows a range of shifts one stair wide; the middle of their common part is
+    taken, or the mean of their middles where they have none.
+    """
+    if not fired:
+        raise sim.SimError("no placement point fired a detecting stage")
+    bounds = stair_bounds(edges)
+    ranges = [(r - bounds[k][1], r - bounds[k][0]) for r, k in fired]
+    low, high = max(a for a, _ in ranges), min(b for _, b in ranges)
+    if low <= high:
+        return (low + high) / 2
+    return sum(a + b for a, b in ranges) / (2 * len(ranges))
+
+
+def stair_bounds(edges):
+    """(low, high) residue of each stage's stair; the first stair is taken as wide as the second."""
+    bounds = {1: (2 * edges[0] - edges[1], edges[0])}
+    for k in range(2, len(edges) + 1):
+        bounds[k] = (edges[k - 2], edges[k - 1])
+    return bounds
+
+
+class Surroundings:
+    """Points of the amplifier in the channel's surroundings, each at a planned residue."""
+
+    def __init__(self, mode, found):
+        self.mode, self.found, self.offset = mode, found, 0.0
+        # Each point is read after its slowest case: the slow edge at the backstop, with
+        # PD2's clock and decision after it.
+        self.high = found.armed + found.backstop + 0.8e-9
+        self.period = self.high + 1.9e-9
+
+    def events(self, residues):
+        """Each point starts VCO1, arms its phase-0 edge two steps ahead and places STOP so that
+        SYNC - STOPOUT0 gives the residue; SYNC comes a slice delay after the armed edge, as
+        STOPOUT0 after STOP. The first point is run twice and its first run dropped: the buses,
+        VCO1 and the amplifier then start every measured point from the state that a
+        conversion leaves."""
+        armed, replica, tphi, period = self.found.armed, self.found.replica, self.found.tphi, self.period
+        return [(1e-9 + i * period, 1e-9 + i * period + armed - r - replica, 1e-9 + i * period + armed - 2 * tphi,
+                 self.high) for i, r in enumerate(residues[:1] + residues)]
+
+    def points(self, name, residues):
+        """(residue, code, stage, VCO2 step or None) of each point, in the residues' order; the residue
+        is taken from SYNC and STOPOUT0 as they came."""
+        half = sim.vdd() / 2
+        events = self.events([r - self.offset for r in residues])
+        body, stop = surrounded(self.mode, events, events[-1][0] + self.period)
+        nodes = ["ins", "inf"] + FINE_NODES + [grant(k) for k in range(1, STAGES + 1)]
+        waves = sim.run(name, body, nodes, stop)
+        found = []
+        for start, _, _, length in events[1:]:
+            r = sim.first(waves["inf"], half, True, start) - sim.first(waves["ins"], half, True, start) - self.found.replica
+            try:
+                read = fine_count(waves, start, length, half)
+            except CodeError as error:
+                print(f"point residue_ps={r * 1e12:.3f} {error}")
+                read = None
+            if read is None:
+                print(f"point residue_ps={r * 1e12:.3f} no fine code")
+                found.append((r, None, None, None))
+                continue
+            code, launch, clocked, bank_a, bank_b, reading = read
+            # VCO2's step from its steady edges, VCO2_SETTLE after its start
+            vco2 = [edge for j in range(8)
+                    for edge in sim.crossings(waves[f"ph2{j}"], half, True, launch + VCO2_SETTLE, clocked)]
+            stage = fired_stage(waves, start, start + length, half)
+            print(f"point residue_ps={r * 1e12:.3f} out_ps={(clocked - launch) * 1e12:.3f} "
+                  f"a={bank_a} b={bank_b} reading={reading} code={code} stage={stage} vco2_edges={len(vco2)}")
+            found.append((r, code, stage, measure.phase_step(vco2) if len(vco2) >= 4 else None))
+        return found
+
+    def placement(self, low, high):
+        """Stage edges moved onto the channel's stairs by two points at low and high, and those points.
+
+        The slices' delays from the armed edge to SYNC and from STOP to STOPOUT0 differ by a
+        few tens of ps over the corners, so the two points measure that offset, and every
+        later point is placed with it. The setup run's stage edges, whose two edges never
+        meet, lie up to about a stair from the channel's, where the edges meet at the stage
+        fired, so they are moved by the shift that puts each point inside its stair.
+        """
+        ends = [low, high]
+        placed = self.points("tda_place", ends)
+        offsets = [r - planned for (r, *_), planned in zip(placed, ends)]
+        self.offset = sum(offsets) / len(offsets)
+        print(f"sweep_offset_ps = {self.offset * 1e12:.3f}")
+        shift = stair_shift(self.found.edges, [(r, k) for r, _, k, _ in placed if k is not None])
+        print(f"prediction_shift_ps = {shift * 1e12:.3f}")
+        return [edge + shift for edge in self.found.edges], placed
+
+
+def tda(mode):
+    aperture = pd_aperture("nbv")[0]
+    found = setup(mode, aperture)
+    tphi, ts, tf = found.tphi, found.ts, found.tf
 
     print(f"tphi_ps = {tphi * 1e12:.3f}")
     print(f"aperture_ps = {aperture * 1e12:.3f}")
     print(f"ts_ps = {ts * 1e12:.3f}")
     print(f"tf_ps = {tf * 1e12:.3f}")
-    print(f"range_steps = {reach / tphi:.4f}")
+    # A residue crosses over by the last detecting stage while the fast edge gains on the slow one enough.
+    print(f"range_steps = {found.reach / tphi:.4f}")
 
-
-    # Residue sweep: 4.5 points a code of ts - tf across the window. The wide LSB is about
-    # 0.8 Tphi, so its window spans three phase steps from 0.4, 0.1 step below the
-    # channel's residues of 0.5 to 1.5 steps. A code is about ts - tf
-    # wide; the window holds at least three codes, so that an amplifier whose gain has
-    # fallen still gives its LSB rather than too few edges.
+    # The wide LSB is about 0.8 Tphi, so its window spans three phase steps from 0.4, 0.1
+    # step below the channel's residues of 0.5 to 1.5 steps. The window holds at least
+    # three codes, so that an amplifier whose gain has fallen still gives its LSB rather
+    # than too few edges.
     low, high_end = WINDOWS[mode]
     least = 3 * (ts - tf) / tphi
     if high_end - low < least:
         # upwards, into the amplifier's range, since below its window the first stages are uneven
         high_end = low + least
         print(f"note: window widened to {low:.3f} to {high_end:.3f} phase steps for codes of {(ts - tf) * 1e12:.1f} ps")
-    step = (ts - tf) / POINTS_PER_CODE[mode]
-    residues = [(low - 0.05) * tphi + i * step for i in range(int((high_end - low + 0.1) * tphi / step) + 1)]
-    # Each point starts VCO1, arms its phase-0 edge two steps ahead and places STOP so that
-    # SYNC - STOPOUT0 gives the residue; SYNC comes a slice delay after the armed edge, as
-    # STOPOUT0 after STOP. The residue is then taken from SYNC and STOPOUT0 as they came.
-    # Each point is read after its slowest case: the slow edge at the backstop, 12 stages
-    # on, with PD2's clock and decision after it. SYNC, and so STOPOUT0, comes within a
-    # slice delay of the armed edge.
-    high = armed + backstop + 0.8e-9
-    period = high + 1.9e-9
 
-    def place(planned):
-        # The first point is run twice and its first run dropped: the buses, VCO1 and the
-        # amplifier then start every measured point from the state that a conversion leaves.
-        events = [(1e-9 + i * period, 1e-9 + i * period + armed - r - replica, 1e-9 + i * period + armed - 2 * tphi, high)
-                  for i, r in enumerate(planned[:1] + planned)]
-        body, stop = surrounded(mode, events, events[-1][0] + period)
-        return body, stop, events[1:]
+    # Points on the predicted stairs that meet the window, two a stair (one in a mismatch
+    # sample and in wide mode)
+    sample = bool(os.environ.get("SIGNOFF_SEED"))
+    fractions = [0.5] if mode == "wide" or sample else [1 / 3, 2 / 3]
+    surround = Surroundings(mode, found)
+    edges, placed = surround.placement(low * tphi, high_end * tphi)
+    bounds = stair_bounds(edges)
+    chosen = [k for k, (a, b) in bounds.items() if b > low * tphi and a < high_end * tphi]
+    planned = [(k, bounds[k][0] + share * (bounds[k][1] - bounds[k][0])) for k in chosen for share in fractions]
 
-    # Placement: the slices' delays from the armed edge to SYNC and from STOP to STOPOUT0
-    # differ by a few tens of ps over the corners, so two points at the window's ends
-    # measure that offset first and the sweep is placed with it.
-    ends = [low * tphi, high_end * tphi]
-    body, stop, events = place(ends)
-    waves = sim.run("tda_place", body, ["ins", "inf"], stop)
-    offsets = [residue(sim.first(waves["ins"], half, True, start), sim.first(waves["inf"], half, True, start)) - r
-               for (start, _, _, _), r in zip(events, ends)]
-    offset = sum(offsets) / len(offsets)
-    print(f"sweep_offset_ps = {offset * 1e12:.3f}")
-    body, stop, events = place([r - offset for r in residues])
-    nodes = (["ins", "inf", "start2", "stop2", "pdclk2", "p20", "p21", "p22", "p23"] + [f"ph2{j}" for j in range(8)]
-             + [f"xtda.e{k}" for k in range(1, 13)])
-    waves = sim.run("tda_sweep", body, nodes, stop)
-    found, codes, vco2_steps, stages, residues_all = [], [], [], [], []
-    for start, _, _, high in events:
-        t_ins = sim.first(waves["ins"], half, True, start)
-        t_inf = sim.first(waves["inf"], half, True, start)
-        found_residue = residue(t_ins, t_inf)
-        residues_all.append(found_residue)
-        launch = sim.first(waves["start2"], half, True, start)
-        clocks = sim.crossings(waves["pdclk2"], half, True, start, start + high - PD2_DECIDE)
-        if not clocks:
-            # PD2 was not clocked in time to decide before the read: the point has no code.
-            stages.append(None)
-            print(f"point residue_ps={found_residue * 1e12:.3f} no PD2 decision before the read")
-            continue
-        sample = clocks[0]
-        # The fine banks count up to their gate, which closes about when PD2 samples.
-        bank_a = len(sim.crossings(waves["ph20"], half, True, launch - 0.2e-9, sample))
-        bank_b = len(sim.crossings(waves["ph24"], half, True, launch - 0.2e-9, sample))
-        bits = [int(sim.value(waves[f"p2{j}"], start + high) > half) for j in range(4)]
-        reading = phase(bits)
-        found.append(found_residue)
-        codes.append(steps(bank_a, bank_b, reading, FINE_OFS))
-        # VCO2's step from its steady edges, VCO2_SETTLE after its start
-        edges = [edge for j in range(8) for edge in sim.crossings(waves[f"ph2{j}"], half, True, launch + VCO2_SETTLE, sample)]
-        if len(edges) >= 4:
-            vco2_steps.append(measure.phase_step(edges))
-        # The stage whose grant ends the stair: the first of e1 to e12 to rise
-        grants = {k: sim.crossings(waves[f"xtda.e{k}"], half, True, start, start + high) for k in range(1, 13)}
-        fired = [(times[0], k) for k, times in grants.items() if times]
-        stages.append(min(fired)[1] if fired else None)
-        print(f"point residue_ps={found[-1] * 1e12:.3f} out_ps={(sample - launch) * 1e12:.3f} "
-              f"a={bank_a} b={bank_b} reading={reading} code={codes[-1]} stage={stages[-1]} vco2_edges={len(edges)}")
+    # Every point must fire its stair's stage, the points of a stair must agree, and each
+    # stair must read one code more than the stair below it.
+    points = surround.points("tda_points", [r for _, r in planned])
+    codes, failed = {}, set()
+    for (k, _), (_, code, stage, _) in zip(planned, points):
+        if code is None or stage != k or codes.setdefault(k, code) != code:
+            failed.add(k)
+    for below, above in zip(chosen, chosen[1:]):
+        if below in codes and above in codes and codes[above] - codes[below] != 1:
+            failed.add(above)
+
+    # A failed stair is swept densely from the middle of the stair below it to the middle
+    # of the stair above, which holds both of its edges.
+    dense = []
+    if failed:
+        step = (ts - tf) / POINTS_PER_CODE[mode]
+        residues = []
+        for k in sorted(failed):
+            a = sum(bounds[max(k - 1, 1)]) / 2
+            b = sum(bounds[min(k + 1, STAGES)]) / 2
+            residues += [a + i * step for i in range(int((b - a) / step) + 1)]
+        dense = surround.points("tda_dense", sorted(set(residues)))
+    print(f"dense_stairs = {len(failed)}")
+
+    # The staircase of every point: a code edge lies midway between the last point of one
+    # code and the first of the next, within a third of a stair where two points a stair
+    # confirmed it.
+    staircase = sorted((r, code) for r, code, *_ in placed + points + dense if code is not None)
+    residues_all = [r for r, _ in staircase]
+    codes_all = [code for _, code in staircase]
 
     # The stages that the channel's residues of 0.5 to 1.5 phase steps use
-    inside = [k for r, k in zip(residues_all, stages) if 0.5 * tphi <= r < 1.5 * tphi]
-    if None in inside or not inside:
+    inside = [(r, stage) for r, _, stage, _ in points + dense if 0.5 * tphi <= r < 1.5 * tphi]
+    if not inside or any(stage is None for _, stage in inside):
         raise sim.SimError("a residue inside 0.5 to 1.5 phase steps crossed over at no detecting stage")
-    print(f"first_stage = {min(inside)}")
-    print(f"last_stage = {max(inside)}")
+    used = [k for k in chosen if bounds[k][1] > 0.5 * tphi and bounds[k][0] < 1.5 * tphi]
+    print(f"first_stage = {min(used)}")
+    print(f"last_stage = {max(used)}")
     # The amplifier's own gain from its stage delays
     print(f"g = {ts / (ts - tf):.4f}")
-    floor = measure.width_floor(found, codes, low * tphi, high_end * tphi)
+    floor = measure.width_floor(residues_all, codes_all, low * tphi, high_end * tphi)
     if floor is not None:
         # Too few codes in the window for a mean, so the codes are at least this wide.
         print("note: fewer than two code edges in the window; lsb_ps is a lower bound")
         print(f"lsb_ps = {floor * 1e12:.4f}")
     else:
-        lsb, widest, missing = measure.lsb(found, codes, low * tphi, high_end * tphi)
-        widths = measure.stairs(found, codes, low * tphi, high_end * tphi)[0]
+        widths, missing, _ = measure.stairs(residues_all, codes_all, low * tphi, high_end * tphi)
+        lsb = sum(widths) / len(widths)
         print("stairs_ps " + " ".join(f"{width * 1e12:.1f}" for width in widths))
         print(f"gain = {ts / lsb:.4f}")
         print(f"codes_per_step = {tphi / lsb:.4f}")
         print(f"lsb_ps = {lsb * 1e12:.4f}")
-        print(f"widest_ps = {widest * 1e12:.3f}")
+        print(f"widest_ps = {max(widths) * 1e12:.3f}")
         print(f"missing_codes = {missing}")
-        print(f"blips = {measure.blips(found, codes, low * tphi, high_end * tphi)}")
+        print(f"blips = {measure.blips(residues_all, codes_all, low * tphi, high_end * tphi)}")
+    vco2_steps = [tau for _, _, _, tau in points + dense if tau is not None]
     if not vco2_steps:
         raise sim.SimError("VCO2 gave too few steady edges for its phase step")
     # VCO2's step against the slow stage delay, the stair height
@@ -362,7 +496,7 @@ def raw_at(waves, time, half):
                done=bit["done"], hit=bit["hit"], ovf=bit["ovf"])
 
 
-def convert(conversions, name, mode="fine", extra=(), step="20p"):
+def convert(conversions, name, mode="fine", extra=(), step=sim.STEP_CAP):
     """Run the channel and return (measured interval, raw outputs, DONE time) of each conversion."""
     half = sim.vdd() / 2
     nodes = OUTPUTS + ["start", "stop"] + list(extra)
@@ -371,14 +505,18 @@ def convert(conversions, name, mode="fine", extra=(), step="20p"):
 
 
 def measured(waves, conversions, half):
-    """(interval at the pins, raw outputs just before the read, first DONE or None) of each conversion."""
+    """(interval at the pins, raw outputs, first DONE or None) of each conversion.
+
+    The outputs are read DONE_READ after DONE, and a conversion whose DONE has not come by
+    its read time, the bound, gives the outputs as they stand then and None for DONE.
+    """
     found = []
     for begin, interval, read in conversions:
         t_start = sim.first(waves["start"], half, True, begin - 0.05e-9)
         t_stop = sim.first(waves["stop"], half, True, begin + interval - 0.05e-9)
         done = sim.crossings(waves["done"], half, True, begin, read)
-        raw = raw_at(waves, read - 0.05e-9, half)
-        found.append((t_stop - t_start, raw, done[0] if done else None))
+        at = min(done[0] + DONE_READ, read - 0.05e-9) if done else read - 0.05e-9
+        found.append((t_stop - t_start, raw_at(waves, at, half), done[0] if done else None))
     return found
 
 
@@ -433,7 +571,7 @@ xbias vdd 0 en nb orata_bias
 vrun run0 0 pwl(0 0 1n 0 1.06n {vdd})
 xrun run0 0 0 vdd vdd run sky130_fd_sc_hd__buf_2
 xvco vdd 0 {line} run 0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 orata_vco
-vclock clock0 0 pulse(0 {vdd} 2.9n 50p 50p 0.7n 1.5n)
+vclock clock0 0 pulse(0 {vdd} 2.9n 50p 50p {high} {period})
 xclockb clock0 0 0 vdd vdd clockb sky130_fd_sc_hd__buf_2
 xclockg clockb vdd 0 0 vdd vdd clockgn sky130_fd_sc_hd__nand2_2
 xclock clockgn 0 0 vdd vdd clk sky130_fd_sc_hd__clkinv_4
@@ -464,7 +602,8 @@ def pd_aperture(line="nbv"):
         if line == "nbv":
             lines.append(f"xlb{j} ph{j} 0 0 0 0 vdd vdd lb{j} sky130_fd_sc_hd__and3_1")
         lines.append(f"cw{j} ph{j} 0 {4 if line == 'nbv' else 3}f")
-    body = VERNIER.format(vdd="{vdd}", line=line, detectors="\n".join(lines), mirror=mirror_leg(line))
+    body = VERNIER.format(vdd="{vdd}", line=line, detectors="\n".join(lines), mirror=mirror_leg(line), high="0.7n",
+                          period="1.5n")
     nodes = ["clk"] + [f"ph{j}" for j in range(8)] + [f"q{j}" for j in range(4)]
     # A 10 ps step moves the aperture at tt by 0.4 ps against 5 ps, a 20 ps step by 2.5 ps.
     waves = sim.run(f"aperture_{line}", body, nodes, 3.5e-9 + CYCLES * 1.5e-9, "10p")
@@ -497,16 +636,94 @@ def aperture_flips(waves, clock, phases, outputs, after, name, cycles):
     return measure.flip_point(decisions, spread=20e-12), tphi
 
 
+# PD1's eight boundaries and the coarse banks' gate, from a longer vernier run. The count
+# gates of phases 0 and 4 take the control's count enable, which STOP closes through
+# nand2_1 and nor2_1 while PDCLK1 follows through clkinv_4.
+GATE_PATH = """
+xstopped clockgn vdd 0 0 vdd vdd stopped sky130_fd_sc_hd__nand2_1
+xcounten stopped 0 0 0 vdd vdd counten sky130_fd_sc_hd__nor2_1
+"""
+BOUNDARY_CYCLES = 200
+GOLDEN = (5 ** 0.5 - 1) / 2
+
+
+def pd_boundaries(tphi):
+    """Flip of each of PD1's eight boundaries after PDCLK1, the close of the banks' gate after PDCLK1, and Tphi.
+
+    Boundary b is the rising edge of phase b: comparator b sets Q there for b < 4, and
+    comparator b - 4 clears it for b >= 4. The clock's period is a whole number and the
+    golden share of VCO1's period (tphi, from an earlier run), so that its edges fall
+    evenly over the VCO's phase, at most about 6 ps apart near each boundary at tt.
+    """
+    half = sim.vdd() / 2
+    cycles = max(0, math.ceil(1.3e-9 / (8 * tphi) - GOLDEN))
+    period = (cycles + GOLDEN) * 8 * tphi
+    lines = [GATE_PATH]
+    for j in range(4):
+        lines.append(f"xpd{j} vdd 0 clk ph{j} ph{j + 4} q{j} qb{j} d{j} orata_pd")
+    for j in range(8):
+        lines.append(f"xla{j} ph{j} {'counten' if j % 4 == 0 else 0} 0 0 vdd vdd la{j} sky130_fd_sc_hd__and2_1")
+        lines.append(f"xlb{j} ph{j} 0 0 0 0 vdd vdd lb{j} sky130_fd_sc_hd__and3_1")
+        lines.append(f"cw{j} ph{j} 0 4f")
+    body = VERNIER.format(vdd="{vdd}", line="nbv", detectors="\n".join(lines), mirror=mirror_leg("nbv"),
+                          high=f"{period / 2:.6e}", period=f"{period:.6e}")
+    nodes = ["clk", "counten"] + [f"ph{j}" for j in range(8)] + [f"q{j}" for j in range(4)]
+    waves = sim.run("boundaries", body, nodes, 3.5e-9 + BOUNDARY_CYCLES * period, "10p")
+    clocks = sim.crossings(waves["clk"], half, True, 3.0e-9)
+    rising = {b: sim.crossings(waves[f"ph{b}"], half, True, 2.0e-9) for b in range(8)}
+    if len(clocks) < BOUNDARY_CYCLES - 2 or min(len(edges) for edges in rising.values()) < 20:
+        raise sim.SimError("the VCO of the boundary run or its detector clock did not run")
+    tphi = (rising[0][-1] - rising[0][-11]) / 80
+    flips = []
+    for b in range(8):
+        decisions = []
+        for time in clocks[:-1]:
+            near = min(rising[b], key=lambda edge: abs(edge - time))
+            if abs(near - time) < 1.5 * tphi:
+                high = sim.value(waves[f"q{b % 4}"], time + period / 3) > half
+                decisions.append((near - time, high if b < 4 else not high))
+        decisions.sort()
+        flips.append(measure.flip_point(decisions, spread=10e-12))
+    closes = [sim.first(waves["counten"], half, False, time - 0.4e-9, time + 0.4e-9) - time for time in clocks[:-1]]
+    return flips, sum(closes) / len(closes), tphi
+
+
+def calibration(mode="fine"):
+    """Trim and LSB at this corner from block runs: PD1's boundaries and the amplifier's stairs."""
+    found = setup(mode, 0.0)
+    flips, gate, _ = pd_boundaries(found.tphi)
+    aperture = sum(flips) / len(flips)
+    found.edges = [edge - aperture for edge in found.edges]
+    found.replica += aperture
+
+    # The stairs moved onto the channel's by two points at the residue window's ends
+    edges, placed = Surroundings(mode, found).placement(0.5 * found.tphi, 1.5 * found.tphi)
+    found.anchors += [(stage, code) for _, code, stage, _ in placed if stage is not None and code is not None]
+    # The anchor nearest the middle of the channel's residues, where the stairs are even
+    middle = sum(1 for edge in edges if edge < found.tphi) + 1
+    stage, code = min(found.anchors, key=lambda anchor: abs(anchor[0] - middle))
+    if any(c - code != k - stage for k, c in found.anchors):
+        raise measure.MeasureError(f"the fine count does not rise by one a stage between the anchors {found.anchors}")
+    result = calibrate.calibrate(found.tphi, [flip - aperture for flip in flips], edges, stage, code, gate - aperture)
+    print(f"cal_tphi_ps = {found.tphi * 1e12:.3f}")
+    print(f"cal_aperture_ps = {aperture * 1e12:.3f}")
+    print("cal_boundaries_ps " + " ".join(f"{(flip - aperture) * 1e12:.1f}" for flip in flips))
+    print(f"cal_gate_ps = {(gate - aperture) * 1e12:.3f}")
+    print("cal_anchors " + " ".join(f"{k}:{c}" for k, c in found.anchors))
+    print("cal_edges_ps " + " ".join(f"{edge * 1e12:.1f}" for edge in edges))
+    for line in calibrate.report(result):
+        print(line)
+    return result, flips
+
+
 def linearity(mode):
-    # A comparator flips when PDCLK1, plus its aperture, passes the rising edge of its phase.
-    aperture, tphi = pd_aperture("nbv")
-    print(f"aperture_ps = {aperture * 1e12:.3f}")
+    cal, flips = calibration(mode)
+    trim, tphi = cal.trim, cal.tphi
     print(f"tphi_ps = {tphi * 1e12:.3f}")
-    lsb_guess = 1.53 * tphi / (8 if mode == "fine" else 2)
-    # Every conversion is read a fixed number of phase steps after STOP, so that VCO1's gate
-    # line recovers alike before each START: its edges move by tens of ps with the time
-    # since the last conversion.
-    read = READ_STEPS * tphi
+    # Every conversion is read at DONE and is given READ_STEPS phase steps after STOP, so
+    # that VCO1's gate line recovers alike before each START: its edges move by tens of ps
+    # with the time since the last conversion.
+    bound = READ_STEPS * tphi
 
     # Eight intervals over two wraps. The first wrap lies within a phase step of 1.6 ns, so
     # eight intervals from 1.6 ns plus one step to two steps later span two wraps. A long
@@ -514,29 +731,31 @@ def linearity(mode):
     # edges after a sample come about 30 ps late, because PD1 kicks back onto the phases.
     spread = [FIRST_WRAP + tphi + i * 2 * tphi / 7 for i in range(8)]
     extra = [f"xdut.ph{j}" for j in range(8)] + ["xdut.pdclk1"]
-    found, waves, runs = conversions(spread + [WRAP_INTERVAL], 0.0, read, "spread", mode, extra)
+    found, waves, runs = conversions(spread + [WRAP_INTERVAL], 0.0, bound, "spread", mode, extra)
     found = found[:8]
     skew = sum(interval - programmed for (interval, _, _), programmed in zip(found, spread)) / len(found)
 
-    # Wraps from VCO1's edges in the long conversion, then moved onto the two wraps that
-    # the eight readings bracket
+    # Wraps from VCO1's edges in the long conversion, each at its own boundary's flip, then
+    # moved onto the two wraps that the eight readings bracket
     half = sim.vdd() / 2
     begin, interval, _ = runs[-1]
     t_start = sim.first(waves["start"], half, True, begin - 0.1e-9)
     t_stop = sim.first(waves["stop"], half, True, begin + interval - 0.1e-9)
     sample = sim.first(waves["xdut.pdclk1"], half, True, t_stop) - t_stop
     edges = {j: sim.crossings(waves[f"xdut.ph{j}"], half, True, t_start, t_stop) for j in range(8)}
-    wraps = sorted(first_wrap(edges[j], t_start, sample, aperture) for j in range(8))
+    wraps = sorted(first_wrap(edges[j], t_start, sample, flips[j]) for j in range(8))
     shift = measure.bracket_shift(wraps, [(interval, phase(raw.p1)) for interval, raw, _ in found])
     print(f"sample_ps = {sample * 1e12:.3f}")
     print(f"skew_ps = {skew * 1e12:.3f}")
     print(f"wrap_shift_ps = {shift * 1e12:.3f}")
 
-    # A pair 2.5 LSB apart across each of the eight wraps
-    pairs = [w + shift + sign * 1.25 * lsb_guess for w in wraps for sign in (-1, 1)]
-    found += conversions(pairs, skew, read, "pairs", mode)[0]
+    # A pair 2.5 LSB of this corner apart across each of the eight wraps
+    pairs = [w + shift + sign * 1.25 * cal.lsb for w in wraps for sign in (-1, 1)]
+    found += conversions(pairs, skew, bound, "pairs", mode)[0]
 
-    trim = search(found[:8], found[8:])
+    spans = wrap_spans(found[:8], found[8:], trim.pd_ofs)
+    print(f"spans = {' '.join(f'{span:.2f}' for span in spans)}")
+    print(f"span_mean = {sum(spans) / len(spans):.4f}")
     codes = [assemble(raw, trim)[0] for _, raw, _ in found]
     intervals = [interval for interval, _, _ in found]
     error, slope = measure.fit_error(intervals[:8], codes[:8])
@@ -577,20 +796,8 @@ def conversions(intervals, skew, read, name, mode, extra=()):
     return found[1:], waves, runs[1:]
 
 
-def search(spread, pairs):
-    """Trim constants from the conversions: bank offset, fine counts at the residue ends, wrap threshold."""
-    best = None
-    for offset in range(8):
-        coarse = [steps(raw.c1a, raw.c1b, phase(raw.p1), offset) for _, raw, _ in spread + pairs]
-        times = [interval for interval, _, _ in spread + pairs]
-        # The right bank offset leaves the coarse count monotonic in the interval.
-        order = sorted(range(len(times)), key=times.__getitem__)
-        falls = sum(coarse[b] < coarse[a] for a, b in zip(order, order[1:]))
-        jumps = max(abs(coarse[b] - coarse[a]) for a, b in zip(order, order[1:]))
-        score = (falls, jumps)
-        if best is None or score < best[0]:
-            best = (score, offset)
-    offset = best[1]
+def wrap_spans(spread, pairs, offset):
+    """Fine codes a phase step across each wrap, from the pairs and the fine slope of the spread."""
     fine = lambda raw: steps(raw.c2a, raw.c2b, phase(raw.p2), FINE_OFS)
     coarse = lambda raw: steps(raw.c1a, raw.c1b, phase(raw.p1), offset)
 
@@ -603,39 +810,53 @@ def search(spread, pairs):
         raise measure.MeasureError("no two intervals within one phase step gave different fine counts")
     lsb = sum(slopes) / len(slopes)
 
-    # Span of fine codes across each wrap
     spans = []
     for (t0, r0, _), (t1, r1, _) in zip(pairs[::2], pairs[1::2]):
         if coarse(r1) - coarse(r0) != 1:
             raise measure.MeasureError(f"the pair at {t0 * 1e12:.1f} ps does not straddle one wrap "
                                        f"(coarse {coarse(r0)} and {coarse(r1)})")
         spans.append(fine(r1) - fine(r0) + (t1 - t0) / lsb)
-    gain = max(round(span) for span in spans)
-    top = max(fine(raw) for _, raw, _ in spread + pairs)
-    print(f"spans = {' '.join(f'{span:.2f}' for span in spans)}")
-    print(f"span_mean = {sum(spans) / len(spans):.4f}")
-    return Trim(n_min=top - gain, n_max=top, n_th=top + 2, pd_ofs=offset)
+    return spans
 
 
 def convert_one(mode):
-    """The main job: one conversion of ORATA_INTERVAL, with its raw outputs and code."""
-    import os
+    """The main job: one conversion of ORATA_INTERVAL with this corner's calibration, its raw outputs,
+    code and the interval that the code stands for."""
     text = os.environ.get("ORATA_INTERVAL", "2.5n")
     interval = float(text.rstrip("ns").rstrip("n")) * (1e-9 if text.endswith("n") or text.endswith("ns") else 1)
     if not 0.5e-9 <= interval <= 250e-9:
         raise ValueError(f"ORATA_INTERVAL {text!r} is outside 0.5 to 250 ns")
-    found, _ = convert([(2e-9, interval, 2e-9 + interval + READ_AFTER_STOP)], "convert", mode)
-    measured, raw, done = found[0]
+    cal, flips = calibration(mode)
+    half = sim.vdd() / 2
+    runs = [(2e-9, interval, 2e-9 + interval + READ_AFTER_STOP)]
+    found, waves = convert(runs, "convert", mode, extra=["xdut.ph0", "xdut.pdclk1"])
+    measured_interval, raw, done = found[0]
     if done is None:
         raise sim.SimError(f"no DONE within {READ_AFTER_STOP * 1e9:g} ns of STOP")
-    print(f"interval_ps = {measured * 1e12:.3f}")
+    t_start = sim.first(waves["start"], half, True, 1.9e-9)
+    t_stop = sim.first(waves["stop"], half, True, t_start + interval - 0.1e-9)
+    print(f"interval_ps = {measured_interval * 1e12:.3f}")
+    print(f"done_after_stop_ns = {(done - t_stop) * 1e9:.3f}")
     for name in ("c1a", "c1b", "c2a", "c2b", "hit", "ovf", "done"):
         print(f"{name} = {getattr(raw, name)}")
     print(f"p1 = {phase(raw.p1)}")
     print(f"p2 = {phase(raw.p2)}")
-    code, err = assemble(raw, NOMINAL)
+    code, err = assemble(raw, cal.trim)
     print(f"code = {code}")
     print(f"err = {int(err)}")
+
+    # The code counts LSBs from VCO1's phase-0 edge of count 1 to PD1's sampling instant,
+    # so the interval is that count plus the delay from START to that edge less the one
+    # from STOP to the sample. VCO1's first period runs about two steps long, so the edge
+    # is placed eight steps before the second phase-0 edge.
+    rising = sim.crossings(waves["xdut.ph0"], half, True, t_start, done)
+    if len(rising) < 2:
+        raise sim.SimError("VCO1 gave fewer than two phase-0 edges before it froze, too few to place the code")
+    first = rising[1] - 8 * cal.tphi
+    sample = sim.first(waves["xdut.pdclk1"], half, True, t_stop) + sum(flips) / len(flips)
+    origin = (first - t_start) - (sample - t_stop)
+    print(f"code_low_ps = {(code * cal.lsb + origin) * 1e12:.1f}")
+    print(f"code_high_ps = {((code + 1) * cal.lsb + origin) * 1e12:.1f}")
 
 
 def main(argv=None):
@@ -714,6 +935,11 @@ def arming_points(intervals, skew, name, aperture):
     return sorted(points)
 
 
+STAGES = 12  # detecting stages of each chain
+BACKSTOP = STAGES + 2  # the slow stage that times the last grant and forces STOP2
+PROBE_DELAYS = (0.6e-9, 0.8e-9)  # INF after INS in the setup run: the first crosses over at stage 1
+PROBE_HIGH = 5e-9
+PROBE_PERIOD = 7e-9  # 5 ns high, then CLR and its recovery
 REPLICA_STEPS = 5.5  # m - 1.5 phase steps, with the edge armed m = 7 steps after the reading
 CLR_WIDTH = 1.5e-9  # the amplifier's HOLD needs 1.5 ns at ss_cold
 CLR_RECOVERY = 1.0e-9  # the control's reset ends 0.5 ns after CLR falls at tt, and START must follow it
@@ -727,7 +953,7 @@ WINDOWS = {"fine": (0.5, 1.5), "wide": (0.4, 3.4)}
 POINTS_PER_CODE = {"fine": 4.5, "wide": 4.5}  # codes come out up to 20 % under ts - tf (fine at tt, wide at ss_cold)
 PD2_DECIDE = 0.4e-9  # PD2's outputs are valid 197 ps after its clock at tt and 312 ps at ss_cold
 VCO2_SETTLE = 0.7e-9  # VCO2 gives its first steady edge about 0.5 ns after RUN
-NOMINAL = Trim(n_min=7, n_max=13, n_th=15, pd_ofs=1)  # the linearity bench's trim at tt
+DONE_READ = 0.1e-9  # the outputs settle about 70 ps before DONE rises
 BENCHES = {"tda": tda, "linearity": linearity, "convert": convert_one, "arming": arming}
 
 if __name__ == "__main__":

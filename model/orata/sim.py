@@ -7,6 +7,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 LEVELS = ["orata_vco", "orata_tda_core", "orata_channel"]
+STEP_CAP = "20p"
 
 
 class SimError(RuntimeError):
@@ -41,10 +42,12 @@ def vdd():
     return float(value)
 
 
-def run(name, body, nodes, stop, step="20p"):
+def run(name, body, nodes, stop, step=STEP_CAP):
     """Run a transient of the deck body and return {node: (times, values)} of the saved nodes."""
     folder = environment()[2]
-    step = os.environ.get("ORATA_TSTEP", step)
+    # ORATA_TSTEP moves the step cap of the runs that sit at it, not the finer aperture runs.
+    if step == STEP_CAP:
+        step = os.environ.get("ORATA_TSTEP", step)
     data = folder / f"{name}.data"
     data.unlink(missing_ok=True)
     saved = " ".join(node if node.startswith("i(") else f"v({node})" for node in nodes)
