@@ -392,7 +392,7 @@ def tda(mode):
         if code is None or stage != k or codes.setdefault(k, code) != code:
             failed.add(k)
     for below, above in zip(chosen, chosen[1:]):
-        if below in codes and above in codes and codes[above] - codes[below] != 1:
+        if below not in failed and above not in failed and codes[above] - codes[below] != 1:
             failed.add(above)
 
     # A failed stair is swept densely from the middle of the stair below it to the middle
@@ -400,12 +400,15 @@ def tda(mode):
     dense = []
     if failed:
         step = (ts - tf) / POINTS_PER_CODE[mode]
-        residues = []
+        spans = []
         for k in sorted(failed):
-            a = sum(bounds[max(k - 1, 1)]) / 2
-            b = sum(bounds[min(k + 1, STAGES)]) / 2
-            residues += [a + i * step for i in range(int((b - a) / step) + 1)]
-        dense = surround.points("tda_dense", sorted(set(residues)))
+            a, b = sum(bounds[max(k - 1, 1)]) / 2, sum(bounds[min(k + 1, STAGES)]) / 2
+            if spans and a <= spans[-1][1]:
+                spans[-1] = (spans[-1][0], b)
+            else:
+                spans.append((a, b))
+        residues = [a + i * step for a, b in spans for i in range(int((b - a) / step) + 1)]
+        dense = surround.points("tda_dense", residues)
     print(f"dense_stairs = {len(failed)}")
 
     # The staircase of every point: a code edge lies midway between the last point of one

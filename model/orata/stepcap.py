@@ -59,14 +59,18 @@ def gain_deck(step, folder):
     return {f"tda_gain.{name}": float(value) for name, value in PRINTED.findall(text)}
 
 
-def bench_figures(step, folder):
-    """Figures of the command benches at tt, each run through signoff at the given step cap."""
+def start(step, folder):
+    """signoff sim of the command benches at tt and the given step cap, one core, not waited for."""
     environment = dict(os.environ, ORATA_TSTEP=step)
-    command = ["signoff", "sim", "signoff/orata.toml", *BENCHES, "--corner", "tt", "--samples", "0", "-j", "2",
+    command = ["signoff", "sim", "signoff/orata.toml", *BENCHES, "--corner", "tt", "--samples", "0", "-j", "1",
                "--out", str(folder)]
-    with open(folder.parent / f"signoff_{step}.log", "w") as stream:
-        done = subprocess.run(command, cwd=ROOT, env=environment, stdout=stream, stderr=subprocess.STDOUT)
-    if done.returncode:
+    stream = open(folder.parent / f"signoff_{step}.log", "w")
+    return subprocess.Popen(command, cwd=ROOT, env=environment, stdout=stream, stderr=subprocess.STDOUT)
+
+
+def bench_figures(step, folder, process):
+    """Figures of the command benches once their run at the given step cap has ended."""
+    if process.wait():
         raise StepError(f"signoff sim failed at {step}; see {folder.parent / f'signoff_{step}.log'}")
     found = {}
     for bench in BENCHES:
@@ -97,10 +101,13 @@ def main(argv=None):
     caps = [STEP_CAP, argv[0]]
     found = []
     try:
-        for cap in caps:
-            folder = ROOT / "build" / "stepcap" / cap
+        # The two caps run side by side, one core each.
+        folders = [ROOT / "build" / "stepcap" / cap for cap in caps]
+        for folder in folders:
             folder.mkdir(parents=True, exist_ok=True)
-            found.append(bench_figures(cap, folder) | gain_deck(cap, folder))
+        runs = [start(cap, folder) for cap, folder in zip(caps, folders)]
+        for cap, folder, process in zip(caps, folders, runs):
+            found.append(bench_figures(cap, folder, process) | gain_deck(cap, folder))
         table = compare(found[0], found[1], rows())
     except (StepError, OSError) as error:
         sys.exit(f"stepcap: {error}")

@@ -1,0 +1,40 @@
+# Calibration of the code
+
+The code assembly needs four constants a die and mode: N_MIN, N_MAX, N_TH and PD_OFS. On silicon they come from a density test. In the benches they come from short block runs at the corner of the run, taken through the model in model/orata/calibrate.py, so that the channel itself runs only the conversions that are judged. No constant found at one corner judges another: linearity, wake and convert each calibrate at their own corner and sample.
+
+## Block runs
+
+Three runs feed the calibration, all at the bench's own corner:
+
+- **Setup run of the amplifier** (tda_setup, about 21 ns of the amplifier deck with VCO1 and PD1). It gives VCO1's phase step Tφ, the slow and fast edge of every stage from one edge pair that never crosses over, and the fine code of two probe pairs at known stages.
+- **Boundary run of PD1** (boundaries, 200 clocks of VCO1 with PD1 and the control's clock path, 10 ps step). The clock's period is a whole number plus the golden share of VCO1's period, so that its edges fall evenly over VCO1's phase. It gives the flip of each of the eight boundaries after PDCLK1 (comparator j on the rising and on the falling edge of phase j) and the instant at which the count enable closes the coarse banks' gates, through the control's nand2_1 and nor2_1.
+- **Two points in the channel's surroundings** (tda_place, the amplifier bench's placement run at both ends of the residue window, about 20 ns of the amplifier deck with VCO1, the control's slices and their buses). Each point gives the stage it fired and its fine code.
+
+The setup run's stage edges are taken from the chains' falling outputs, which the detectors compare, but its two edges never meet, and the channel's stairs lie up to about a stair from them. At tt the detectors fire where the fast edge still trails by about 26 ps, and the channel's codes are about 6 % narrower than the setup run's stairs (16.9 ps in the dense sweep of commit 246d6b1 against about 17.9 ps). The stage edges are therefore shifted so that each placement point lies on the stair of the stage it fired, and the placement points' codes anchor the count.
+
+## Model
+
+The residue r is SYNC − STOPOUT0 at the amplifier's pins less the replica (5.5 Tφ, the copy of the STOP-to-PDCLK1 path and PD1's mean flip). A boundary whose flip lies δ after the mean wraps the residue from 0.5 Tφ + δ up to 1.5 Tφ + δ. The fine count F2 of a residue is the anchor's code plus the number of stage edges between the anchor's stage and the residue, so every stage adds one code, which the amplifier bench checks in its window.
+
+| Constant | Rule |
+|---|---|
+| K = N_MAX − N_MIN | the largest span of fine codes across the eight wraps, F2(1.5 Tφ + δ) − F2(0.5 Tφ + δ) |
+| N_MAX | the largest F2 at the top of the residue window, 1.5 Tφ + δ, over the eight boundaries |
+| N_TH | the F2 of the last detecting stage, the largest count that a residue inside the amplifier's range can give |
+| PD_OFS | round(2 − g/Tφ) modulo 8, with g the time from PD1's mean flip to the close of the banks' gates, so that the phase edge of the bank read lies about four steps from the gate |
+| LSB | Tφ/K, the total code's LSB |
+
+The calibration fails, and so does its bench, when a boundary input is missing or not a finite number, when the stage edges do not rise, when a boundary lies half a phase step from the mean, when the window reaches past the last detecting stage, when the fine count does not change across a wrap, or when the anchors disagree on one code a stage.
+
+## Use in the benches
+
+| Bench | What it takes |
+|---|---|
+| linearity | the trim for every code; its pairs across the eight wraps are 2.5 of this LSB apart; each wrap is placed from VCO1's edges at its own boundary's flip |
+| wake | the trim for both codes; validity is judged in this LSB (the post script takes the model header from the deck it ran, since signoff writes none for a deck's post) |
+| convert | the trim for the code, and this LSB for the interval that the code stands for |
+
+Every conversion of these benches is read at DONE, 0.1 ns after it rises, and fails when DONE has not come by its bound: READ_STEPS phase steps after STOP in linearity, 10 ns in convert, and the read time of the deck in wake.
+
+## Figures at tt
+
