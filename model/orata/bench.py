@@ -377,7 +377,7 @@ def tda(mode):
     # Points on the predicted stairs that meet the window, two a stair (one in a mismatch
     # sample and in wide mode)
     sample = bool(os.environ.get("SIGNOFF_SEED"))
-    fractions = [0.5] if mode == "wide" or sample else [1 / 3, 2 / 3]
+    fractions = [0.5] if mode == "wide" or sample else [1 / 6, 5 / 6]
     surround = Surroundings(mode, found)
     edges, placed = surround.placement(low * tphi, high_end * tphi)
     bounds = stair_bounds(edges)
@@ -412,7 +412,7 @@ def tda(mode):
     print(f"dense_stairs = {len(failed)}")
 
     # The staircase of every point: a code edge lies midway between the last point of one
-    # code and the first of the next, within a third of a stair where two points a stair
+    # code and the first of the next, within a sixth of a predicted stair where the points
     # confirmed it.
     staircase = sorted((r, code) for r, code, *_ in placed + points + dense if code is not None)
     residues_all = [r for r, _ in staircase]

@@ -56,7 +56,9 @@ The sign-off command `signoff` (installed on the machine) is a tool this project
 
 | What | Command |
 |---|---|
-| Convert one interval at the typical corner, print the raw outputs and the code | `make convert INTERVAL=2.5n` |
+| Convert one interval at one corner with that corner's calibration, print the raw outputs, the code and the interval it stands for | `make convert INTERVAL=2.5n CORNER=ss_cold` |
+| Simulated transistor-ns of each job of the last sign-off, against the budget of 12 M | `make cpu` |
+| Every figure of tda_fine, tda_gain and linearity at tt at the 20 ps step cap and at a looser one | `make stepcap STEP=30p` |
 | Unit tests, `signoff run` on every configuration, then the pending list | `make test` |
 | Draw the amplifier core's cells into build/layout | `make layout` |
 | Stage delay of the drawn chain against its schematic at tt | `make layout-delay` |
@@ -64,7 +66,7 @@ The sign-off command `signoff` (installed on the machine) is a tool this project
 
 RANGE selects fine (low) or wide (high) mode and is a static setting: hold it for the whole shot. Switched 6.5 ns before an edge pair into the amplifier, its mirror had not settled and the slow stage came 18 % late in wide mode (Design failures, Simulation).
 
-`make convert` runs the whole channel in ngspice through `signoff sim` and prints the measured interval, the raw outputs and the assembled code with the nominal trim. `make review` runs the arming bench at the three corners, and `make supply` the fine amplifier bench at ss_cold with 1.9 V and ff_hot with 1.7 V (doc/supply.md); both are too long for CI. bench/crossings/passives.toml runs the gain and wake decks with the resistors and capacitors crossed against the process, by hand (doc/crossings.md).
+`make convert` calibrates the code at its corner from block runs (doc/calibration.md), runs the whole channel in ngspice through `signoff sim`, reads the outputs at DONE and prints the measured interval, the raw outputs, the assembled code and the interval that the code stands for. `make cpu` reads the decks and logs that a sign-off left under build/signoff (or SIGNOFF_OUT) and fails when their sum exceeds 12 M transistor-ns; `.ci/run` runs it after the sign-off. `make review` runs the arming bench at the three corners, and `make supply` the fine amplifier bench at ss_cold with 1.9 V and ff_hot with 1.7 V (doc/supply.md); both are too long for CI. bench/crossings/passives.toml runs the gain and wake decks with the resistors and capacitors crossed against the process, by hand (doc/crossings.md).
 
 ## Layout of the repository
 
@@ -73,7 +75,7 @@ RANGE selects fine (low) or wide (high) mode and is a static setting: hold it fo
 | cir/ | one SPICE subcircuit a block: orata_bias, orata_dcell (with orata_probe), orata_vco, orata_pd, orata_tda_core, orata_ctrl, orata_channel |
 | char/ | gm/ID and delay extraction decks behind the device sizes |
 | layout/ | the gdstk script that draws the amplifier core's cells (doc/layout.md) |
-| model/orata/ | code assembly, bench drivers and measurements (the behavioural model is not written yet) |
+| model/orata/ | code assembly, the calibration of its trim, bench drivers, measurements and the sign-off's CPU count (the behavioural model is not written yet) |
 | bench/ | plain ngspice decks run by signoff (tda_gain, jitter, wake, energy, leak), channel_loads.sp, the channel with a gate on each output that the wake, energy and leak decks include, and wake_post.py, which assembles the wake bench's two codes from the waves its deck writes |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | design review and design failures |
