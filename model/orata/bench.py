@@ -411,10 +411,18 @@ def tda(mode):
         dense = surround.points("tda_dense", residues)
     print(f"dense_stairs = {len(failed)}")
 
-    # The staircase of every point: a code edge lies midway between the last point of one
-    # code and the first of the next, within a sixth of a predicted stair where the points
-    # confirmed it.
-    staircase = sorted((r, code) for r, code, *_ in placed + points + dense if code is not None)
+    # The staircase of every point: with two points a stair, a code edge lies midway between
+    # the last point of one code and the first of the next, within a sixth of a predicted
+    # stair where the points confirmed it.
+    staircase = [(r, code) for r, code, *_ in placed + points + dense if code is not None]
+    # With one point a stair, the points can't place an edge, so a confirmed edge between two
+    # stairs is taken from the shifted prediction.
+    if len(fractions) == 1:
+        for below, above in zip(chosen, chosen[1:]):
+            if below not in failed and above not in failed:
+                edge = bounds[above][0]
+                staircase += [(edge - EDGE_SPLIT, codes[below]), (edge + EDGE_SPLIT, codes[above])]
+    staircase.sort()
     residues_all = [r for r, _ in staircase]
     codes_all = [code for _, code in staircase]
 
@@ -943,6 +951,7 @@ BACKSTOP = STAGES + 2  # the slow stage that times the last grant and forces STO
 PROBE_DELAYS = (0.6e-9, 0.8e-9)  # INF after INS in the setup run: the first crosses over at stage 1
 PROBE_HIGH = 5e-9
 PROBE_PERIOD = 7e-9  # 5 ns high, then CLR and its recovery
+EDGE_SPLIT = 0.05e-12  # the two sides of a predicted code edge in the staircase
 REPLICA_STEPS = 5.5  # m - 1.5 phase steps, with the edge armed m = 7 steps after the reading
 CLR_WIDTH = 1.5e-9  # the amplifier's HOLD needs 1.5 ns at ss_cold
 CLR_RECOVERY = 1.0e-9  # the control's reset ends 0.5 ns after CLR falls at tt, and START must follow it
