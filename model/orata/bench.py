@@ -710,12 +710,11 @@ def calibration(mode="fine"):
     # The stairs moved onto the channel's by two points at the residue window's ends
     edges, placed = Surroundings(mode, found).placement(0.5 * found.tphi, 1.5 * found.tphi)
     found.anchors += [(stage, code) for _, code, stage, _ in placed if stage is not None and code is not None]
-    # The anchor nearest the middle of the channel's residues, where the stairs are even
-    middle = sum(1 for edge in edges if edge < found.tphi) + 1
-    stage, code = min(found.anchors, key=lambda anchor: abs(anchor[0] - middle))
-    if any(c - code != k - stage for k, c in found.anchors):
-        raise measure.MeasureError(f"the fine count does not rise by one a stage between the anchors {found.anchors}")
-    result = calibrate.calibrate(found.tphi, [flip - aperture for flip in flips], edges, stage, code, gate - aperture)
+    anchors = sorted(set(found.anchors))
+    for (k0, c0), (k1, c1) in zip(anchors, anchors[1:]):
+        if c1 - c0 != k1 - k0:
+            print(f"note: the fine count rises by {c1 - c0} from stage {k0} to stage {k1}")
+    result = calibrate.calibrate(found.tphi, [flip - aperture for flip in flips], edges, anchors, gate - aperture)
     print(f"cal_tphi_ps = {found.tphi * 1e12:.3f}")
     print(f"cal_aperture_ps = {aperture * 1e12:.3f}")
     print("cal_boundaries_ps " + " ".join(f"{(flip - aperture) * 1e12:.1f}" for flip in flips))

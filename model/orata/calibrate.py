@@ -19,15 +19,18 @@ class Calibration:
     stair: float  # mean stair width over the residue window
 
 
-def fine_count(residue, edges, stage, code):
+def fine_count(residue, edges, anchors):
     """VCO2 count that a residue gives on the amplifier's staircase.
 
-    edges[i] is the residue at which the crossover moves from stage i + 1 to stage i + 2;
-    the given stage reads the given code, and each later stage one more.
+    edges[i] is the residue at which the crossover moves from stage i + 1 to stage i + 2.
+    anchors are (stage, code) pairs that were measured; a stage reads the code of the
+    nearest anchor plus one for each stage beyond it, so a code that VCO2 skips between two
+    anchors is placed midway between them.
     """
     crossed = 1 + bisect_right(edges, residue)
     if crossed > len(edges):
         raise MeasureError(f"a residue of {residue * 1e12:.1f} ps lies beyond the last detecting stage")
+    stage, code = min(anchors, key=lambda anchor: (abs(anchor[0] - crossed), anchor[0]))
     return code + crossed - stage
 
 
@@ -41,7 +44,7 @@ def bank_offset(gate, tphi):
     return round(2 - gate / tphi) % 8
 
 
-def calibrate(tphi, wraps, edges, stage, code, gate):
+def calibrate(tphi, wraps, edges, anchors, gate):
     """Calibration from PD1's eight boundaries and the amplifier's stairs, all in the residue frame.
 
     wraps: the offset of each PD1 boundary from the sampling instant that the residue frame
@@ -59,14 +62,14 @@ def calibrate(tphi, wraps, edges, stage, code, gate):
         raise MeasureError("the stage edges must be three or more rising residues")
     if any(abs(offset) >= 0.5 * tphi for offset in wraps):
         raise MeasureError("a PD1 boundary lies half a phase step or more from the sampling instant")
-    if not 1 <= stage <= len(edges):
-        raise MeasureError(f"stage {stage} is not a detecting stage (1 to {len(edges)})")
+    if not anchors or any(not 1 <= stage <= len(edges) for stage, _ in anchors):
+        raise MeasureError(f"the anchors {anchors} are not all on detecting stages (1 to {len(edges)})")
 
     # Span of fine codes across each wrap
     tops, spans = [], []
     for offset in wraps:
-        bottom = fine_count(0.5 * tphi + offset, edges, stage, code)
-        top = fine_count(1.5 * tphi + offset, edges, stage, code)
+        bottom = fine_count(0.5 * tphi + offset, edges, anchors)
+        top = fine_count(1.5 * tphi + offset, edges, anchors)
         if top - bottom < 1:
             raise MeasureError(f"the fine count does not change across the wrap at {offset * 1e12:.1f} ps")
         tops.append(top)
@@ -74,7 +77,8 @@ def calibrate(tphi, wraps, edges, stage, code, gate):
     gain = max(spans)
 
     n_max = max(tops)
-    n_th = code + len(edges) - stage
+    last = max(anchors)
+    n_th = last[1] + len(edges) - last[0]
     low, high = 0.5 * tphi + min(wraps), 1.5 * tphi + max(wraps)
     inside = [edge for edge in edges if low <= edge < high]
     stair = (inside[-1] - inside[0]) / (len(inside) - 1) if len(inside) >= 2 else high - low

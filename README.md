@@ -46,7 +46,7 @@ All figures are from the transistor schematics (only the amplifier chain's leaf 
 | Drawn delay cell, slice, chain and line-diode array: DRC and LVS | clean | | | | orata_tda_core | CI 6cb03cb | met |
 | Stage delay of the drawn chain, extracted, against the schematic | | 185.9 ps, 137.6 ps | | | layout-delay | `make layout-delay` on 8cb3f04 | open: chain currents not yet set on the extracted cells |
 
-The amplifier bench runs the amplifier as the channel holds it: VCO1 is started for each point and frozen by its own SYNC, SYNC and STOPOUT0 come through slices of the control and their buses, PD1 samples VCO1 at STOP, and the residue is SYNC - STOPOUT0 less 5.5 phase steps, the copy of the STOP-to-PDCLK1 path and PD1's aperture, measured at that corner on a vernier of VCO1 and PD1 clocked through the control's own cells. Each point is read after the slow chain's backstop plus 0.8 ns. Two points at the window's ends are run first, and the sweep is placed with the offset they measure between the planned and the actual residues (-1.4, -28.0 and 13.6 ps at tt, ss_cold and ff_hot). PD1's arm enable waits for all four comparators, and the edge armed is seven phase steps after the reading; at ss_cold, within 8 ps before a PD1 boundary, PD1 decides so slowly that a SYNC comes a phase step late, and one of linearity's judged intervals at ss_cold, 16 ps before a boundary, reads one phase step too many in the same way.
+The amplifier bench runs the amplifier as the channel holds it: VCO1 is started for each point and frozen by its own SYNC, SYNC and STOPOUT0 come through slices of the control and their buses, PD1 samples VCO1 at STOP, and the residue is SYNC - STOPOUT0 less 5.5 phase steps, the copy of the STOP-to-PDCLK1 path and PD1's aperture, measured at that corner on a vernier of VCO1 and PD1 clocked through the control's own cells. Each point is read after the slow chain's backstop plus 0.8 ns. Two points at the window's ends are run first, and the later points are placed with the offset they measure between the planned and the actual residues (-1.4, -28.0 and 13.6 ps at tt, ss_cold and ff_hot). The stairs are predicted from the stage edges of the setup run, shifted so that the two points lie on the stairs of the stages they fired, and the bench places two points on each stair of the window (one in a mismatch sample and in wide mode). Each point must fire its stair's stage and each stair must read one code more than the one below; a stair that fails is swept densely, and the bench prints how many did (dense_stairs). PD1's arm enable waits for all four comparators, and the edge armed is seven phase steps after the reading; at ss_cold, within 8 ps before a PD1 boundary, PD1 decides so slowly that a SYNC comes a phase step late, and one of linearity's judged intervals at ss_cold, 16 ps before a boundary, reads one phase step too many in the same way.
 
 The banks have ten bits, 644 ns of full scale at ff_hot. The clean-clone `.ci/run` of commit 6cb03cb took 5,730 s of wall time on 8 cores, 5,457 s of it in the sign-off's rows and 260 s in the planted circuit fault, against an aim of 30 minutes. Its verdicts were SIGNOFF OPEN for both configurations, orata and orata_tda_core: every row that failed stands in `signoff/pending`.
 
