@@ -414,10 +414,12 @@ def tda(mode):
     # The staircase of every point: with two points a stair, a code edge lies midway between
     # the last point of one code and the first of the next, within a sixth of a predicted
     # stair where the points confirmed it.
-    staircase = [(r, code) for r, code, *_ in placed + points + dense if code is not None]
-    # With one point a stair, the points can't place an edge, so a confirmed edge between two
-    # stairs is taken from the shifted prediction.
-    if len(fractions) == 1:
+    staircase = [(r, code) for r, code, *_ in dense if code is not None]
+    if len(fractions) > 1:
+        staircase += [(r, code) for r, code, *_ in placed + points if code is not None]
+    else:
+        # With one point a stair, the points can't place an edge, so a confirmed edge
+        # between two stairs is taken from the shifted prediction.
         for below, above in zip(chosen, chosen[1:]):
             if below not in failed and above not in failed:
                 edge = bounds[above][0]
@@ -430,9 +432,8 @@ def tda(mode):
     inside = [(r, stage) for r, _, stage, _ in points + dense if 0.5 * tphi <= r < 1.5 * tphi]
     if not inside or any(stage is None for _, stage in inside):
         raise sim.SimError("a residue inside 0.5 to 1.5 phase steps crossed over at no detecting stage")
-    used = [k for k in chosen if bounds[k][1] > 0.5 * tphi and bounds[k][0] < 1.5 * tphi]
-    print(f"first_stage = {min(used)}")
-    print(f"last_stage = {max(used)}")
+    print(f"first_stage = {min(stage for _, stage in inside)}")
+    print(f"last_stage = {max(stage for _, stage in inside)}")
     # The amplifier's own gain from its stage delays
     print(f"g = {ts / (ts - tf):.4f}")
     floor = measure.width_floor(residues_all, codes_all, low * tphi, high_end * tphi)
