@@ -377,7 +377,7 @@ def tda(mode):
     # Points on the predicted stairs that meet the window, two a stair (one in a mismatch
     # sample and in wide mode)
     sample = bool(os.environ.get("SIGNOFF_SEED"))
-    fractions = [0.5] if mode == "wide" or sample else [1 / 6, 5 / 6]
+    fractions = [0.5] if mode == "wide" or sample else [1 / 3, 2 / 3]
     surround = Surroundings(mode, found)
     edges, placed = surround.placement(low * tphi, high_end * tphi)
     bounds = stair_bounds(edges)
@@ -412,8 +412,9 @@ def tda(mode):
     print(f"dense_stairs = {len(failed)}")
 
     # The staircase of every point: with two points a stair, a code edge lies midway between
-    # the last point of one code and the first of the next, within a sixth of a predicted
-    # stair where the points confirmed it.
+    # the last point of one code and the first of the next, within a third of a predicted
+    # stair where the points confirmed it. Points a sixth from the predicted edges failed
+    # on most stairs at tt, where the predicted stairs are about 6 % too wide.
     staircase = [(r, code) for r, code, *_ in dense if code is not None]
     if len(fractions) > 1:
         staircase += [(r, code) for r, code, *_ in placed + points if code is not None]
