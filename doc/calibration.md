@@ -38,3 +38,19 @@ Every conversion of these benches is read at DONE, 0.1 ns after it rises, and fa
 
 ## Figures at tt
 
+From `make convert CORNER=tt` on commit 0afb8e2 (schematic):
+
+| Figure | Value |
+|---|---|
+| Tφ | 102.40 ps |
+| PD1's eight boundaries from their mean flip (-4.2 ps after PDCLK1) | -0.1, -0.4, 3.3, 1.5, 2.0, -2.1, -2.1, -2.0 ps |
+| Close of the banks' gates from the mean flip | -0.3 ps |
+| Anchors (stage:code) | 1:5, 3:7, 4:8, 7:11 |
+| Spans across the eight wraps | 6 at each |
+| N_MIN, N_MAX, N_TH, PD_OFS | 6, 12, 16, 2 |
+| LSB (Tφ/K) | 17.07 ps |
+
+The conversion of 2,566.8 ps (at the pins) read code 101, which stands for 2,528.0 to 2,545.1 ps, so the interval printed lies about 1.3 LSB low. N_MAX sets that origin and moves by one code with the stairs' shift: an earlier version of the calibration, which shifted the stairs by their own stage edges, gave N_MAX = 14 and an interval of 2,562 to 2,579 ps for the same conversion.
+
+The linearity bench at tt with that earlier version (trim 7, 13, 16, 2) gave err_lsb 0.391, min_step_lsb 2, lsb_fit_ps 17.43 and span_mean 5.59, the figures of the clean-clone CI of commit 6cb03cb with the trim found from the judged conversions (0.39, 2, 17.4 and 5.52), in 1,840 CPU-seconds.
+

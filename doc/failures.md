@@ -51,7 +51,7 @@ Each entry is a failure met while designing, its cause and the fix. Figures are 
 - **EN-low current read 7 % high from meas integ.** Taken over to a plain deck, the leak bench's mean supply current from 100 ns to 1 us came out 0.0792 uA at tt with `meas integ`, against 0.0738 uA from the trapezoid of the same run's samples. The channel's supply current alternates by about 11 uA from one 1 ns time step to the next, the ringing of the trapezoidal integration, around a mean under 0.1 uA, so the partial step at 100 ns alone moves the mean by several percent, and `meas integ` takes that step otherwise. Fix: the deck takes the trapezoid of the samples with the current at 100 ns interpolated between its neighbours, as the earlier Python bench did. Open: where 100 ns falls within a time step still moves the figure by about 3 %.
 - **First VCO1 period not measured at ss_cold.** The wake deck took the steady period from the third and fifth rising edges of phase 1 within 6 ns of START, but at ss_cold, with a period of about 1.13 ns, only four come in that time, so the measure of the fifth failed and the whole run with it. Fix: where the fifth edge comes after 6 ns, the steady period is taken from the second and fourth edges, as the Python bench did.
 
-- **Stairs predicted from the setup run missed the channel's stairs.** The amplifier bench's setup run times every stage from one edge pair whose edges never meet. Points placed on its stage edges at tt fired the stage below at the low end of the window: the channel's stair of stage 3 ends at about 82 ps of residue where the setup run's edges end it near 50 ps, and its codes are 16.9 ps wide (dense sweep of commit 246d6b1) against about 17.9 ps between the setup run's edges. In the surrounded points of this revision, each detector fires once the fast edge trails its slow edge by less than about 26 ps at the chains' falling outputs (stages 3 to 7, tt), so a point's own stage edges can't place its stair either. Fix: the stage edges are shifted so that each of the two placement points lies on the stair of the stage it fired, the points of every stair are checked for their stage and code, and the code edges are taken midway between the points of neighbouring stairs, or from a dense sweep where a stair fails.
+- **Stairs predicted from the setup run missed the channel's stairs.** The amplifier bench's setup run times every stage from one edge pair whose edges never meet. Points placed on its stage edges at tt fired the stage below at the low end of the window: the channel's stair of stage 3 ends at about 82 ps of residue where the setup run's edges end it near 50 ps, and its codes are 16.9 ps wide (dense sweep of commit 246d6b1) against about 17.9 ps between the setup run's edges. In the surrounded points of this revision, each detector fires once the fast edge trails its slow edge by less than about 26 ps at the chains' falling outputs (stages 3 to 7, tt), so a point's own stage edges can't place its stair either. Fix: the stage edges are shifted so that each of the two placement points lies on the stair of the stage it fired, the points of every stair are checked for their stage and code, and the code edges are taken midway between the points of neighbouring stairs, or from a dense sweep where a stair fails. Open: with points at a third and two thirds of each predicted stair, the edges follow the prediction within a third of a stair, and points a sixth from the predicted edges failed on most stairs at tt. In wide mode, with one point a stair, the predicted stairs are 141.9, 18.7 and 88.6 ps at tt against 118.5, 67.0 and 79.9 ps in the dense sweep of commit 246d6b1, because the setup run does not place the uneven first stages, so the wide LSB of 83.0 ps (against 88.5 ps) is not yet a measurement. The prediction needs edges that meet at each stage, as in the channel.
 
 ## Simulation
 

@@ -6,3 +6,5 @@ The margin of a figure is its distance from the nearest limit of the rows at tt 
 
 ## Results
 
+The comparison has not been run yet: the two caps take about 45 minutes of two cores (tda_fine and linearity at tt one after the other, each cap on its own core), and the cap stays at 20 ps until it is. An earlier run of the setup alone moved the amplifier's range by 5 % at a 40 ps cap (Design failures, Simulation), so 30 ps is the first cap to try.
+
