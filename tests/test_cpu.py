@@ -11,16 +11,16 @@ CASE = Path(__file__).resolve().parent / "cases" / "cpu"
 def test_known_answer():
     # quad holds two pairs of two transistors; the second pair definition is ignored as
     # ngspice ignores it; the resistor and capacitor count nothing.
-    transistors, ns = cpu.deck_cost(CASE / "bench" / "tt" / "run.sp")
+    transistors, ns = cpu.deck_cost(CASE / "spec" / "bench" / "tt" / "run.sp")
     assert transistors == 4 + 2 + 1
     assert ns == pytest.approx(12.5)
-    assert cpu.job_cost(CASE / "bench" / "tt") == [("run.sp", 7, pytest.approx(12.5))]
+    assert cpu.job_cost(CASE / "spec" / "bench" / "tt") == [("run.sp", 7, pytest.approx(12.5))]
 
 
 def test_total_printed(capsys):
     cpu.main([str(CASE)])
     out = capsys.readouterr().out
-    assert "bench/tt: 0.000 M transistor.ns" in out
+    assert "spec/bench/tt: 0.000 M transistor.ns" in out
     assert "total = 0.000 M" in out
 
 
@@ -32,7 +32,7 @@ def test_time_units(unit, factor):
 @pytest.mark.parametrize("damage", ["log", "tran", "cell", "missing"])
 def test_garbled_job_fails(tmp_path, damage):
     job = tmp_path / "bench" / "tt"
-    shutil.copytree(CASE / "bench" / "tt", job)
+    shutil.copytree(CASE / "spec" / "bench" / "tt", job)
     if damage == "log":
         (job / "run.log").write_text("Circuit: run at tt\nError: no such vector\n")
     elif damage == "tran":
@@ -57,3 +57,12 @@ def test_over_budget_fails(monkeypatch):
     monkeypatch.setattr(cpu, "BUDGET", 50)
     with pytest.raises(SystemExit):
         cpu.main([str(CASE)])
+
+
+def test_a_deck_without_a_transient_counts_nothing(tmp_path):
+    job = tmp_path / "spec" / "jitter" / "tt"
+    shutil.copytree(CASE / "spec" / "bench" / "tt", job)
+    deck = job / "run.sp"
+    deck.write_text(deck.read_text().replace("tran 20p 10n\ntran 10p 2.5n", "noise v(out) vin dec 10 1k 10g"))
+    (job / "run.log").write_text("Circuit: run at tt\n")
+    assert cpu.job_cost(job) == [("run.sp", 7, 0)]

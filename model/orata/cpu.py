@@ -81,8 +81,6 @@ def deck_cost(path):
             current = None
         elif words[0][0] in "xm":
             (cells[current] if current else top).append(words)
-    if not stops:
-        raise CpuError(f"{path} runs no transient")
 
     counted = {}
 
@@ -113,16 +111,19 @@ def job_cost(folder):
         log = deck.with_suffix(".log")
         if not log.exists():
             continue
-        if FINISHED not in log.read_text(errors="replace"):
-            raise CpuError(f"{log} shows no finished transient")
         transistors, ns = deck_cost(deck)
+        if ns and FINISHED not in log.read_text(errors="replace"):
+            raise CpuError(f"{log} shows no finished transient")
         found.append((deck.name, transistors, ns))
     return found
 
 
 def jobs(root):
-    """Job folders under a sign-off's output: every folder holding a deck with its log."""
-    folders = sorted({deck.parent for deck in Path(root).rglob("*.sp") if deck.with_suffix(".log").exists()})
+    """Job folders of the benches under a sign-off's output (spec/BENCH/POINT), each holding a deck with its log.
+
+    A deck without a transient (.noise, .op) counts no ns.
+    """
+    folders = sorted({deck.parent for deck in Path(root).rglob("spec/*/*/*.sp") if deck.with_suffix(".log").exists()})
     if not folders:
         raise CpuError(f"no run under {root}")
     return folders
