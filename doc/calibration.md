@@ -54,3 +54,5 @@ The conversion of 2,566.8 ps (at the pins) read code 101, which stands for 2,528
 
 The linearity bench at tt with that earlier version (trim 7, 13, 16, 2) gave err_lsb 0.391, min_step_lsb 2, lsb_fit_ps 17.43 and span_mean 5.59, the figures of the clean-clone CI of commit 6cb03cb with the trim found from the judged conversions (0.39, 2, 17.4 and 5.52), in 1,840 CPU-seconds.
 
+`make convert CORNER=ff_hot` on commit 0afb8e2 read code 172 for 2,553.8 ps, which stands for 2,530.6 to 2,541.8 ps with the calibration there (Tφ 78.64 ps, N_MIN 7, N_MAX 14, N_TH 17, PD_OFS 2, LSB 11.24 ps). Its anchors put one code more between stages 4 and 9 than one a stage, which raises two of the spans to 7, while the linearity bench of the clean-clone CI of commit 6cb03cb found a gain of 5 there (LSB 15.9 ps). No linearity run at ff_hot has judged this calibration yet. `make convert CORNER=ss_cold` ran on the earlier version (N_MIN 8, N_MAX 15, N_TH 16, PD_OFS 2, LSB 19.78 ps) and read code 72 for 2,597.3 ps, which stands for 2,594.6 to 2,614.4 ps.
+
