@@ -52,7 +52,7 @@ def gain_deck(step, folder):
     deck.write_text(f"{lines[0]}, step cap {step}\n.include {header}\n{cells}\n{body}\n")
     log = deck.with_suffix(".log")
     with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+        done = subprocess.run(["ngspice", "-b", str(deck.resolve())], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
     if done.returncode or re.search(r"(?mi)^error", text):
         raise StepError(f"ngspice failed on {deck}; see {log}")

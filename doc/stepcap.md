@@ -6,5 +6,15 @@ The margin of a figure is its distance from the nearest limit of the rows at tt 
 
 ## Results
 
-The comparison has not been run yet: the two caps take about 45 minutes of two cores (tda_fine and linearity at tt one after the other, each cap on its own core), and the cap stays at 20 ps until it is. An earlier run of the setup alone moved the amplifier's range by 5 % at a 40 ps cap (Design failures, Simulation), so 30 ps is the first cap to try.
+The whole target has not been run yet: the two caps take about 45 minutes of two cores. Its parts for tda_fine and tda_gain were run by hand at tt on commit 0afb8e2 (schematic): tda_fine through `signoff sim` with ORATA_TSTEP=30p against the run at 20 ps, and the gain deck through `stepcap.gain_deck` at both caps. Linearity was not run at 30 ps.
 
+| Figure | 20 ps | 30 ps | Move | Margin | Within a tenth |
+|---|---|---|---|---|---|
+| tda_fine.lsb_ps | 17.72 | 16.48 | -1.24 | 7.72 | no |
+| tda_fine.range_steps | 1.997 | 1.994 | -0.002 | 0.497 | yes |
+| tda_fine.alpha | 0.9982 | 0.9989 | +0.0007 | 0.018 | yes |
+| tda_fine.missing_codes | 0 | 0 | 0 | 0 | yes |
+| tda_gain.g_fine | 7.977 | 7.875 | -0.101 | 0.377 | no |
+| tda_gain.g_wide | 2.005 | 2.013 | +0.008 | 0.095 | yes |
+
+The fine LSB and the fine gain move by about three times a tenth of their margin, so the cap stays at 20 ps. The 30 ps run of tda_fine took 625 CPU-seconds against 972 at 20 ps.
