@@ -56,3 +56,5 @@ The linearity bench at tt with that earlier version (trim 7, 13, 16, 2) gave err
 
 `make convert CORNER=ff_hot` on commit 0afb8e2 read code 172 for 2,553.8 ps, which stands for 2,530.6 to 2,541.8 ps with the calibration there (Tφ 78.64 ps, N_MIN 7, N_MAX 14, N_TH 17, PD_OFS 2, LSB 11.24 ps). Its anchors put one code more between stages 4 and 9 than one a stage, which raises two of the spans to 7, while the linearity bench of the clean-clone CI of commit 6cb03cb found a gain of 5 there (LSB 15.9 ps). No linearity run at ff_hot has judged this calibration yet. `make convert CORNER=ss_cold` ran on the earlier version (N_MIN 8, N_MAX 15, N_TH 16, PD_OFS 2, LSB 19.78 ps) and read code 72 for 2,597.3 ps, which stands for 2,594.6 to 2,614.4 ps.
 
+The linearity bench at tt on commit 0afb8e2, with the trim 6, 12, 16, 2 of its own calibration, gave err_lsb 0.391, min_step_lsb 2, lsb_fit_ps 17.43, span_mean 5.59 and no flagged conversion, in 1,287 CPU-seconds. No linearity or wake run at ss_cold or ff_hot has been made with the calibration.
+
