@@ -15,7 +15,7 @@ ORATA single-shot jitter, an estimate from .noise of one delay cell and of the b
 vdd vdd 0 {vdd}
 vhigh high 0 {vdd}
 xen high 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
-xbias vdd 0 en nb orata_bias
+xbias vdd 0 en nb ready orata_bias
 xtda vdd 0 nb 0 0 0 start2 stop2 end 0 nbs nbv orata_tda_core
 
 * GATE COPIES

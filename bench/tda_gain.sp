@@ -19,7 +19,7 @@ ORATA amplifier gain from its stage delays, fine and wide mode
 .subckt orata_gain_fixture vdd range0 ins0 inf0 clr0 run0
 vhigh high 0 {vdd}
 xen high 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
-xbias vdd 0 en nb orata_bias
+xbias vdd 0 en nb ready orata_bias
 xrange range0 0 0 vdd vdd range sky130_fd_sc_hd__buf_2
 xins ins0 0 0 vdd vdd ins sky130_fd_sc_hd__buf_2
 xinf inf0 0 0 vdd vdd inf sky130_fd_sc_hd__buf_2
@@ -61,14 +61,14 @@ xla4 ph4 0 0 0 vdd vdd la4 sky130_fd_sc_hd__and2_1
 xla5 ph5 0 0 0 vdd vdd la5 sky130_fd_sc_hd__and2_1
 xla6 ph6 0 0 0 vdd vdd la6 sky130_fd_sc_hd__and2_1
 xla7 ph7 0 0 0 vdd vdd la7 sky130_fd_sc_hd__and2_1
-xlb0 ph0 0 0 0 0 vdd vdd lb0 sky130_fd_sc_hd__and3_1
-xlb1 ph1 0 0 0 0 vdd vdd lb1 sky130_fd_sc_hd__and3_1
-xlb2 ph2 0 0 0 0 vdd vdd lb2 sky130_fd_sc_hd__and3_1
-xlb3 ph3 0 0 0 0 vdd vdd lb3 sky130_fd_sc_hd__and3_1
-xlb4 ph4 0 0 0 0 vdd vdd lb4 sky130_fd_sc_hd__and3_1
-xlb5 ph5 0 0 0 0 vdd vdd lb5 sky130_fd_sc_hd__and3_1
-xlb6 ph6 0 0 0 0 vdd vdd lb6 sky130_fd_sc_hd__and3_1
-xlb7 ph7 0 0 0 0 vdd vdd lb7 sky130_fd_sc_hd__and3_1
+xlb0 ph0 0 0 0 vdd vdd lb0 sky130_fd_sc_hd__and2_1
+xlb1 ph1 0 0 0 vdd vdd lb1 sky130_fd_sc_hd__and2_1
+xlb2 ph2 0 0 0 vdd vdd lb2 sky130_fd_sc_hd__and2_1
+xlb3 ph3 0 0 0 vdd vdd lb3 sky130_fd_sc_hd__and2_1
+xlb4 ph4 0 0 0 vdd vdd lb4 sky130_fd_sc_hd__and2_1
+xlb5 ph5 0 0 0 vdd vdd lb5 sky130_fd_sc_hd__and2_1
+xlb6 ph6 0 0 0 vdd vdd lb6 sky130_fd_sc_hd__and2_1
+xlb7 ph7 0 0 0 vdd vdd lb7 sky130_fd_sc_hd__and2_1
 cw10 ph0 0 4f
 cw11 ph1 0 4f
 cw12 ph2 0 4f

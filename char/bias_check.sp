@@ -17,13 +17,13 @@ xbuf_ramp vdd_ramp 0 0 vdd_ramp vdd_ramp en_ramp sky130_fd_sc_hd__buf_2
 
 * REFERENCE UNDER TEST
 * The load is 40 consumer units with drains at their supply and 100 fF of wire.
-xbias vdd_bias 0 en nb orata_bias
+xbias vdd_bias 0 en nb ready orata_bias
 xload vdd_cells nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=40
 xwire nb 0 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 
 * RAMPED COPY
 * This copy starts from zero with EN already high and its supply ramping over 1 us.
-xbias_ramp vdd_ramp 0 en_ramp nb_ramp orata_bias
+xbias_ramp vdd_ramp 0 en_ramp nb_ramp ready_ramp orata_bias
 xload_ramp vdd_ramp nb_ramp 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=40
 xwire_ramp nb_ramp 0 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 

@@ -7,7 +7,7 @@ orata_bias output current noise, tt
 
 vsupply vdd_bias 0 {vdd} ac 1
 xbuf vdd_bias 0 0 vdd_bias vdd_bias en sky130_fd_sc_hd__buf_2
-xbias vdd_bias 0 en nb orata_bias
+xbias vdd_bias 0 en nb ready orata_bias
 xload vdd_bias nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=39
 xwire nb 0 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 vsense vdd_bias unit_drain 0

@@ -6,7 +6,7 @@ orata_bias current against temperature and supply, tt process
 
 vsupply vdd_bias 0 pwl(0 0 100n {vdd})
 xbuf vdd_bias 0 0 vdd_bias vdd_bias en sky130_fd_sc_hd__buf_2
-xbias vdd_bias 0 en nb orata_bias
+xbias vdd_bias 0 en nb ready orata_bias
 xload vdd_bias nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 m=40
 xwire nb 0 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 

@@ -14,7 +14,7 @@ vdd vdd 0 {vdd}
 vrange range 0 {wide * vdd}
 .param wide=0
 xen vdd 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
-xbias vdd 0 en nb orata_bias
+xbias vdd 0 en nb ready orata_bias
 xtda vdd 0 nb range 0 0 start2 stop2 end vdd nbs nbv orata_tda_core
 xvco1 vdd 0 nbv 0 0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 orata_vco
 xvco2 vdd 0 nbs 0 0 ph20 ph21 ph22 ph23 ph24 ph25 ph26 ph27 orata_vco

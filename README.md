@@ -49,7 +49,7 @@ All figures are from the transistor schematics (only the amplifier chain's leaf 
 | Drawn delay cell, slice, chain and line-diode array: DRC and LVS | clean | | | | orata_tda_core | CI 6cb03cb | met |
 | Stage delay of the drawn chain, extracted, against the schematic | | 185.9 ps, 137.6 ps | | | layout-delay | `make layout-delay` on 8cb3f04 | open: chain currents not yet set on the extracted cells |
 
-The amplifier bench runs the amplifier as the channel holds it: VCO1 is started for each point and frozen by its own SYNC, SYNC and STOPOUT0 come through slices of the control and their buses, PD1 samples VCO1 at STOP, and the residue is SYNC - STOPOUT0 less 5.5 phase steps, the copy of the STOP-to-PDCLK1 path and PD1's aperture, measured at that corner on a vernier of VCO1 and PD1 clocked through the control's own cells. Each point is read after the slow chain's backstop plus 0.8 ns. Two points at the window's ends are run first, and the sweep is placed with the offset they measure between the planned and the actual residues (-1.4, -28.0 and 13.6 ps at tt, ss_cold and ff_hot). PD1's arm enable waits for all four comparators, and the edge armed is seven phase steps after the reading. Each slice's flip-flop takes its clock through two delay gates and a clock-gate latch that passes only while the phase is low, so an arm enable that comes early waits for the armed edge and one that comes late gives a SYNC one VCO1 period late, which reaches the amplifier's backstop and raises LATE. The arming bench runs the coarse stage alone (bias, VCO1's mirror leg, VCO1, PD1 and the control, 2,357 transistors, 230 ns simulated, about 10 minutes of one core at tt) and steps STOP through a PD1 flip in 1 ps steps.
+The amplifier bench runs the amplifier as the channel holds it: VCO1 is started for each point and frozen by its own SYNC, SYNC and STOPOUT0 come through slices of the control and their buses, PD1 samples VCO1 at STOP, and the residue is SYNC - STOPOUT0 less 5.5 phase steps, the copy of the STOP-to-PDCLK1 path and PD1's aperture, measured at that corner on a vernier of VCO1 and PD1 clocked through the control's own cells. Each point is read after the slow chain's backstop plus 0.8 ns. Two points at the window's ends are run first, and the later points are placed with the offset they measure between the planned and the actual residues (-1.4, -28.0 and 13.6 ps at tt, ss_cold and ff_hot). The stairs are predicted from the stage edges of the setup run, shifted so that the two points lie on the stairs of the stages they fired, and the bench places two points on each stair of the window (one in a mismatch sample and in wide mode). Each point must fire its stair's stage and each stair must read one code more than the one below; a stair that fails is swept densely, and the bench prints how many did (dense_stairs). PD1's arm enable waits for all four comparators, and the edge armed is seven phase steps after the reading; at ss_cold, within 8 ps before a PD1 boundary, PD1 decides so slowly that a SYNC comes a phase step late, and one of linearity's judged intervals at ss_cold, 16 ps before a boundary, reads one phase step too many in the same way.
 
 The banks have ten bits, 644 ns of full scale at ff_hot. The clean-clone `.ci/run` of commit 6cb03cb took 5,730 s of wall time on 8 cores, 5,457 s of it in the sign-off's rows and 260 s in the planted circuit fault, against an aim of 30 minutes. Its verdicts were SIGNOFF OPEN for both configurations, orata and orata_tda_core: every row that failed stands in `signoff/pending`.
 
@@ -59,7 +59,9 @@ The sign-off command `signoff` (installed on the machine) is a tool this project
 
 | What | Command |
 |---|---|
-| Convert one interval at the typical corner, print the raw outputs and the code | `make convert INTERVAL=2.5n` |
+| Convert one interval at one corner with that corner's calibration, print the raw outputs, the code and the interval it stands for | `make convert INTERVAL=2.5n CORNER=ss_cold` |
+| Simulated transistor-ns of each job of the last sign-off, against the budget of 12 M | `make cpu` |
+| Every figure of tda_fine, tda_gain and linearity at tt at the 20 ps step cap and at a looser one | `make stepcap STEP=30p` |
 | Unit tests, `signoff run` on every configuration, then the pending list | `make test` |
 | Draw the amplifier core's cells into build/layout | `make layout` |
 | Stage delay of the drawn chain against its schematic at tt | `make layout-delay` |
@@ -67,7 +69,7 @@ The sign-off command `signoff` (installed on the machine) is a tool this project
 
 RANGE selects fine (low) or wide (high) mode and is a static setting: hold it for the whole shot. Switched 6.5 ns before an edge pair into the amplifier, its mirror had not settled and the slow stage came 18 % late in wide mode (Design failures, Simulation).
 
-`make convert` runs the whole channel in ngspice through `signoff sim` and prints the measured interval, the raw outputs and the assembled code with the nominal trim. `make review` runs the arming bench at the three corners, as the sign-off does. `make supply` runs the fine amplifier bench at ss_cold with 1.9 V and ff_hot with 1.7 V (doc/supply.md), which is too long for CI. bench/crossings/passives.toml runs the gain and wake decks with the resistors and capacitors crossed against the process, by hand (doc/crossings.md).
+`make convert` calibrates the code at its corner from block runs (doc/calibration.md), runs the whole channel in ngspice through `signoff sim`, reads the outputs at DONE and prints the measured interval, the raw outputs, the assembled code and the interval that the code stands for. `make cpu` reads the decks and logs that a sign-off left under build/signoff (or SIGNOFF_OUT) and fails when their sum exceeds 12 M transistor-ns; `.ci/run` runs it after the sign-off. `make review` runs the arming bench at the three corners, and `make supply` the fine amplifier bench at ss_cold with 1.9 V and ff_hot with 1.7 V (doc/supply.md); both are too long for CI. bench/crossings/passives.toml runs the gain and wake decks with the resistors and capacitors crossed against the process, by hand (doc/crossings.md).
 
 ## Layout of the repository
 
@@ -76,7 +78,7 @@ RANGE selects fine (low) or wide (high) mode and is a static setting: hold it fo
 | cir/ | one SPICE subcircuit a block: orata_bias, orata_dcell (with orata_probe), orata_vco, orata_pd, orata_tda_core, orata_ctrl, orata_channel |
 | char/ | gm/ID and delay extraction decks behind the device sizes |
 | layout/ | the gdstk script that draws the amplifier core's cells (doc/layout.md) |
-| model/orata/ | code assembly, bench drivers and measurements (the behavioural model is not written yet) |
+| model/orata/ | code assembly, the calibration of its trim, bench drivers, measurements and the sign-off's CPU count (the behavioural model is not written yet) |
 | bench/ | plain ngspice decks run by signoff (tda_gain, jitter, wake, energy, leak), channel_loads.sp, the channel with a gate on each output that the wake, energy and leak decks include, and wake_post.py, which assembles the wake bench's two codes from the waves its deck writes |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | design review and design failures |

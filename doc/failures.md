@@ -76,6 +76,8 @@ Each entry is a failure met while designing, its cause and the fix. Figures are 
 - **First VCO1 period not measured at ss_cold.** The wake deck took the steady period from the third and fifth rising edges of phase 1 within 6 ns of START, but at ss_cold, with a period of about 1.13 ns, only four come in that time, so the measure of the fifth failed and the whole run with it. Fix: where the fifth edge comes after 6 ns, the steady period is taken from the second and fourth edges, as the Python bench did.
 - **Late crossings read before PD2 had decided.** The amplifier bench read each point a fixed margin after the slow edge reached the last detecting stage, but the last grants and the backstop come two slow stages later. Once the window reached stage 6, the points that crossed over on stage 6 and later gave no PD2 decision before the read, at tt and at ss_cold (tda_fine, schematic). Fix: the read time counts the backstop from stage 11.
 
+- **Stairs predicted from the setup run missed the channel's stairs.** The amplifier bench's setup run times every stage from one edge pair whose edges never meet. Points placed on its stage edges at tt fired the stage below at the low end of the window: the channel's stair of stage 3 ends at about 82 ps of residue where the setup run's edges end it near 50 ps, and its codes are 16.9 ps wide (dense sweep of commit 246d6b1) against about 17.9 ps between the setup run's edges. In the surrounded points of this revision, each detector fires once the fast edge trails its slow edge by less than about 26 ps at the chains' falling outputs (stages 3 to 7, tt), so a point's own stage edges can't place its stair either. Fix: the stage edges are shifted so that each of the two placement points lies on the stair of the stage it fired, the points of every stair are checked for their stage and code, and the code edges are taken midway between the points of neighbouring stairs, or from a dense sweep where a stair fails. Open: with points at a third and two thirds of each predicted stair, the edges follow the prediction within a third of a stair, and points a sixth from the predicted edges failed on most stairs at tt. In wide mode, with one point a stair, the predicted stairs are 141.9, 18.7 and 88.6 ps at tt against 118.5, 67.0 and 79.9 ps in the dense sweep of commit 246d6b1, because the setup run does not place the uneven first stages, so the wide LSB of 83.0 ps (against 88.5 ps) is not yet a measurement. The prediction needs edges that meet at each stage, as in the channel.
+
 ## Simulation
 
 - **A 40 ps time step gave non-monotonic stairs.** The residues of the sweep came out unevenly spaced and codes skipped. Fix: 20 ps, with KLU, which runs the channel 3.6 times faster than the default solver at 10 ps.
