@@ -45,7 +45,7 @@ def test_garbled_job_fails(tmp_path, damage):
         (job / "cells.spice").unlink()
     with pytest.raises(SystemExit) as exit:
         cpu.main([str(tmp_path)])
-    assert exit.value.code
+    assert exit.value.code not in (0, None, cpu.OVER_BUDGET)
 
 
 def test_empty_folder_fails(tmp_path):
@@ -55,8 +55,9 @@ def test_empty_folder_fails(tmp_path):
 
 def test_over_budget_fails(monkeypatch):
     monkeypatch.setattr(cpu, "BUDGET", 50)
-    with pytest.raises(SystemExit):
+    with pytest.raises(SystemExit) as exit:
         cpu.main([str(CASE)])
+    assert exit.value.code == cpu.OVER_BUDGET
 
 
 def test_a_deck_without_a_transient_counts_nothing(tmp_path):

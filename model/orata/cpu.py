@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 BUDGET = 12e6  # transistor-ns of the whole sign-off
+OVER_BUDGET = 3  # exit status of a sum over the budget, apart from a job that can't be priced
 DEVICE = re.compile(r"sky130_fd_pr__[np]fet\w*$")
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 FINISHED = "No. of Data Rows"
@@ -143,7 +144,8 @@ def main(argv=None):
         sys.exit(f"cpu: {error}")
     print(f"total = {total / 1e6:.3f} M transistor.ns against {BUDGET / 1e6:g} M")
     if total > BUDGET:
-        sys.exit("cpu: over the budget")
+        print("cpu: over the budget", file=sys.stderr)
+        sys.exit(OVER_BUDGET)
 
 
 if __name__ == "__main__":
