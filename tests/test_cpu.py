@@ -29,13 +29,11 @@ def test_time_units(unit, factor):
     assert cpu.seconds(f"2.5{unit}") * 1e9 == pytest.approx(2.5 * factor)
 
 
-@pytest.mark.parametrize("damage", ["log", "tran", "cell", "missing"])
+@pytest.mark.parametrize("damage", ["tran", "cell", "missing"])
 def test_garbled_job_fails(tmp_path, damage):
     job = tmp_path / "bench" / "tt"
     shutil.copytree(CASE / "spec" / "bench" / "tt", job)
-    if damage == "log":
-        (job / "run.log").write_text("Circuit: run at tt\nError: no such vector\n")
-    elif damage == "tran":
+    if damage == "tran":
         deck = job / "run.sp"
         deck.write_text(deck.read_text().replace("tran 10p 2.5n", "tran 10p 2.5q"))
     elif damage == "cell":
@@ -67,3 +65,10 @@ def test_a_deck_without_a_transient_counts_nothing(tmp_path):
     deck.write_text(deck.read_text().replace("tran 20p 10n\ntran 10p 2.5n", "noise v(out) vin dec 10 1k 10g"))
     (job / "run.log").write_text("Circuit: run at tt\n")
     assert cpu.job_cost(job) == [("run.sp", 7, 0)]
+
+
+def test_unfinished_run_counts_its_planned_length(tmp_path):
+    job = tmp_path / "bench" / "tt"
+    shutil.copytree(CASE / "spec" / "bench" / "tt", job)
+    (job / "run.log").write_text("Circuit: run at tt\nError: no such vector\n")
+    assert cpu.job_cost(job) == [("run.sp unfinished", 7, pytest.approx(12.5))]

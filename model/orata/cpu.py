@@ -106,16 +106,21 @@ def deck_cost(path):
 
 
 def job_cost(folder):
-    """Transistor-ns of the decks in one job folder whose runs finished, each with its figures."""
+    """Transistor-ns of the decks in one job folder that ran, each with its figures.
+
+    A run that did not finish (killed, timed out or failed) is counted at its planned
+    length, the most that it can have cost, and named as unfinished.
+    """
     found = []
     for deck in sorted(Path(folder).glob("*.sp")):
         log = deck.with_suffix(".log")
         if not log.exists():
             continue
         transistors, ns = deck_cost(deck)
+        name = deck.name
         if ns and FINISHED not in log.read_text(errors="replace"):
-            raise CpuError(f"{log} shows no finished transient")
-        found.append((deck.name, transistors, ns))
+            name += " unfinished"
+        found.append((name, transistors, ns))
     return found
 
 
