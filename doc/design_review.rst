@@ -191,6 +191,45 @@ README.
      - moderate
      - alpha within +-3 % in every sample; range at least 1.75 steps at every corner.
      - tda_fine prints alpha. Open in mismatch.
+
+Review of the first drawn cells and of the third revision
+----------------------------------------------------------
+
+The second circuit and the first drawn cells were read as a design review, with the netlists,
+the layout script and the job folders of one clean-clone sign-off, and the third revision of
+the plan that fixes them was read again by arithmetic (Q1 to Q5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - D1
+     - No delay-cell node carried its wiring, while the drawn slice puts 2.0 fF on each chain
+       node and makes a stage 35 % slower.
+     - serious
+     - A 2.0 fF wire load (make layout-delay) on both outputs of every delay cell of the
+       amplifier and of both rings; the legs set again with the loads.
+     - tda_gain and tda_fine at every corner. With the loads, ts is 139.4, 186.0 and 107.6 ps and
+       G 7.64, 7.86 and 7.96 at tt, ss_cold and ff_hot (tda_gain, schematic). The loads about
+       double the fast cell's current-independent delay, so the wide gain is 2.26 at ff_hot and
+       alpha moves 3.5 % from tt to ss_cold: gain_wide and alpha open. core_lsb on the extracted
+       core not built.
+   * - D2
+     - The mirror legs shared no unit and were about four times too small for the mismatch
+       budget; VCO2's leg was a separate copy.
+     - serious
+     - Every leg and line diode is a whole number of one PMOS unit (w 0.5, l 2.5) or one NMOS
+       unit (w 1, l 0.5), each a separate instance. The slow, fast and VCO2 legs and their diode
+       form one line (pa) with an estimated sigma(If/Is) of 0.82 % and 0.85 % for VCO2 against
+       the slow chain; VCO1, SYNC-side and wide legs hang on a second line (pb). The drawn line-
+       diode array holds the new NMOS strings and passes DRC and LVS.
+     - fine_lsb_mismatch, fine_range_mismatch and alpha_mismatch in ten samples at tt (CI). The
+       30-sample make target is not built. The PMOS units are not drawn.
    * - D3
      - PD1 decided so slowly near a boundary at ss_cold that ARMEN came after the armed edge.
      - serious
@@ -199,18 +238,63 @@ README.
        ahead of the clock-gate latch; LATE for a SYNC a period late.
      - arming rows arming_wrong and arming_late: no wrong or late SYNC at tt, ss_cold and
        ff_hot; PD1's slowest decision 316, 536 and 251 ps (commit 7a29849).
+   * - D4
+     - The slow chain passed its edge through 15 cells and the fast chain through 14.
+     - serious
+     - Slow chain: input cell, 9 detecting stages and the two cells that time the last two grants
+       (12). Fast chain: SYNC-side cell, input cell and 9 stages (11).
+     - cir/orata_tda_core.sp counts; fine_range at every corner (CI). The window lies on stages 1
+       to 5 at tt, and at ss_cold every residue from 0.5 to 0.88 phase steps crosses over on
+       stage 1 (tda_fine on the amplifier branch): the STOPOUT replica that follows PD1's
+       sampling instant (Q2) is not built.
    * - D5
      - 163 uA of static current, 32 uA of it in NB diodes that feed nothing.
      - serious
      - One NB diode; START at READY and EN low at DONE.
      - energy at tt, 90.3 pJ (commit 7a29849). The lines' static current and the counters are
        unchanged.
+   * - D6
+     - The sign-off spent about 29,300 CPU-seconds.
+     - serious
+     - Stair points predicted from one setup run, two a stair and one in samples and wide mode,
+       dense sweep only where a stair fails; trim from block runs at each corner through the
+       calibration; conversions read at DONE; make cpu and make stepcap.
+     - make cpu after the sign-off in .ci/run, and .ci/run's wall time (closing table of the
+       README). The 30 ps step cap moved tda_fine's LSB by 1.24 ps and G by 0.10, over a tenth of
+       their margins, so the cap stays at 20 ps (doc/stepcap.md).
+   * - D7
+     - The layout script had grown to 905 lines with three drawing styles before most of the core
+       was placed.
+     - moderate
+     - The slice is frozen; the rest of the core is to be placed as instances with short wires by
+       hand.
+     - orata_tda_core DRC and LVS on its five cells, including the new line-diode array. Open:
+       the chains with their detectors and the PMOS units are not drawn, so core_lsb is not
+       built.
    * - Q1
      - An ARMEN that comes while the armed phase is high fires SYNC at once.
      - serious
      - A clock-gate latch (dlclkp) in every slice, transparent while the selected phase is low.
      - arming at every corner: a late ARMEN gave a SYNC exactly one period late at tt before
        the decision was made faster; none since (commit 7a29849).
+   * - Q2
+     - PD1's sampling instant moves by about 4.7 stairs over the supply and temperature points,
+       more than 9 detecting stages can hold.
+     - serious
+     - A STOPOUT replica that copies PD1's clock path and sampling, so that the window moves by
+       at most one stair.
+     - Not built. PD1's aperture in the amplifier bench is 54.6 ps at tt and 73.1 ps at ss_cold
+       with the wired rings (tda_fine on the amplifier branch); the vernier at the supply
+       crossings is not run.
+   * - Q3
+     - Legs and diodes sized for mismatch on one line load its gate with picofarads, so the lines
+       settle far beyond the wake-up budget.
+     - serious
+     - The matched legs on one line (pa) at gm/ID about 5 with three NB units into a 24-unit
+       diode; the other legs on a second line (pb) with four NB units into a 32-unit diode; no
+       decoupling capacitor.
+     - char/mirror_settle.sp: C/gm of pa 4.4, 4.8 and 3.9 ns and of pb 5.0, 5.5 and 4.5 ns at tt,
+       ss_cold and ff_hot, within 5.8 ns; wake at every corner (CI).
    * - Q4
      - The energy budget did not close.
      - serious

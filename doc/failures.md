@@ -123,3 +123,7 @@ Each entry is a failure met while designing, its cause and the fix. Figures are 
 - **Bias line kicked by the hold edge.** In the dense cell the NB strap ran 0.46 um beside the HOLD strap over most of the cell's height, 3.7 fF of NB to HOLD in the chain. The HOLD edge at 1 ns pulled NB down, and at 2.9 ns it was still 6.6 mV under the schematic's, so the stage took 205.8 ps (make layout-delay on commit 0d8c298). A trial with the HOLD track of the n row moved to 1.1 um from the NB track gave 211.6 ps the same way. Fix: the VSS strap stands between the NB strap and the hold straps, and the HOLD track stays at the hold pads (1.3 fF, NB within 0.6 mV and 198.5 ps, commit d77bad4).
 - **First DRC run.** Magic found the nwell short of 0.18 um around the n tap where both met the cell's side, and KLayout found mcons half off li1 where a wire stopped at the contact's centre. Fix: the nwell reaches past the sides, and each wire runs through its contact.
 - **First DRC run of the line array.** The drain column of a string on the lowest track stopped at the top of the pad's licon (li.5), the met2 strap's via landings on the highest track stood 0.13 um from the next VSS rail (m1.2), and in the dummy rows the pad's licon stood 0.23 um from the next row's p tap (licon.9 with psdm.5a). Fix: the drain column runs 0.08 um past the pad's licon, and the line rows and dummy rows are 10 and 20 nm taller (orata_tda_lines, commit 3823513).
+- **A channel run ended by the out-of-memory killer.** In the clean-clone CI of commit c205af9, linearity's spread run at ss_cold (4.1 GB) was killed by the kernel while eight sign-off runs and a gain run at a supply crossing went side by side on 24 GB, so code_error, monotonic and fine_lsb_channel have no value at ss_cold. Cause: each channel run keeps its saved nodes in memory, and wake_ramp (3.4 GB) and linearity (up to 4.1 GB) now overlap. Not mended: the runs must save fewer nodes, and nothing else may run beside a sign-off. `make cpu` now counts a run that never finished at its planned length instead of stopping.
+- **Setup runs of four mismatch samples never finished.** The amplifier bench's setup run, a 21 ns transient that takes about 2 minutes at tt, had not finished after 60 minutes in samples 2, 6, 7 and 8 of tda_fine (clean-clone CI of commit c205af9), so those samples give no figure and cost a whole time-out each. The cause is not traced yet.
+- **Linearity's pairs off the wraps at ff_hot.** At ff_hot the pair 2.5 LSB apart meant to straddle the wrap at 1,620.5 ps read coarse 14 on both sides (clean-clone CI of commit c205af9): the wraps that the calibration places from PD1's boundaries lie off the channel's at that corner. Not mended.
+- **Wide LSB from predicted stairs.** With one point a stair in wide mode, the code edges are the predicted stair edges that the points confirm, and the setup run's prediction misses the uneven first stages, so tda_wide gives 192.2 ps at ss_cold and 37.8 ps at ff_hot (clean-clone CI of commit c205af9). Not mended: wide mode needs either two points a stair or the dense sweep until the prediction holds on the first stages.
