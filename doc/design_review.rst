@@ -100,8 +100,8 @@ README.
      - The energy bench integrates the channel's own supply from EN rising to EN falling, with
        START at READY and EN low at DONE, and prints EN to READY, START to DONE and DONE to EN
        low.
-     - energy: 90.3 pJ at tt, 9.7, 77.1 and 3.5 pJ in its three parts (commit 7a29849). Met
-       against 100 pJ, over the plan's 85 pJ.
+     - energy: 121.4 pJ at tt, 18.6, 99.0 and 3.7 pJ in its three parts (clean-clone CI of
+       commit c205af9). Open.
    * - Case
      - Failing case
      - Severity
@@ -251,8 +251,8 @@ the plan that fixes them was read again by arithmetic (Q1 to Q5).
      - 163 uA of static current, 32 uA of it in NB diodes that feed nothing.
      - serious
      - One NB diode; START at READY and EN low at DONE.
-     - energy at tt, 90.3 pJ (commit 7a29849). The lines' static current and the counters are
-       unchanged.
+     - energy at tt: 90.3 pJ with the second revision's amplifier (commit 7a29849), 121.4 pJ
+       with the wired amplifier and its two-line mirror (clean-clone CI of commit c205af9). Open.
    * - D6
      - The sign-off spent about 29,300 CPU-seconds.
      - serious
@@ -299,7 +299,8 @@ the plan that fixes them was read again by arithmetic (Q1 to Q5).
      - The energy budget did not close.
      - serious
      - The budget in three parts from the measured figures.
-     - energy prints the three parts. Open: 90.3 pJ against the plan's 85 pJ.
+     - energy prints the three parts: 18.6, 99.0 and 3.7 pJ, 121.4 pJ in all (clean-clone CI of
+       commit c205af9). Open.
    * - Q5
      - Cutting the bias at DONE makes every chained conversion wait for READY.
      - serious
