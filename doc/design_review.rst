@@ -141,7 +141,7 @@ README.
      - moderate
      - READY marks the earliest START, EN low at DONE, one NB diode, no slice clocked before
        the reading.
-     - energy: 90.3 pJ at tt (commit 7a29849). Met.
+     - energy: 90.3 pJ at tt with the second revision's amplifier (commit 7a29849), 121.4 pJ with the wired amplifier (clean-clone CI of commit c205af9). Open.
    * - C7
      - The trim comes from the judged conversions, and tt's trim and LSB judge other corners.
      - moderate
