@@ -51,11 +51,11 @@ The amplifier of the third revision carries a 2.0 fF wire load on every delay-ce
 
 | Figure | ss_cold, 1.9 V | ff_hot, 1.7 V | ss, RC low | ff, RC high | Limit | tt, ss_cold, ff_hot (CI of commit c205af9) |
 |---|---|---|---|---|---|---|
-| G, fine mode | 6.63 | 10.21 | no value: ngspice killed | 6.54 | 7.6 to 8.4 | 7.64, 7.86, 7.96 |
-| G, wide mode | 1.60 | 2.91 | no value | 1.79 | 1.9 to 2.1 | 2.00, 1.93, 2.26 |
-| ts, tf fine (ps) | 174.9, 148.5 | 111.3, 100.4 | | 130.0, 110.1 | | 139.4, 121.1 at tt |
-| Tphi (ps) | 103.2 | 82.5 | | 77.0 | | 90.3, 122.4, 72.0 |
+| G, fine mode | 6.63 | 10.21 | 9.77 | 6.54 | 7.6 to 8.4 | 7.64, 7.86, 7.96 |
+| G, wide mode | 1.60 | 2.91 | 2.44 | 1.79 | 1.9 to 2.1 | 2.00, 1.93, 2.26 |
+| ts, tf fine (ps) | 174.9, 148.5 | 111.3, 100.4 | 159.0, 142.8 | 130.0, 110.1 | | 139.4, 121.1 at tt |
+| Tphi (ps) | 103.2 | 82.5 | 115.2 | 77.0 | | 90.3, 122.4, 72.0 |
 
-The run at ss with the resistors and capacitors low was ended by a kill signal (exit code -9) while a clean-clone CI ran beside it, and gave no figure. The wake deck, the amplifier sweeps and linearity were not run at the crossings on this revision.
+The first run at ss with the resistors and capacitors low was ended by the kernel's out-of-memory killer while a clean-clone CI ran beside it; the figures above are from a second run on its own. The wake deck, the amplifier sweeps and linearity were not run at the crossings on this revision.
 
 The gain leaves its band further than on the second revision at every crossing: 6.63 to 10.21 in fine mode against 7.10 to 9.90 before. With the wire loads the current-independent part of a stage delay is about 50 ps of the slow stage and 55 to 60 ps of the fast one (Design failures), so the share of the delay that the mirror ratio sets is smaller, and a supply or resistor that moves the bias current against the process moves G by more. The mirror ratio holds G only at the three locked corners. Not mended: gain_supply in signoff/pending.
