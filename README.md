@@ -82,7 +82,7 @@ RANGE selects fine (low) or wide (high) mode and is a static setting: hold it fo
 | char/ | gm/ID and delay extraction decks behind the device sizes |
 | layout/ | the gdstk script that draws the amplifier core's cells (doc/layout.md) |
 | model/orata/ | code assembly, the calibration of its trim, bench drivers, measurements and the sign-off's CPU count (the behavioural model is not written yet) |
-| bench/ | plain ngspice decks run by signoff (tda_gain, jitter, wake, energy, leak), channel_loads.sp, the channel with a gate on each output that the wake, energy and leak decks include, and wake_post.py, which assembles the wake bench's two codes from the waves its deck writes |
+| bench/ | plain ngspice decks run by signoff (tda_gain, jitter, wake, wake_ramp, energy, leak), channel_loads.sp, the channel with a gate on each output that the wake, wake_ramp, energy and leak decks include, and wake_post.py, which assembles the wake bench's two codes from the waves its deck writes |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | design review and design failures |
 | tests/ | unit tests of the code assembly and the measurements |
