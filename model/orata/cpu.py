@@ -55,7 +55,10 @@ def lines(path, seen=None):
 
 
 def deck_cost(path):
-    """(transistors, simulated ns) of one deck: every transient it runs, on the flattened top level."""
+    """(transistors, simulated ns) of one deck: every transient it runs, on the flattened top level.
+
+    A deck without a transient (.noise, .op) counts no ns.
+    """
     text = lines(path)
     cells, top, stops, current = {}, [], [], None
     control = False
@@ -125,10 +128,7 @@ def job_cost(folder):
 
 
 def jobs(root):
-    """Job folders of the benches under a sign-off's output (spec/BENCH/POINT), each holding a deck with its log.
-
-    A deck without a transient (.noise, .op) counts no ns.
-    """
+    """Job folders of the benches under a sign-off's output (spec/BENCH/POINT), each holding a deck with its log."""
     folders = sorted({deck.parent for deck in Path(root).rglob("spec/*/*/*.sp") if deck.with_suffix(".log").exists()})
     if not folders:
         raise CpuError(f"no run under {root}")
