@@ -193,52 +193,94 @@ def test_bracket_shift_needs_a_change():
 
 # APERTURE OF A DETECTOR CLOCKED ACROSS A VCO'S EDGES
 
-def vernier_waves(aperture, tphi=97e-12, clocks=50, volts=1.8):
-    """Waves of a VCO's four phases, a clock train of 1.5 ns period and four detectors that
-    set Q when their phase's rising edge comes before the clock plus the aperture."""
-    def square(rises, period, stop):
-        times, values = [0.0], [0.0]
-        for rise in rises:
-            for t, v in ((rise - 10e-12, 0.0), (rise + 10e-12, volts), (rise + period / 2 - 10e-12, volts),
-                         (rise + period / 2 + 10e-12, 0.0)):
-                if t > times[-1] and t < stop:
-                    times.append(t)
-                    values.append(v)
-        return times, values
-    stop = 14e-9 + clocks * 1.5e-9 + 1e-9
-    period = 8 * tphi
-    waves = {}
-    for j in range(4):
-        rises = [0.2e-9 + j * tphi + n * period for n in range(int(stop / period) + 1)]
-        waves[f"ph{j}"] = square(rises, period, stop)
-    ticks = [14e-9 + k * 1.5e-9 for k in range(clocks)]
-    waves["clk"] = square(ticks, 1.5e-9, stop)
-    for j in range(4):
-        times, values = [0.0], [0.0]
-        for tick in ticks:
-            near = min((0.2e-9 + j * tphi + n * period for n in range(int(stop / period) + 1)), key=lambda e: abs(e - tick))
-            level = volts if near - tick < aperture else 0.0
-            times += [tick + 0.2e-9, tick + 0.21e-9]
-            values += [values[-1], level]
-        times.append(stop)
-        values.append(values[-1])
-        waves[f"q{j}"] = (times, values)
-    return waves
+# RESIDUE WINDOW
+PS = 1e-12
 
 
-def test_aperture_flips_known_answers(monkeypatch):
-    from orata import bench
-    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    for aperture, clocks in ((12e-12, 50), (-20e-12, 50), (12e-12, 25)):
-        found, tphi = bench.aperture_flips(vernier_waves(aperture, clocks=clocks), "clk", "ph", "q", 14e-9, "test", clocks)
-        assert found == pytest.approx(aperture, abs=4e-12)
-        assert tphi == pytest.approx(97e-12, rel=1e-3)
+def sweep(late_above=None, bottom=780 * PS, step=5 * PS, boundary=2.512e-9, tphi=94 * PS):
+    """Conversions 5 ps apart through a boundary: the residue falls with the interval and jumps
+    by tphi; the fast edge leads at stage 0 below the residue bottom."""
+    points = []
+    for k in range(-5, 6):
+        interval = 2.5e-9 + k * step
+        past = interval > boundary
+        residue = 850 * PS - (interval - boundary) + (0 if past else -tphi)
+        late = int(late_above is not None and residue > late_above)
+        points.append((interval, 2 if past else 1, residue, late, bottom - residue))
+    return points
 
 
-def test_aperture_flips_without_clock_fails(monkeypatch):
-    from orata import bench, sim
-    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    waves = vernier_waves(12e-12)
-    waves["clk"] = ([0.0, 1e-9, 100e-9], [0.0, 0.0, 0.0])
-    with pytest.raises(sim.SimError):
-        bench.aperture_flips(waves, "clk", "ph", "q", 14e-9, "test", 50)
+def test_window_sweep_known_answer():
+    found = measure.window_sweep(sweep(late_above=840 * PS))
+    # past the boundary at 2.512 ns the residues are 847, 842 and 837 ps, and before it
+    # 793 down to 758 ps in 5 ps steps, five of them under 780 ps
+    assert found.late == 2
+    assert found.early == 5
+    assert found.converted_max == pytest.approx(837 * PS)
+    assert found.late_min == pytest.approx(842 * PS)
+    assert found.before == pytest.approx(37.5 * PS)
+    assert found.after == pytest.approx(12.5 * PS)
+
+
+def test_window_sweep_in_both_orders():
+    points = sweep(late_above=840 * PS, bottom=770 * PS)
+    assert measure.window_sweep(points[::-1]) == measure.window_sweep(points)
+    assert measure.window_sweep(points).early == 3
+
+
+def test_window_sweep_without_late_or_early():
+    found = measure.window_sweep(sweep(bottom=700 * PS))
+    assert (found.late, found.early, found.late_min) == (0, 0, None)
+    assert found.converted_max == pytest.approx(847 * PS)
+
+
+def test_window_sweep_that_crosses_no_boundary_fails():
+    points = [(t, 1, r, late, lead) for t, _, r, late, lead in sweep()]
+    with pytest.raises(MeasureError):
+        measure.window_sweep(points)
+
+
+@pytest.mark.parametrize("bad", [(2.5e-9, 1, float("nan"), 0, 0.0), (2.5e-9, 1, 800 * PS, 2, 0.0),
+                                 (float("inf"), 1, 800 * PS, 0, 0.0), (2.6e-9, 2, 800 * PS, 0, float("nan"))])
+def test_window_sweep_garbled_fails(bad):
+    with pytest.raises(MeasureError):
+        measure.window_sweep(sweep()[:3] + [bad])
+    with pytest.raises(MeasureError):
+        measure.window_sweep(sweep()[:1])
+
+
+def coarse(step=3 * PS, boundary=2.5005e-9, top=860 * PS, tphi=94 * PS):
+    """Coarse-stage conversions 3 ps apart: SYNC - STOPOUT0 is top just past the flip at boundary
+    and falls one for one with the interval, a phase step lower before it."""
+    points = []
+    for k in range(-3, 4):
+        interval = 2.5e-9 + k * step
+        past = interval > boundary
+        points.append((interval, 5 if past else 4, top - (interval - boundary) - (0 if past else tphi)))
+    return points
+
+
+def test_window_top_known_answer():
+    # the flip at 2.5005 ns is taken at 2.5015 ns, midway between 2.500 and 2.503 ns, so the
+    # point at 2.503 ns (857.5 ps) is moved back 1.5 ps
+    assert measure.window_top(coarse()) == pytest.approx(859 * PS)
+    # a flip at 2.5025 ns is read 1 ps early, within half the 3 ps step
+    assert measure.window_top(coarse(boundary=2.5025e-9)) == pytest.approx(861 * PS)
+    assert measure.window_top(coarse(top=700 * PS, tphi=75 * PS)) == pytest.approx(699 * PS)
+
+
+def test_window_top_in_both_orders():
+    assert measure.window_top(coarse()[::-1]) == measure.window_top(coarse())
+
+
+@pytest.mark.parametrize("change", ["no flip", "no sync", "nan"])
+def test_window_top_garbled_fails(change):
+    points = coarse()
+    if change == "no flip":
+        points = [(t, 4, r) for t, _, r in points]
+    elif change == "no sync":
+        points[4] = (points[4][0], points[4][1], None)
+    else:
+        points[4] = (points[4][0], points[4][1], float("nan"))
+    with pytest.raises(MeasureError):
+        measure.window_top(points)

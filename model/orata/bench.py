@@ -166,8 +166,8 @@ def fast(k, side="p"):
     return f"xtda.f{k}{side}"
 
 
-def grant(k):
-    return f"xtda.e{k}"
+def grant(k, top=""):
+    return f"{top}xtda.e{k}"
 
 
 FINE_NODES = ["start2", "pdclk2"] + [f"p2{j}" for j in range(4)] + [f"ph2{j}" for j in range(8)]
@@ -188,10 +188,10 @@ def fine_count(waves, start, high, half):
     return steps(bank_a, bank_b, reading, FINE_OFS), launch, sample, bank_a, bank_b, reading
 
 
-def fired_stage(waves, start, stop, half):
+def fired_stage(waves, start, stop, half, top=""):
     """The stage whose grant ends the stair: the first of the detecting stages to rise, or None."""
     fired = [(times[0], k) for k in range(1, STAGES + 1)
-             if (times := sim.crossings(waves[grant(k)], half, True, start, stop))]
+             if (times := sim.crossings(waves[grant(k, top)], half, True, start, stop))]
     return min(fired)[1] if fired else None
 
 
@@ -204,12 +204,15 @@ class Setup:
     replica: float  # what SYNC - STOPOUT0 holds beyond the residue
     edges: list  # residue at which the crossover moves from stage k to k + 1, k = 1 .. STAGES
     backstop: float  # from INS to the backstop stage's edge
-    reach: float  # largest residue that crosses over, from the rising outputs of the last stage
+    clocking: float  # from a grant to PD2's clock
     anchors: list  # (stage, fine code) of the probe pairs
 
 
-def setup(mode, aperture):
-    """Phase step, stage edge times and two anchored fine codes from one run of the amplifier with VCO1."""
+def setup(mode, top=None):
+    """Phase step, stage edge times and two anchored fine codes from one run of the amplifier with VCO1.
+
+    top is SYNC - STOPOUT0 at the top of the channel's residue window; without it the
+    residue is taken from the replica's own path alone, as the calibration does."""
     volts, half = sim.vdd(), sim.vdd() / 2
     probes = [(8e-9 + i * PROBE_PERIOD, delay, PROBE_HIGH) for i, delay in enumerate(PROBE_DELAYS)]
     body, stop = deck(mode, probes, 1e-9, probes[-1][0] + PROBE_HIGH + 1e-9)
@@ -236,26 +239,31 @@ def setup(mode, aperture):
         raise sim.SimError(f"the fast chain is not faster: ts {ts * 1e12:.1f} ps, tf {tf * 1e12:.1f} ps")
     backstop = sim.first(waves[slow(BACKSTOP)], half, True, begin) - t_ins
 
-    # The residue is SYNC - STOPOUT0 at the amplifier's pins less the 5.5 phase steps that
-    # the STOPOUT replica stands for, the aperture of PD1 measured at this corner and the
-    # copy of the STOP-to-PDCLK1 path, so the channel puts it in [0.5, 1.5) Tphi.
-    clock = sim.first(waves["xtda.sclk"], half, True, begin) - t_ins
-    replica = REPLICA_STEPS * tphi + clock + aperture
+    # The residue is SYNC - STOPOUT0 at the amplifier's pins less what the channel adds to
+    # it, so that the channel puts it in [0.5, 1.5) Tphi: the top of the window less 1.5
+    # steps, or else the 5.5 steps that the STOPOUT replica stands for and the copy of the
+    # STOP-to-PDCLK1 path.
+    if top is None:
+        replica = REPLICA_STEPS * tphi + sim.first(waves["xtda.sclk"], half, True, begin) - t_ins
+    else:
+        replica = top - 1.5 * tphi
     # The detectors compare the falling outputs of the two chains, so the fast edge leads
     # at stage k while INF - INS is under the gap between those.
     fall = lambda name, k, t: sim.first(waves[name(k, "n")], half, False, begin) - t
     crossings = [fall(slow, k, t_ins) - fall(fast, k, t_inf) - replica for k in range(1, STAGES + 1)]
 
     # A pair beyond the amplifier's range reaches the backstop and anchors nothing.
-    anchors = []
+    anchors, clocking = [], []
     for start, delay, high in probes:
         stage = fired_stage(waves, start - 0.5e-9, start + high, half)
         found = fine_count(waves, start - 0.5e-9, high, half)
         if stage is not None and found is not None:
             anchors.append((stage, found[0]))
+            granted = sim.first(waves[grant(stage)], half, True, start - 0.5e-9)
+            clocking.append(found[2] - granted)
     if not anchors:
         raise sim.SimError("no probe pair of the setup run crossed over with a PD2 decision")
-    return Setup(tphi, armed, ts, tf, replica, crossings, backstop, s[-1] - f[-1] - replica, anchors)
+    return Setup(tphi, armed, ts, tf, replica, crossings, backstop, max(clocking), anchors)
 
 
 def stair_shift(edges, fired):
@@ -287,9 +295,11 @@ class Surroundings:
 
     def __init__(self, mode, found):
         self.mode, self.found, self.offset = mode, found, 0.0
-        # Each point is read after its slowest case: the slow edge at the backstop, with
-        # PD2's clock and decision after it.
-        self.high = found.armed + found.backstop + 0.8e-9
+        # Each point is read after its slowest case: the grant of the last detecting stage,
+        # which comes with the slow edge at the backstop stage, PD2's clock after it and
+        # PD2's decision. A grant clocks PD2 about 0.55 ns later at tt, and with 0.8 ns
+        # more the grants of stage 9 at ss_cold clocked PD2 just at the read's limit.
+        self.high = found.armed + found.backstop + found.clocking + 1.2e-9
         self.period = self.high + 1.9e-9
 
     def events(self, residues):
@@ -352,16 +362,13 @@ class Surroundings:
 
 
 def tda(mode):
-    aperture = pd_aperture("nbv")[0]
-    found = setup(mode, aperture)
+    top = window_top("tda_top")
+    found = setup(mode, top)
     tphi, ts, tf = found.tphi, found.ts, found.tf
 
     print(f"tphi_ps = {tphi * 1e12:.3f}")
-    print(f"aperture_ps = {aperture * 1e12:.3f}")
     print(f"ts_ps = {ts * 1e12:.3f}")
     print(f"tf_ps = {tf * 1e12:.3f}")
-    # A residue crosses over by the last detecting stage while the fast edge gains on the slow one enough.
-    print(f"range_steps = {found.reach / tphi:.4f}")
 
     # The wide LSB is about 0.8 Tphi, so its window spans three phase steps from 0.4, 0.1
     # step below the channel's residues of 0.5 to 1.5 steps. The window holds at least
@@ -380,6 +387,8 @@ def tda(mode):
     fractions = [0.5] if mode == "wide" or sample else [1 / 3, 2 / 3]
     surround = Surroundings(mode, found)
     edges, placed = surround.placement(low * tphi, high_end * tphi)
+    # A residue crosses over by the last detecting stage up to that stage's edge.
+    print(f"range_steps = {edges[-1] / tphi:.4f}")
     bounds = stair_bounds(edges)
     chosen = [k for k, (a, b) in bounds.items() if b > low * tphi and a < high_end * tphi]
     planned = [(k, bounds[k][0] + share * (bounds[k][1] - bounds[k][0])) for k in chosen for share in fractions]
@@ -571,7 +580,7 @@ def timing(mode):
 # The instant after its clock at which a phase detector's decision flips, taken from a
 # VCO's own edges. A free-running VCO with its channel loads is sampled by four detectors
 # on a clock through the control's STOP-to-PDCLK1 path (buf_2, nand2_2, clkinv_4), whose
-# 1.5 ns period slides the clock across the phase edges. The flip lies where the mid-rail
+# period slides the clock across the phase edges. The flip lies where the mid-rail
 # rising edge of a phase passes the clock plus the aperture.
 # The VCO's gate line comes from its own leg of the amplifier's mirror, copied from the
 # amplifier's netlist, since the whole amplifier would make the run ten times longer.
@@ -591,7 +600,6 @@ xclock clockgn 0 0 vdd vdd clk sky130_fd_sc_hd__clkinv_4
 cw clk 0 8f
 {detectors}
 """
-CYCLES = 50  # clocks of the aperture run: with 25 the amplifier bench's aperture at tt moved by 8.6 ps
 
 
 def mirror_leg(line):
@@ -603,50 +611,6 @@ def mirror_leg(line):
     if len(found) < 4:
         raise sim.SimError(f"the amplifier's netlist has no mirror leg for {line}")
     return "\n".join(found)
-
-
-def pd_aperture(line="nbv"):
-    """Aperture of the detectors of VCO1 (line nbv) or VCO2 (line nbs) after their clock, and the VCO's phase step."""
-    lines = []
-    for j in range(4):
-        lines.append(f"xpd{j} vdd 0 clk ph{j} ph{j + 4} q{j} qb{j} d{j} orata_pd")
-    for j in range(8):
-        lines.append(f"xla{j} ph{j} 0 0 0 vdd vdd la{j} sky130_fd_sc_hd__and2_1")
-        if line == "nbv":
-            lines.append(f"xlb{j} ph{j} 0 0 0 vdd vdd lb{j} sky130_fd_sc_hd__and2_1")
-        lines.append(f"cw{j} ph{j} 0 {4 if line == 'nbv' else 3}f")
-    body = VERNIER.format(vdd="{vdd}", line=line, detectors="\n".join(lines), mirror=mirror_leg(line), high="0.7n",
-                          period="1.5n")
-    nodes = ["clk"] + [f"ph{j}" for j in range(8)] + [f"q{j}" for j in range(4)]
-    # A 10 ps step moves the aperture at tt by 0.4 ps against 5 ps, a 20 ps step by 2.5 ps.
-    waves = sim.run(f"aperture_{line}", body, nodes, 3.5e-9 + CYCLES * 1.5e-9, "10p")
-    return aperture_flips(waves, "clk", "ph", "q", 3.0e-9, line, CYCLES)
-
-
-def aperture_flips(waves, clock, phases, outputs, after, name, cycles):
-    """Aperture of four detectors clocked by a train that slides across a VCO's edges, and the VCO's step.
-
-    The clock's period is not a multiple of the VCO's, so its edges fall at every point of
-    the VCO's phase; a detector flips where its phase's mid-rail rising edge passes the
-    clock plus the aperture.
-    """
-    half = sim.vdd() / 2
-    clocks = sim.crossings(waves[clock], half, True, after)
-    rising = {j: sim.crossings(waves[f"{phases}{j}"], half, True, after - 1e-9) for j in range(4)}
-    if len(clocks) < cycles - 2 or min(len(edges) for edges in rising.values()) < 20:
-        raise sim.SimError(f"the {name} VCO or its detector clock did not run")
-    tphi = (rising[0][-1] - rising[0][-11]) / 80
-    decisions = []
-    for time in clocks[:-1]:
-        for j in range(4):
-            # only edges well inside the half period that phase j is high
-            near = min(rising[j], key=lambda edge: abs(edge - time))
-            if abs(near - time) < 1.5 * tphi:
-                decisions.append((near - time, sim.value(waves[f"{outputs}{j}"], time + 0.5e-9) > half))
-    decisions.sort()
-    # An edge before the sampling instant leaves the phase high and sets Q. The four
-    # detectors are pooled, so their offsets under mismatch spread the flips.
-    return measure.flip_point(decisions, spread=20e-12), tphi
 
 
 # PD1's eight boundaries and the coarse banks' gate, from a longer vernier run. The count
@@ -703,7 +667,7 @@ def pd_boundaries(tphi):
 
 def calibration(mode="fine"):
     """Trim and LSB at this corner from block runs: PD1's boundaries and the amplifier's stairs."""
-    found = setup(mode, 0.0)
+    found = setup(mode)
     flips, gate, _ = pd_boundaries(found.tphi)
     aperture = sum(flips) / len(flips)
     found.edges = [edge - aperture for edge in found.edges]
@@ -884,14 +848,8 @@ def main(argv=None):
 
 def arming(mode):
     """STOP stepped through +-10 ps of a PD1 flip in 1 ps steps on the coarse stage: wrong, late and right SYNCs."""
-    # Any span of intervals longer than a phase step holds a flip of one of the four
-    # comparators, so a coarse pass over 144 ps, a step at ss_cold, always finds one.
-    coarse = [ARMING_FIRST + step * 18e-12 for step in range(9)]
-    points = arming_points(coarse, "arming_coarse")
-    flips = [(a["programmed"] + b["programmed"]) / 2 for a, b in zip(points, points[1:]) if a["p1"] != b["p1"]]
-    if not flips:
-        raise sim.SimError("no PD1 reading changed over 144 ps of STOP")
-    points = arming_points([flips[0] + step * 1e-12 for step in range(-10, 11)], "arming")
+    flip, _ = first_flip("arming_coarse")
+    points = arming_points([flip + step * 1e-12 for step in range(-10, 11)], "arming")
     # the flip at the pins, between the last conversion of the first reading and the next
     changes = [(a["interval"] + b["interval"]) / 2 for a, b in zip(points, points[1:]) if a["p1"] != b["p1"]]
     if not changes:
@@ -918,6 +876,86 @@ def arming(mode):
     print(f"margin_min_ps = {margin * 1e12:.1f}")
     print(f"late_syncs = {late}")
     print(f"wrong_syncs = {wrong}")
+
+
+def first_flip(name):
+    """Programmed STOP interval of the first PD1 flip from ARMING_FIRST on, within 9 ps, on the coarse
+    stage, and the conversions that found it."""
+    # Any span of intervals longer than a phase step holds a flip of one of the four
+    # comparators, so a coarse pass over 144 ps, a step at ss_cold, always finds one.
+    coarse = [ARMING_FIRST + step * 18e-12 for step in range(9)]
+    points = arming_points(coarse, name)
+    flips = [(a["programmed"] + b["programmed"]) / 2 for a, b in zip(points, points[1:]) if a["p1"] != b["p1"]]
+    if not flips:
+        raise sim.SimError("no PD1 reading changed over 144 ps of STOP")
+    return flips[0], points
+
+
+def window_top(name):
+    """SYNC - STOPOUT0 at the top of the channel's residue window, from conversions of the coarse
+    stage 3 ps apart through a PD1 flip."""
+    # The coarse pass brackets the flip 18 ps wide, and its two points there join the five between.
+    flip, coarse = first_flip(name + "_coarse")
+    points = coarse + arming_points([flip + step * TOP_STEP for step in range(-2, 3)], name)
+    top = measure.window_top([(point["interval"], point["p1"], point["residue"]) for point in points])
+    print(f"window_top_ps = {top * 1e12:.3f}")
+    return top
+
+
+# RESIDUE WINDOW IN THE CHANNEL
+# Just past a PD1 boundary the residue stands at the top of the window and just before it
+# at the bottom, so conversions stepped through a boundary try both ends of the window on
+# the detecting stages where the channel itself places them. The probes of stages 0 and 9
+# give the fast edge's lead there: a residue at the bottom must still trail at stage 0,
+# one at the top must lead by stage 9.
+CORE = "xdut.xtda."
+
+
+def window(mode):
+    """Conversions of the channel stepped through a PD1 boundary: LATE, the stages and the residues at both ends."""
+    flip, coarse = first_flip("window_coarse")
+    tphi = coarse[0]["tphi"]
+    intervals = [flip + k * WINDOW_STEP for k in range(-WINDOW_POINTS, WINDOW_POINTS + 1)]
+    nodes = (["xdut.sync", "xdut.stopout0", "xdut.start2", "xdut.stop2"]
+             + [CORE + f"{probe}{k}" for probe in ("qs", "pf") for k in (0, STAGES)]
+             + [grant(k, "xdut.") for k in range(1, STAGES + 1)])
+    found, waves, runs = conversions(intervals, 0.0, READ_STEPS * tphi, "window", mode, nodes)
+    half = sim.vdd() / 2
+    rise = lambda node, start, stop: sim.first(waves[node], half, True, start, stop)
+    points, leads = [], []
+    for (begin, programmed, read), (interval, raw, done) in zip(runs, found):
+        t_stop = rise("stop", begin + programmed - 0.05e-9, read)
+        residue = rise("xdut.sync", t_stop, read) - rise("xdut.stopout0", t_stop, read)
+        late = int(sim.value(waves["late"], done + DONE_READ) > half)
+        stage = fired_stage(waves, t_stop, read, half, "xdut.")
+        lead = {k: rise(CORE + f"qs{k}", t_stop, read) - rise(CORE + f"pf{k}", t_stop, read) for k in (0, STAGES)}
+        out = rise("xdut.stop2", t_stop, read) - rise("xdut.start2", t_stop, read)
+        reading = phase(raw.p1)
+        points.append((interval, reading, residue, late, lead[0]))
+        leads.append((residue, stage, lead[0], lead[STAGES]))
+        print(f"window interval_ps={interval * 1e12:.3f} p1={reading} residue_ps={residue * 1e12:.1f} "
+              f"stage={stage if stage else 'none'} lead0_ps={lead[0] * 1e12:.1f} lead{STAGES}_ps={lead[STAGES] * 1e12:.1f} "
+              f"out_ps={out * 1e12:.1f} late={late}")
+
+    found = measure.window_sweep(points)
+    print(f"tphi_ps = {tphi * 1e12:.3f}")
+    print(f"sweep_before_ps = {found.before * 1e12:.1f}")
+    print(f"sweep_after_ps = {found.after * 1e12:.1f}")
+    if found.converted_max is not None:
+        print(f"converted_max_ps = {found.converted_max * 1e12:.1f}")
+    if found.late_min is not None:
+        print(f"late_min_ps = {found.late_min * 1e12:.1f}")
+    # How far the residue at each end lies inside the detecting stages
+    low, high = min(leads), max(leads)
+    print(f"bottom_lag_ps = {-low[2] * 1e12:.1f}")
+    print(f"top_lead_ps = {high[3] * 1e12:.1f}")
+    print(f"stage_gain_ps = {sum(b - a for _, _, a, b in leads) / (STAGES * len(leads)) * 1e12:.2f}")
+    stages = [stage for _, stage, _, _ in leads if stage]
+    if stages:
+        print(f"low_stage = {min(stages)}")
+        print(f"high_stage = {max(stages)}")
+    print(f"early_conversions = {found.early}")
+    print(f"late_conversions = {found.late}")
 
 
 # The coarse stage alone: bias, VCO1's leg of the amplifier's mirror, VCO1, PD1 and the
@@ -1003,7 +1041,8 @@ def arming_points(intervals, name):
         lag = syncs[0] - stopout + t_stop - expected[0] if syncs else None
         points.append({"interval": t_stop - t_start, "programmed": interval, "p1": reading, "tphi": tphi, "decide": decide,
                        "armen": None if armen is None else armen - clock,
-                       "margin": None if armen is None else expected[0] - armen, "lag": lag})
+                       "margin": None if armen is None else expected[0] - armen, "lag": lag,
+                       "residue": syncs[0] - stopout if syncs else None})
     return sorted(points, key=lambda point: point["programmed"])
 
 
@@ -1021,6 +1060,9 @@ ARMING_FIRST = 2.5e-9  # the coarse sweep starts with VCO1 steady
 ARMING_CLR = 1.0e-9  # the control resets in 0.5 ns at ss_cold, and START follows CLR by as much again
 ARMING_WAIT = 2.6e-9  # a SYNC a period late comes within 2.3 ns of STOP at ss_cold
 FIRST_WRAP = 1.6e-9  # VCO1 runs steadily from here on
+WINDOW_STEP = 5e-12  # conversions of the window sweep
+TOP_STEP = 3e-12  # conversions of the coarse stage that place the top of the window
+WINDOW_POINTS = 5  # each side of the coarse flip, which lies within 9 ps of PD1's flip
 READ_STEPS = 64  # DONE comes 53 phase steps after STOP at tt and ss_cold and 56 at ff_hot
 READ_AFTER_STOP = 10e-9  # DONE comes 5.4 ns after STOP at tt and 7.4 ns at ss_cold
 TIMING_INTERVAL = 6e-9  # four VCO1 periods at ss_cold
@@ -1030,7 +1072,7 @@ POINTS_PER_CODE = {"fine": 4.5, "wide": 4.5}  # codes come out up to 20 % under 
 PD2_DECIDE = 0.4e-9  # PD2's outputs are valid 197 ps after its clock at tt and 312 ps at ss_cold
 VCO2_SETTLE = 0.7e-9  # VCO2 gives its first steady edge about 0.5 ns after RUN
 DONE_READ = 0.1e-9  # the outputs settle about 70 ps before DONE rises
-BENCHES = {"tda": tda, "linearity": linearity, "convert": convert_one, "arming": arming}
+BENCHES = {"tda": tda, "linearity": linearity, "convert": convert_one, "arming": arming, "window": window}
 
 if __name__ == "__main__":
     main()

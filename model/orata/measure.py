@@ -2,6 +2,7 @@
 
 import math
 import re
+from dataclasses import dataclass
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -235,3 +236,58 @@ def sync_verdict(lag, tphi):
     if abs(lag - 8 * tphi) < 0.5 * tphi:
         return "late"
     return "wrong"
+
+
+# RESIDUE WINDOW
+
+@dataclass(frozen=True)
+class WindowSweep:
+    late: int  # conversions that set LATE
+    early: int  # conversions whose fast edge already led at stage 0
+    converted_max: float  # largest residue that converted, or None
+    late_min: float  # smallest residue that set LATE, or None
+    before: float  # reach of the sweep before the first boundary
+    after: float  # and after it
+
+
+def window_sweep(points):
+    """Figures of conversions stepped through a PD1 boundary.
+
+    points: (interval, reading, residue, late, lead at stage 0) in any order. The reading
+    must change somewhere in the sweep, else it crossed no boundary and proves nothing.
+    """
+    if len(points) < 2:
+        raise MeasureError("a sweep through a boundary needs two or more conversions")
+    for interval, _, residue, late, lead in points:
+        if not all(math.isfinite(value) for value in (interval, residue, lead)) or late not in (0, 1):
+            raise MeasureError(f"unreadable conversion: interval {interval!r}, residue {residue!r}, "
+                               f"LATE {late!r}, lead {lead!r}")
+    ordered = sorted(points)
+    if any(b[0] == a[0] for a, b in zip(ordered, ordered[1:])):
+        raise MeasureError("two conversions have the same interval")
+    changes = [(a[0] + b[0]) / 2 for a, b in zip(ordered, ordered[1:]) if a[1] != b[1]]
+    if not changes:
+        raise MeasureError("the reading never changes, so the sweep crossed no PD1 boundary")
+    converted = [residue for _, _, residue, late, _ in points if not late]
+    flagged = [residue for _, _, residue, late, _ in points if late]
+    return WindowSweep(late=len(flagged), early=sum(lead > 0 for *_, lead in points),
+                       converted_max=max(converted) if converted else None, late_min=min(flagged) if flagged else None,
+                       before=changes[0] - ordered[0][0], after=ordered[-1][0] - changes[0])
+
+
+def window_top(points):
+    """SYNC - STOPOUT0 at the top of the residue window from conversions through a PD1 flip.
+
+    points: (interval, reading, SYNC - STOPOUT0 or None) in any order. Just past the flip
+    the armed edge is a step later and SYNC - STOPOUT0 is largest, and it falls one for one
+    with the interval, so the first conversion past the flip is moved back to the flip,
+    taken midway between it and the last conversion before it.
+    """
+    ordered = sorted(points, key=lambda point: point[0])
+    for before, after in zip(ordered, ordered[1:]):
+        if before[1] != after[1]:
+            residue = after[2]
+            if residue is None or not math.isfinite(residue):
+                raise MeasureError(f"the conversion just past the flip gave no SYNC - STOPOUT0 ({residue!r})")
+            return residue + (after[0] - before[0]) / 2
+    raise MeasureError("the reading never changes, so no conversion lies past a PD1 flip")
