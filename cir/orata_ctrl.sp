@@ -212,11 +212,12 @@ xdoneport read VSS VSS VDD VDD DONE sky130_fd_sc_hd__dlygate4sd1_1 $ about 70 ps
 xfrz2 enb read VSS VSS VDD VDD FRZ2 sky130_fd_sc_hd__or2_1 $ _1: one inverter pin
 
 * LATE SYNC
-* STOP2 must have come by the time END, one delay gate later, clocks this flop. A
-* crossover in the window leads END by several stages, while STOP2 from the backstop or
-* no STOP2 at all, as a SYNC one VCO1 period late gives, sets LATE.
-xendd END VSS VSS VDD VDD endd sky130_fd_sc_hd__dlygate4sd1_1 $ one clock pin
-xlate endd stop2n rstnl VSS VSS VDD VDD lateq sky130_fd_sc_hd__dfrtp_1 $ _1: one buffer
+* STOP2 must have come by the time the DONE chain's second delay buffer clocks this flop.
+* A grant sets STOP2 about 450 ps after it at tt, and the grant of stage 9 comes with
+* END, so the flop is clocked about 220 ps after the latest grant's STOP2 and 190 ps
+* before the backstop's (char/tda_late.sp). STOP2 from the backstop, or none at all as a
+* SYNC one VCO1 period late gives, sets LATE.
+xlate doned1 stop2n rstnl VSS VSS VDD VDD lateq sky130_fd_sc_hd__dfrtp_1 $ _1: one buffer
 xlateport lateq VSS VSS VDD VDD LATE sky130_fd_sc_hd__buf_1 $ _1: static flag into 12 fF
 
 * STAGE 2

@@ -112,8 +112,8 @@ README.
        2.9 to 3.9 fine codes against 5.3 in the amplifier bench.
      - serious
      - The amplifier bench reproduces the channel around the amplifier and places its window
-       from the measured aperture; a project row holds G within 8 +- 5 %.
-     - tda_fine now runs the amplifier in the channel's surroundings: VCO1 started and frozen by its own SYNC, SYNC and STOPOUT0 through slices of the control, PD1 sampling at STOP, and PD1's aperture measured at that corner from a vernier of VCO1 and PD1 clocked through the control's own STOP-to-PDCLK1 cells. Two points at the window's ends measure the offset of the actual residues from the planned ones before the sweep, which is placed with it. The bench prints each stair, the first and last stage that the window uses and G = ts/(ts - tf); the rows gain_fine and gain_wide hold G at 8 +- 5 % and 2 +- 5 % from the gain deck tda_gain (7.98, 8.27 and 7.81 fine, 2.00, 2.07 and 2.03 wide at tt, ss_cold and ff_hot). The window uses stages 3 to 8 at the three corners. In the channel a phase step spans 5.52, 5.95 and 4.59 fine codes (linearity span_mean) against 6.04, 5.38 and 4.98 in the amplifier bench: 8.6 %, 10.7 % and 7.8 % apart (all clean-clone CI of commit 6cb03cb). The channel LSB is 17.4, 19.1 and 15.9 ps. Open: the two spans differ by more than 5 %, and the first stair in the window is about twice as wide as the rest (48 ps at ss_cold).
+       from the channel's own window top; a project row holds G within 8 +- 5 %.
+     - tda_fine now runs the amplifier in the channel's surroundings: VCO1 started and frozen by its own SYNC, SYNC and STOPOUT0 through slices of the control, PD1 sampling at STOP, and the residue taken against the top of the channel's window, SYNC - STOPOUT0 just past a PD1 flip in conversions of the coarse stage. Two points at the window's ends measure the offset of the actual residues from the planned ones before the sweep, which is placed with it. The bench prints each stair, the first and last stage that the window uses and G = ts/(ts - tf); the rows gain_fine and gain_wide hold G at 8 +- 5 % and 2 +- 5 % from the gain deck tda_gain (7.98, 8.27 and 7.81 fine, 2.00, 2.07 and 2.03 wide at tt, ss_cold and ff_hot). The window uses stages 3 to 8 at the three corners. In the channel a phase step spans 5.52, 5.95 and 4.59 fine codes (linearity span_mean) against 6.04, 5.38 and 4.98 in the amplifier bench: 8.6 %, 10.7 % and 7.8 % apart (all clean-clone CI of commit 6cb03cb). The channel LSB is 17.4, 19.1 and 15.9 ps. Open: the two spans differ by more than 5 %, and the first stair in the window is about twice as wide as the rest (48 ps at ss_cold).
    * - C2
      - VCO2's step drifts against the stairs, so PD2 decides at VCO2 edges.
      - serious
@@ -243,10 +243,10 @@ the plan that fixes them was read again by arithmetic (Q1 to Q5).
      - serious
      - Slow chain: input cell, 9 detecting stages and the two cells that time the last two grants
        (12). Fast chain: SYNC-side cell, input cell and 9 stages (11).
-     - cir/orata_tda_core.sp counts; fine_range at every corner (CI). The window lies on stages 1
-       to 5 at tt, and at ss_cold every residue from 0.5 to 0.88 phase steps crosses over on
-       stage 1 (tda_fine on the amplifier branch): the STOPOUT replica that follows PD1's
-       sampling instant (Q2) is not built.
+     - cir/orata_tda_core.sp counts; fine_range and window at every corner (CI). In the channel
+       the window lies on stages 1 to 7 at tt, 3 to 9 at ss_cold and 1 to 6 at ff_hot (window
+       bench, schematic); the STOPOUT replica that follows PD1's sampling instant (Q2) is not
+       built.
    * - D5
      - 163 uA of static current, 32 uA of it in NB diodes that feed nothing.
      - serious
@@ -283,9 +283,9 @@ the plan that fixes them was read again by arithmetic (Q1 to Q5).
      - serious
      - A STOPOUT replica that copies PD1's clock path and sampling, so that the window moves by
        at most one stair.
-     - Not built. PD1's aperture in the amplifier bench is 54.6 ps at tt and 73.1 ps at ss_cold
-       with the wired rings (tda_fine on the amplifier branch); the vernier at the supply
-       crossings is not run.
+     - Not built. At the three corners the window holds with 7.7 ps to spare at its bottom at
+       ff_hot and 16.3 ps at its top at ss_cold (window bench, schematic); the supply crossings
+       are not run on this revision.
    * - Q3
      - Legs and diodes sized for mismatch on one line load its gate with picofarads, so the lines
        settle far beyond the wake-up budget.
@@ -307,3 +307,9 @@ the plan that fixes them was read again by arithmetic (Q1 to Q5).
      - The bias stays on while EN is high; EN low cuts it while the raw outputs hold until CLR.
      - energy and leak drop EN at DONE. The control is reset by CLR alone. Open: 1.20 uA at tt
        with EN low after a conversion (no_bias_path).
+   * - L1
+     - LATE was sampled before STOP2 of crossovers past stage 4, and the lowest residues crossed
+       over before stage 1.
+     - serious
+     - LATE clocked from the DONE chain, the first replica cell driven by the copied clock.
+     - window at every corner.

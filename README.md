@@ -47,9 +47,9 @@ Every figure in the table is from the clean-clone CI of commit c205af9 (schemati
 | Drawn delay cell, slice, chain and line-diode array: DRC and LVS | clean | | | | orata_tda_core | met |
 | Planted faults caught (wide switch on; tail gate on VSS) | caught | | | | faults | met |
 
-The amplifier bench runs the amplifier as the channel holds it: VCO1 is started for each point and frozen by its own SYNC, SYNC and STOPOUT0 come through slices of the control and their buses, PD1 samples VCO1 at STOP, and the residue is SYNC - STOPOUT0 less 5.5 phase steps, the copy of the STOP-to-PDCLK1 path and PD1's aperture, measured at that corner on a vernier of VCO1 and PD1. The stairs are predicted from the stage edges of one setup run and shifted so that two points at the window's ends lie on the stairs of the stages they fired. The bench then places two points on each stair of the window (one in a mismatch sample and in wide mode); each must fire its stair's stage and each stair must read one code more than the one below, and a stair that fails is swept densely (dense_stairs). Linearity, wake and convert take their trim and LSB from a calibration at their own corner (doc/calibration.md) and read every conversion at DONE.
+The amplifier bench runs the amplifier as the channel holds it: VCO1 is started for each point and frozen by its own SYNC, SYNC and STOPOUT0 come through slices of the control and their buses, and PD1 samples VCO1 at STOP. The residue is SYNC - STOPOUT0 less its value at the top of the channel's window, plus 1.5 phase steps. That top is SYNC - STOPOUT0 just past a PD1 flip, from conversions of the coarse stage (bias, VCO1, PD1 and the control) 3 ps apart, and it lies within 1.5 ps of the channel's own at each corner. The stairs are predicted from the stage edges of one setup run and shifted so that two points at the window's ends lie on the stairs of the stages they fired. The bench then places two points on each stair of the window (one in a mismatch sample and in wide mode); each must fire its stair's stage and each stair must read one code more than the one below, and a stair that fails is swept densely (dense_stairs). The window bench converts in the whole channel with STOP stepped by 5 ps through a PD1 boundary, which it first finds on the coarse stage, so that the residue runs over both ends of the window. Every conversion must cross over at a detecting stage: LATE marks one that crossed over at none, and a fast edge that already leads at stage 0 marks one that crossed over before the first. Linearity, wake and convert take their trim and LSB from a calibration at their own corner (doc/calibration.md) and read every conversion at DONE.
 
-PD1's arm enable waits for all four comparators, and the edge armed is seven phase steps after the reading. Each slice's flip-flop takes its clock through two delay gates and a clock-gate latch that passes only while the phase is low, so an arm enable that comes early waits for the armed edge, and one that comes late gives a SYNC one VCO1 period late, which reaches the amplifier's backstop and raises LATE. The banks have ten bits, 644 ns of full scale at ff_hot.
+PD1's arm enable waits for all four comparators, and the edge armed is seven phase steps after the reading. Each slice's flip-flop takes its clock through two delay gates and a clock-gate latch that passes only while the phase is low, so an arm enable that comes early waits for the armed edge, and one that comes late gives a SYNC one VCO1 period late, which reaches the amplifier's backstop and raises LATE. The LATE flop samples STOP2 from the DONE chain, between the STOP2 of a crossover at stage 9 and that of the backstop, about 200 ps from each at tt (char/tda_late.sp). The banks have ten bits, 644 ns of full scale at ff_hot.
 
 The clean-clone `.ci/run` of commit c205af9 took 5,163 s of wall time on 8 cores against the specification's aim of 30 minutes, and the sign-off simulated 31.45 M transistor-ns (`make cpu`) against the plan's 12 M. Its verdict for orata was SIGNOFF FAIL, because the rows that the wired amplifier newly missed were not yet listed; the pending list was then brought up to that run's figures, which changes no simulation. orata_tda_core gave SIGNOFF OPEN, with DRC and LVS clean on its five cells and only core_lsb open. In that run the kernel's out-of-memory killer ended linearity's channel run at ss_cold while a crossing run went beside the CI, and four mismatch samples of tda_fine ran into their 60-minute time-out in the setup run (Design failures).
 

@@ -31,6 +31,10 @@ Each entry is a failure met while designing, its cause and the fix. Figures are 
 - **Window on stage 1 at ss_cold.** With the window on stages 1 to 5 at tt, PD1's aperture of 73.1 ps at ss_cold against 54.6 ps at tt and the slower stages put every residue from 0.5 to 0.88 phase steps on stage 1 at ss_cold, and points that crossed over on stage 5 and later gave no PD2 decision before the bench read them (tda_fine, schematic). Nine stages cannot hold the window at both corners while it moves this far with PD1's aperture: moving it off stage 1 at ss_cold takes about 45 ps at tt, which leaves a range of about 1.4 phase steps there. A SYNC-side leg of 13 units in fine mode against 18, which slows the SYNC-side cell, moved the window about one stage later: stages 1 to 6 at tt with stairs of 20.9, 16.7, 16.5 and 16.5 ps, and at ss_cold stage 1 then held the residues up to 0.72 phase steps, the stairs inside were 27.5, 15.8, 27.4 and 10.8 ps and the mean code 20.4 ps with none missing (tda_fine, schematic). It also changed the fast chain's input edge and so G, to 7.48 at tt (tda_gain), below 7.6, so the 18 units are kept. On the final netlist (commit a0b469f) stage 1 still holds the residues from 0.5 to 0.88 phase steps at ss_cold, so the window's first code is about 48 ps wide, which the bench's mean and widest code leave out as the window's partial end; inside, the stairs are 20.7, 21.2 and 21.6 ps, the mean code 21.2 ps with none missing and the range 1.86 steps (tda_fine, schematic). Not fixed: a replica that follows PD1's sampling instant is needed to hold the window still.
 - **SYNC-side inverters taken across the pair changed the fast chain.** To hold the lowest residues off stage 1, a second inverter a side was added after the SYNC-side cell, each side taking its inverters from the other side's probe to keep the polarity. The fast chain's input then came from the other edge of the pseudo-differential pair, its stage 0 came 40 ps earlier and its mean stage over stages 0 to 9 rose from 121.3 to 127.5 ps at tt, which reads as G = 11.6 (tda_fine setup). Fix: none kept; both chains take their inputs from the same side of their last cell, as before.
 - **Strong coupling between line tracks.** The first drawing of the array of strings of eight kept the tracks in the order nbs, nbc, nbf, nbv, nby, which coupled nbs to nbc by 18.9 fF and nbc to nbf by 16.2 fF (extraction of orata_tda_lines). Fix: the tracks run nbc, nbv, nbs, nby, nbf, so the quiet lines stand between the switching ones: 4.6 fF and 1.6 fF.
+- **Window's lowest residues before stage 1 at tt and ff_hot.** In the whole channel with STOP stepped by 5 ps through a PD1 boundary (window bench), the conversions just before the boundary, at the bottom of the residue window, had the fast edge already leading at stage 0 by up to 4.5 ps at tt and 14 ps at ff_hot, so one conversion at tt and four at ff_hot crossed over before the first detecting stage and read the code of stage 1. Fix: the first replica cell takes the copied PD1 clock and one inverse of it, in place of two inverters, which moves the window 29, 41 and 22 ps later at tt, ss_cold and ff_hot. The bottom now trails at stage 0 by 24.9, 62.9 and 7.7 ps and the top leads at stage 9 by 43.1, 16.3 and 50.6 ps (window bench at each corner, schematic). Two other trims placed the window as well and were dropped. Three tail inverters a side in place of five, with loads, moved the slow chain but not START2, so PD2's sample moved 32 ps against VCO2's edges and the amplifier bench found a fine code missing at tt and codes out of order at ss_cold (tda_fine on that trim). Loads on the SYNC-side inverters changed the fast chain's input edge, the bench's tf fell by 0.6 ps at tt, which reads as a gain of 7.37, and the top at ss_cold led at stage 9 by only 2.7 ps.
+- **Amplifier bench's window not the channel's.** The amplifier bench took the residue as SYNC - STOPOUT0 less 5.5 phase steps, the replica's copy of the STOP-to-PDCLK1 path and PD1's aperture on the vernier. In the channel at tt the top of the window crossed over at stage 5 and its bottom before stage 1, while the bench put 0.5 and 1.5 phase steps on stages 2 and 7; at ff_hot the bench's setup gave a range of 1.46 steps while the channel's top led at stage 9 by 71 ps. The sum leaves out PD1's kickback on the armed edge and the slices' own delays, and the vernier gave an aperture of 76 ps at ff_hot against 60 ps at tt. Fix: the bench takes SYNC - STOPOUT0 at the top of the window from conversions of the coarse stage 3 ps apart through a PD1 flip, 862.96, 1184.6 and 698.7 ps at tt, ss_cold and ff_hot against 861.6, 1185.1 and 697.7 ps for the first conversion past the boundary in the channel (window bench).
+- **Range read one stage short.** The amplifier bench's range came from the rising outputs of stage 9, which follow the falling outputs of stage 8 through the fast pull-up, while the detectors compare the falling outputs. Fix: the range is the residue at which the crossover leaves stage 9, on the stairs as the bench's two placement points moved them.
+- **Points past stage 5 read before PD2's clock.** With the window on later stages, every point past stage 5 at tt and past stage 4 at ss_cold gave no fine code. Each was read 0.8 ns after the slow edge reached the backstop stage, but a grant clocks PD2 about 0.55 ns after it at tt, and the grant of stage 9 comes with that edge. Fix: the read adds the grant-to-PDCLK2 delay of the setup run and 1.2 ns.
 - **Line port labelled on a missing track.** The array's ports were labelled on the middle row's track, and that row holds no nbs string, so LVS found nbs's 80 gates on a net without the port. Fix: each line is labelled at its strap on its lowest track.
 
 ## Control and channel
@@ -61,6 +65,7 @@ Each entry is a failure met while designing, its cause and the fix. Figures are 
 - **ARMEN at the armed edge at ss_cold.** With the clock-gate latch and the faster PD1, the arming bench at ss_cold gave one SYNC of 21, 0.5 ps before a flip, that came 44 ps late with no flag: PD1 decided in 567 ps there and ARMEN came 897 ps after PDCLK1, 29 ps after the armed edge reached the pins, so the latch passed part of the edge. Away from the flip ARMEN came about 700 ps after PDCLK1, 330 ps after DEC. Fix: two delay gates (dlygate4sd1_1) in every slice between the phase select and the latch, the STOP slice included, so that SYNC and STOPOUT0 move together.
 - **The previous reading's slice clocked its gates through the conversion.** The arm decode held the previous conversion's reading from the end of CLR, so that slice's select gate and latch followed its phase for the whole conversion. Fix: the decode lines stay low from CLR until STOP.
 - **A late SYNC raised no flag.** Fix: a flop clocked by END through one delay gate samples STOP2. A crossover in the window sets STOP2 several stages before END, while the backstop, or no STOP2 at all, sets LATE, held until CLR.
+- **LATE for every crossover past stage 4.** In the whole channel with STOP stepped by 5 ps through a PD1 boundary (window bench), the two conversions just past the boundary set LATE at tt (SYNC - STOPOUT0 of 854.0 and 862.2 ps) and six of eleven at ss_cold, although they had crossed over at stages 5 to 7. A grant sets STOP2 through five gates, about 450 ps at tt, and the LATE flop, clocked by END through one delay gate, sampled STOP2 about 120 ps after the slow edge reached stage 11, so only crossovers up to stage 4 set STOP2 in time. The backstop's STOP2 came with that of a stage-9 grant. Fix: the LATE flop takes its clock from the second delay buffer of the DONE chain, and the backstop waits a delay buffer and a delay gate after stage 11. A crossover at stage 9 sets STOP2 223, 322 and 176 ps before that clock at tt, ss_cold and ff_hot, and the backstop 194, 271 and 153 ps after it (char/tda_late.sp). A dlygate4sd3 in the backstop stopped ngspice at ss_cold, where the kit's model of its long PMOS fails its parameter check.
 - **EN low cleared the raw outputs.** The control's reset was CLR or EN low. Fix: the control is reset by CLR alone, and only the amplifier is still cleared by EN low, so that its chain nodes sit at a rail while its lines are off. Cleared at EN low, STOP2 falls while VCO2 rests with PH24 high, so the fine count gates now close on STOP2 or the internal DONE (nor2) rather than on STOP2 alone. A first version that cleared the amplifier by CLR alone left its chain nodes at 1.45 V with EN low, drew 1.05 mA at the operating point of the leak deck and made that deck run for over 15 minutes at tt.
 - **VCO1's armed edge came late in the surrounded amplifier bench.** PD1's kickback at STOP delays VCO1's later edges, which the setup run did not have, so at ff_hot the sweep's residues came 25 ps above the planned ones and left the bottom of the window without points. Fix: PD1 samples once at a STOP in the setup run as well.
 
