@@ -35,8 +35,12 @@ convert:
 unit:
 	PYTHONPATH=model $(PYTHON) -m pytest -q tests
 
+# A whole-channel ngspice run holds about 3.4 GB of memory, so six side by side stay inside
+# the machine's 23 GB; with eight, the kernel's out-of-memory killer ended one.
+JOBS ?= 6
+
 signoff:
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@status=0; for config in $(CONFIGS); do signoff run -j $(JOBS) $$config || status=1; done; exit $$status
 
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
