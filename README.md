@@ -16,22 +16,25 @@ raw C1A C1B P1 C2A C2B P2 DONE HIT OVF READY EARLY LATE ─► code assembly: CO
 
 All figures are from the transistor schematics, with a 2.0 fF wire load on every delay-cell output (the wiring of the drawn chain slice, `make layout-delay`), simulated in ngspice at the corners of the specification: tt (1.8 V, 25 C), ss_cold (ss, 1.7 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 105 C, low). Only the amplifier's delay cell, chain slice and NMOS line-diode array are drawn (doc/layout.md), so no figure comes from an extracted layout yet. Rows still open stand in `signoff/pending` with their reason.
 
-Every figure in the table is from the clean-clone CI of commit c205af9 (schematic). The energy's three parts are EN to READY, START to DONE and DONE to EN low.
+Every figure in the table is from the clean-clone CI of commit 0275c75 (schematic), except the window rows at ss_cold, whose run the kernel's out-of-memory killer ended there; those come from `signoff sim signoff/orata.toml window --corner ss_cold` on the same commit. The energy's three parts are EN to READY, START to DONE and DONE to EN low.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
-| Fine LSB | 10 to 30 ps | 16.9 | no value | 14.6 | tda_fine | open at ss_cold |
-| Residue range, fine mode | at least 1.5 steps | 1.84 | no value | 1.82 | tda_fine | open at ss_cold |
-| Missing codes in the fine window | none | 0 | no value | 0 | tda_fine | open at ss_cold |
-| VCO2 step over stair (alpha) | 0.98 to 1.02 | 0.991 | no value | 0.976 | tda_fine | open |
-| Amplifier gain ts/(ts - tf), fine | 7.6 to 8.4 | 7.64 | 7.86 | 7.96 | tda_gain | met |
+| Fine LSB | 10 to 30 ps | 17.0 | 21.1 | 13.8 | tda_fine | met |
+| Residue range, fine mode | at least 1.5 steps | 1.95 | 1.65 | 2.12 | tda_fine | met |
+| Missing codes in the fine window | none | 0 | 0 | 0 | tda_fine | met |
+| VCO2 step over stair (alpha) | 0.98 to 1.02 | 0.989 | 0.967 | 0.976 | tda_fine | open at ss_cold and ff_hot |
+| Amplifier gain ts/(ts - tf), fine | 7.6 to 8.4 | 7.75 | 7.92 | 7.96 | tda_gain | met |
 | Amplifier gain, wide | 1.9 to 2.1 | 2.00 | 1.93 | 2.26 | tda_gain | open at ff_hot |
-| Wide LSB | 40 to 120 ps | 47.8 | 192.2 | 37.8 | tda_wide | open |
-| Wide range | at least 1.5 steps | 4.58 | 4.73 | 4.04 | tda_wide | met |
-| Wide LSB at ss_cold 1.9 V and ff_hot 1.7 V | 40 to 120 ps |  | no value | 25.5 | tda_wide | open |
-| Code error after trim | at most 2 LSB | 0.68 | no value | no value | linearity | open |
-| Smallest step across the eight wraps | at least 0.5 LSB | 3 | no value | no value | linearity | open |
-| Channel LSB, phase step over the trimmed gain | 10 to 30 ps | 20.7 | no value | no value | linearity | open |
+| Wide LSB | 40 to 120 ps | 59.2 | 86.2 | 37.2 | tda_wide | open at ff_hot |
+| Wide range | at least 1.5 steps | 5.53 | 4.27 | 4.75 | tda_wide | met |
+| Wide LSB at ss_cold 1.9 V and ff_hot 1.7 V | 40 to 120 ps |  | no value | 26.8 | tda_wide | open |
+| Conversions with LATE, STOP in 5 ps steps through a PD1 boundary | none | 0 | 0 | 0 | window | met |
+| Conversions crossing over before stage 1, same sweep | none | 0 | 0 | 0 | window | met |
+| Detecting stages that the window uses in the channel | 1 to 9 | 1 to 7 | 3 to 9 | 1 to 6 | window | |
+| Code error after trim | at most 2 LSB | 0.40 | 1.04 | no value | linearity | open at ff_hot |
+| Smallest step across the eight wraps | at least 0.5 LSB | 2 | 1 | no value | linearity | open at ff_hot |
+| Channel LSB, phase step over the trimmed gain | 10 to 30 ps | 15.4 | 20.3 | no value | linearity | open at ff_hot |
 | First valid conversion after EN | at most 100 ns | 80.2 | 82.2 | 79.2 | wake | met |
 | First VCO period against steady | at most 5 % | -4.03 | -3.60 | -4.03 | wake | met |
 | Bias settled to 1 % from EN | at most 100 ns | 47.3 | 24.5 | 41.5 | wake | met |
@@ -39,11 +42,11 @@ Every figure in the table is from the clean-clone CI of commit c205af9 (schemati
 | EARLY for a START 10 ns after EN, none at READY | flag | yes | yes | yes | wake | met |
 | READY after a 100 ns supply ramp with EN high | at most 40 ns | 30.5 | 54.1 | 10.1 | wake_ramp | open at ss_cold |
 | Late and wrong SYNCs, STOP within 10 ps of a PD1 flip in 1 ps steps | none | 0, 0 | 0, 0 | 0, 0 | arming | met |
-| Energy of one shot with a 50 ns interval, EN up to EN down | at most 100 pJ | 121.4 (18.6, 99.0, 3.7) |  |  | energy | open |
-| Current with EN low, from power-up and after a conversion | 0.5 uA (tt, ss_cold), 5 uA (ff_hot) | 2.51, 1.22 | 0.02, 0.98 | 1.50, 3.92 | leak | open at tt |
+| Energy of one shot with a 50 ns interval, EN up to EN down | at most 100 pJ | 121.4 (18.6, 99.1, 3.7) |  |  | energy | open |
+| Current with EN low, from power-up and after a conversion | 0.5 uA (tt, ss_cold), 5 uA (ff_hot) | 2.52, 1.39 | 0.00, 0.92 | 1.48, 3.99 | leak | open at tt and ss_cold |
 | Single-shot jitter, estimate from .noise | at most 0.7 LSB (stretch) | 0.56 | 0.40 | 0.69 | jitter | met (stretch) |
-| Fine LSB, 10 mismatch samples at tt | 10 to 30 ps | 10.1 to 36.9 in three samples, no value in seven |  |  | tda_fine | open |
-| Alpha, 10 mismatch samples at tt | 0.97 to 1.03 | 0.979 to 0.997 in three samples |  |  | tda_fine | open |
+| Fine LSB, 10 mismatch samples at tt | 10 to 30 ps | 14.1 to 22.8 in three samples, no value in seven |  |  | tda_fine | open |
+| Alpha, 10 mismatch samples at tt | 0.97 to 1.03 | 0.961 to 0.988 in three samples |  |  | tda_fine | open |
 | Drawn delay cell, slice, chain and line-diode array: DRC and LVS | clean | | | | orata_tda_core | met |
 | Planted faults caught (wide switch on; tail gate on VSS) | caught | | | | faults | met |
 
@@ -51,7 +54,7 @@ The amplifier bench runs the amplifier as the channel holds it: VCO1 is started 
 
 PD1's arm enable waits for all four comparators, and the edge armed is seven phase steps after the reading. Each slice's flip-flop takes its clock through two delay gates and a clock-gate latch that passes only while the phase is low, so an arm enable that comes early waits for the armed edge, and one that comes late gives a SYNC one VCO1 period late, which reaches the amplifier's backstop and raises LATE. The LATE flop samples STOP2 from the DONE chain, between the STOP2 of a crossover at stage 9 and that of the backstop, about 200 ps from each at tt (char/tda_late.sp). The banks have ten bits, 644 ns of full scale at ff_hot.
 
-The clean-clone `.ci/run` of commit c205af9 took 5,163 s of wall time on 8 cores against the specification's aim of 30 minutes, and the sign-off simulated 31.45 M transistor-ns (`make cpu`) against the plan's 12 M. Its verdict for orata was SIGNOFF FAIL, because the rows that the wired amplifier newly missed were not yet listed; the pending list was then brought up to that run's figures, which changes no simulation. orata_tda_core gave SIGNOFF OPEN, with DRC and LVS clean on its five cells and only core_lsb open. In that run the kernel's out-of-memory killer ended linearity's channel run at ss_cold while a crossing run went beside the CI, and four mismatch samples of tda_fine ran into their 60-minute time-out in the setup run (Design failures).
+The clean-clone `.ci/run` of commit 0275c75 took 10,874 s of wall time on 8 cores against the specification's aim of 30 minutes, and the sign-off simulated 38.65 M transistor-ns (`make cpu`) against the plan's 12 M. Its verdict for orata was SIGNOFF FAIL: with eight ngspice runs side by side, the kernel's out-of-memory killer ended the window bench's channel run at ss_cold, so window_late and window_early had no value there; every other miss stood in the pending list. The sign-off now runs six benches at a time (`make signoff`), and no clean-clone CI has run with that yet. orata_tda_core gave SIGNOFF OPEN, with DRC and LVS clean on its five cells and only core_lsb open. Seven mismatch samples of tda_fine ran into their 60-minute time-out in the setup or placement run.
 
 The chains pass their edge through 12 cells (slow: input cell, nine detecting stages and two grant-timing cells) and 11 cells (fast: SYNC-side cell, input cell and nine stages).
 
