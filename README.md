@@ -31,7 +31,7 @@ Every figure in the table is from the clean-clone CI of commit 0275c75 (schemati
 | Wide LSB at ss_cold 1.9 V and ff_hot 1.7 V | 40 to 120 ps |  | no value | 26.8 | tda_wide | open |
 | Conversions with LATE, STOP in 5 ps steps through a PD1 boundary | none | 0 | 0 | 0 | window | met |
 | Conversions crossing over before stage 1, same sweep | none | 0 | 0 | 0 | window | met |
-| Detecting stages that the window uses in the channel | 1 to 9 | 1 to 7 | 3 to 9 | 1 to 6 | window | |
+| Detecting stages that the window uses in the channel | 1 to 9 | 1 to 7 | 3 to 9 | 1 to 6 | window | met |
 | Code error after trim | at most 2 LSB | 0.40 | 1.04 | no value | linearity | open at ff_hot |
 | Smallest step across the eight wraps | at least 0.5 LSB | 2 | 1 | no value | linearity | open at ff_hot |
 | Channel LSB, phase step over the trimmed gain | 10 to 30 ps | 15.4 | 20.3 | no value | linearity | open at ff_hot |
