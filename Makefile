@@ -36,7 +36,7 @@ unit:
 	PYTHONPATH=model $(PYTHON) -m pytest -q tests
 
 # A whole-channel ngspice run holds about 3.4 GB of memory, so six side by side stay inside
-# the machine's 23 GB; with eight, the kernel's out-of-memory killer ended one.
+# the machine's 23 GB; with eight and no swap, the kernel's out-of-memory killer ended one.
 JOBS ?= 6
 
 signoff:
@@ -49,18 +49,20 @@ pending:
 test: all unit
 	@status=0; $(MAKE) --no-print-directory signoff || status=1; $(MAKE) --no-print-directory pending; exit $$status
 
-# Runs of the design review that are too long for CI
-review:
-	@for corner in $(CORNERS); do \
-	    signoff sim signoff/orata.toml arming --corner $$corner --samples 0 --out build/review/$$corner || exit 1; \
-	done
+# Rows too long for CI, judged from review/orata.toml (doc/review.md): the window sweep and
+# the start-up from a supply ramp at each corner, and both amplifier benches at the two
+# supply crossings, ss_cold at 1.9 V and ff_hot at 1.7 V
+REVIEW := review/orata.toml
 
-# The fine LSB at the supply crossings, ss_cold at 1.9 V and ff_hot at 1.7 V, too long
-# for CI beside the wide rows there (doc/supply.md)
+review:
+	@status=0; for corner in $(CORNERS); do \
+	    signoff sim $(REVIEW) window wake_ramp --corner $$corner --samples 0 --out build/review/$$corner || status=1; \
+	done; exit $$status
+
 supply:
 	@status=0; \
-	signoff sim signoff/orata.toml tda_fine --corner ss_cold --samples 0 --at vdd=1.9 --out build/supply/ss_cold_1v9 || status=1; \
-	signoff sim signoff/orata.toml tda_fine --corner ff_hot --samples 0 --at vdd=1.7 --out build/supply/ff_hot_1v7 || status=1; \
+	signoff sim $(REVIEW) tda_fine tda_wide --corner ss_cold --samples 0 --at vdd=1.9 --out build/supply/ss_cold_1v9 || status=1; \
+	signoff sim $(REVIEW) tda_fine tda_wide --corner ff_hot --samples 0 --at vdd=1.7 --out build/supply/ff_hot_1v7 || status=1; \
 	exit $$status
 
 # Transistor-ns of each job of the last sign-off (or of the runs under SIGNOFF_OUT)

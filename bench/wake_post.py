@@ -5,7 +5,7 @@ from pathlib import Path
 
 from orata import sim
 from orata.bench import OUTPUTS, calibration, measured
-from orata.code import CodeError, assemble
+from orata.code import FINE_OFS, CodeError, Raw as sim_raw, assemble, phase, steps
 
 # CONVERSIONS OF bench/wake.sp
 # (START, interval, bound) of the first conversion after EN and of the settled one
@@ -13,6 +13,7 @@ FIRST = (56e-9, 20e-9, 86e-9)
 SETTLED = (106e-9, 20e-9, 136e-9)
 EN_AFTER = 0.5e-9  # EN rises at 1 ns
 VALID_LSB = 2
+LSB_FLOOR = 10e-12  # the smallest fine LSB that the specification allows
 NB_BAND = 0.7e-3  # 1 % of the unit current at gm/ID 15
 NODES = ["start", "stop", "en", "xdut.nb"] + OUTPUTS
 
@@ -43,6 +44,33 @@ def conversions(folder, volts):
     return found, t_en, bias_settle(waves["xdut.nb"], FIRST[0], t_en)
 
 
+def judged_raw(runs):
+    """Figures of the wake run's conversions judged without a calibration, or None where one is needed.
+
+    Two conversions with the same coarse reading give the same coarse code whatever the trim,
+    so their codes differ by the fine counts alone. The interval's share of the difference is
+    at most its difference over the smallest LSB allowed, and a case that this bound leaves
+    open goes to the calibration."""
+    ((first, raw_first, done_first), (settled, raw_settled, _)), t_en, settle = runs
+    coarse = lambda raw: (raw.c1a, raw.c1b, phase(raw.p1))
+    if coarse(raw_first) != coarse(raw_settled):
+        return None
+    fine = [steps(raw.c2a, raw.c2b, phase(raw.p2), FINE_OFS) for raw in (raw_first, raw_settled)]
+    difference, share = fine[1] - fine[0], abs(first - settled) / LSB_FLOOR
+    if abs(difference) + share <= VALID_LSB:
+        valid = True
+    elif abs(difference) - share > VALID_LSB:
+        valid = False
+    else:
+        return None
+    found = {"fine_first": f"{fine[0]}", "fine_settled": f"{fine[1]}", "fine_difference": f"{difference}",
+             "interval_difference_ps": f"{(first - settled) * 1e12:.3f}", "valid": f"{int(valid)}"}
+    if valid:
+        found["valid_ns"] = f"{(done_first - t_en) * 1e9:.3f}"
+    found["bias_settle_ns"] = f"{settle * 1e9:.3f}"
+    return found
+
+
 def figures(runs, cal):
     """Figures of the wake run's conversions, assembled and judged with the corner's calibration cal."""
     ((first, raw_first, done_first), (settled, raw_settled, _)), t_en, settle = runs
@@ -53,6 +81,7 @@ def figures(runs, cal):
     if abs(difference) <= VALID_LSB:
         found["valid_ns"] = f"{(done_first - t_en) * 1e9:.3f}"
     found["bias_settle_ns"] = f"{settle * 1e9:.3f}"
+    found["lsb_ps"] = f"{cal.lsb * 1e12:.3f}"
     return found
 
 
@@ -79,13 +108,13 @@ def main():
     folder = os.environ["SIGNOFF_DIR"]
     try:
         runs = conversions(folder, sim.vdd())
-        cal = corner_calibration(folder)
-        found = figures(runs, cal)
+        found = judged_raw(runs)
+        if found is None:
+            found = figures(runs, corner_calibration(folder))
     except (OSError, ValueError, sim.SimError, CodeError) as error:
         sys.exit(f"wake_post: {error}")
     for name, value in found.items():
         print(f"{name} = {value}")
-    print(f"lsb_ps = {cal.lsb * 1e12:.3f}")
 
 
 if __name__ == "__main__":

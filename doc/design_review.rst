@@ -85,7 +85,7 @@ README.
        1.7 V, and no bench runs that combination.
      - serious
      - Rows of the project's own configuration run the fine and wide LSB at ss_cold with 1.9 V and at ff_hot with 1.7 V.
-     - The project's rows wide_lsb_cold_1v9 and wide_lsb_hot_1v7 run in CI, and are met: 110.6 ps at ss_cold and 1.9 V and 42.8 ps at ff_hot and 1.7 V (clean-clone CI of commit 6cb03cb). The fine LSB at the same two points is `make supply`, recorded with its commands in doc/supply.md: 50.6 ps with one code missing at ss_cold and 1.9 V, and no value at ff_hot and 1.7 V, as the amplifier's range there is 1.26 steps (listed as fine_lsb_supply).
+     - The rows wide_lsb_cold_1v9 and wide_lsb_hot_1v7 of review/orata.toml and the fine LSB at the same two points are `make supply`, recorded with its commands in doc/supply.md. Open: no wide LSB at ss_cold and 1.9 V and 26.8 ps at ff_hot and 1.7 V (clean-clone CI of commit 0275c75), and a fine LSB of 50.6 ps with one code missing at ss_cold and 1.9 V and none at ff_hot and 1.7 V (commit 6cb03cb), listed as wide_lsb_supply and fine_lsb_supply.
    * - W2
      - A photon during wake-up gives a wrong code marked valid.
      - serious
@@ -243,7 +243,7 @@ the plan that fixes them was read again by arithmetic (Q1 to Q5).
      - serious
      - Slow chain: input cell, 9 detecting stages and the two cells that time the last two grants
        (12). Fast chain: SYNC-side cell, input cell and 9 stages (11).
-     - cir/orata_tda_core.sp counts; fine_range and window at every corner (CI). In the channel
+     - cir/orata_tda_core.sp counts; fine_range at every corner (CI), window (make review). In the channel
        the window lies on stages 1 to 7 at tt, 3 to 9 at ss_cold and 1 to 6 at ff_hot (window
        bench, schematic); the STOPOUT replica that follows PD1's sampling instant (Q2) is not
        built.

@@ -48,3 +48,17 @@ def test_stairs_of_the_first_stage_take_the_second_width():
 def test_backstop_follows_the_stage_count():
     assert bench.BACKSTOP == bench.STAGES + 2
     assert bench.slow(bench.BACKSTOP) == f"xtda.s{bench.STAGES + 2}p"
+
+
+def test_reframe_puts_the_window_top_at_one_and_a_half_steps():
+    # Setup residues framed with a replica of 600 ps; the channel's window top at 900 ps
+    # is 1.5 steps of 100 ps, so the replica becomes 750 ps and every edge falls by 150 ps.
+    found = bench.Setup(tphi=100e-12, armed=2e-9, ts=130e-12, tf=113e-12, replica=600e-12, edges=[60e-12, 80e-12],
+                        backstop=1.5e-9, clocking=0.5e-9, anchors=[])
+    bench.reframe(found, 900e-12)
+    assert found.replica == pytest.approx(750e-12)
+    assert found.edges == pytest.approx([-90e-12, -70e-12])
+    # A top below the old frame moves the edges up.
+    bench.reframe(found, 700e-12)
+    assert found.replica == pytest.approx(550e-12)
+    assert found.edges == pytest.approx([110e-12, 130e-12])

@@ -103,3 +103,47 @@ def test_bad_input_fails_and_prints_nothing(monkeypatch, capsys, tmp_path, damag
         run(monkeypatch, capsys, tmp_path)
     assert exit.value.code
     assert capsys.readouterr().out == ""
+
+
+def raw(c1a=17, p1=(1, 1, 0, 0), c2a=1, p2=(1, 1, 1, 0)):
+    return wake_post.sim_raw(c1a=c1a, c1b=c1a, p1=p1, c2a=c2a, c2b=c2a, p2=p2)
+
+
+def runs(first, settled, t_first=20e-9, t_settled=20e-9):
+    return ((t_first, first, 61e-9), (t_settled, settled, 111e-9)), 1e-9, 19e-9
+
+
+def test_same_coarse_reading_is_judged_on_the_fine_counts():
+    # Fine counts 2 and 3 (bank A, readings 2 and 3): the first code is one higher.
+    found = wake_post.judged_raw(runs(raw(p2=(1, 1, 1, 0)), raw(p2=(1, 1, 1, 1))))
+    assert found == {"fine_first": "2", "fine_settled": "3", "fine_difference": "1", "interval_difference_ps": "0.000",
+                     "valid": "1", "valid_ns": "60.000", "bias_settle_ns": "19.000"}
+    # In the other order the sign turns.
+    assert wake_post.judged_raw(runs(raw(p2=(1, 1, 1, 1)), raw(p2=(1, 1, 1, 0))))["fine_difference"] == "-1"
+
+
+def test_fine_counts_three_apart_are_invalid_without_a_calibration():
+    found = wake_post.judged_raw(runs(raw(p2=(1, 1, 1, 0)), raw(p2=(0, 0, 1, 1))))
+    assert (found["fine_difference"], found["valid"]) == ("3", "0")
+    assert "valid_ns" not in found
+
+
+def test_cases_the_bound_leaves_open_go_to_the_calibration():
+    # Two fine codes apart with the intervals 1 ps apart: 1.9 to 2.1 LSB
+    assert wake_post.judged_raw(runs(raw(p2=(1, 1, 1, 0)), raw(p2=(0, 1, 1, 1)), 20.001e-9)) is None
+    # Another coarse reading
+    assert wake_post.judged_raw(runs(raw(p1=(1, 1, 0, 0)), raw(p1=(1, 1, 1, 0)))) is None
+    assert wake_post.judged_raw(runs(raw(c1a=17), raw(c1a=18))) is None
+
+
+def test_same_coarse_reading_in_the_run_needs_no_calibration(monkeypatch, capsys, tmp_path):
+    # The settled STOP 20 ps later, so both intervals are 20.02 ns and read the same coarse count
+    text = (CASE / "wake.data").read_text()
+    (tmp_path / "wake.data").write_text(text.replace("1.26020000e-07", "1.26040000e-07").replace("1.26080000e-07", "1.26100000e-07"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setattr(wake_post, "corner_calibration", lambda folder: pytest.fail("calibration run"))
+    wake_post.main()
+    found = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert (found["fine_difference"], found["valid"], found["valid_ns"]) == ("1", "1", "60.020")
+    assert abs(float(found["interval_difference_ps"])) < 0.5

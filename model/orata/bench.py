@@ -208,11 +208,11 @@ class Setup:
     anchors: list  # (stage, fine code) of the probe pairs
 
 
-def setup(mode, top=None):
+def setup(mode):
     """Phase step, stage edge times and two anchored fine codes from one run of the amplifier with VCO1.
 
-    top is SYNC - STOPOUT0 at the top of the channel's residue window; without it the
-    residue is taken from the replica's own path alone, as the calibration does."""
+    The residue is taken from the replica's own path alone, as the calibration does;
+    reframe moves it onto the channel's window."""
     volts, half = sim.vdd(), sim.vdd() / 2
     probes = [(8e-9 + i * PROBE_PERIOD, delay, PROBE_HIGH) for i, delay in enumerate(PROBE_DELAYS)]
     body, stop = deck(mode, probes, 1e-9, probes[-1][0] + PROBE_HIGH + 1e-9)
@@ -240,13 +240,9 @@ def setup(mode, top=None):
     backstop = sim.first(waves[slow(BACKSTOP)], half, True, begin) - t_ins
 
     # The residue is SYNC - STOPOUT0 at the amplifier's pins less what the channel adds to
-    # it, so that the channel puts it in [0.5, 1.5) Tphi: the top of the window less 1.5
-    # steps, or else the 5.5 steps that the STOPOUT replica stands for and the copy of the
-    # STOP-to-PDCLK1 path.
-    if top is None:
-        replica = REPLICA_STEPS * tphi + sim.first(waves["xtda.sclk"], half, True, begin) - t_ins
-    else:
-        replica = top - 1.5 * tphi
+    # it: the 5.5 steps that the STOPOUT replica stands for and the copy of the STOP-to-PDCLK1
+    # path.
+    replica = REPLICA_STEPS * tphi + sim.first(waves["xtda.sclk"], half, True, begin) - t_ins
     # The detectors compare the falling outputs of the two chains, so the fast edge leads
     # at stage k while INF - INS is under the gap between those.
     fall = lambda name, k, t: sim.first(waves[name(k, "n")], half, False, begin) - t
@@ -264,6 +260,14 @@ def setup(mode, top=None):
     if not anchors:
         raise sim.SimError("no probe pair of the setup run crossed over with a PD2 decision")
     return Setup(tphi, armed, ts, tf, replica, crossings, backstop, max(clocking), anchors)
+
+
+def reframe(found, top):
+    """The setup's residues moved so that SYNC - STOPOUT0 at the top of the channel's window is 1.5 steps."""
+    replica = top - 1.5 * found.tphi
+    found.edges = [edge + found.replica - replica for edge in found.edges]
+    found.replica = replica
+    return found
 
 
 def stair_shift(edges, fired):
@@ -362,8 +366,8 @@ class Surroundings:
 
 
 def tda(mode):
-    top = window_top("tda_top")
-    found = setup(mode, top)
+    found = setup(mode)
+    found = reframe(found, window_top("tda_top", found.tphi))
     tphi, ts, tf = found.tphi, found.ts, found.tf
 
     print(f"tphi_ps = {tphi * 1e12:.3f}")
@@ -878,25 +882,28 @@ def arming(mode):
     print(f"wrong_syncs = {wrong}")
 
 
-def first_flip(name):
-    """Programmed STOP interval of the first PD1 flip from ARMING_FIRST on, within 9 ps, on the coarse
-    stage, and the conversions that found it."""
+def first_flip(name, spacing=18e-12, span=144e-12, wait=None):
+    """Programmed STOP interval of the first PD1 flip from ARMING_FIRST on, within half the spacing, on
+    the coarse stage, and the conversions that found it."""
     # Any span of intervals longer than a phase step holds a flip of one of the four
-    # comparators, so a coarse pass over 144 ps, a step at ss_cold, always finds one.
-    coarse = [ARMING_FIRST + step * 18e-12 for step in range(9)]
-    points = arming_points(coarse, name)
+    # comparators, so the default 144 ps, a step at ss_cold, always finds one.
+    coarse = [ARMING_FIRST + step * spacing for step in range(math.ceil(span / spacing - 1e-6) + 1)]
+    points = arming_points(coarse, name, wait)
     flips = [(a["programmed"] + b["programmed"]) / 2 for a, b in zip(points, points[1:]) if a["p1"] != b["p1"]]
     if not flips:
-        raise sim.SimError("no PD1 reading changed over 144 ps of STOP")
+        raise sim.SimError(f"no PD1 reading changed over {span * 1e12:.0f} ps of STOP")
     return flips[0], points
 
 
-def window_top(name):
+def window_top(name, tphi):
     """SYNC - STOPOUT0 at the top of the channel's residue window, from conversions of the coarse
-    stage 3 ps apart through a PD1 flip."""
-    # The coarse pass brackets the flip 18 ps wide, and its two points there join the five between.
-    flip, coarse = first_flip(name + "_coarse")
-    points = coarse + arming_points([flip + step * TOP_STEP for step in range(-2, 3)], name)
+    stage 4 ps apart through a PD1 flip."""
+    # The flips of the eight boundaries lie up to a step and 18 ps apart, so a coarse pass that
+    # long brackets one. Its two points there join the five between them, and every point
+    # is read TOP_STEPS phase steps after STOP, once SYNC has come.
+    flip, coarse = first_flip(name + "_coarse", TOP_COARSE, tphi + 18e-12, TOP_STEPS * tphi)
+    fine = [flip + step * TOP_STEP for step in range(-2, 3)]
+    points = coarse + arming_points(fine, name, TOP_STEPS * tphi)
     top = measure.window_top([(point["interval"], point["p1"], point["residue"]) for point in points])
     print(f"window_top_ps = {top * 1e12:.3f}")
     return top
@@ -987,18 +994,20 @@ xreplica vdd 0 nbv stopout0 0 replp replc rst orata_dcell
 """
 
 
-def arming_points(intervals, name):
-    """Conversions of the coarse stage at the given STOP intervals after START, after one that is not measured.
+def arming_points(intervals, name, wait=None):
+    """Conversions of the coarse stage at the given STOP intervals after START, after one that is not measured,
+    each read the time wait after STOP.
 
     Returns, for each, the interval, the reading, the phase step, PD1's slowest decision and
     ARMEN after PDCLK1, the time from ARMEN to the armed edge, and SYNC's lag behind the armed edge.
     """
     volts = sim.vdd()
     half = volts / 2
+    wait = ARMING_WAIT if wait is None else wait
     runs, begin = [], 2e-9
     for interval in [intervals[0]] + list(intervals):
-        runs.append((begin, interval, begin + interval + ARMING_WAIT))
-        begin += interval + ARMING_WAIT + 2 * ARMING_CLR
+        runs.append((begin, interval, begin + interval + wait))
+        begin += interval + wait + 2 * ARMING_CLR
     start, stop, clr = [], [], [(0.1e-9, 1), (1.3e-9, 0)]
     for begin, interval, read in runs:
         start += [(begin, 1), (read, 0)]
@@ -1061,7 +1070,9 @@ ARMING_CLR = 1.0e-9  # the control resets in 0.5 ns at ss_cold, and START follow
 ARMING_WAIT = 2.6e-9  # a SYNC a period late comes within 2.3 ns of STOP at ss_cold
 FIRST_WRAP = 1.6e-9  # VCO1 runs steadily from here on
 WINDOW_STEP = 5e-12  # conversions of the window sweep
-TOP_STEP = 3e-12  # conversions of the coarse stage that place the top of the window
+TOP_COARSE = 24e-12  # coarse pass that brackets the flip for the top of the window
+TOP_STEP = 4e-12  # the pass through that flip, which with the bracket's ends gives points 4 ps apart
+TOP_STEPS = 21  # SYNC comes at most 18 phase steps after STOP at the corners
 WINDOW_POINTS = 5  # each side of the coarse flip, which lies within 9 ps of PD1's flip
 READ_STEPS = 64  # DONE comes 53 phase steps after STOP at tt and ss_cold and 56 at ff_hot
 READ_AFTER_STOP = 10e-9  # DONE comes 5.4 ns after STOP at tt and 7.4 ns at ss_cold

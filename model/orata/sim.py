@@ -2,12 +2,14 @@
 
 import os
 import subprocess
+import re
 from bisect import bisect_left
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 LEVELS = ["orata_vco", "orata_tda_core", "orata_channel"]
 STEP_CAP = "20p"
+KIT_CELL = re.compile(r"\bsky130_fd_sc_hd__\w+")
 
 
 class SimError(RuntimeError):
@@ -23,15 +25,46 @@ def environment():
     return Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"])
 
 
-def includes():
-    """Model header and cells first, since ngspice keeps the first definition of a subcircuit."""
-    header, netlist, _ = environment()
-    lines = [f'.include "{header}"', f'.include "{netlist}"']
-    lines += [f'.include "{ROOT / "cir" / (level + ".sp")}"' for level in LEVELS]
+def kit_library():
+    """The kit's standard-cell netlists, {cell name: .subckt block}."""
     if not os.environ.get("PDK_ROOT"):
         raise SimError("PDK_ROOT not set: the standard cells come from the kit under it")
-    cells = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-    lines += [f'.include "{ROOT / "cir" / "orata_dcell.sp"}"', f'.include "{cells}"']
+    path = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    if not path.exists():
+        raise SimError(f"no standard-cell netlist at {path}")
+    blocks, name, lines = {}, None, []
+    for line in path.read_text().splitlines(keepends=True):
+        if line.lower().startswith(".subckt"):
+            name, lines = line.split()[1], []
+        if name:
+            lines.append(line)
+            if line.lower().startswith(".ends"):
+                blocks[name] = "".join(lines)
+                name = None
+    return blocks
+
+
+def kit_cells(texts, folder):
+    """The standard cells that the texts name, copied from the kit into the run folder.
+
+    Parsing the whole library adds about 18 s to every run, so only these are included."""
+    library = kit_library()
+    wanted = sorted(set(KIT_CELL.findall("\n".join(texts))))
+    missing = [name for name in wanted if name not in library]
+    if missing:
+        raise SimError(f"the kit has no standard cell {', '.join(missing)}")
+    path = folder / "kit_cells.spice"
+    path.write_text("".join(library[name] for name in wanted))
+    return path
+
+
+def includes(body):
+    """Model header and cells first, since ngspice keeps the first definition of a subcircuit."""
+    header, netlist, folder = environment()
+    sources = [netlist] + [ROOT / "cir" / f"{level}.sp" for level in LEVELS + ["orata_dcell"]]
+    lines = [f'.include "{header}"'] + [f'.include "{source}"' for source in sources]
+    cells = kit_cells([body] + [source.read_text() for source in sources], folder)
+    lines.append(f'.include "{cells}"')
     return "\n".join(lines)
 
 
@@ -53,8 +86,11 @@ def run(name, body, nodes, stop, step=STEP_CAP):
     saved = " ".join(node if node.startswith("i(") else f"v({node})" for node in nodes)
     deck = folder / f"{name}.sp"
     # KLU solves these netlists of a few thousand devices three to four times faster than
-    # the default solver. It breaks .noise, which no command bench runs.
-    deck.write_text(f"* {name}\n{includes()}\n.option klu\n{body}\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+    # the default solver. It breaks .noise, which no command bench runs. In some mismatch
+    # samples the operating point fails gmin and source stepping within the default 100
+    # iterations, and ngspice's transient operating point then ran for over an hour, so
+    # each Newton pass gets 1000.
+    deck.write_text(f"* {name}\n{includes(body)}\n.option klu itl1=1000\n{body}\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
                     f"save {saved}\ntran {step} {stop}\nwrdata {data} {saved}\n.endc\n.end\n")
     log = folder / f"{name}.log"
     with open(log, "w") as stream:

@@ -28,10 +28,10 @@ Every figure in the table is from the clean-clone CI of commit 0275c75 (schemati
 | Amplifier gain, wide | 1.9 to 2.1 | 2.00 | 1.93 | 2.26 | tda_gain | open at ff_hot |
 | Wide LSB | 40 to 120 ps | 59.2 | 86.2 | 37.2 | tda_wide | open at ff_hot |
 | Wide range | at least 1.5 steps | 5.53 | 4.27 | 4.75 | tda_wide | met |
-| Wide LSB at ss_cold 1.9 V and ff_hot 1.7 V | 40 to 120 ps |  | no value | 26.8 | tda_wide | open |
-| Conversions with LATE, STOP in 5 ps steps through a PD1 boundary | none | 0 | 0 | 0 | window | met |
-| Conversions crossing over before stage 1, same sweep | none | 0 | 0 | 0 | window | met |
-| Detecting stages that the window uses in the channel | 1 to 9 | 1 to 7 | 3 to 9 | 1 to 6 | window | met |
+| Wide LSB at ss_cold 1.9 V and ff_hot 1.7 V | 40 to 120 ps |  | no value | 26.8 | tda_wide (make supply) | open |
+| Conversions with LATE, STOP in 5 ps steps through a PD1 boundary | none | 0 | 0 | 0 | window (make review) | met |
+| Conversions crossing over before stage 1, same sweep | none | 0 | 0 | 0 | window (make review) | met |
+| Detecting stages that the window uses in the channel | 1 to 9 | 1 to 7 | 3 to 9 | 1 to 6 | window (make review) | met |
 | Code error after trim | at most 2 LSB | 0.40 | 1.04 | no value | linearity | open at ff_hot |
 | Smallest step across the eight wraps | at least 0.5 LSB | 2 | 1 | no value | linearity | open at ff_hot |
 | Channel LSB, phase step over the trimmed gain | 10 to 30 ps | 15.4 | 20.3 | no value | linearity | open at ff_hot |
@@ -40,7 +40,7 @@ Every figure in the table is from the clean-clone CI of commit 0275c75 (schemati
 | Bias settled to 1 % from EN | at most 100 ns | 47.3 | 24.5 | 41.5 | wake | met |
 | READY after EN | at most 40 ns | 23.3 | 36.3 | 14.8 | wake | met |
 | EARLY for a START 10 ns after EN, none at READY | flag | yes | yes | yes | wake | met |
-| READY after a 100 ns supply ramp with EN high | at most 40 ns | 30.5 | 54.1 | 10.1 | wake_ramp | open at ss_cold |
+| READY after a 100 ns supply ramp with EN high | at most 40 ns | 30.5 | 54.1 | 10.1 | wake_ramp (make review) | open at ss_cold |
 | Late and wrong SYNCs, STOP within 10 ps of a PD1 flip in 1 ps steps | none | 0, 0 | 0, 0 | 0, 0 | arming | met |
 | Energy of one shot with a 50 ns interval, EN up to EN down | at most 100 pJ | 121.4 (18.6, 99.1, 3.7) |  |  | energy | open |
 | Current with EN low, from power-up and after a conversion | 0.5 uA (tt, ss_cold), 5 uA (ff_hot) | 2.52, 1.39 | 0.00, 0.92 | 1.48, 3.99 | leak | open at tt and ss_cold |
@@ -50,7 +50,7 @@ Every figure in the table is from the clean-clone CI of commit 0275c75 (schemati
 | Drawn delay cell, slice, chain and line-diode array: DRC and LVS | clean | | | | orata_tda_core | met |
 | Planted faults caught (wide switch on; tail gate on VSS) | caught | | | | faults | met |
 
-The amplifier bench runs the amplifier as the channel holds it: VCO1 is started for each point and frozen by its own SYNC, SYNC and STOPOUT0 come through slices of the control and their buses, and PD1 samples VCO1 at STOP. The residue is SYNC - STOPOUT0 less its value at the top of the channel's window, plus 1.5 phase steps. That top is SYNC - STOPOUT0 just past a PD1 flip, from conversions of the coarse stage (bias, VCO1, PD1 and the control) 3 ps apart, and it lies within 1.5 ps of the channel's own at each corner. The stairs are predicted from the stage edges of one setup run and shifted so that two points at the window's ends lie on the stairs of the stages they fired. The bench then places two points on each stair of the window (one in a mismatch sample and in wide mode); each must fire its stair's stage and each stair must read one code more than the one below, and a stair that fails is swept densely (dense_stairs). The window bench converts in the whole channel with STOP stepped by 5 ps through a PD1 boundary, which it first finds on the coarse stage, so that the residue runs over both ends of the window. Every conversion must cross over at a detecting stage: LATE marks one that crossed over at none, and a fast edge that already leads at stage 0 marks one that crossed over before the first. Linearity, wake and convert take their trim and LSB from a calibration at their own corner (doc/calibration.md) and read every conversion at DONE.
+The amplifier bench runs the amplifier as the channel holds it: VCO1 is started for each point and frozen by its own SYNC, SYNC and STOPOUT0 come through slices of the control and their buses, and PD1 samples VCO1 at STOP. The residue is SYNC - STOPOUT0 less its value at the top of the channel's window, plus 1.5 phase steps. That top is SYNC - STOPOUT0 just past a PD1 flip, from conversions of the coarse stage (bias, VCO1, PD1 and the control) 3 ps apart, and it lies within 1.5 ps of the channel's own at each corner. The stairs are predicted from the stage edges of one setup run and shifted so that two points at the window's ends lie on the stairs of the stages they fired. The bench then places two points on each stair of the window (one in a mismatch sample and in wide mode); each must fire its stair's stage and each stair must read one code more than the one below, and a stair that fails is swept densely (dense_stairs). The window bench (`make review`, doc/review.md) converts in the whole channel with STOP stepped by 5 ps through a PD1 boundary, which it first finds on the coarse stage, so that the residue runs over both ends of the window. Every conversion must cross over at a detecting stage: LATE marks one that crossed over at none, and a fast edge that already leads at stage 0 marks one that crossed over before the first. Linearity and convert take their trim and LSB from a calibration at their own corner (doc/calibration.md) and read every conversion at DONE. The wake bench compares its first code with a settled one from the fine counts alone when both read the same coarse count, which makes the trim cancel, and from that calibration otherwise.
 
 PD1's arm enable waits for all four comparators, and the edge armed is seven phase steps after the reading. Each slice's flip-flop takes its clock through two delay gates and a clock-gate latch that passes only while the phase is low, so an arm enable that comes early waits for the armed edge, and one that comes late gives a SYNC one VCO1 period late, which reaches the amplifier's backstop and raises LATE. The LATE flop samples STOP2 from the DONE chain, between the STOP2 of a crossover at stage 9 and that of the backstop, about 200 ps from each at tt (char/tda_late.sp). The banks have ten bits, 644 ns of full scale at ff_hot.
 
@@ -69,13 +69,15 @@ The sign-off command `signoff` (installed on the machine) is a tool this project
 | Simulated transistor-ns of each job of the last sign-off, against the budget of 12 M | `make cpu` |
 | Every figure of tda_fine, tda_gain and linearity at tt at the 20 ps step cap and at a looser one | `make stepcap STEP=30p` |
 | Unit tests, `signoff run` on every configuration, then the pending list (the project's tests) | `make test` |
+| Rows too long for CI: the window sweep and the start-up from a supply ramp at each corner (doc/review.md) | `make review` |
+| Both amplifier benches at ss_cold with 1.9 V and ff_hot with 1.7 V (doc/supply.md) | `make supply` |
 | Draw the amplifier core's cells into build/layout | `make layout` |
 | Stage delay of the drawn chain against its schematic at tt | `make layout-delay` |
 | Picture of the drawn chain (doc/plots/tda_chain_layout.png) | `make layout-plot` |
 
 RANGE selects fine (low) or wide (high) mode and is a static setting: hold it for the whole shot. Switched 6.5 ns before an edge pair into the amplifier, its mirror had not settled and the slow stage came 18 % late in wide mode (Design failures, Simulation).
 
-`make convert` calibrates the code at its corner from block runs (doc/calibration.md), runs the whole channel in ngspice through `signoff sim`, reads the outputs at DONE and prints the measured interval, the raw outputs, the assembled code and the interval that the code stands for. `make cpu` reads the decks and logs that a sign-off left under build/signoff (or SIGNOFF_OUT) and exits with status 3 when their sum exceeds 12 M transistor-ns; `.ci/run` runs it after the sign-off and lists such a sum as cpu_budget in `signoff/pending`. `make review` runs the arming bench at the three corners, as the sign-off does. `make supply` runs the fine amplifier bench at ss_cold with 1.9 V and ff_hot with 1.7 V (doc/supply.md), which is too long for CI. bench/crossings/passives.toml runs the gain and wake decks with the resistors and capacitors crossed against the process, by hand (doc/crossings.md).
+`make convert` calibrates the code at its corner from block runs (doc/calibration.md), runs the whole channel in ngspice through `signoff sim`, reads the outputs at DONE and prints the measured interval, the raw outputs, the assembled code and the interval that the code stands for. `make cpu` reads the decks and logs that a sign-off left under build/signoff (or SIGNOFF_OUT) and exits with status 3 when their sum exceeds 12 M transistor-ns; `.ci/run` runs it after the sign-off and lists such a sum as cpu_budget in `signoff/pending`. `make review` and `make supply` judge the rows of review/orata.toml, which CI leaves out because with them it would not end within 7,200 s; their results are recorded in doc/review.md and doc/supply.md. bench/crossings/passives.toml runs the gain and wake decks with the resistors and capacitors crossed against the process, by hand (doc/crossings.md).
 
 ## Layout of the repository
 
@@ -87,5 +89,6 @@ RANGE selects fine (low) or wide (high) mode and is a static setting: hold it fo
 | model/orata/ | code assembly, the calibration of its trim, bench drivers, measurements and the sign-off's CPU count (the behavioural model is not written yet) |
 | bench/ | plain ngspice decks run by signoff (tda_gain, jitter, wake, wake_ramp, energy, leak), channel_loads.sp, the channel with a gate on each output that the wake, wake_ramp, energy and leak decks include, and wake_post.py, which assembles the wake bench's two codes from the waves its deck writes |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
+| review/ | the rows judged outside CI by `make review` and `make supply` |
 | doc/ | design review and design failures |
 | tests/ | unit tests of the code assembly and the measurements |

@@ -130,8 +130,8 @@ Each entry is a failure met while designing, its cause and the fix. Figures are 
 - **First DRC run of the line array.** The drain column of a string on the lowest track stopped at the top of the pad's licon (li.5), the met2 strap's via landings on the highest track stood 0.13 um from the next VSS rail (m1.2), and in the dummy rows the pad's licon stood 0.23 um from the next row's p tap (licon.9 with psdm.5a). Fix: the drain column runs 0.08 um past the pad's licon, and the line rows and dummy rows are 10 and 20 nm taller (orata_tda_lines, commit 3823513).
 - **A channel run ended by the out-of-memory killer.** In the clean-clone CI of commit c205af9, linearity's spread run at ss_cold (4.1 GB) was killed by the kernel while eight sign-off runs and a gain run at a supply crossing went side by side on 24 GB, so code_error, monotonic and fine_lsb_channel have no value at ss_cold. Cause: each channel run keeps its saved nodes in memory, and wake_ramp (3.4 GB) and linearity (up to 4.1 GB) now overlap. Not mended: the runs must save fewer nodes, and nothing else may run beside a sign-off. `make cpu` now counts a run that never finished at its planned length instead of stopping.
 - **Again out of memory, with the window bench.** In the clean-clone CI of commit 0275c75 the window bench's channel run at ss_cold (3.3 GB) was killed while the other two window runs, two wake_ramp runs, two wide-mode amplifier runs and an arming run went side by side, with nothing beside the CI, so window_late and window_early had no value there. Fix: `make signoff` runs six benches at a time. The run at ss_cold alone gave no LATE and no early conversion (signoff sim of that commit).
-- **Setup runs of seven mismatch samples never finished.** In the same CI the setup run of samples 3, 4, 5, 7 and 8 and the placement run of samples 2 and 10 of tda_fine ran into the 60-minute time-out. Each setup log ends with gmin and source stepping failed and ngspice's transient operating point started. Not traced further.
+- **Setup runs of seven mismatch samples never finished.** In the same CI the setup run of samples 3, 4, 5, 7 and 8 and the placement run of samples 2 and 10 of tda_fine ran into the 60-minute time-out. Each setup log ends with gmin and source stepping failed and ngspice's transient operating point started. Cause: under the compatibility mode that the sign-off sets (hsa), the operating point of these samples does not converge within ngspice's 100 iterations a Newton pass, and the transient operating point that follows ran for over an hour; without that mode the same deck converged at once. Fix: every command bench's deck sets itl1=1000, with which the operating points of samples 2, 3 and 4 converged at once or by true gmin stepping.
 - **Top of the window flagged ERR at ss_cold.** With the window moved onto stages 3 to 9 at ss_cold, the two linearity conversions just past a PD1 boundary read a fine count of 16 against the calibration's N_MAX of 14 and N_TH of 15, so the code assembly flags them ERR (clean-clone CI of commit 0275c75). Cause: the calibration still places the residue window from 5.5 phase steps, the replica's path and PD1's aperture on a vernier, not from the channel's own window top. Not mended (calibration_frame).
-- **Setup runs of four mismatch samples never finished.** The amplifier bench's setup run, a 21 ns transient that takes about 2 minutes at tt, had not finished after 60 minutes in samples 2, 6, 7 and 8 of tda_fine (clean-clone CI of commit c205af9), so those samples give no figure and cost a whole time-out each. The cause is not traced yet.
+- **Setup runs of four mismatch samples never finished.** The amplifier bench's setup run, a 21 ns transient that takes about 2 minutes at tt, had not finished after 60 minutes in samples 2, 6, 7 and 8 of tda_fine (clean-clone CI of commit c205af9), so those samples give no figure and cost a whole time-out each. The same operating point as in the seven samples above, and the same fix.
 - **Linearity's pairs off the wraps at ff_hot.** At ff_hot the pair 2.5 LSB apart meant to straddle the wrap at 1,620.5 ps read coarse 14 on both sides (clean-clone CI of commit c205af9): the wraps that the calibration places from PD1's boundaries lie off the channel's at that corner. Not mended.
 - **Wide LSB from predicted stairs.** With one point a stair in wide mode, the code edges are the predicted stair edges that the points confirm, and the setup run's prediction misses the uneven first stages, so tda_wide gives 192.2 ps at ss_cold and 37.8 ps at ff_hot (clean-clone CI of commit c205af9). Not mended: wide mode needs either two points a stair or the dense sweep until the prediction holds on the first stages.
