@@ -49,14 +49,14 @@ pending:
 test: all unit
 	@status=0; $(MAKE) --no-print-directory signoff || status=1; $(MAKE) --no-print-directory pending; exit $$status
 
-# Rows too long for CI, judged from review/orata.toml (doc/review.md): the window sweep and
-# the start-up from a supply ramp at each corner, and both amplifier benches at the two
-# supply crossings, ss_cold at 1.9 V and ff_hot at 1.7 V
+# Rows too long for CI, judged from review/orata.toml (doc/review.md): the arming and window
+# sweeps and the start-up from a supply ramp at each corner, and both amplifier benches at
+# the two supply crossings, ss_cold at 1.9 V and ff_hot at 1.7 V
 REVIEW := review/orata.toml
 
 review:
 	@status=0; for corner in $(CORNERS); do \
-	    signoff sim $(REVIEW) window wake_ramp --corner $$corner --samples 0 --out build/review/$$corner || status=1; \
+	    signoff sim $(REVIEW) arming window wake_ramp --corner $$corner --samples 0 --out build/review/$$corner || status=1; \
 	done; exit $$status
 
 supply:

@@ -19,7 +19,9 @@ ven en0 0 pwl(0 0 1n 0 1.06n {vdd})
 xen done en0 0 0 vdd vdd en sky130_fd_sc_hd__and2b_2
 xgo ready en0 0 0 vdd vdd spad sky130_fd_sc_hd__and2_2
 rspad spad start 2k
-tstop spad 0 stopline 0 z0=100k td=50n
+* Left to its own breakpoints, the line held the step near 4.5 ps from its delay on, four
+* times the run's cost; rel and abs at 1000 leave the step to the 20 ps cap.
+tstop spad 0 stopline 0 z0=100k td=50n rel=1000 abs=1000
 rstopline stopline 0 100k
 xstop stopline 0 0 vdd vdd stop sky130_fd_sc_hd__buf_2
 vclr clr0 0 pwl(0 0 0.1n 0 0.16n {vdd} 1.3n {vdd} 1.36n 0)

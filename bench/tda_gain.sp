@@ -93,6 +93,8 @@ vinf inf0 0 pwl(0 0 3.6n 0 3.66n {vdd} 8n {vdd} 8.06n 0)
 vrun run0 0 pwl(0 0 0.2n 0 0.26n {vdd} 2.9n {vdd} 2.96n 0)
 vclr clr0 0 pwl(0 0 0.1n 0 0.16n {vdd} 0.5n {vdd} 0.56n 0 8n 0 8.06n {vdd} 9.5n {vdd} 9.56n 0)
 
+
+.options klu
 .control
 set num_threads=1
 tran 20p 10n

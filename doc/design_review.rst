@@ -236,8 +236,10 @@ the plan that fixes them was read again by arithmetic (Q1 to Q5).
      - The input drains of the phase detector are shorted shortly after the clock, so a phase
        edge passing during regeneration no longer stalls it; two delay gates in every slice
        ahead of the clock-gate latch; LATE for a SYNC a period late.
-     - arming rows arming_wrong and arming_late: no wrong or late SYNC at tt, ss_cold and
-       ff_hot; PD1's slowest decision 316, 536 and 251 ps (commit 7a29849).
+     - arming rows arming_wrong and arming_late (make review): no wrong or late SYNC at tt,
+       ss_cold and ff_hot (clean-clone CI of commit 5083732, the last with arming in CI).
+       Open: the design review asks for this run in CI, which would then not end within
+       7,200 s (rows_outside_ci).
    * - D4
      - The slow chain passed its edge through 15 cells and the fast chain through 14.
      - serious
@@ -275,8 +277,8 @@ the plan that fixes them was read again by arithmetic (Q1 to Q5).
      - An ARMEN that comes while the armed phase is high fires SYNC at once.
      - serious
      - A clock-gate latch (dlclkp) in every slice, transparent while the selected phase is low.
-     - arming at every corner: a late ARMEN gave a SYNC exactly one period late at tt before
-       the decision was made faster; none since (commit 7a29849).
+     - arming at every corner (make review): a late ARMEN gave a SYNC exactly one period late
+       at tt before the decision was made faster; none since (clean-clone CI of commit 5083732).
    * - Q2
      - PD1's sampling instant moves by about 4.7 stairs over the supply and temperature points,
        more than 9 detecting stages can hold.

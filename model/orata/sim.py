@@ -44,8 +44,8 @@ def kit_library():
     return blocks
 
 
-def kit_cells(texts, folder):
-    """The standard cells that the texts name, copied from the kit into the run folder.
+def kit_cells(texts, path):
+    """The standard cells that the texts name, copied from the kit to path.
 
     Parsing the whole library adds about 18 s to every run, so only these are included."""
     library = kit_library()
@@ -53,17 +53,18 @@ def kit_cells(texts, folder):
     missing = [name for name in wanted if name not in library]
     if missing:
         raise SimError(f"the kit has no standard cell {', '.join(missing)}")
-    path = folder / "kit_cells.spice"
-    path.write_text("".join(library[name] for name in wanted))
-    return path
+    Path(path).write_text("".join(library[name] for name in wanted))
+    return Path(path)
 
 
-def includes(body):
-    """Model header and cells first, since ngspice keeps the first definition of a subcircuit."""
+def includes(name, body):
+    """Model header and cells first, since ngspice keeps the first definition of a subcircuit.
+
+    Each deck has a file of kit cells of its own, which make cpu reads after the run."""
     header, netlist, folder = environment()
     sources = [netlist] + [ROOT / "cir" / f"{level}.sp" for level in LEVELS + ["orata_dcell"]]
     lines = [f'.include "{header}"'] + [f'.include "{source}"' for source in sources]
-    cells = kit_cells([body] + [source.read_text() for source in sources], folder)
+    cells = kit_cells([body] + [source.read_text() for source in sources], folder / f"{name}_kit.spice")
     lines.append(f'.include "{cells}"')
     return "\n".join(lines)
 
@@ -90,7 +91,7 @@ def run(name, body, nodes, stop, step=STEP_CAP):
     # samples the operating point fails gmin and source stepping within the default 100
     # iterations, and ngspice's transient operating point then ran for over an hour, so
     # each Newton pass gets 1000.
-    deck.write_text(f"* {name}\n{includes(body)}\n.option klu itl1=1000\n{body}\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+    deck.write_text(f"* {name}\n{includes(name, body)}\n.option klu itl1=1000\n{body}\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
                     f"save {saved}\ntran {step} {stop}\nwrdata {data} {saved}\n.endc\n.end\n")
     log = folder / f"{name}.log"
     with open(log, "w") as stream:

@@ -130,6 +130,11 @@ Each entry is a failure met while designing, its cause and the fix. Figures are 
 - **First DRC run of the line array.** The drain column of a string on the lowest track stopped at the top of the pad's licon (li.5), the met2 strap's via landings on the highest track stood 0.13 um from the next VSS rail (m1.2), and in the dummy rows the pad's licon stood 0.23 um from the next row's p tap (licon.9 with psdm.5a). Fix: the drain column runs 0.08 um past the pad's licon, and the line rows and dummy rows are 10 and 20 nm taller (orata_tda_lines, commit 3823513).
 - **A channel run ended by the out-of-memory killer.** In the clean-clone CI of commit c205af9, linearity's spread run at ss_cold (4.1 GB) was killed by the kernel while eight sign-off runs and a gain run at a supply crossing went side by side on 24 GB, so code_error, monotonic and fine_lsb_channel have no value at ss_cold. Cause: each channel run keeps its saved nodes in memory, and wake_ramp (3.4 GB) and linearity (up to 4.1 GB) now overlap. Not mended: the runs must save fewer nodes, and nothing else may run beside a sign-off. `make cpu` now counts a run that never finished at its planned length instead of stopping.
 - **Again out of memory, with the window bench.** In the clean-clone CI of commit 0275c75 the window bench's channel run at ss_cold (3.3 GB) was killed while the other two window runs, two wake_ramp runs, two wide-mode amplifier runs and an arming run went side by side, with nothing beside the CI, so window_late and window_early had no value there. Fix: `make signoff` runs six benches at a time. The run at ss_cold alone gave no LATE and no early conversion (signoff sim of that commit).
+- **CI past its 7,200 s.** The clean-clone CI of commit 0275c75 took 10,874 s. Seven mismatch samples hung for their whole time-out (below), and the window sweep, the supply ramp and the wide rows at the supply crossings took about 11,600 s of one core. Fix: those rows and later the arming sweep run in `make review` and `make supply` (doc/review.md), the sign-off runs eight benches at a time over a swap file, each run parses only the kit cells that it uses, and the wake bench needs no calibration where both codes read the same coarse count.
+- **The faults check ran the whole sign-off again.** In the clean-clone CI of commit 5083732 the rows took 7,043 s, and then the faults check began the whole sign-off a second time on a clean copy. Cause: the 8 GB swap file that .ci/run had placed in build/ took the tree past 3 GB. Above that size the check copies a built file over 1 MB only if the run reads it, so it checked the fault's row again on a clean copy. Fix: the swap file lies in /var/tmp.
+- **make cpu stopped on a rewritten file.** On the same CI `make cpu` could not price linearity's placement run, since every run of a job wrote its kit cells to one file and the later runs had rewritten it with other cells. Fix: each run has its own file of kit cells.
+- **The energy deck four times slower past 50 ns.** The transmission line that times STOP 50 ns after START set breakpoints that held the step near 4.5 ps once its delay had passed, 220 time points a ns against 50 before, so the deck took 1,540 s and was the last job of the sign-off but one. Fix: rel and abs of the line at 1000, with which a run of the deck to 58 ns keeps 50 points a ns throughout.
+- **The gain deck without KLU.** bench/tda_gain.sp, two amplifiers with VCO1 and VCO2 (5,320 transistors), ran on ngspice's default solver and took 430 to 510 s a corner, most of it in the operating point, in the sign-off and again in the planted fault. Fix: .options klu, as in the other channel decks.
 - **Setup runs of seven mismatch samples never finished.** In the same CI the setup run of samples 3, 4, 5, 7 and 8 and the placement run of samples 2 and 10 of tda_fine ran into the 60-minute time-out. Each setup log ends with gmin and source stepping failed and ngspice's transient operating point started. Cause: under the compatibility mode that the sign-off sets (hsa), the operating point of these samples does not converge within ngspice's 100 iterations a Newton pass, and the transient operating point that follows ran for over an hour; without that mode the same deck converged at once. Fix: every command bench's deck sets itl1=1000, with which the operating points of samples 2, 3 and 4 converged at once or by true gmin stepping.
 - **Top of the window flagged ERR at ss_cold.** With the window moved onto stages 3 to 9 at ss_cold, the two linearity conversions just past a PD1 boundary read a fine count of 16 against the calibration's N_MAX of 14 and N_TH of 15, so the code assembly flags them ERR (clean-clone CI of commit 0275c75). Cause: the calibration still places the residue window from 5.5 phase steps, the replica's path and PD1's aperture on a vernier, not from the channel's own window top. Not mended (calibration_frame).
 - **Setup runs of four mismatch samples never finished.** The amplifier bench's setup run, a 21 ns transient that takes about 2 minutes at tt, had not finished after 60 minutes in samples 2, 6, 7 and 8 of tda_fine (clean-clone CI of commit c205af9), so those samples give no figure and cost a whole time-out each. The same operating point as in the seven samples above, and the same fix.
