@@ -5,7 +5,7 @@ from pathlib import Path
 
 from orata import sim
 from orata.bench import OUTPUTS, calibration, measured
-from orata.code import FINE_OFS, CodeError, Raw as sim_raw, assemble, phase, steps
+from orata.code import FINE_OFS, CodeError, assemble, phase, steps
 
 # CONVERSIONS OF bench/wake.sp
 # (START, interval, bound) of the first conversion after EN and of the settled one

@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from orata.calibrate import Calibration
-from orata.code import Trim
+from orata.code import Raw, Trim
 
 ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests" / "cases" / "wake"
@@ -106,7 +106,7 @@ def test_bad_input_fails_and_prints_nothing(monkeypatch, capsys, tmp_path, damag
 
 
 def raw(c1a=17, p1=(1, 1, 0, 0), c2a=1, p2=(1, 1, 1, 0)):
-    return wake_post.sim_raw(c1a=c1a, c1b=c1a, p1=p1, c2a=c2a, c2b=c2a, p2=p2)
+    return Raw(c1a=c1a, c1b=c1a, p1=p1, c2a=c2a, c2b=c2a, p2=p2)
 
 
 def runs(first, settled, t_first=20e-9, t_settled=20e-9):
