@@ -33,7 +33,7 @@ xrange range0 0 0 vdd vdd range sky130_fd_sc_hd__buf_2
 .options klu
 
 .control
-save v(half) v(start) v(stop) v(en) v(xdut.nb) v(xdut.ph1) v(c1a0) v(c1a1) v(c1a2) v(c1a3) v(c1a4) v(c1a5) v(c1a6) v(c1a7) v(c1a8) v(c1a9) v(c1b0) v(c1b1) v(c1b2) v(c1b3) v(c1b4) v(c1b5) v(c1b6) v(c1b7) v(c1b8) v(c1b9) v(p10) v(p11) v(p12) v(p13) v(c2a0) v(c2a1) v(c2a2) v(c2b0) v(c2b1) v(c2b2) v(p20) v(p21) v(p22) v(p23) v(done) v(hit) v(ovf) v(ready) v(early) v(late)
+save v(half) v(start) v(stop) v(en) v(xdut.nb) v(xdut.ph0) v(xdut.ph1) v(xdut.ph2) v(xdut.ph3) v(xdut.ph4) v(xdut.ph5) v(xdut.ph6) v(xdut.ph7) v(c1a0) v(c1a1) v(c1a2) v(c1a3) v(c1a4) v(c1a5) v(c1a6) v(c1a7) v(c1a8) v(c1a9) v(c1b0) v(c1b1) v(c1b2) v(c1b3) v(c1b4) v(c1b5) v(c1b6) v(c1b7) v(c1b8) v(c1b9) v(p10) v(p11) v(p12) v(p13) v(c2a0) v(c2a1) v(c2a2) v(c2b0) v(c2b1) v(c2b2) v(p20) v(p21) v(p22) v(p23) v(done) v(hit) v(ovf) v(ready) v(early) v(late)
 tran 20p 136.6n
 
 * WAVES FOR THE CODES AND THE BIAS
@@ -57,24 +57,31 @@ let early_at_ready = early_after gt v(half)[0]
 print ready_ns early_flag early_at_ready
 
 * FIRST VCO1 PERIOD AGAINST THE STEADY ONE
-* The steady period comes from the third and fifth edges of phase 1 within 6 ns of
-* START, or from the second and fourth where only four come, as at ss_cold.
-meas tran ph1_1 when v(xdut.ph1)=v(half) rise=1 from=56n
-meas tran ph1_2 when v(xdut.ph1)=v(half) rise=2 from=56n
-meas tran ph1_3 when v(xdut.ph1)=v(half) rise=3 from=56n
-meas tran ph1_4 when v(xdut.ph1)=v(half) rise=4 from=56n
-meas tran ph1_5 when v(xdut.ph1)=v(half) rise=5 from=56n
+* A phase's first period lies between its first two rising edges after START. The steady
+* period is the mean PH0 period from its fourth rising edge to its twelfth, 8 periods that
+* end within 12 ns of START at every corner. The figure is the signed error of the phase
+* whose first period is furthest from the steady one.
 print first_done_ns
-if ph1_4 gt 62n
-  echo "Error: VCO1 gave fewer than four edges of phase 1 within 6 ns of START"
+meas tran s4 when v(xdut.ph0)=v(half) rise=4 from=56n
+meas tran s12 when v(xdut.ph0)=v(half) rise=12 from=56n
+if s12 gt 76n
+  echo "Error: VCO1 gave fewer than twelve edges of phase 0 between START and STOP"
 else
-  if ph1_5 gt 62n
-    let steady = (ph1_4 - ph1_2) / 2
-  else
-    let steady = (ph1_5 - ph1_3) / 2
+  let steady = (s12 - s4) / 8
+  let first_period_err_pct = 0
+  let k = 0
+  while k < 8
+    meas tran e1 when v(xdut.ph$&k)=v(half) rise=1 from=56n
+    meas tran e2 when v(xdut.ph$&k)=v(half) rise=2 from=56n
+    let err = 100 * (e2 - e1 - steady) / steady
+    echo "first_period_err_pct_ph$&k = $&err"
+    if abs(err) gt abs(first_period_err_pct)
+      let first_period_err_pct = err
+    end
+    let k = k + 1
   end
-  let first_period_err_pct = 100 * (ph1_2 - ph1_1 - steady) / steady
-  print first_period_err_pct
+  let steady_period_ps = steady * 1e12
+  print steady_period_ps first_period_err_pct
 end
 .endc
 
