@@ -25,7 +25,7 @@ xins ins0 0 0 vdd vdd ins sky130_fd_sc_hd__buf_2
 xinf inf0 0 0 vdd vdd inf sky130_fd_sc_hd__buf_2
 xclr clr0 0 0 vdd vdd clr sky130_fd_sc_hd__buf_2
 xtda vdd 0 nb range ins inf start2 stop2 end clr nbs nbv orata_tda_core
-xvco2 vdd 0 nbs start2 0 ph20 ph21 ph22 ph23 ph24 ph25 ph26 ph27 orata_vco
+xvco2 vdd 0 nbs start2 0 ph20 ph21 ph22 ph23 ph24 ph25 ph26 ph27 orata_vco2
 xck2 stop2 0 0 vdd vdd pdclk2 sky130_fd_sc_hd__buf_4
 xpd20 vdd 0 pdclk2 ph20 ph24 p20 pb20 d20 orata_pd
 xpd21 vdd 0 pdclk2 ph21 ph25 p21 pb21 d21 orata_pd

@@ -13,7 +13,7 @@ xpd12 VDD VSS pdclk1 ph2 ph6 P12 p1b2 dec12 orata_pd
 xpd13 VDD VSS pdclk1 ph3 ph7 P13 p1b3 dec13 orata_pd
 
 * FINE STAGE
-xvco2 VDD VSS nbs start2 frz2 ph20 ph21 ph22 ph23 ph24 ph25 ph26 ph27 orata_vco
+xvco2 VDD VSS nbs start2 frz2 ph20 ph21 ph22 ph23 ph24 ph25 ph26 ph27 orata_vco2
 xpd20 VDD VSS pdclk2 ph20 ph24 P20 p2b0 dec20 orata_pd
 xpd21 VDD VSS pdclk2 ph21 ph25 P21 p2b1 dec21 orata_pd
 xpd22 VDD VSS pdclk2 ph22 ph26 P22 p2b2 dec22 orata_pd

@@ -1,4 +1,4 @@
-* orata_vco: gated four-stage differential ring with eight buffered phases
+* orata_vco: VCO1, gated four-stage differential ring with eight buffered phases
 .subckt orata_vco VDD VSS NB RUN FRZ PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7
 
 * START AND FREEZE
@@ -6,10 +6,42 @@
 * other node then sits at a rail, as it does in the running ring one period later.
 xfrz FRZ VSS VSS VDD VDD frzb sky130_fd_sc_hd__inv_1
 xhold RUN frzb VSS VSS VDD VDD hold sky130_fd_sc_hd__nand2_1
+xring VDD VSS NB hold PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 p0 n0 p1 n1 p2 n2 p3 n3 orata_ring
+
+* RELEASE
+* On release stage 0's OUTP rises at once through its pull-up, but its OUTN falls only
+* once the cell's hold inverter has turned its tail on and the tail has emptied the charge
+* that it took while held, about 130 ps later at tt. In the running ring both outputs of a
+* stage cross together, so a free release puts p0's first edge about one phase step ahead
+* of the others. The replica cell is held and released with stage 0, with stage 0's
+* inputs and loads, so its OUTN falls when stage 0's own would; until then xst holds p0 low.
+xrep VDD VSS NB VDD VSS rp rn hold orata_dcell
+xrqp VDD VSS rp rpb orata_probe
+xrqn VDD VSS rn rnb orata_probe
+cw_rp rp VSS 2f
+cw_rn rn VSS 2f
+xst p0 rn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42   $ narrowest device, the least load on p0
+* The drain on p0 alone makes the phase steps of the running ring spread by 5.0, 7.9 and
+* 3.2 ps at tt, ss_cold and ff_hot, against 0.4 ps in VCO2 (char/vco_period.sp). The same drain on the other seven nodes would hold
+* the steps equal but lengthens the period by 4 %, which moves the residue window up by
+* seven times that change of a step, and at ss_cold past the last detecting stage.
+.ends orata_vco
+
+* orata_vco2: VCO2, the same ring gated by START2, with the loads of a slow-chain node
+* alpha = tau2/ts holds only while VCO2's nodes carry what a chain node carries, so VCO2
+* keeps the plain release of stage 0 and has no replica or equal-load drains.
+.subckt orata_vco2 VDD VSS NB RUN FRZ PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7
+xfrz FRZ VSS VSS VDD VDD frzb sky130_fd_sc_hd__inv_1
+xhold RUN frzb VSS VSS VDD VDD hold sky130_fd_sc_hd__nand2_1
+xring VDD VSS NB hold PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 p0 n0 p1 n1 p2 n2 p3 n3 orata_ring
+.ends orata_vco2
+
+* orata_ring: four delay cells in a ring, stage 0 held by HOLD, eight buffered phases
+.subckt orata_ring VDD VSS NB HOLD PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 p0 n0 p1 n1 p2 n2 p3 n3
 
 * RING
 * The crossing at stage 0 makes the loop inverting.
-xs0 VDD VSS NB n3 p3 p0 n0 hold orata_dcell
+xs0 VDD VSS NB n3 p3 p0 n0 HOLD orata_dcell
 xs1 VDD VSS NB p0 n0 p1 n1 VSS orata_dcell
 xs2 VDD VSS NB p1 n1 p2 n2 VSS orata_dcell
 xs3 VDD VSS NB p2 n2 p3 n3 VSS orata_dcell
@@ -43,4 +75,4 @@ cw_p2 p2 VSS 2f
 cw_n2 n2 VSS 2f
 cw_p3 p3 VSS 2f
 cw_n3 n3 VSS 2f
-.ends orata_vco
+.ends orata_ring

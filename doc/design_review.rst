@@ -47,7 +47,7 @@ README.
      - serious
      - A bias settling to 0.1 % in under 40 ns (tau under 5 ns); valid means within 2 LSB of a
        settled conversion of the same 20 ns interval.
-     - wake at every corner, a plain deck with a post script that assembles its two codes. The bias settles to 1 % in 24.1, 27.4 and 22.4 ns and the first VCO period is -0.11, 0.41 and -0.61 % long at tt, ss_cold and ff_hot. The first conversion, with START 55 ns after EN, is valid 80.4 and 79.3 ns after EN at tt and ff_hot. Open at ss_cold, where its code is 6 LSB from the settled one (clean-clone CI of commit 6cb03cb).
+     - wake at every corner, a plain deck with a post script that assembles its two codes. The bias settles to 1 % in 24.1, 27.4 and 22.4 ns at tt, ss_cold and ff_hot (clean-clone CI of commit 6cb03cb); the first VCO period is in case L2. The first conversion, with START 55 ns after EN, is valid 80.4 and 79.3 ns after EN at tt and ff_hot. Open at ss_cold, where its code is 6 LSB from the settled one (clean-clone CI of commit 6cb03cb).
    * - R5
      - A strong-inversion constant-gm reference spreads the delays 3.1 times over the corners.
      - serious
@@ -315,3 +315,8 @@ the plan that fixes them was read again by arithmetic (Q1 to Q5).
      - serious
      - LATE clocked from the DONE chain, the first replica cell driven by the copied clock.
      - window at every corner.
+   * - L2
+     - VCO1's released stage 0 raised OUTP 130 ps before OUTN fell: phase 0's first period ran 10 % long.
+     - serious
+     - A held replica cell keeps p0 low until its OUTN falls.
+     - wake, all eight phases, every corner.

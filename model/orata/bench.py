@@ -21,7 +21,7 @@ vrange range0 0 {range_volts}
 xrange range0 0 0 vdd vdd range sky130_fd_sc_hd__buf_2
 xbias vdd 0 en nb ready orata_bias
 xtda vdd 0 nb range ins inf start2 stop2 end clr nbs nbv orata_tda_core
-xvco2 vdd 0 nbs start2 0 ph20 ph21 ph22 ph23 ph24 ph25 ph26 ph27 orata_vco
+xvco2 vdd 0 nbs start2 0 ph20 ph21 ph22 ph23 ph24 ph25 ph26 ph27 orata_vco2
 xck2 stop2 0 0 vdd vdd pdclk2 sky130_fd_sc_hd__buf_4
 {detectors}
 xclr clr0 0 0 vdd vdd clr sky130_fd_sc_hd__buf_2

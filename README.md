@@ -8,7 +8,7 @@ START ─(2 kΩ)─► orata_ctrl ─► RUN1 ─► orata_vco (VCO1) ─► PH0
 STOP ──► orata_ctrl ─► PDCLK1 ─► PD1;  once all four DEC: arm phase P1 + 7 through a clock-gate latch ─► SYNC;  same slice ─► STOPOUT0
 STOPOUT0 ─► replica (6 cells) ─► slow chain: input cell, 9 stages, 2 grant cells (12 cells at Is) ─┐ first stage where fast leads ─► STOP2
 SYNC ─► SYNC-side cell ────────► fast chain: input cell, 9 stages (11 cells with the SYNC-side cell) ─┘ stage-0 replica ─► START2
-START2 ─► orata_vco (VCO2, step ts) ─► banks A/B (3 b), PD2 (4 x orata_pd, clocked by STOP2) ─► P2
+START2 ─► orata_vco2 (VCO2, step ts) ─► banks A/B (3 b), PD2 (4 x orata_pd, clocked by STOP2) ─► P2
 raw C1A C1B P1 C2A C2B P2 DONE HIT OVF READY EARLY LATE ─► code assembly: CODE = K·E1 + (N_MAX − F2)
 ```
 
@@ -84,7 +84,7 @@ RANGE selects fine (low) or wide (high) mode and is a static setting: hold it fo
 
 | Folder | Contents |
 |---|---|
-| cir/ | one SPICE subcircuit a block: orata_bias, orata_dcell (with orata_probe), orata_vco, orata_pd, orata_tda_core, orata_ctrl, orata_channel |
+| cir/ | one SPICE subcircuit a block: orata_bias, orata_dcell (with orata_probe), orata_vco (with orata_vco2 and their ring, orata_ring), orata_pd, orata_tda_core, orata_ctrl, orata_channel |
 | char/ | gm/ID and delay extraction decks behind the device sizes |
 | layout/ | the gdstk script that draws the amplifier core's cells (doc/layout.md) |
 | model/orata/ | code assembly, the calibration of its trim, bench drivers, measurements and the sign-off's CPU count (the behavioural model is not written yet) |

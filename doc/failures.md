@@ -140,3 +140,4 @@ Each entry is a failure met while designing, its cause and the fix. Figures are 
 - **Setup runs of four mismatch samples never finished.** The amplifier bench's setup run, a 21 ns transient that takes about 2 minutes at tt, had not finished after 60 minutes in samples 2, 6, 7 and 8 of tda_fine (clean-clone CI of commit c205af9), so those samples give no figure and cost a whole time-out each. The same operating point as in the seven samples above, and the same fix.
 - **Linearity's pairs off the wraps at ff_hot.** At ff_hot the pair 2.5 LSB apart meant to straddle the wrap at 1,620.5 ps read coarse 14 on both sides (clean-clone CI of commit c205af9): the wraps that the calibration places from PD1's boundaries lie off the channel's at that corner. Not mended.
 - **Wide LSB from predicted stairs.** With one point a stair in wide mode, the code edges are the predicted stair edges that the points confirm, and the setup run's prediction misses the uneven first stages, so tda_wide gives 192.2 ps at ss_cold and 37.8 ps at ff_hot (clean-clone CI of commit c205af9). Not mended: wide mode needs either two points a stair or the dense sweep until the prediction holds on the first stages.
+- **VCO1's first period 10 % long on phase 0.** The wake deck measured phase 1 alone, whose first period is about -4 %; measured on all eight phases, phase 0's first period was 9.87, 9.85 and 9.53 % longer than the steady one at tt, ss_cold and ff_hot, and phase 1's -3.9, -3.5 and -3.9 % (signoff sim of wake on commit 28c5491, schematic). Cause: stage 0 is held with OUTP low and OUTN high. On release its OUTP rises at once through its pull-up, but its OUTN falls only once the cell's hold inverter has turned the tail on and the tail has emptied the charge it took while held, 130 ps later at tt; in the running ring both outputs of a stage cross within 20 ps. Phase 0's first edge came about one phase step ahead of the others. A held driver cell that made HOLD fall slowly gave 11.5 % at tt, since OUTN still waits for the tail. Holding p0 low with an ideal gate for 0 to 350 ps after RUN gave 10.6 % at 0 ps, 0.8 % at 250 ps and -2.8 % at 350 ps (VCO1 alone on the amplifier's mirror in a copy of char/vco_period.sp, the gate driven by a source, tt). Fix: a replica cell held and released with stage 0, with its inputs and loads, keeps p0 low through a 0.42 um NMOS until its own OUTN falls. A first cut gave every other ring node an equal drain: the worst phase was then 2.08, 1.82 and 2.02 % at tt, ss_cold and ff_hot (signoff sim of wake), but VCO1's period grew by 4.0, 4.4 and 3.6 %, and since the armed edge lies seven phase steps after PD1's reading, the residue window moved up by 26 to 39 ps: at ss_cold fine_range fell to 1.40 steps (tda_fine) and five conversions of the window bench set LATE (signoff sim of each). The equal drains were removed, so p0 alone carries the drain and the phase steps of the running ring spread by 5.0, 7.9 and 3.2 ps at tt, ss_cold and ff_hot, against 0.4 ps in VCO2 (char/vco_period.sp; pending vco1_steps). VCO2 keeps the plain release, since alpha needs its nodes to carry what a chain node carries; its phase 0 runs 18.7, 16.3 and 17.2 % long in its first period at tt, ss_cold and ff_hot (char/vco_period.sp, schematic; pending vco2_first_period).
