@@ -285,8 +285,8 @@ the plan that fixes them was read again by arithmetic (Q1 to Q5).
      - serious
      - A STOPOUT replica that copies PD1's clock path and sampling, so that the window moves by
        at most one stair.
-     - Not built. At the three corners the window holds with 7.7 ps to spare at its bottom at
-       ff_hot and 16.3 ps at its top at ss_cold (window bench, schematic); the supply crossings
+     - Not built. At the three corners the window holds with 11.9 ps to spare at its bottom at
+       ff_hot and 18.6 ps at its top at ss_cold (window bench, schematic, commit f0209c9); the supply crossings
        are not run on this revision.
    * - Q3
      - Legs and diodes sized for mismatch on one line load its gate with picofarads, so the lines

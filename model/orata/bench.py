@@ -625,7 +625,11 @@ xstopped clockgn vdd 0 0 vdd vdd stopped sky130_fd_sc_hd__nand2_1
 xcounten stopped 0 0 0 vdd vdd counten sky130_fd_sc_hd__nor2_1
 """
 BOUNDARY_CYCLES = 200
-GOLDEN = (5 ** 0.5 - 1) / 2
+# The clock's period is a whole number and this share of VCO1's period. The golden share
+# (0.618) lies 0.007 from 5/8, and at ss_cold the detectors' clock pulled VCO1 onto 13
+# periods in 8 clocks, so the clock's edges met the VCO in eight narrow groups and missed
+# a boundary's flip. 0.646 lies midway between 5/8 and 2/3.
+SHARE = 0.646
 
 
 def pd_boundaries(tphi):
@@ -633,12 +637,12 @@ def pd_boundaries(tphi):
 
     Boundary b is the rising edge of phase b: comparator b sets Q there for b < 4, and
     comparator b - 4 clears it for b >= 4. The clock's period is a whole number and the
-    golden share of VCO1's period (tphi, from an earlier run), so that its edges fall
-    evenly over the VCO's phase, at most about 6 ps apart near each boundary at tt.
+    share SHARE of VCO1's period (tphi, from an earlier run), so that its edges fall
+    evenly over the VCO's phase.
     """
     half = sim.vdd() / 2
-    cycles = max(0, math.ceil(1.3e-9 / (8 * tphi) - GOLDEN))
-    period = (cycles + GOLDEN) * 8 * tphi
+    cycles = max(0, math.ceil(1.3e-9 / (8 * tphi) - SHARE))
+    period = (cycles + SHARE) * 8 * tphi
     lines = [GATE_PATH]
     for j in range(4):
         lines.append(f"xpd{j} vdd 0 clk ph{j} ph{j + 4} q{j} qb{j} d{j} orata_pd")

@@ -7,7 +7,7 @@ The code assembly needs four constants a die and mode: N_MIN, N_MAX, N_TH and PD
 Three runs feed the calibration, all at the bench's own corner:
 
 - **Setup run of the amplifier** (tda_setup, about 21 ns of the amplifier deck with VCO1 and PD1). It gives VCO1's phase step Tφ, the slow and fast edge of every stage from one edge pair that never crosses over, and the fine code of two probe pairs at known stages.
-- **Boundary run of PD1** (boundaries, 200 clocks of VCO1 with PD1 and the control's clock path, 10 ps step). The clock's period is a whole number plus the golden share of VCO1's period, so that its edges fall evenly over VCO1's phase. It gives the flip of each of the eight boundaries after PDCLK1 (comparator j on the rising and on the falling edge of phase j) and the instant at which the count enable closes the coarse banks' gates, through the control's nand2_1 and nor2_1.
+- **Boundary run of PD1** (boundaries, 200 clocks of VCO1 with PD1 and the control's clock path, 10 ps step). The clock's period is a whole number plus 0.646 of VCO1's period, midway between 5/8 and 2/3, so that its edges fall evenly over VCO1's phase and the clock does not pull VCO1 onto a ratio of small numbers. It gives the flip of each of the eight boundaries after PDCLK1 (comparator j on the rising and on the falling edge of phase j) and the instant at which the count enable closes the coarse banks' gates, through the control's nand2_1 and nor2_1.
 - **Two points in the channel's surroundings** (tda_place, the amplifier bench's placement run at both ends of the residue window, about 20 ns of the amplifier deck with VCO1, the control's slices and their buses). Each point gives the stage it fired and its fine code.
 
 The setup run's stage edges are taken from the chains' falling outputs, which the detectors compare, but its two edges never meet, and the channel's stairs lie up to about a stair from them. At tt the detectors fire where the fast edge still trails by about 26 ps, and the channel's codes are about 6 % narrower than the setup run's stairs (16.9 ps in the dense sweep of commit 246d6b1 against about 17.9 ps). The stage edges are therefore shifted so that each placement point lies on the stair of the stage it fired, and the placement points' codes anchor the count.

@@ -9,7 +9,7 @@ The arming bench steps STOP through +-10 ps of a PD1 flip in 1 ps steps on the c
 
 ## Results
 
-The last runs are from clean-clone CIs, when these rows were still in CI, on the schematic with the 2.0 fF wire loads: arming from that of commit 5083732, the others from that of commit 0275c75. The circuits have not changed since. The window bench's run at ss_cold in the CI of commit 0275c75 was ended by the out-of-memory killer, so its figures come from `signoff sim signoff/orata.toml window --corner ss_cold` on the same commit.
+Arming and the window are from `signoff sim review/orata.toml arming --corner C` and `signoff sim review/orata.toml window --corner C` at each corner on commit f0209c9, the revision that added VCO1's start release, on the schematic with the 2.0 fF wire loads. The supply ramp and the supply crossings are from the clean-clone CI of commit 0275c75, when these rows were still in CI; VCO1's release has changed since, and they were not run again.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -17,7 +17,7 @@ The last runs are from clean-clone CIs, when these rows were still in CI, on the
 | window_late, conversions that set LATE | none | 0 | 0 | 0 | met |
 | window_early, conversions leading at stage 0 | none | 0 | 0 | 0 | met |
 | Stages that the window uses | 1 to 9 | 1 to 7 | 3 to 9 | 1 to 6 | met |
-| Lag of the bottom at stage 0, lead of the top at stage 9 | above 0 | 24.9, 43.1 ps | 62.9, 16.3 ps | 7.7, 50.6 ps | met |
+| Lag of the bottom at stage 0, lead of the top at stage 9 | above 0 | 26.1, 43.7 ps | 61.8, 18.6 ps | 11.9, 48.0 ps | met |
 | ramp_ready, READY after a 100 ns supply ramp | at most 40 ns | 30.5 | 54.1 | 10.1 | open at ss_cold |
 | ramp_conversion, a clean conversion at READY | flag | yes | yes | yes | met |
 | wide_lsb_cold_1v9 and wide_lsb_hot_1v7 | 40 to 120 ps | | no value (1.9 V) | 26.8 (1.7 V) | open |
