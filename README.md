@@ -16,46 +16,46 @@ raw C1A C1B P1 C2A C2B P2 DONE HIT OVF READY EARLY LATE ─► code assembly: CO
 
 All figures are from the transistor schematics, with a 2.0 fF wire load on every delay-cell output (the wiring of the drawn chain slice, `make layout-delay`), simulated in ngspice at the corners of the specification: tt (1.8 V, 25 C), ss_cold (ss, 1.7 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 105 C, low). Only the amplifier's delay cell, chain slice and NMOS line-diode array are drawn (doc/layout.md), so no figure comes from an extracted layout yet. Rows still open stand in `signoff/pending` with their reason.
 
-Every figure in the table is from the clean-clone CI of commit 5083732 (schematic), except the rows judged outside CI by `make review` and `make supply` (doc/review.md), which come from the clean-clone CI of commit 0275c75 and, for the window at ss_cold, from `signoff sim` on that commit, and the drawn cells' DRC and LVS and the two planted faults, also from that CI; the circuits and the layout have not changed since. The energy's three parts are EN to READY, START to DONE and DONE to EN low.
+Every figure in the table is from the clean-clone CI of commit f0209c9 (schematic), except the rows judged outside CI by `make review` and `make supply` (doc/review.md): arming and the window come from `signoff sim` of each bench at each corner on that commit, and the supply ramp and the supply crossings from the clean-clone CI of commit 0275c75, before VCO1's start release. Since f0209c9 only PD1's boundary run in linearity has changed (its clock now sits at 0.646 of VCO1's period, doc/failures.md), which no CI has run yet; with the old share it gave no value at ss_cold. The energy's three parts are EN to READY, START to DONE and DONE to EN low.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
-| Fine LSB | 10 to 30 ps | 17.1 | 21.1 | 12.7 | tda_fine | met |
-| Residue range, fine mode | at least 1.5 steps | 1.96 | 1.65 | 2.12 | tda_fine | met |
+| Fine LSB | 10 to 30 ps | 16.6 | 20.8 | 13.9 | tda_fine | met |
+| Residue range, fine mode | at least 1.5 steps | 1.87 | 1.65 | 1.93 | tda_fine | met |
 | Missing codes in the fine window | none | 0 | 0 | 0 | tda_fine | met |
-| VCO2 step over stair (alpha) | 0.98 to 1.02 | 0.987 | 0.967 | 0.976 | tda_fine | open at ss_cold and ff_hot |
-| Amplifier gain ts/(ts - tf), fine | 7.6 to 8.4 | 7.75 | 7.92 | 7.96 | tda_gain | met |
+| VCO2 step over stair (alpha) | 0.98 to 1.02 | 0.990 | 0.967 | 0.975 | tda_fine | open at ss_cold and ff_hot |
+| Amplifier gain ts/(ts - tf), fine | 7.6 to 8.4 | 7.73 | 7.94 | 7.96 | tda_gain | met |
 | Amplifier gain, wide | 1.9 to 2.1 | 2.00 | 1.93 | 2.26 | tda_gain | open at ff_hot |
-| Wide LSB | 40 to 120 ps | 74.2 | 86.3 | 37.2 | tda_wide | open at ff_hot |
-| Wide range | at least 1.5 steps | 5.53 | 4.27 | 4.75 | tda_wide | met |
+| Wide LSB | 40 to 120 ps | 61.8 | 85.8 | 30.5 | tda_wide | open at ff_hot |
+| Wide range | at least 1.5 steps | 5.42 | 5.17 | 4.88 | tda_wide | met |
 | Wide LSB at ss_cold 1.9 V and ff_hot 1.7 V | 40 to 120 ps |  | no value | 26.8 | tda_wide (make supply) | open |
 | Conversions with LATE, STOP in 5 ps steps through a PD1 boundary | none | 0 | 0 | 0 | window (make review) | met |
 | Conversions crossing over before stage 1, same sweep | none | 0 | 0 | 0 | window (make review) | met |
 | Detecting stages that the window uses in the channel | 1 to 9 | 1 to 7 | 3 to 9 | 1 to 6 | window (make review) | met |
-| Code error after trim | at most 2 LSB | 0.41 | 1.04 | no value | linearity | open at ff_hot |
-| Smallest step across the eight wraps | at least 0.5 LSB | 2 | 1 | no value | linearity | open at ff_hot |
-| Channel LSB, phase step over the trimmed gain | 10 to 30 ps | 15.4 | 20.3 | no value | linearity | open at ff_hot |
+| Code error after trim | at most 2 LSB | 0.46 | no value | 0.43 | linearity | open at ss_cold |
+| Smallest step across the eight wraps | at least 0.5 LSB | 2 | no value | 3 | linearity | open at ss_cold |
+| Channel LSB, phase step over the trimmed gain | 10 to 30 ps | 16.4 | no value | 12.5 | linearity | open at ss_cold |
 | First valid conversion after EN | at most 100 ns | 80.2 | 82.2 | 79.2 | wake | met |
-| First VCO period against steady | at most 5 % | -4.03 | -3.60 | -4.03 | wake | met |
+| First VCO1 period against steady, worst of the eight phases | -5 to 5 % | 2.05 | 1.81 | 1.96 | wake | met |
 | Bias settled to 1 % from EN | at most 100 ns | 47.3 | 24.5 | 41.5 | wake | met |
 | READY after EN | at most 40 ns | 23.3 | 36.3 | 14.8 | wake | met |
 | EARLY for a START 10 ns after EN, none at READY | flag | yes | yes | yes | wake | met |
 | READY after a 100 ns supply ramp with EN high | at most 40 ns | 30.5 | 54.1 | 10.1 | wake_ramp (make review) | open at ss_cold |
 | Late and wrong SYNCs, STOP within 10 ps of a PD1 flip in 1 ps steps | none | 0, 0 | 0, 0 | 0, 0 | arming (make review) | met |
-| Energy of one shot with a 50 ns interval, EN up to EN down | at most 100 pJ | 121.4 (18.6, 99.1, 3.7) |  |  | energy | open |
-| Current with EN low, from power-up and after a conversion | 0.5 uA (tt, ss_cold), 5 uA (ff_hot) | 2.52 | 0.92 | 3.99 | leak | open at tt and ss_cold |
+| Energy of one shot with a 50 ns interval, EN up to EN down | at most 100 pJ | 120.7 (18.6, 98.4, 3.7) |  |  | energy | open |
+| Current with EN low, from power-up and after a conversion | 0.5 uA (tt, ss_cold), 5 uA (ff_hot) | 2.49 | 0.93 | 4.10 | leak | open at tt and ss_cold |
 | Single-shot jitter, estimate from .noise | at most 0.7 LSB (stretch) | 0.56 | 0.40 | 0.69 | jitter | met (stretch) |
-| Fine LSB, 10 mismatch samples at tt | 10 to 30 ps | 14.5 to 24.6 in seven samples, no value in three |  |  | tda_fine | open |
-| Residue range, 10 mismatch samples at tt | at least 1.5 steps | 1.49 to 2.40 |  |  | tda_fine | open |
-| Alpha, 10 mismatch samples at tt | 0.97 to 1.03 | 0.966 to 1.021 in seven samples |  |  | tda_fine | open |
+| Fine LSB, 10 mismatch samples at tt | 10 to 30 ps | 12.3 to 27.4 in nine samples, no value in one |  |  | tda_fine | open |
+| Residue range, 10 mismatch samples at tt | at least 1.5 steps | 1.62 to 2.15 |  |  | tda_fine | open |
+| Alpha, 10 mismatch samples at tt | 0.97 to 1.03 | 0.961 to 1.019 in nine samples |  |  | tda_fine | open |
 | Drawn delay cell, slice, chain and line-diode array: DRC and LVS | clean | | | | orata_tda_core | met |
 | Planted faults caught (wide switch on; tail gate on VSS) | caught | | | | faults | met |
 
-The amplifier bench runs the amplifier as the channel holds it: VCO1 is started for each point and frozen by its own SYNC, SYNC and STOPOUT0 come through slices of the control and their buses, and PD1 samples VCO1 at STOP. The residue is SYNC - STOPOUT0 less its value at the top of the channel's window, plus 1.5 phase steps. That top is SYNC - STOPOUT0 just past a PD1 flip, from conversions of the coarse stage (bias, VCO1, PD1 and the control) 4 ps apart, each read 21 phase steps after STOP, and it lies within 2 ps of the channel's own at each corner (863.5, 1,185.9 and 697.5 ps at tt, ss_cold and ff_hot against 861.6, 1,185.1 and 697.7 ps in the window bench). The stairs are predicted from the stage edges of one setup run and shifted so that two points at the window's ends lie on the stairs of the stages they fired. The bench then places two points on each stair of the window (one in a mismatch sample and in wide mode); each must fire its stair's stage and each stair must read one code more than the one below, and a stair that fails is swept densely (dense_stairs). The window bench (`make review`, doc/review.md) converts in the whole channel with STOP stepped by 5 ps through a PD1 boundary, which it first finds on the coarse stage, so that the residue runs over both ends of the window. Every conversion must cross over at a detecting stage: LATE marks one that crossed over at none, and a fast edge that already leads at stage 0 marks one that crossed over before the first. Linearity and convert take their trim and LSB from a calibration at their own corner (doc/calibration.md) and read every conversion at DONE. The wake bench compares its first code with a settled one from the fine counts alone when both read the same coarse count, which makes the trim cancel, and from that calibration otherwise.
+The amplifier bench runs the amplifier as the channel holds it: VCO1 is started for each point and frozen by its own SYNC, SYNC and STOPOUT0 come through slices of the control and their buses, and PD1 samples VCO1 at STOP. The residue is SYNC - STOPOUT0 less its value at the top of the channel's window, plus 1.5 phase steps. That top is SYNC - STOPOUT0 just past a PD1 flip, from conversions of the coarse stage (bias, VCO1, PD1 and the control) 4 ps apart, each read 21 phase steps after STOP, and it lies within 2 ps of the channel's own at each corner (864.2, 1,186.0 and 699.9 ps at tt, ss_cold and ff_hot in tda_fine against 862.6, 1,184.7 and 701.7 ps in the window bench, on commit f0209c9). The stairs are predicted from the stage edges of one setup run and shifted so that two points at the window's ends lie on the stairs of the stages they fired. The bench then places two points on each stair of the window (one in a mismatch sample and in wide mode); each must fire its stair's stage and each stair must read one code more than the one below, and a stair that fails is swept densely (dense_stairs). The window bench (`make review`, doc/review.md) converts in the whole channel with STOP stepped by 5 ps through a PD1 boundary, which it first finds on the coarse stage, so that the residue runs over both ends of the window. Every conversion must cross over at a detecting stage: LATE marks one that crossed over at none, and a fast edge that already leads at stage 0 marks one that crossed over before the first. Linearity and convert take their trim and LSB from a calibration at their own corner (doc/calibration.md) and read every conversion at DONE. The wake bench compares its first code with a settled one from the fine counts alone when both read the same coarse count, which makes the trim cancel, and from that calibration otherwise.
 
 PD1's arm enable waits for all four comparators, and the edge armed is seven phase steps after the reading. Each slice's flip-flop takes its clock through two delay gates and a clock-gate latch that passes only while the phase is low, so an arm enable that comes early waits for the armed edge, and one that comes late gives a SYNC one VCO1 period late, which reaches the amplifier's backstop and raises LATE. The LATE flop samples STOP2 from the DONE chain, between the STOP2 of a crossover at stage 9 and that of the backstop, about 200 ps from each at tt (char/tda_late.sp). The banks have ten bits, 644 ns of full scale at ff_hot.
 
-The clean-clone `.ci/run` of commit 5083732 spent 7,043 s on the sign-off's rows on 8 cores, eight benches at a time with a swap file, and all that failed stood in the pending list (SIGNOFF OPEN for the rows). Its faults check then began the whole sign-off again on a clean copy, because the swap file then lay in build/ and took the tree past the size up to which the check copies every built file; that run was stopped, so this CI gave no verdict and no wall time. The swap file now lies outside the project, the arming sweep has moved to `make review`, the energy deck's transmission line no longer holds the step near 4.5 ps, and the gain deck solves with KLU. By the job times of that run the rows would end after about 6,300 s and the CI after about 6,600 s, against the 7,200 s in which a CI must end and the specification's aim of 30 minutes; no clean-clone CI has timed this yet (ci_time in `signoff/pending`). The sign-off simulated 38.65 M transistor-ns (`make cpu`, CI of commit 0275c75) against the plan's 12 M.
+The clean-clone `.ci/run` of commit f0209c9 took 3,497 s on 8 cores, eight benches at a time with a swap file, against the 7,200 s in which a CI must end and the specification's aim of 30 minutes, and ended with SIGNOFF OPEN: all that failed stood in `signoff/pending`. The sign-off simulated 32.78 M transistor-ns (`make cpu` in that CI) against the plan's 12 M.
 
 The chains pass their edge through 12 cells (slow: input cell, nine detecting stages and two grant-timing cells) and 11 cells (fast: SYNC-side cell, input cell and nine stages).
 
