@@ -22,9 +22,10 @@ cw_rp rp VSS 2f
 cw_rn rn VSS 2f
 xst p0 rn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42   $ narrowest device, the least load on p0
 * The drain on p0 alone makes the phase steps of the running ring spread by 5.0, 7.9 and
-* 3.2 ps at tt, ss_cold and ff_hot, against 0.4 ps in VCO2 (char/vco_period.sp). The same drain on the other seven nodes would hold
-* the steps equal but lengthens the period by 4 %, which moves the residue window up by
-* seven times that change of a step, and at ss_cold past the last detecting stage.
+* 3.2 ps at tt, ss_cold and ff_hot, against 0.4 ps in VCO2 (char/vco_period.sp). The
+* same drain on the other seven nodes would hold the steps equal but lengthens the period
+* by 4 %, which moves the residue window up by seven times that change of a step, and at
+* ss_cold past the last detecting stage.
 .ends orata_vco
 
 * orata_vco2: VCO2, the same ring gated by START2, with the loads of a slow-chain node
