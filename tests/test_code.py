@@ -45,6 +45,15 @@ def test_flags():
         assemble(Raw(3, 2, (1, 0, 0, 0), 1, 0, (1, 0, 0, 0), done=0), TRIM)
 
 
+def test_late_and_early_flag_a_code_that_is_otherwise_good():
+    good = Raw(3, 2, (1, 0, 0, 0), 1, 1, (1, 1, 0, 0))                          # fine 9, within N_TH
+    assert not assemble(good, TRIM)[1]
+    late = Raw(3, 2, (1, 0, 0, 0), 1, 1, (1, 1, 0, 0), late=1)
+    early = Raw(3, 2, (1, 0, 0, 0), 1, 1, (1, 1, 0, 0), early=1)
+    assert assemble(late, TRIM) == (assemble(good, TRIM)[0], True)
+    assert assemble(early, TRIM) == (assemble(good, TRIM)[0], True)
+
+
 def test_bad_trim_fails():
     with pytest.raises(CodeError):
         Trim(n_min=8, n_max=8, n_th=10, pd_ofs=0)

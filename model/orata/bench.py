@@ -519,7 +519,7 @@ def raw_at(waves, time, half):
     number = lambda prefix, width: sum(bit[f"{prefix}{i}"] << i for i in range(width))
     return Raw(c1a=number("c1a", COARSE_BITS), c1b=number("c1b", COARSE_BITS), p1=tuple(bit[f"p1{i}"] for i in range(4)),
                c2a=number("c2a", 3), c2b=number("c2b", 3), p2=tuple(bit[f"p2{i}"] for i in range(4)),
-               done=bit["done"], hit=bit["hit"], ovf=bit["ovf"])
+               done=bit["done"], hit=bit["hit"], ovf=bit["ovf"], early=bit["early"], late=bit["late"])
 
 
 def convert(conversions, name, mode="fine", extra=(), step=sim.STEP_CAP):
@@ -803,13 +803,27 @@ def wrap_spans(spread, pairs, offset):
     return spans
 
 
+def interval_from(text):
+    """Seconds from an interval written in ns ("0.9n", "0.9ns") or in seconds ("9e-10"), 0.1 to 250 ns."""
+    body = text.strip()
+    scale = 1e9  # to ns
+    for suffix in ("ns", "n"):
+        if body.endswith(suffix):
+            body, scale = body[:-len(suffix)], 1.0
+            break
+    try:
+        ns = float(body) * scale
+    except ValueError:
+        raise ValueError(f"ORATA_INTERVAL {text!r} is not a time: write it in ns, as 2.5n") from None
+    if not 0.1 <= ns <= 250:
+        raise ValueError(f"ORATA_INTERVAL {text!r} is outside 0.1 to 250 ns")
+    return ns * 1e-9
+
+
 def convert_one(mode):
     """The main job: one conversion of ORATA_INTERVAL with this corner's calibration, its raw outputs,
     code and the interval that the code stands for."""
-    text = os.environ.get("ORATA_INTERVAL", "2.5n")
-    interval = float(text.rstrip("ns").rstrip("n")) * (1e-9 if text.endswith("n") or text.endswith("ns") else 1)
-    if not 0.5e-9 <= interval <= 250e-9:
-        raise ValueError(f"ORATA_INTERVAL {text!r} is outside 0.5 to 250 ns")
+    interval = interval_from(os.environ.get("ORATA_INTERVAL", "2.5n"))
     cal, flips = calibration(mode)
     half = sim.vdd() / 2
     runs = [(2e-9, interval, 2e-9 + interval + READ_AFTER_STOP)]
@@ -821,7 +835,7 @@ def convert_one(mode):
     t_stop = sim.first(waves["stop"], half, True, t_start + interval - 0.1e-9)
     print(f"interval_ps = {measured_interval * 1e12:.3f}")
     print(f"done_after_stop_ns = {(done - t_stop) * 1e9:.3f}")
-    for name in ("c1a", "c1b", "c2a", "c2b", "hit", "ovf", "done"):
+    for name in ("c1a", "c1b", "c2a", "c2b", "hit", "ovf", "early", "late", "done"):
         print(f"{name} = {getattr(raw, name)}")
     print(f"p1 = {phase(raw.p1)}")
     print(f"p2 = {phase(raw.p2)}")

@@ -41,6 +41,8 @@ class Raw:
     done: int = 1
     hit: int = 1
     ovf: int = 0
+    early: int = 0
+    late: int = 0
 
 
 def phase(bits):
@@ -73,5 +75,6 @@ def assemble(raw, trim):
         raise CodeError("no DONE: the conversion never finished")
     coarse = steps(raw.c1a, raw.c1b, phase(raw.p1), trim.pd_ofs)
     fine = steps(raw.c2a, raw.c2b, phase(raw.p2), FINE_OFS)
-    err = (not raw.hit) or bool(raw.ovf) or fine > trim.n_th or fine < 0
+    # EARLY: START came before READY; LATE: no stage crossed over and the backstop gave STOP2.
+    err = (not raw.hit) or bool(raw.ovf) or bool(raw.early) or bool(raw.late) or fine > trim.n_th or fine < 0
     return trim.gain * coarse + (trim.n_max - fine), err
