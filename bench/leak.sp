@@ -1,4 +1,4 @@
-ORATA supply current with EN low, from power-up and after a conversion, averaged from a transient
+ORATA supply current with EN low, from the operating point with EN low and after a conversion, averaged from a transient
 
 .include ../cir/orata_dcell.sp
 .include ../cir/orata_vco.sp
@@ -67,7 +67,7 @@ while k lt 2
   let means[k] = -q_leak / (time[final] - w_from) * 1e6
   let k = k + 1
 end
-let i_en_low_powerup_ua = means[0]
+let i_en_low_op_ua = means[0]
 let i_en_low_after_ua = means[1]
 let i_en_low_ua = vecmax(means)
 if en_level gt 0.1
@@ -76,7 +76,7 @@ else
   if t_off gt 0.4u
     echo "Error: EN did not fall at DONE within 100 ns of EN rising"
   else
-    print i_en_low_ua i_en_low_powerup_ua i_en_low_after_ua
+    print i_en_low_ua i_en_low_op_ua i_en_low_after_ua
   end
 end
 .endc

@@ -47,7 +47,7 @@ README.
      - serious
      - A bias settling to 0.1 % in under 40 ns (tau under 5 ns); valid means within 2 LSB of a
        settled conversion of the same 20 ns interval.
-     - wake at every corner, a plain deck with a post script that assembles its two codes. The bias settles to 1 % in 24.1, 27.4 and 22.4 ns at tt, ss_cold and ff_hot (clean-clone CI of commit 6cb03cb); the first VCO period is in case L2. The first conversion, with START 55 ns after EN, is valid 80.4 and 79.3 ns after EN at tt and ff_hot. Open at ss_cold, where its code is 6 LSB from the settled one (clean-clone CI of commit 6cb03cb).
+     - wake at every corner, a plain deck with a post script that assembles its two codes. NB lies within 0.7 mV of its level 1 ns before START from 47.3, 24.5 and 41.5 ns after EN at tt, ss_cold and ff_hot, and the first conversion, with START 55 ns after EN, is valid 80.2, 82.2 and 79.2 ns after EN (clean-clone CI of commit f0209c9). The first VCO period is in case L2.
    * - R5
      - A strong-inversion constant-gm reference spreads the delays 3.1 times over the corners.
      - serious
@@ -306,9 +306,10 @@ the plan that fixes them was read again by arithmetic (Q1 to Q5).
    * - Q5
      - Cutting the bias at DONE makes every chained conversion wait for READY.
      - serious
-     - The bias stays on while EN is high; EN low cuts it while the raw outputs hold until CLR.
-     - energy and leak drop EN at DONE. The control is reset by CLR alone. Open: 1.20 uA at tt
-       with EN low after a conversion (no_bias_path).
+     - The bias stays on while EN is high; EN low turns it off while the raw outputs hold until CLR.
+     - energy and leak drop EN at DONE. The control is reset by CLR alone. Open: the mirror's
+       lines discharge through their diodes after EN falls, and the channel draws 2.49 uA at tt
+       from the operating point with EN low (no_bias_path, clean-clone CI of commit f0209c9).
    * - L1
      - LATE was sampled before STOP2 of crossovers past stage 4, and the lowest residues crossed
        over before stage 1.

@@ -1,6 +1,6 @@
 # ORATA
 
-ORATA is one channel of a SPAD lidar line receiver on SKY130: a two-stage time-to-digital converter in reverse-start mode. The first photon edge on START starts a gated ring oscillator (VCO1), and the laser sync on STOP ends the coarse count. The residue between STOP and a chosen VCO1 edge is amplified by a crossover time-difference amplifier and counted by a second ring oscillator (VCO2) built from the same delay cell. EN wakes the channel for one shot, READY marks the earliest START, and EN low cuts every bias path while the raw outputs hold until CLR.
+ORATA is one channel of a SPAD lidar line receiver on SKY130: a two-stage time-to-digital converter in reverse-start mode. The first photon edge on START starts a gated ring oscillator (VCO1), and the laser sync on STOP ends the coarse count. The residue between STOP and a chosen VCO1 edge is amplified by a crossover time-difference amplifier and counted by a second ring oscillator (VCO2) built from the same delay cell. EN wakes the channel for one shot and READY marks the earliest START. EN low turns the bias off and stops both rings while the raw outputs hold until CLR; nothing pulls the mirror's lines to a rail, so they discharge through their own diodes and the legs still conduct for a time after EN falls (no_bias_path in `signoff/pending`).
 
 ```
 EN ──► orata_bias (I ∝ T/R) ──► NB, READY ──► mirror line pa: slow (Is), fast (If), VCO2 legs    line pb: VCO1, SYNC-side, wide legs
@@ -16,7 +16,7 @@ raw C1A C1B P1 C2A C2B P2 DONE HIT OVF READY EARLY LATE ─► code assembly: CO
 
 All figures are from the transistor schematics, with a 2.0 fF wire load on every delay-cell output (the wiring of the drawn chain slice, `make layout-delay`), simulated in ngspice at the corners of the specification: tt (1.8 V, 25 C), ss_cold (ss, 1.7 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 105 C, low). Only the amplifier's delay cell, chain slice and NMOS line-diode array are drawn (doc/layout.md), so no figure comes from an extracted layout yet. Rows still open stand in `signoff/pending` with their reason.
 
-Every figure in the table is from the clean-clone CI of commit f0209c9 (schematic), except the rows judged outside CI by `make review` and `make supply` (doc/review.md): arming and the window come from `signoff sim` of each bench at each corner on that commit, and the supply ramp and the supply crossings from the clean-clone CI of commit 0275c75, before VCO1's start release. Since f0209c9 only PD1's boundary run in linearity has changed (its clock now sits at 0.646 of VCO1's period, doc/failures.md), which no CI has run yet; with the old share it gave no value at ss_cold. The energy's three parts are EN to READY, START to DONE and DONE to EN low.
+Every figure in the table is from the clean-clone CI of commit f0209c9 (schematic), except the rows judged outside CI by `make review` and `make supply` (doc/review.md): arming and the window come from `signoff sim` of each bench at each corner on that commit, and the supply ramp and the supply crossings from the clean-clone CI of commit 0275c75, before VCO1's start release. The three linearity rows at ss_cold are from `signoff sim` of linearity at ss_cold on commit fc8e83b, whose PD1 boundary run sets its clock at 0.646 of VCO1's period (doc/failures.md); with the old share that CI gave no value there. The energy's three parts are EN to READY, START to DONE and DONE to EN low.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -32,18 +32,18 @@ Every figure in the table is from the clean-clone CI of commit f0209c9 (schemati
 | Conversions with LATE, STOP in 5 ps steps through a PD1 boundary | none | 0 | 0 | 0 | window (make review) | met |
 | Conversions crossing over before stage 1, same sweep | none | 0 | 0 | 0 | window (make review) | met |
 | Detecting stages that the window uses in the channel | 1 to 9 | 1 to 7 | 3 to 9 | 1 to 6 | window (make review) | met |
-| Code error after trim | at most 2 LSB | 0.46 | no value | 0.43 | linearity | open at ss_cold |
-| Smallest step across the eight wraps | at least 0.5 LSB | 2 | no value | 3 | linearity | open at ss_cold |
-| Channel LSB, phase step over the trimmed gain | 10 to 30 ps | 16.4 | no value | 12.5 | linearity | open at ss_cold |
+| Code error after trim | at most 2 LSB | 0.46 | 0.39 | 0.43 | linearity | met |
+| Smallest step across the eight wraps | at least 0.5 LSB | 2 | 2 | 3 | linearity | met |
+| Channel LSB, phase step over the trimmed gain | 10 to 30 ps | 16.4 | 21.7 | 12.5 | linearity | met |
 | First valid conversion after EN | at most 100 ns | 80.2 | 82.2 | 79.2 | wake | met |
 | First VCO1 period against steady, worst of the eight phases | -5 to 5 % | 2.05 | 1.81 | 1.96 | wake | met |
-| Bias settled to 1 % from EN | at most 100 ns | 47.3 | 24.5 | 41.5 | wake | met |
+| NB within 0.7 mV of its level 1 ns before START (55 ns), from EN (row bias_settle) | at most 100 ns | 47.3 | 24.5 | 41.5 | wake | met |
 | READY after EN | at most 40 ns | 23.3 | 36.3 | 14.8 | wake | met |
 | EARLY for a START 10 ns after EN, none at READY | flag | yes | yes | yes | wake | met |
 | READY after a 100 ns supply ramp with EN high | at most 40 ns | 30.5 | 54.1 | 10.1 | wake_ramp (make review) | open at ss_cold |
 | Late and wrong SYNCs, STOP within 10 ps of a PD1 flip in 1 ps steps | none | 0, 0 | 0, 0 | 0, 0 | arming (make review) | met |
 | Energy of one shot with a 50 ns interval, EN up to EN down | at most 100 pJ | 120.7 (18.6, 98.4, 3.7) |  |  | energy | open |
-| Current with EN low, from power-up and after a conversion | 0.5 uA (tt, ss_cold), 5 uA (ff_hot) | 2.49 | 0.93 | 4.10 | leak | open at tt and ss_cold |
+| Current with EN low, the larger of the means from the operating point with EN low (100 to 290 ns) and after a conversion (450 to 700 ns, about 90 to 340 ns after EN falls at DONE) | 0.5 uA (tt, ss_cold), 5 uA (ff_hot) | 2.49 | 0.93 | 4.10 | leak | open at tt and ss_cold |
 | Single-shot jitter, estimate from .noise | at most 0.7 LSB (stretch) | 0.56 | 0.40 | 0.69 | jitter | met (stretch) |
 | Fine LSB, 10 mismatch samples at tt | 10 to 30 ps | 12.3 to 27.4 in nine samples, no value in one |  |  | tda_fine | open |
 | Residue range, 10 mismatch samples at tt | at least 1.5 steps | 1.62 to 2.15 |  |  | tda_fine | open |
@@ -55,6 +55,16 @@ The amplifier bench runs the amplifier as the channel holds it: VCO1 is started 
 
 PD1's arm enable waits for all four comparators, and the edge armed is seven phase steps after the reading. Each slice's flip-flop takes its clock through two delay gates and a clock-gate latch that passes only while the phase is low, so an arm enable that comes early waits for the armed edge, and one that comes late gives a SYNC one VCO1 period late, which reaches the amplifier's backstop and raises LATE. The LATE flop samples STOP2 from the DONE chain, between the STOP2 of a crossover at stage 9 and that of the backstop, about 200 ps from each at tt (char/tda_late.sp). The banks have ten bits, 644 ns of full scale at ff_hot.
 
+The channel converts intervals from a shortest one up. In single conversions of `make convert` from the operating point (signoff sim of convert on commit 2ae0791, schematic, intervals at the pins as measured in each run), the shortest interval tried that gave a valid code and each shorter one, all of which set LATE, were:
+
+| Corner | Shortest valid | Shorter, LATE set |
+|---|---|---|
+| tt | 766.9 ps | 666.9, 566.9, 365.6 ps |
+| ss_cold | 1,096.9 ps | 996.9, 796.9, 595.2 ps |
+| ff_hot | 553.9 ps | 454.0, 351.9 ps |
+
+The intervals were stepped by 100 ps near the limit, so the true shortest interval lies within 100 ps below each figure. The code assembly (model/orata/code.py) raises ERR for a conversion with LATE, so a shorter interval is flagged, not given a wrong code. Each valid code's interval lay within 1.2 LSB of the measured one (18.1 ps, 1.15 LSB at tt; 4.3 ps at ss_cold; 10.8 ps at ff_hot). Longer intervals tried below linearity's first wrap (1.6 ns) converted: 1,196.9 and 1,396.9 ps at ss_cold and 753.9 ps at ff_hot.
+
 The clean-clone `.ci/run` of commit f0209c9 took 3,497 s on 8 cores, eight benches at a time with a swap file, against the 7,200 s in which a CI must end and the specification's aim of 30 minutes, and ended with SIGNOFF OPEN: all that failed stood in `signoff/pending`. The sign-off simulated 32.78 M transistor-ns (`make cpu` in that CI) against the plan's 12 M.
 
 The chains pass their edge through 12 cells (slow: input cell, nine detecting stages and two grant-timing cells) and 11 cells (fast: SYNC-side cell, input cell and nine stages).
@@ -65,7 +75,7 @@ The sign-off command `signoff` (installed on the machine) is a tool this project
 
 | What | Command |
 |---|---|
-| The main job: convert one interval at the typical corner with that corner's calibration, print the raw outputs, the code and the interval it stands for | `make convert INTERVAL=2.5n` |
+| The main job: convert one interval (0.1 to 250 ns) at the typical corner with that corner's calibration, print the raw outputs, the code, ERR and the interval the code stands for | `make convert INTERVAL=2.5n` |
 | The same at another corner | `make convert INTERVAL=2.5n CORNER=ss_cold` |
 | Simulated transistor-ns of each job of the last sign-off, against the budget of 12 M | `make cpu` |
 | Every figure of tda_fine, tda_gain and linearity at tt at the 20 ps step cap and at a looser one | `make stepcap STEP=30p` |

@@ -12,7 +12,7 @@ The specification's ranges allow supply and temperature to cross the process cor
 | tda_gain | ts, tf fine (ps) | 201.4, 173.1 | 112.4, 100.5 | | 199.6, 175.4; 117.7, 102.7 |
 | wake | first code after EN against settled | 5 codes off, not valid | 2 codes off, valid at 79.7 ns | at most 100 ns | 5 and 2 codes off |
 | wake | first VCO period against steady | 3.44 % | -2.16 % | at most 5 % | 0.41 %, -0.61 % |
-| wake | bias settled to 1 % | 24.3 ns | 23.8 ns | at most 100 ns | 27.4, 22.4 ns |
+| wake | NB within 0.7 mV of its level 1 ns before START, from EN | 24.3 ns | 23.8 ns | at most 100 ns | 27.4, 22.4 ns |
 | tda_fine | fine LSB | no value | no value | 10 to 30 ps | 19.7, 15.5 ps (see doc/supply.md) |
 | tda_wide | wide LSB | 120.6 ps | 42.8 ps | 40 to 120 ps | 171.5, 63.7 ps (rows in CI) |
 
@@ -37,7 +37,7 @@ The resistors and capacitors were also run at the end of their range that the lo
 | tda_gain | ts, tf fine (ps) | 158.8, 142.8 | 154.0, 131.7 | | |
 | wake | first code after EN against settled | 3 codes off, not valid | 2 codes off, not valid | within 2 LSB | not valid (6 codes off), valid |
 | wake | first VCO period against steady | -0.84 % | 1.33 % | at most 5 % | 0.41 %, -0.61 % |
-| wake | bias settled to 1 % | 24.6 ns | 25.1 ns | at most 100 ns | 27.4, 22.4 ns |
+| wake | NB within 0.7 mV of its level 1 ns before START, from EN | 24.6 ns | 25.1 ns | at most 100 ns | 27.4, 22.4 ns |
 
 G leaves its band in both modes at both passive crossings. The figures fit one cause, which may also be that of its supply dependence above, though no run has split a stage delay into its two parts yet. A stage delay is a part that does not depend on the current and a part that goes as 1/I, t = t0 + a/I, and the two chains differ only in their current. Then G = ts/(ts - tf) grows with t0 I/a, the share of the fixed part at the chain's current. With the resistors low at ss the bias current is higher than at ss_cold, ts falls from 200 to 159 ps and G rises to 9.9. With them high at ff the current is lower, ts rises from 118 to 154 ps and G falls to 6.9. The supply moves t0 and a by different fractions in the same way. The mirror ratio was set for G = 8 at the three locked corners alone, so G holds only where the bias current and the process move together. Not mended: listed with the supply crossings as gain_supply in signoff/pending.
 

@@ -47,7 +47,7 @@ Each entry is a failure met while designing, its cause and the fix. Figures are 
 - **STOPPED set again after a short CLR at ss_cold.** Fix: the reset also forces the active signal low (and4bb), driven by a nand2b_2. With an einvn_0 precharge SYNC stayed high after a 1 ns CLR at ss_cold; the precharge is an einvn_2.
 - **Counter energy.** Live counter outputs cost 20.4 pJ in a 50 ns conversion at tt, 5 pJ of it charging the port wiring. Fix: the outputs are gated by DONE, which rises after them; 15.5 pJ is left, over the plan's 12 pJ, because the dfrbp_1 ripple bits alone take about 12.4 pJ.
 - **Leak deck past 20 minutes.** With a 5 ns line from START to STOP and 1.2 us in all, the leak deck at ff_hot had not finished after 20 minutes. Fix: fixed START and STOP 45 ns after EN, past READY at every corner, and 700 ns in all, which runs in 2 minutes.
-- **Current with EN low after a conversion.** With EN dropped at DONE the channel draws 1.20 uA at tt and 4.17 uA at ff_hot from 90 ns after EN falls, against 0.081 and 1.66 uA from power-up (leak deck on commit d4987f4). Open: the path is not found yet.
+- **Current with EN low after a conversion.** With EN dropped at DONE the channel draws 1.20 uA at tt and 4.17 uA at ff_hot from 90 ns after EN falls, against 0.081 and 1.66 uA from the operating point with EN low (leak deck on commit d4987f4). Open: the path is not found yet.
 - **Energy of a shot over the plan's 85 pJ.** The energy deck now starts its conversion at READY and drops EN at DONE through the bench's own gates. The steps, each from the energy deck at tt on the schematic:
   - 118.7 pJ, START 55 ns after EN and EN low 30 ns after DONE (CI of commit 6cb03cb).
   - 93.5 pJ with START at READY, EN low at DONE and one NB diode in place of four (32 uA less): 10.1 pJ from EN to READY, 82.8 from START to DONE and 0.5 from DONE to EN low (circuits of commit 98f45e5).
@@ -141,4 +141,4 @@ Each entry is a failure met while designing, its cause and the fix. Figures are 
 - **Linearity's pairs off the wraps at ff_hot.** At ff_hot the pair 2.5 LSB apart meant to straddle the wrap at 1,620.5 ps read coarse 14 on both sides (clean-clone CI of commit c205af9): the wraps that the calibration places from PD1's boundaries lie off the channel's at that corner. Not mended.
 - **Wide LSB from predicted stairs.** With one point a stair in wide mode, the code edges are the predicted stair edges that the points confirm, and the setup run's prediction misses the uneven first stages, so tda_wide gives 192.2 ps at ss_cold and 37.8 ps at ff_hot (clean-clone CI of commit c205af9). Not mended: wide mode needs either two points a stair or the dense sweep until the prediction holds on the first stages.
 - **VCO1's first period 10 % long on phase 0.** The wake deck measured phase 1 alone, whose first period is about -4 %; measured on all eight phases, phase 0's first period was 9.87, 9.85 and 9.53 % longer than the steady one at tt, ss_cold and ff_hot, and phase 1's -3.9, -3.5 and -3.9 % (signoff sim of wake on commit 28c5491, schematic). Cause: stage 0 is held with OUTP low and OUTN high. On release its OUTP rises at once through its pull-up, but its OUTN falls only once the cell's hold inverter has turned the tail on and the tail has emptied the charge it took while held, 130 ps later at tt; in the running ring both outputs of a stage cross within 20 ps. Phase 0's first edge came about one phase step ahead of the others. A held driver cell that made HOLD fall slowly gave 11.5 % at tt, since OUTN still waits for the tail. Holding p0 low with an ideal gate for 0 to 350 ps after RUN gave 10.6 % at 0 ps, 0.8 % at 250 ps and -2.8 % at 350 ps (VCO1 alone on the amplifier's mirror in a copy of char/vco_period.sp, the gate driven by a source, tt). Fix: a replica cell held and released with stage 0, with its inputs and loads, keeps p0 low through a 0.42 um NMOS until its own OUTN falls. A first cut gave every other ring node an equal drain: the worst phase was then 2.08, 1.82 and 2.02 % at tt, ss_cold and ff_hot (signoff sim of wake), but VCO1's period grew by 4.0, 4.4 and 3.6 %, and since the armed edge lies seven phase steps after PD1's reading, the residue window moved up by 26 to 39 ps: at ss_cold fine_range fell to 1.40 steps (tda_fine) and five conversions of the window bench set LATE (signoff sim of each). The equal drains were removed, so p0 alone carries the drain and the phase steps of the running ring spread by 5.0, 7.9 and 3.2 ps at tt, ss_cold and ff_hot, against 0.4 ps in VCO2 (char/vco_period.sp; pending vco1_steps). VCO2 keeps the plain release, since alpha needs its nodes to carry what a chain node carries; its phase 0 runs 18.7, 16.3 and 17.2 % long in its first period at tt, ss_cold and ff_hot (char/vco_period.sp, schematic; pending vco2_first_period).
-- **PD1's boundary run locked at ss_cold.** With VCO1's start release (commit f0209c9) linearity gave no value at ss_cold: boundary 7 never flipped (clean-clone CI of that commit). Cause: the run's clock period was 1.618 times VCO1's period from the setup run, 0.007 from 13/8, and the clock pulled VCO1 onto 13 periods in 8 clocks, so the VCO period swung from 974 to 1,043 ps and the clock met each phase in eight groups of 12 ps, the last ending 71 ps after the edge, where boundary 7 flips. The old ring, 0.6 % faster, stayed off the lock. Fix: the share is 0.646, midway between 5/8 and 2/3; the boundary decks of that CI rerun with it give one flip on every boundary at tt, ss_cold and ff_hot, with clock edges over the whole +-1.5 steps.
+- **PD1's boundary run locked at ss_cold.** With VCO1's start release (commit f0209c9) linearity gave no value at ss_cold: boundary 7 never flipped (clean-clone CI of that commit). Cause: the run's clock period was 1.618 times VCO1's period from the setup run, 0.007 from 13/8, and the clock pulled VCO1 onto 13 periods in 8 clocks, so the VCO period swung from 974 to 1,043 ps and the clock met each phase in eight groups of 12 ps, the last ending 71 ps after the edge, where boundary 7 flips. The old ring, 0.6 % faster, stayed off the lock. Fix: the share is 0.646, midway between 5/8 and 2/3; the boundary decks of that CI rerun with it give one flip on every boundary at tt, ss_cold and ff_hot, with clock edges over the whole +-1.5 steps, and linearity at ss_cold gives 0.39 LSB of code error, a smallest step of 2 LSB and a channel LSB of 21.7 ps (signoff sim on commit fc8e83b).
