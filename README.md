@@ -16,7 +16,7 @@ raw C1A C1B P1 C2A C2B P2 DONE HIT OVF READY EARLY LATE ─► code assembly: CO
 
 All figures are from the transistor schematics, with a 2.0 fF wire load on every delay-cell output (the wiring of the drawn chain slice, `make layout-delay`), simulated in ngspice at the corners of the specification: tt (1.8 V, 25 C), ss_cold (ss, 1.7 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 105 C, low). Only the amplifier's delay cell, chain slice and NMOS line-diode array are drawn (doc/layout.md), so no figure comes from an extracted layout yet. Rows still open stand in `signoff/pending` with their reason.
 
-Every figure in the table is from the clean-clone CI of commit f0209c9 (schematic), except the rows judged outside CI by `make review` and `make supply` (doc/review.md): arming and the window come from `signoff sim` of each bench at each corner on that commit, and the supply ramp and the supply crossings from the clean-clone CI of commit 0275c75, before VCO1's start release. The three linearity rows at ss_cold are from `signoff sim` of linearity at ss_cold on commit fc8e83b, whose PD1 boundary run sets its clock at 0.646 of VCO1's period (doc/failures.md); with the old share that CI gave no value there. The energy's three parts are EN to READY, START to DONE and DONE to EN low.
+Every figure in the table is from the clean-clone CI of commit 238fd84 (schematic), except the rows judged outside CI by `make review` and `make supply` (doc/review.md): arming and the window come from `signoff sim` of each bench at each corner on commit f0209c9, whose circuits are this revision's, and the supply ramp and the supply crossings from the clean-clone CI of commit 0275c75, before VCO1's start release. The energy's three parts are EN to READY, START to DONE and DONE to EN low.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -33,7 +33,7 @@ Every figure in the table is from the clean-clone CI of commit f0209c9 (schemati
 | Conversions crossing over before stage 1, same sweep | none | 0 | 0 | 0 | window (make review) | met |
 | Detecting stages that the window uses in the channel | 1 to 9 | 1 to 7 | 3 to 9 | 1 to 6 | window (make review) | met |
 | Code error after trim | at most 2 LSB | 0.46 | 0.39 | 0.43 | linearity | met |
-| Smallest step across the eight wraps | at least 0.5 LSB | 2 | 2 | 3 | linearity | met |
+| Smallest step across the eight wraps | at least 0.5 LSB | 2 | 2 | 2 | linearity | met |
 | Channel LSB, phase step over the trimmed gain | 10 to 30 ps | 16.4 | 21.7 | 12.5 | linearity | met |
 | First valid conversion after EN | at most 100 ns | 80.2 | 82.2 | 79.2 | wake | met |
 | First VCO1 period against steady, worst of the eight phases | -5 to 5 % | 2.05 | 1.81 | 1.96 | wake | met |
@@ -65,7 +65,7 @@ The channel converts intervals from a shortest one up. In single conversions of 
 
 The intervals were stepped by 100 ps near the limit, so the true shortest interval lies within 100 ps below each figure. The code assembly (model/orata/code.py) raises ERR for a conversion with LATE, so a shorter interval is flagged, not given a wrong code. Each valid code's interval lay within 1.2 LSB of the measured one (18.1 ps, 1.15 LSB at tt; 4.3 ps at ss_cold; 10.8 ps at ff_hot). Longer intervals tried below linearity's first wrap (1.6 ns) converted: 1,196.9 and 1,396.9 ps at ss_cold and 753.9 ps at ff_hot.
 
-The clean-clone `.ci/run` of commit f0209c9 took 3,497 s on 8 cores, eight benches at a time with a swap file, against the 7,200 s in which a CI must end and the specification's aim of 30 minutes, and ended with SIGNOFF OPEN: all that failed stood in `signoff/pending`. The sign-off simulated 32.78 M transistor-ns (`make cpu` in that CI) against the plan's 12 M.
+The clean-clone `.ci/run` of commit 238fd84 took 3,621 s on 8 cores, eight benches at a time with a swap file, against the 7,200 s in which a CI must end and the specification's aim of 30 minutes, and ended with SIGNOFF OPEN: all that failed stood in `signoff/pending`. The sign-off simulated 34.51 M transistor-ns (`make cpu` in that CI) against the plan's 12 M.
 
 The chains pass their edge through 12 cells (slow: input cell, nine detecting stages and two grant-timing cells) and 11 cells (fast: SYNC-side cell, input cell and nine stages).
 
