@@ -37,7 +37,7 @@ Every figure in the table is from the clean-clone CI of commit 238fd84 (schemati
 | Channel LSB, phase step over the trimmed gain | 10 to 30 ps | 16.4 | 21.7 | 12.5 | linearity | met |
 | First valid conversion after EN | at most 100 ns | 80.2 | 82.2 | 79.2 | wake | met |
 | First VCO1 period against steady, worst of the eight phases | -5 to 5 % | 2.05 | 1.81 | 1.96 | wake | met |
-| NB within 0.7 mV of its level 1 ns before START (55 ns), from EN (row bias_settle) | at most 100 ns | 47.3 | 24.5 | 41.5 | wake | met |
+| NB within 0.7 mV of its level at 55 ns, 1 ns before START, from EN (row bias_settle) | at most 100 ns | 47.3 | 24.5 | 41.5 | wake | met |
 | READY after EN | at most 40 ns | 23.3 | 36.3 | 14.8 | wake | met |
 | EARLY for a START 10 ns after EN, none at READY | flag | yes | yes | yes | wake | met |
 | READY after a 100 ns supply ramp with EN high | at most 40 ns | 30.5 | 54.1 | 10.1 | wake_ramp (make review) | open at ss_cold |
