@@ -6,7 +6,7 @@ STEP ?= 30p
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all layout layout-plot layout-delay convert unit signoff pending test review supply cpu stepcap clean
+.PHONY: all layout implants layout-plot layout-delay convert unit signoff pending test review supply cpu stepcap clean
 
 all: $(CORNERS:%=build/corners/%.spice) layout
 
@@ -17,6 +17,11 @@ build/corners/%.spice: char/corner.py signoff/orata.limits.toml
 # Drawn amplifier cells, one GDS each (doc/layout.md)
 layout:
 	$(PYTHON) layout/tda_core.py build/layout
+
+# Implant enclosure of diffusion and tap (nsd.5a, psd.5a) on each drawn cell, a rule that the
+# kit's KLayout deck here does not hold (doc/layout.md)
+implants: layout
+	$(PYTHON) layout/implants.py build/layout/*.gds
 
 # Picture of the drawn chain for the docs (doc/plots/tda_chain_layout.png)
 layout-plot: layout
@@ -46,7 +51,7 @@ pending:
 	@echo "== signoff/pending"; cat signoff/pending
 
 # The pending list is printed whatever the verdict, and a failed sign-off still fails the target.
-test: all unit
+test: all unit implants
 	@status=0; $(MAKE) --no-print-directory signoff || status=1; $(MAKE) --no-print-directory pending; exit $$status
 
 # Rows too long for CI, judged from review/orata.toml (doc/review.md): the arming and window

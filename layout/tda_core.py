@@ -55,6 +55,7 @@ TRACK_SHORT = 400  # a track that holds one contact, long enough for m1.6
 RAIL = 480
 TAP_HEIGHT = CUT + 2 * TAP_CUT_END
 EDGE = 300  # outer column to the cell's side
+TAP_INSET = DIFF_SPACE // 2  # tap end to the cell's side: nsd.5a, psd.5a, and difftap.3 to the next cell's tap
 
 PAD_NEAR = PAD_GAP - POLY_CUT_END  # pad edge to its own diffusion
 PAD_FAR = PAD_GAP + CUT + POLY_CUT_END
@@ -201,16 +202,16 @@ class Builder(Drawing):
     def taps(self):
         for y0, kind in ((self.bottom_tap, "p"), (self.top_tap, "n")):
             y1 = y0 + TAP_HEIGHT
-            self.box(TAP, 0, y0, self.width, y1)
+            self.box(TAP, TAP_INSET, y0, self.width - TAP_INSET, y1)
             self.box(PSDM if kind == "p" else NSDM, 0, y0 - IMPLANT, self.width, y1 + IMPLANT)
             middle = (y0 + y1) // 2
-            count = (self.width - 2 * TAP_CUT_END - CUT) // MCON_PITCH + 1
+            count = (self.width - 2 * TAP_INSET - 2 * TAP_CUT_END - CUT) // MCON_PITCH + 1
             start = (self.width - (count - 1) * MCON_PITCH) // 2
             for i in range(count):
                 x = start + i * MCON_PITCH
                 self.cut(LICON, x, middle)
                 self.cut(MCON, x, middle)
-            self.box(LI, 0, middle - CUT // 2, self.width, middle + CUT // 2)
+            self.box(LI, TAP_INSET, middle - CUT // 2, self.width - TAP_INSET, middle + CUT // 2)
             rail_low = middle - RAIL // 2
             self.box(MET1, 0, rail_low, self.width, rail_low + RAIL)
         well_low = self.y_p - WELL_DIFF
@@ -396,7 +397,6 @@ RAIL_TERMINAL = HOLD_PULL + COLUMN
 PROBE_GATE = RAIL_TERMINAL + COLUMN
 PROBE_OUT = PROBE_GATE + COLUMN
 CELL_WIDTH = PROBE_GATE + KEEPER_END + DIFF_SPACE // 2
-TAP_START = DIFF_SPACE // 2
 TAP_END = PROBE_GATE - KEEPER_END - DIFF_SPACE
 # The bias strap keeps a VSS strap between itself and the hold straps, whose edges would
 # otherwise kick NB off its line.
@@ -493,7 +493,8 @@ class Side(Drawing):
 
     # RAILS AND WELLS
     def rails(self):
-        for tap, middle, low, high in ((N_TAP, RAIL // 2, 0, CELL_WIDTH), (P_TAP, VDD_Y, TAP_START, TAP_END)):
+        for tap, middle, low, high in ((N_TAP, RAIL // 2, TAP_INSET, CELL_WIDTH - TAP_INSET),
+                                       (P_TAP, VDD_Y, TAP_INSET, TAP_END)):
             self.box(TAP, low, tap, high, tap + TAP_HEIGHT)
             count = (high - low - 2 * TAP_CUT_END - CUT) // MCON_PITCH + 1
             start = (low + high - (count - 1) * MCON_PITCH) // 2 // 5 * 5  # x.1b
@@ -767,14 +768,14 @@ class LineArray(Drawing):
 
     # RAILS
     def rail(self, y):
-        self.box(TAP, 0, y - TAP_HEIGHT // 2, self.width, y + TAP_HEIGHT // 2)
+        self.box(TAP, TAP_INSET, y - TAP_HEIGHT // 2, self.width - TAP_INSET, y + TAP_HEIGHT // 2)
         self.box(PSDM, 0, y - TAP_HEIGHT // 2 - IMPLANT, self.width, y + TAP_HEIGHT // 2 + IMPLANT)
-        count = (self.width - 2 * TAP_CUT_END - CUT) // MCON_PITCH + 1
+        count = (self.width - 2 * TAP_INSET - 2 * TAP_CUT_END - CUT) // MCON_PITCH + 1
         start = (self.width - (count - 1) * MCON_PITCH) // 2 // 5 * 5
         for i in range(count):
             self.cut(LICON, start + i * MCON_PITCH, y)
             self.cut(MCON, start + i * MCON_PITCH, y)
-        self.box(LI, 0, y - CUT // 2, self.width, y + CUT // 2)
+        self.box(LI, TAP_INSET, y - CUT // 2, self.width - TAP_INSET, y + CUT // 2)
         self.box(MET1, 0, y - RAIL // 2, self.width, y + RAIL // 2)
 
     # STRINGS
