@@ -270,7 +270,8 @@ the plan that fixes them was read again by arithmetic (Q1 to Q5).
      - moderate
      - The slice is frozen; the rest of the core is to be placed as instances with short wires by
        hand.
-     - orata_tda_core DRC and LVS on its five cells, including the new line-diode array. Open:
+     - orata_tda_core DRC and LVS on its five cells, including the new line-diode array, and
+       nsd.5a and psd.5a on each (make implants), which the kit's KLayout deck here lacks. Open:
        the chains with their detectors and the PMOS units are not drawn, so core_lsb is not
        built.
    * - Q1

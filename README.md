@@ -48,7 +48,7 @@ Every figure in the table is from the clean-clone CI of commit 238fd84 (schemati
 | Fine LSB, 10 mismatch samples at tt | 10 to 30 ps | 12.3 to 27.4 in nine samples, no value in one |  |  | tda_fine | open |
 | Residue range, 10 mismatch samples at tt | at least 1.5 steps | 1.62 to 2.15 |  |  | tda_fine | open |
 | Alpha, 10 mismatch samples at tt | 0.97 to 1.03 | 0.961 to 1.019 in nine samples |  |  | tda_fine | open |
-| Drawn delay cell, slice, chain and line-diode array: DRC and LVS | clean | | | | orata_tda_core | met |
+| Drawn delay cell, slice, chain and line-diode array: DRC (the sign-off's KLayout and Magic decks, and nsd.5a and psd.5a by `make implants`) and LVS | clean | | | | orata_tda_core, make implants | met |
 | Planted faults caught (wide switch on; tail gate on VSS) | caught | | | | faults | met |
 
 The amplifier bench runs the amplifier as the channel holds it: VCO1 is started for each point and frozen by its own SYNC, SYNC and STOPOUT0 come through slices of the control and their buses, and PD1 samples VCO1 at STOP. The residue is SYNC - STOPOUT0 less its value at the top of the channel's window, plus 1.5 phase steps. That top is SYNC - STOPOUT0 just past a PD1 flip, from conversions of the coarse stage (bias, VCO1, PD1 and the control) 4 ps apart, each read 21 phase steps after STOP, and it lies within 2 ps of the channel's own at each corner (864.2, 1,186.0 and 699.9 ps at tt, ss_cold and ff_hot in tda_fine against 862.6, 1,184.7 and 701.7 ps in the window bench, on commit f0209c9). The stairs are predicted from the stage edges of one setup run and shifted so that two points at the window's ends lie on the stairs of the stages they fired. The bench then places two points on each stair of the window (one in a mismatch sample and in wide mode); each must fire its stair's stage and each stair must read one code more than the one below, and a stair that fails is swept densely (dense_stairs). The window bench (`make review`, doc/review.md) converts in the whole channel with STOP stepped by 5 ps through a PD1 boundary, which it first finds on the coarse stage, so that the residue runs over both ends of the window. Every conversion must cross over at a detecting stage: LATE marks one that crossed over at none, and a fast edge that already leads at stage 0 marks one that crossed over before the first. Linearity and convert take their trim and LSB from a calibration at their own corner (doc/calibration.md) and read every conversion at DONE. The wake bench compares its first code with a settled one from the fine counts alone when both read the same coarse count, which makes the trim cancel, and from that calibration otherwise.
@@ -79,10 +79,11 @@ The sign-off command `signoff` (installed on the machine) is a tool this project
 | The same at another corner | `make convert INTERVAL=2.5n CORNER=ss_cold` |
 | Simulated transistor-ns of each job of the last sign-off, against the budget of 12 M | `make cpu` |
 | Every figure of tda_fine, tda_gain and linearity at tt at the 20 ps step cap and at a looser one | `make stepcap STEP=30p` |
-| Unit tests, `signoff run` on every configuration, then the pending list (the project's tests) | `make test` |
+| Unit tests, the implant check of the drawn cells, `signoff run` on every configuration, then the pending list (the project's tests) | `make test` |
 | Rows too long for CI: the arming and window sweeps and the start-up from a supply ramp at each corner (doc/review.md) | `make review` |
 | Both amplifier benches at ss_cold with 1.9 V and ff_hot with 1.7 V (doc/supply.md) | `make supply` |
 | Draw the amplifier core's cells into build/layout | `make layout` |
+| Implant enclosure of diffusion and tap (nsd.5a, psd.5a) on each drawn cell, which the kit's KLayout deck here does not check | `make implants` |
 | Stage delay of the drawn chain against its schematic at tt | `make layout-delay` |
 | Picture of the drawn chain (doc/plots/tda_chain_layout.png) | `make layout-plot` |
 
@@ -96,10 +97,10 @@ RANGE selects fine (low) or wide (high) mode and is a static setting: hold it fo
 |---|---|
 | cir/ | one SPICE subcircuit a block: orata_bias, orata_dcell (with orata_probe), orata_vco (with orata_vco2 and their ring, orata_ring), orata_pd, orata_tda_core, orata_ctrl, orata_channel |
 | char/ | gm/ID and delay extraction decks behind the device sizes |
-| layout/ | the gdstk script that draws the amplifier core's cells (doc/layout.md) |
+| layout/ | the gdstk script that draws the amplifier core's cells, and implants.py, the check of their implant enclosure (doc/layout.md) |
 | model/orata/ | code assembly, the calibration of its trim, bench drivers, measurements and the sign-off's CPU count (the behavioural model is not written yet) |
 | bench/ | plain ngspice decks run by signoff (tda_gain, jitter, wake, wake_ramp, energy, leak), channel_loads.sp, the channel with a gate on each output that the wake, wake_ramp, energy and leak decks include, and wake_post.py, which assembles the wake bench's two codes from the waves its deck writes |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | review/ | the rows judged outside CI by `make review` and `make supply` |
 | doc/ | design review and design failures |
-| tests/ | unit tests of the code assembly and the measurements |
+| tests/ | unit tests of the code assembly, the measurements and the implant check |

@@ -128,6 +128,7 @@ Each entry is a failure met while designing, its cause and the fix. Figures are 
 - **Bias line kicked by the hold edge.** In the dense cell the NB strap ran 0.46 um beside the HOLD strap over most of the cell's height, 3.7 fF of NB to HOLD in the chain. The HOLD edge at 1 ns pulled NB down, and at 2.9 ns it was still 6.6 mV under the schematic's, so the stage took 205.8 ps (make layout-delay on commit 0d8c298). A trial with the HOLD track of the n row moved to 1.1 um from the NB track gave 211.6 ps the same way. Fix: the VSS strap stands between the NB strap and the hold straps, and the HOLD track stays at the hold pads (1.3 fF, NB within 0.6 mV and 198.5 ps, commit d77bad4).
 - **First DRC run.** Magic found the nwell short of 0.18 um around the n tap where both met the cell's side, and KLayout found mcons half off li1 where a wire stopped at the contact's centre. Fix: the nwell reaches past the sides, and each wire runs through its contact.
 - **First DRC run of the line array.** The drain column of a string on the lowest track stopped at the top of the pad's licon (li.5), the met2 strap's via landings on the highest track stood 0.13 um from the next VSS rail (m1.2), and in the dummy rows the pad's licon stood 0.23 um from the next row's p tap (licon.9 with psdm.5a). Fix: the drain column runs 0.08 um past the pad's licon, and the line rows and dummy rows are 10 and 20 nm taller (orata_tda_lines, commit 3823513).
+- **Implant short of the taps at the cells' sides.** The VSS taps of the delay cell, slice and chain, both taps of the probe and the rails of the line array ran to the cells' sides, where their implant stopped too, so each cell alone broke nsd.5a or psd.5a (0.125 um of implant around diffusion or tap): 32 edges in the five cells (layout/implants.py on the layout of commit 5c03955). The kit's KLayout deck here has no such rule, so the sign-off's DRC passed them. Fix: every tap ends 0.135 um inside the sides, half of difftap.3, and `make implants` holds both rules on each cell (commit 53031a1).
 - **A channel run ended by the out-of-memory killer.** In the clean-clone CI of commit c205af9, linearity's spread run at ss_cold (4.1 GB) was killed by the kernel while eight sign-off runs and a gain run at a supply crossing went side by side on 24 GB, so code_error, monotonic and fine_lsb_channel have no value at ss_cold. Cause: each channel run keeps its saved nodes in memory, and wake_ramp (3.4 GB) and linearity (up to 4.1 GB) now overlap. Not mended: the runs must save fewer nodes, and nothing else may run beside a sign-off. `make cpu` now counts a run that never finished at its planned length instead of stopping.
 - **Again out of memory, with the window bench.** In the clean-clone CI of commit 0275c75 the window bench's channel run at ss_cold (3.3 GB) was killed while the other two window runs, two wake_ramp runs, two wide-mode amplifier runs and an arming run went side by side, with nothing beside the CI, so window_late and window_early had no value there. Fix: `make signoff` runs six benches at a time. The run at ss_cold alone gave no LATE and no early conversion (signoff sim of that commit).
 - **CI past its 7,200 s.** The clean-clone CI of commit 0275c75 took 10,874 s. Seven mismatch samples hung for their whole time-out (below), and the window sweep, the supply ramp and the wide rows at the supply crossings took about 11,600 s of one core. Fix: those rows and later the arming sweep run in `make review` and `make supply` (doc/review.md), the sign-off runs eight benches at a time over a swap file, each run parses only the kit cells that it uses, and the wake bench needs no calibration where both codes read the same coarse count.

@@ -60,6 +60,10 @@ Each row stands on a VSS rail of its own (a p tap under li1 and met1). The rows 
 
 The line array leaves out all PMOS legs and diodes, which are whole units of w = 0.5, l = 2.5 in the schematic but are not drawn yet, and the NB units that feed the two PMOS diodes.
 
+### Taps at the sides
+
+Every tap ends 0.135 um inside its cell's sides, half of difftap.3, and its implant runs on to the sides. Each cell alone then has 0.125 um of implant around every diffusion and tap (nsd.5a, psd.5a), and the taps of two abutted cells stand 0.27 um apart. The met1 of each rail runs on to the sides, so abutted cells share their rails.
+
 ## Cells
 
 | Cell | Contents | Size (um) | Schematic |
@@ -76,16 +80,19 @@ Ports are labelled on met1 in each top cell. VDD is the middle rail of the delay
 
 ## Results
 
-From the run of commit 3823513, and for orata_tda_lines from the run of commit 7f822a1. The four chain cells give the same figures as in commit a8118ca, which the stage delays below come from.
+From `signoff run signoff/orata_tda_core.toml`, `make implants` and `make layout-delay` on commit 53031a1. Its taps stop inside the sides; the areas, the wiring and the drawn stage delay are those of commit a8118ca, to the digits given here.
 
 | Check | Command | Result |
 |---|---|---|
 | DRC, KLayout (sky130A_mr, one thread) and Magic (full rules) | `signoff run signoff/orata_tda_core.toml` | no violation in any of the five cells |
+| Implant enclosure of diffusion and tap, nsd.5a and psd.5a (layout/implants.py) | `make implants` | no violation in any of the five cells |
 | LVS, Magic and netgen | same run | all five match, sizes included; orata_tda_lines matches 616 devices, its 256 dummy units among them |
 | Extraction, capacitance only | same run | done for all five |
 | Planted fault | same run | caught by LVS |
 | core_lsb | same run | open, the core bench is not written (signoff/pending) |
 | Verdict | same run | SIGNOFF OPEN |
+
+The kit's KLayout deck on this machine, sky130A_mr.drc, has no nsd.5a or psd.5a rule, and the Magic deck names them only across a butted junction, so the sign-off's DRC passed cells whose taps broke them at the sides. layout/implants.py holds both rules on the flat layout of each cell: every edge of diffusion or tap under nsdm or psdm must lie at least 0.125 um inside that implant, except an edge that butts diffusion or tap under the other implant. It prints each cell's result with the places of any violation and exits with 1 on a violation and 2 on a file it can't read; tests/test_implants.py tests it on small layouts with known answers.
 
 The configuration plants one layout fault, tests/faults/tail_gate_on_vss.patch. Side B's tail pad loses its mcon to the NB track and drops in li1 to the VSS rail, so xt_b has its gate on VSS and side A is unchanged. After `make layout` on the patched copy, LVS fails on orata_dcell, orata_tda_slice and orata_tda_chain (VSS has one more nfet gate in each delay cell and NB one fewer), and the faults check reports it caught.
 
