@@ -55,7 +55,9 @@ TRACK_SHORT = 400  # a track that holds one contact, long enough for m1.6
 RAIL = 480
 TAP_HEIGHT = CUT + 2 * TAP_CUT_END
 EDGE = 300  # outer column to the cell's side
-TAP_INSET = DIFF_SPACE // 2  # tap end to the cell's side: nsd.5a, psd.5a, and difftap.3 to the next cell's tap
+# A tap ends this far from the cell's side: nsd.5a or psd.5a within the cell, difftap.3 to the next
+# cell's tap.
+TAP_INSET = DIFF_SPACE // 2
 
 PAD_NEAR = PAD_GAP - POLY_CUT_END  # pad edge to its own diffusion
 PAD_FAR = PAD_GAP + CUT + POLY_CUT_END

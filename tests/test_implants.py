@@ -1,20 +1,11 @@
-import importlib.util
+import sys
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-
-
-def load():
-    spec = importlib.util.spec_from_file_location("implants", ROOT / "layout" / "implants.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-implants = load()
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "layout"))
+import implants  # noqa: E402
 DIFF, TAP, NSDM, PSDM = (65, 20), (65, 44), (93, 44), (94, 20)
 
 
