@@ -82,6 +82,16 @@ class Drawing:
     def li(self, x, y0, y1):
         self.box(LI, x - LI_WIDTH // 2, y0, x + LI_WIDTH // 2, y1)
 
+    def tap_rail(self, low, high, middle):
+        """A tap from low to high centred on middle, with a row of licon and mcon on li1."""
+        self.box(TAP, low, middle - TAP_HEIGHT // 2, high, middle + TAP_HEIGHT // 2)
+        count = (high - low - 2 * TAP_CUT_END - CUT) // MCON_PITCH + 1
+        start = (low + high - (count - 1) * MCON_PITCH) // 2 // 5 * 5  # x.1b
+        for i in range(count):
+            self.cut(LICON, start + i * MCON_PITCH, middle)
+            self.cut(MCON, start + i * MCON_PITCH, middle)
+        self.box(LI, low, middle - CUT // 2, high, middle + CUT // 2)
+
 
 @dataclass
 class Strip:
@@ -204,16 +214,9 @@ class Builder(Drawing):
     def taps(self):
         for y0, kind in ((self.bottom_tap, "p"), (self.top_tap, "n")):
             y1 = y0 + TAP_HEIGHT
-            self.box(TAP, TAP_INSET, y0, self.width - TAP_INSET, y1)
-            self.box(PSDM if kind == "p" else NSDM, 0, y0 - IMPLANT, self.width, y1 + IMPLANT)
             middle = (y0 + y1) // 2
-            count = (self.width - 2 * TAP_INSET - 2 * TAP_CUT_END - CUT) // MCON_PITCH + 1
-            start = (self.width - (count - 1) * MCON_PITCH) // 2
-            for i in range(count):
-                x = start + i * MCON_PITCH
-                self.cut(LICON, x, middle)
-                self.cut(MCON, x, middle)
-            self.box(LI, TAP_INSET, middle - CUT // 2, self.width - TAP_INSET, middle + CUT // 2)
+            self.tap_rail(TAP_INSET, self.width - TAP_INSET, middle)
+            self.box(PSDM if kind == "p" else NSDM, 0, y0 - IMPLANT, self.width, y1 + IMPLANT)
             rail_low = middle - RAIL // 2
             self.box(MET1, 0, rail_low, self.width, rail_low + RAIL)
         well_low = self.y_p - WELL_DIFF
@@ -495,15 +498,9 @@ class Side(Drawing):
 
     # RAILS AND WELLS
     def rails(self):
-        for tap, middle, low, high in ((N_TAP, RAIL // 2, TAP_INSET, CELL_WIDTH - TAP_INSET),
-                                       (P_TAP, VDD_Y, TAP_INSET, TAP_END)):
-            self.box(TAP, low, tap, high, tap + TAP_HEIGHT)
-            count = (high - low - 2 * TAP_CUT_END - CUT) // MCON_PITCH + 1
-            start = (low + high - (count - 1) * MCON_PITCH) // 2 // 5 * 5  # x.1b
-            for i in range(count):
-                self.cut(LICON, start + i * MCON_PITCH, middle)
-                self.mcon(start + i * MCON_PITCH, middle)
-            self.box(LI, low, middle - CUT // 2, high, middle + CUT // 2)
+        for middle, low, high in ((RAIL // 2, TAP_INSET, CELL_WIDTH - TAP_INSET),
+                                  (VDD_Y, TAP_INSET, TAP_END)):
+            self.tap_rail(low, high, middle)
             self.box(MET1, 0, middle - RAIL // 2, CELL_WIDTH, middle + RAIL // 2)
         self.box(PSDM, 0, N_TAP - IMPLANT, CELL_WIDTH, N_TAP + TAP_HEIGHT + IMPLANT)
         self.box(NSDM, 0, N_EDGE - 3000 - IMPLANT, CELL_WIDTH, N_EDGE + IMPLANT)
@@ -770,14 +767,8 @@ class LineArray(Drawing):
 
     # RAILS
     def rail(self, y):
-        self.box(TAP, TAP_INSET, y - TAP_HEIGHT // 2, self.width - TAP_INSET, y + TAP_HEIGHT // 2)
+        self.tap_rail(TAP_INSET, self.width - TAP_INSET, y)
         self.box(PSDM, 0, y - TAP_HEIGHT // 2 - IMPLANT, self.width, y + TAP_HEIGHT // 2 + IMPLANT)
-        count = (self.width - 2 * TAP_INSET - 2 * TAP_CUT_END - CUT) // MCON_PITCH + 1
-        start = (self.width - (count - 1) * MCON_PITCH) // 2 // 5 * 5
-        for i in range(count):
-            self.cut(LICON, start + i * MCON_PITCH, y)
-            self.cut(MCON, start + i * MCON_PITCH, y)
-        self.box(LI, TAP_INSET, y - CUT // 2, self.width - TAP_INSET, y + CUT // 2)
         self.box(MET1, 0, y - RAIL // 2, self.width, y + RAIL // 2)
 
     # STRINGS

@@ -6,6 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "layout"))
 import implants  # noqa: E402
+
 DIFF, TAP, NSDM, PSDM = (65, 20), (65, 44), (93, 44), (94, 20)
 
 
