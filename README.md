@@ -65,7 +65,7 @@ The channel converts intervals from a shortest one up. In single conversions of 
 
 The intervals were stepped by 100 ps near the limit, so the true shortest interval lies within 100 ps below each figure. The code assembly (model/orata/code.py) raises ERR for a conversion with LATE, so a shorter interval is flagged, not given a wrong code. Each valid code's interval lay within 1.2 LSB of the measured one (18.1 ps, 1.15 LSB at tt; 4.3 ps at ss_cold; 10.8 ps at ff_hot). Longer intervals tried below linearity's first wrap (1.6 ns) converted: 1,196.9 and 1,396.9 ps at ss_cold and 753.9 ps at ff_hot.
 
-The clean-clone `.ci/run` of commit 4931bfc took 6,993 s on 8 cores, eight benches at a time with a swap file, against the 7,200 s in which a CI must end and the specification's aim of 30 minutes, and ended with SIGNOFF OPEN: all that failed stood in `signoff/pending`. The sign-off simulated 34.51 M transistor-ns (`make cpu` in that CI) against the plan's 12 M. The CI of commit 238fd84 ran the same benches to the same figures in 3,621 s; in that of 4931bfc the machine counted about 53,300 s of user time on its eight cores and under 300 s stolen by its host, so the runs themselves took longer, for a cause not found.
+The clean-clone `.ci/run` of commit 4931bfc took 6,993 s on 8 cores, eight benches at a time with a swap file, against the 7,200 s in which a CI must end and the specification's aim of 30 minutes, and ended with SIGNOFF OPEN: all that failed stood in `signoff/pending`. The sign-off simulated 34.51 M transistor-ns (`make cpu` in that CI) against the plan's 12 M. The CI of commit 238fd84 ran the same benches to the same figures in 3,621 s, and that of commit 28da65d, which changes only the layout script's code and gives the same figures and drawn cells, in 5,999 s; in that of 4931bfc the machine counted about 53,300 s of user time on its eight cores and under 300 s stolen by its host, so the runs themselves took longer, for a cause not found.
 
 The chains pass their edge through 12 cells (slow: input cell, nine detecting stages and two grant-timing cells) and 11 cells (fast: SYNC-side cell, input cell and nine stages).
 
